@@ -1,0 +1,39 @@
+# ============================================================================
+# Makefile   Build, views, tests and sign-off of Figlio
+# ============================================================================
+
+KIT     ?= sky130
+VENV    := .venv
+PACKAGES = numpy scipy jinja2 klayout matplotlib pytest
+
+# The tool runs from this tree, so a planted fault in a copy runs patched code.
+PY := $(or $(wildcard $(VENV)/bin/python),$(PYTHON_EXE),python3)
+RUN := PYTHONPATH=src $(PY) -m figlio
+
+.PHONY: ldo venv cells views layout test signoff clean
+
+ldo: venv views signoff
+
+venv:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet $(PACKAGES)
+	$(VENV)/bin/pip install --quiet --no-deps .
+
+cells:
+	$(RUN) cells --kit $(KIT) --spec signoff/cells_$(KIT).limits.toml
+
+views:
+	$(RUN) views --kit $(KIT)
+
+layout:
+	$(RUN) layout --kit $(KIT)
+
+test:
+	PYTHONPATH=src $(PY) -m pytest -q tests
+
+signoff:
+	signoff run signoff/cells_$(KIT).toml
+	signoff run signoff/ldo_$(KIT).toml
+
+clean:
+	rm -rf build spec

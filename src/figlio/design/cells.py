@@ -1,0 +1,100 @@
+# ============================================================================
+# design/cells.py   Hand sizing of the pass device and input pair
+# ============================================================================
+
+import math
+import tomllib
+from pathlib import Path
+
+from figlio import FiglioError
+from figlio.design.mos import drain_current, pair_offset_sigma
+
+# pass device operating point: VIN at its lowest, VOUT 1.8 V, G 0.3 V
+PASS_VSG      = 2.4
+PASS_VSD      = 0.9
+PASS_FINGER_W = 10.0
+PASS_L        = 0.5
+# room for the hand model's error and the wiring
+PASS_MARGIN   = 1.1
+
+# input pair: two-finger units per side, laid ABBA
+PAIR_L        = 5.0
+PAIR_UNITS    = 2
+# a 3-sigma figure from 40 samples lies within 1.35 times the true one
+# at three standard errors (1 / sqrt(2 * 39) each)
+PAIR_MARGIN   = 1.35
+
+
+def _spec(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FiglioError(f"specification {path} is missing")
+    try:
+        spec = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise FiglioError(f"specification {path} is garbled: {error}") from None
+    return spec
+
+
+def _row(spec, name, path):
+    for row in spec.get("spec", []):
+        if row.get("name") == name:
+            return row
+    raise FiglioError(f"specification {path} has no row {name}")
+
+
+def corners(spec, path):
+    found = [(c["name"], c["process"], float(c["temp"])) for c in spec.get("corner", [])]
+    if not found:
+        raise FiglioError(f"specification {path} has no corners")
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Pass device
+# ----------------------------------------------------------------------------
+
+def size_pass(kit, spec_path):
+    """Finger count of M0 for the on-current row at the weakest corner."""
+    spec = _spec(spec_path)
+    target = float(_row(spec, "pass_on_current", spec_path)["min"]) * 1e-3
+    per_finger = {name: drain_current(kit, "pfet", PASS_FINGER_W, PASS_L, PASS_VSG, PASS_VSD,
+                                      process, temp)
+                  for name, process, temp in corners(spec, spec_path)}
+    worst = min(per_finger, key=per_finger.get)
+    fingers = math.ceil(target * PASS_MARGIN / per_finger[worst])
+    fingers += fingers % 2
+    return {
+        "w_finger_um":  PASS_FINGER_W,
+        "l_um":         PASS_L,
+        "fingers":      fingers,
+        "worst_corner": worst,
+        "hand_ion_ma":  round(fingers * per_finger[worst] * 1e3, 3),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Input pair
+# ----------------------------------------------------------------------------
+
+def size_pair(kit, spec_path):
+    """Finger width of M1/M2 for the offset row at 3 sigma."""
+    spec = _spec(spec_path)
+    row = _row(spec, "inpair_offset", spec_path)
+    bound = min(abs(float(row["min"])), abs(float(row["max"])))
+    sigma = bound / 3 / PAIR_MARGIN * 1e-3
+    area = 2 * (kit.mismatch_avt("pfet") / sigma) ** 2
+    fingers = 2 * PAIR_UNITS
+    width = math.ceil(area / (fingers * PAIR_L) * 2) / 2
+    offset = pair_offset_sigma(kit, "pfet", width * fingers, PAIR_L)
+    return {
+        "w_finger_um":         width,
+        "l_um":                PAIR_L,
+        "units":               PAIR_UNITS,
+        "fingers_per_side":    fingers,
+        "hand_3sigma_mv":      round(3 * offset * 1e3, 3),
+    }
+
+
+def size_cells(kit, spec_path):
+    return {"figlio_pass": size_pass(kit, spec_path), "figlio_inpair": size_pair(kit, spec_path)}

@@ -1,0 +1,57 @@
+# Figlio
+
+Figlio sizes, draws and signs off two cells on SKY130 and IHP SG13G2. figlio_ldo is a capacitor-less low-dropout
+regulator that a microcontroller switches on and off many times a second to power a sensor domain, and
+figlio_vinpad is the VIN pad with its RC-triggered rail clamp. The tool is the Python package `figlio` under src/.
+
+## 1. Status
+
+The first two cells of figlio_ldo are built on SKY130. figlio_pass is the pass device M0, and figlio_inpair is the
+PMOS input pair M1/M2 of the error amplifier in a common-centroid pattern. Both are drawn with klayout.db through
+the project's own device primitives, and their hand sizing is described in doc/cells.md. The rest of figlio_ldo,
+figlio_vinpad and the SG13G2 kit are not built yet. Every row, cell and fault that is still open is listed in
+signoff/pending, which CI prints.
+
+## 2. Commands
+
+The two main commands are given below.
+
+| command | what it does |
+|---|---|
+| `make ldo KIT=sky130` | installs the package into .venv, writes every netlist and layout, and runs signoff on every SKY130 configuration |
+| `make test` | runs pytest on the project's own code |
+
+`make views KIT=sky130` rebuilds every netlist (designs/sky130/) and every GDS (build/sky130/gds/) from the
+committed sizing in designs/sky130/cells.json. It runs the tool from the tree it stands in, with PYTHONPATH=src and
+relative paths, because signoff plants each fault in a copy of the project. `make cells KIT=sky130` redoes the hand
+sizing and rewrites designs/sky130/cells.json. `.ci/run` installs what CI uses, runs the tests, rebuilds the views,
+checks that the committed netlists equal the rebuilt ones, runs signoff on every configuration in signoff/, prints
+signoff/pending and prints the time of each stage.
+
+## 3. Tools
+
+The project needs the tools below on PATH, with the process kits under PDK_ROOT.
+
+| tool | used for |
+|---|---|
+| signoff | the sign-off: DRC (Magic and KLayout), LVS (Magic and netgen), extraction, every specification row over corners and mismatch, the planted faults and the lock |
+| ngspice, Magic, netgen, KLayout | run by signoff |
+| Python 3.11 | the tool, with numpy, scipy, jinja2, klayout, matplotlib and pytest from PyPI |
+
+Only a run of signoff whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+is on the pending list, which is not a sign-off.
+
+## 4. Layout of the repository
+
+The folders are listed below.
+
+| folder | contents |
+|---|---|
+| src/figlio/kits | device names, model lines of each corner, layers and design rules (kit facts live only here) |
+| src/figlio/layout | klayout.db primitives (MOS row, guard ring, via stack) and the floorplans of the cells |
+| src/figlio/design | hand equations and the hand sizing of the cells |
+| designs/KIT | the committed sizing and the netlists generated from it |
+| benches/KIT | ngspice testbenches that signoff runs |
+| signoff | configurations, the locked specification copies, the project's own limits and the pending list |
+| doc | the datasheet of the first cells and the table of design review findings |
+| tests | pytest; tests/cases/ holds inputs that the project writes |
