@@ -17,7 +17,6 @@ ldo: venv views signoff
 venv:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet $(PACKAGES)
-	$(VENV)/bin/pip install --quiet --no-deps .
 
 cells:
 	$(RUN) cells --kit $(KIT) --spec signoff/cells_$(KIT).limits.toml

@@ -43,8 +43,21 @@ def _row(spec, name, path):
     raise FiglioError(f"specification {path} has no row {name}")
 
 
+def _limit(row, key, path):
+    value = row.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise FiglioError(f"specification {path}: row {row['name']} has no number {key}")
+    return float(value)
+
+
 def corners(spec, path):
-    found = [(c["name"], c["process"], float(c["temp"])) for c in spec.get("corner", [])]
+    found = []
+    for corner in spec.get("corner", []):
+        try:
+            found.append((corner["name"], corner["process"], float(corner["temp"])))
+        except (KeyError, TypeError, ValueError):
+            raise FiglioError(f"specification {path} has a corner without name, process "
+                              f"or temp: {corner}") from None
     if not found:
         raise FiglioError(f"specification {path} has no corners")
     return found
@@ -57,7 +70,9 @@ def corners(spec, path):
 def size_pass(kit, spec_path):
     """Finger count of M0 for the on-current row at the weakest corner."""
     spec = _spec(spec_path)
-    target = float(_row(spec, "pass_on_current", spec_path)["min"]) * 1e-3
+    target = _limit(_row(spec, "pass_on_current", spec_path), "min", spec_path) * 1e-3
+    if target <= 0:
+        raise FiglioError(f"specification {spec_path}: pass_on_current min is not positive")
     per_finger = {name: drain_current(kit, "pfet", PASS_FINGER_W, PASS_L, PASS_VSG, PASS_VSD,
                                       process, temp)
                   for name, process, temp in corners(spec, spec_path)}
@@ -81,7 +96,9 @@ def size_pair(kit, spec_path):
     """Finger width of M1/M2 for the offset row at 3 sigma."""
     spec = _spec(spec_path)
     row = _row(spec, "inpair_offset", spec_path)
-    bound = min(abs(float(row["min"])), abs(float(row["max"])))
+    bound = min(abs(_limit(row, "min", spec_path)), abs(_limit(row, "max", spec_path)))
+    if bound == 0:
+        raise FiglioError(f"specification {spec_path}: inpair_offset allows no offset")
     sigma = bound / 3 / PAIR_MARGIN * 1e-3
     area = 2 * (kit.mismatch_avt("pfet") / sigma) ** 2
     fingers = 2 * PAIR_UNITS

@@ -254,6 +254,7 @@ RULES = {
     "met2.via2.enclosure":     0.04,
     "met2.via2.enclosure.end": 0.085,
     "met3.via2.enclosure":     0.065,
+    "met3.via2.enclosure.end": 0.065,
     "met3.width":              0.30,
     "met3.space":              0.30,
     "via3.size":               0.20,
@@ -261,6 +262,7 @@ RULES = {
     "met3.via3.enclosure":     0.06,
     "met3.via3.enclosure.end": 0.09,
     "met4.via3.enclosure":     0.065,
+    "met4.via3.enclosure.end": 0.065,
     "met4.width":              0.30,
     "met4.space":              0.30,
     # implants and wells

@@ -100,7 +100,8 @@ def mos_row(canvas, name, w, l, gates, diffs, kind="pfet", heads=None, bands=Non
     diffs  net of each diffusion strip, one more than the gates
     heads  gate net -> "top" or "bottom" (default top); a gate whose net is an
            end strip's net is tied to that strip on li, as a dummy
-    bands  diffusion nets of the met2 bands, top to bottom
+    bands  diffusion nets of the met2 bands, top to bottom (default every
+           diffusion net); an empty list leaves the strips on li and met1
     """
     kit, rule = canvas.kit, canvas.kit.rule
     dev = kit.device(kind)
@@ -114,7 +115,7 @@ def mos_row(canvas, name, w, l, gates, diffs, kind="pfet", heads=None, bands=Non
         raise FiglioError(f"{dev.model} width {w} um is below the diffusion width")
     w, l = canvas.snap(w), canvas.snap(l)
     heads = heads or {}
-    bands = bands or sorted(set(diffs))
+    bands = sorted(set(diffs)) if bands is None else list(bands)
     cell = canvas.cell(name)
     record = MosRecord(kind, dev.model, w, l, list(gates), list(diffs))
 
@@ -214,9 +215,13 @@ def mos_row(canvas, name, w, l, gates, diffs, kind="pfet", heads=None, bands=Non
     # met2 bands over the diffusion
     space = max(rule("met2.space.wide"), rule("via1.space"))
     count = len(bands)
-    height = (w - (count - 1) * space) / count
+    height = (w - (count - 1) * space) / max(count, 1)
     v1, v1_space = rule("via1.size"), rule("via1.space")
     v1_end = max(rule("met1.via1.enclosure.end"), rule("met2.via1.enclosure.end"))
+    needed = count * (v1 + 2 * v1_end) + (count - 1) * space
+    if count and w < needed:
+        raise FiglioError(f"finger width {w} um is too narrow for {count} met2 bands "
+                          f"(at least {needed:.3f} um)")
     for k, net in enumerate(bands):
         if net not in record.strips:
             raise FiglioError(f"band {net} has no diffusion strip")
@@ -245,12 +250,14 @@ def mos_row(canvas, name, w, l, gates, diffs, kind="pfet", heads=None, bands=Non
     return cell, record
 
 
-def mos(canvas, name, w, l, nf=1, kind="pfet", gate="G", drain="D", source="S"):
-    """Fingers with alternating source and drain strips, all gates on one rail."""
+def mos(canvas, name, w, l, nf=1, kind="pfet", gate="G", drain="D", source="S", bands=True):
+    """Fingers with alternating source and drain strips, all gates on one rail.
+    Without bands the strips end on met1, for devices too narrow for two."""
     if nf < 1:
         raise FiglioError("a MOS device needs at least one finger")
     diffs = [source if i % 2 == 0 else drain for i in range(nf + 1)]
-    return mos_row(canvas, name, w, l, [gate] * nf, diffs, kind=kind, bands=[source, drain])
+    return mos_row(canvas, name, w, l, [gate] * nf, diffs, kind=kind,
+                   bands=[source, drain] if bands else [])
 
 
 pfet = partial(mos, kind="pfet")

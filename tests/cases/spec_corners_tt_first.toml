@@ -1,0 +1,27 @@
+# ============================================================================
+# spec_corners_tt_first.toml   Typical corner listed before the weak one
+# ============================================================================
+
+kind = "analog"
+kit  = "sky130"
+
+[[corner]]
+name    = "tt"
+process = "tt"
+temp    = 27
+
+[[corner]]
+name    = "sf_hot"
+process = "sf"
+temp    = 125
+
+[[spec]]
+name = "pass_on_current"
+min  = 15.0
+unit = "mA"
+
+[[spec]]
+name = "inpair_offset"
+min  = -3.0
+max  = 3.0
+unit = "mV"

@@ -1,0 +1,22 @@
+# ============================================================================
+# spec_min_not_number.toml   On-current minimum written as text
+# ============================================================================
+
+kind = "analog"
+kit  = "sky130"
+
+[[corner]]
+name    = "sf_hot"
+process = "sf"
+temp    = 125
+
+[[spec]]
+name = "pass_on_current"
+min  = "15"
+unit = "mA"
+
+[[spec]]
+name = "inpair_offset"
+min  = -3.0
+max  = 3.0
+unit = "mV"
