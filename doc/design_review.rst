@@ -1,0 +1,196 @@
+=============================
+Figlio design review findings
+=============================
+
+1. Findings of the design review
+--------------------------------
+
+The findings of "Design review of the Figlio plan" are listed in the table below, each with the fix adopted in
+the plan (Figlio architecture) and the part of the repository that covers it. The severity is the rank that the
+review gives, with 1 as the most severe. A part that is not built yet is named by its row in signoff/pending.
+The only sign-off run cited is ``make views KIT=sky130 && signoff run signoff/cells_sky130.toml`` at commit
+71a01f2, which ended in SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 24 8 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1, MPD fault and the undershoot row
+     - With MPD removed at 0 pF, an undershoot taken on the rising load edge changes only by the drain
+       capacitance of MPD, because only OTA A, MGPD and MPU act while FB falls.
+     - 1 (highest)
+     - The undershoot figure is the deepest VOUT below its settled 0 mA value over the whole 0-10-0 mA pulse,
+       including the recovery after the release. The mpd_removed fault is kept as the requirements word it,
+       and mpd_removed_overshoot and mpu_removed are the sense-correct proofs. A schematic run at 0 pF must
+       show the intact design passing and the patched copy failing before the patch is committed.
+     - The undershoot row of the locked specification already carries the whole-pulse definition. MPD, the
+       load_step bench, the patch and the 0 pF run are not built yet (``ldo_sky130:spec:undershoot``,
+       ``ldo_sky130:faults:mpd_removed``, ``ldo_sky130:faults:mpd_removed_overshoot``,
+       ``ldo_sky130:faults:mpu_removed``).
+   * - R2, OTA B drive of MGPU and INV2
+     - In regulate mode at VIN = 3.6 V, a five-transistor OTA with a PMOS pair near 0.9 V cannot raise its
+       output above about 1.8 V, which leaves MGPU on to pull G to VIN and turn M0 off.
+     - 2
+     - OTA B idles low like OTA A and drives INVB, a VIN-powered inverter with a ratioed threshold, which in
+       turn drives MGPU and INV2. The gate of any PMOS whose source is on VIN is driven by a stage that swings
+       to VIN.
+     - Not built yet. The dc bench at 3.6 V and ff_hot and the quiescent_mismatch row are pending
+       (``ldo_sky130:spec:quiescent``, ``ldo_sky130:spec:quiescent_mismatch``).
+   * - R3, turn-on drives VOUT towards VIN
+     - When EN rises with VOUT at 0 V, OTA A sees FB far below VREF and MGPD pulls G to VSS, and M0 then
+       drives 30 to 45 mA into at most 100 pF and carries VOUT past 1.8 V within nanoseconds.
+     - 3
+     - A start latch keeps MGPD and MPU disarmed during turn-on until FB first reaches the trip point of
+       OTA A. OTA B and MPD stay armed, and the EA brings VOUT up at its slew rate I/Cc. The binding row
+       turn_on_overshoot judges each turn-on.
+     - The turn_on_overshoot row is in the locked specification. The latch and the enable bench with first
+       and repeated turn-on at both C_L are not built yet (``ldo_sky130:spec:turn_on_overshoot``). The latch
+       also carries the rule of ``figlio:review:latch_power_up`` in section 2.
+   * - R4, CI budget of 60 minutes
+     - With one ngspice process for each corner and operating point, ldo_sky130 and its faults needed about
+       430 processes and 18 minutes of model loading alone, and the first plan budgeted 90 minutes in all.
+     - 4
+     - Each bench steps VIN, C_L and load inside one deck, which makes one corner cost four processes (dc,
+       load_step, ac and enable), and the two mismatch rows share one bench. Each configuration has a budget
+       within the 60 minutes, and .ci/run prints the time of each stage.
+     - Partly covered. .ci/run prints the time of each stage. The four decks of figlio_ldo are not built yet
+       and are held by the ``ldo_sky130:spec`` rows. A timed run of .ci/run under ``taskset -c 0,1`` is not
+       in the repository, and no row of signoff/pending holds it.
+   * - R5, single-RC pad clamp
+     - At ff_hot, holding the clamp on through the 150 ns decay of the discharge needs an RC of about
+       1.3 us, while the 0 to 3.6 V ramp in 5 us leaves the clamp quiet only with an RC below about 0.3 us.
+     - 5
+     - The trigger is split into a detector RC of a few tens of ns and a hold stage of about 1 us that only
+       the detector sets, and the clamp gate has a firm pull-down at low VIN. The planted fault cuts each RC
+       of the trigger tenfold.
+     - Not built yet. figlio_vinpad, its trigger and ramp benches and the clamp_rc_tenfold_smaller fault are
+       pending (``figlio:cell:figlio_vinpad``, ``padclamp_sky130:*``, ``padclamp_sg13g2:*``).
+   * - R6, first nanosecond of the discharge
+     - Unpowered at ss_cold, the edge of 0.133 A/ns charges the pad capacitance of 2 to 5 pF to 5 V in under
+       0.6 ns, before an inverter chain powered from the same rising VIN has turned the clamp on.
+     - 6
+     - The hand model of the clamp covers the turn-on interval (pad capacitance, dI/dt and gate-drive delay)
+       as well as the 1.33 A peak. A VIN to VSS MiM capacitor in the pad cell and a short drive chain are
+       used to meet it.
+     - Not built yet. The hand model and the trigger bench at ss_cold and ff_hot are pending
+       (``figlio:cell:figlio_vinpad``, ``padclamp_sky130:*``, ``padclamp_sg13g2:*``).
+   * - R7, ramp row after extraction
+     - The ramp bench probed the drain current of the clamp device, which extraction renumbers and splits
+       into fingers, and this would have voided all runs on the extracted netlist.
+     - 7
+     - The clamp gate net is labelled GATE in the top cell, and the ramp row judges its peak voltage instead
+       of a current.
+     - The ramp_immunity row on ramp.vgate_peak_v is in both locked pad specifications. The pad cell and its
+       ramp bench on the extracted netlist are not built yet (``padclamp_sky130:*``,
+       ``padclamp_sg13g2:*``).
+   * - R8, quiescent budget at the typical corner only
+     - At 125 C, VIN 3.6 V and the low resistor corner, the constant-gm bias nearly doubles and rhigh on
+       SG13G2 falls to 0.6 of nominal, which breaks a 60 uA split that was made at the typical corner.
+     - 8
+     - The 60 uA is split at the worst corner with 54 uA as the target there (the plan, section 2.4). The hand
+       model carries the sheet corner and temperature coefficients of each resistor, low-TC resistors (rppd
+       on SG13G2) are used for Rb, R1 and R2 where area allows, and the rows named in that section are also
+       checked at ss_cold with the reduced bias.
+     - Not built yet. The hand model and the dc and mismatch benches at all corners are pending
+       (``figlio:plan:gmid_and_hand_model``, ``ldo_sky130:spec:quiescent``,
+       ``ldo_sky130:spec:quiescent_mismatch``, ``ldo_sg13g2:*``).
+   * - R9, OTA A fires too late at 0 pF
+     - At 0 pF, VIN 2.7 V and ss_cold, a skew of 12 to 19 mV and an input swing of 6 to 18 mV at FB,
+       scaled up by VOUT/FB, put the trip point near 100 mV at VOUT before MGPD moves G.
+     - 9
+     - VREF is raised from 0.6 to 0.9 V, which makes VOUT/FB 2 on SKY130 and 1.33 on SG13G2. OTA A has
+       45 to 50 dB of gain and an offset sigma of at most 3 mV, its skew is derived from the mismatch spread,
+       and the hand model computes the first 200 ns of droop at 0 pF. The trip budget is given in the plan,
+       section 2.2.
+     - Partly covered. The input pair of the EA (figlio_inpair) is judged at the new common mode of 0.9 V by
+       the inpair_offset row of signoff/cells_sky130.toml (benches/sky130/inpair_offset.sp, 40 fixed-seed
+       samples), which is part of the SIGNOFF PASS at 71a01f2. OTA A, the load_step bench at 0 pF and the
+       mismatch bench are not built yet (``ldo_sky130:spec:undershoot``,
+       ``ldo_sky130:spec:quiescent_mismatch``, ``figlio:review:trip_point_budget``).
+   * - R10, make views wrote no GDS
+     - On a clean clone, and in the guard_ring_deleted fault whose build step is make views, no GDS was
+       written and a file was needed that only signoff writes.
+     - 10
+     - make views writes all netlists, schematics, benches and GDS. The datasheet and the figures of the
+       Verilog-A model come from make datasheet, which runs after signoff and reads its spec/values.csv.
+     - Partly covered. ``make views KIT=sky130`` writes the netlists (designs/sky130/) and the GDS
+       (build/sky130/gds/) of figlio_pass and figlio_inpair from designs/sky130/cells.json, and the
+       SIGNOFF PASS at 71a01f2 was taken on that GDS. tests/test_cli.py checks that the views are written
+       in a fresh folder from the committed sizing alone (test_good_sizing_writes_both_views). M0 is drawn in
+       figlio_pass in a separate n-well whose only tie is its guard ring. tests/test_primitives.py checks that
+       this well is one piece holding the ring and that a guard ring is closed
+       (test_pass_well_is_one_piece_with_its_ring, test_guard_ring_is_closed), and the fault
+       pass_ring_deleted of signoff/cells_sky130.toml, which draws figlio_pass without its ring, is caught by
+       LVS in the same run. The guard_ring_deleted fault
+       needs the layout of figlio_ldo and is not built yet (``ldo_sky130:faults:guard_ring_deleted``,
+       ``figlio:cell:figlio_ldo_layout``). The schematics, make datasheet and the Verilog-A model are not
+       built yet (``figlio:views:ldo``).
+   * - R11, sizing re-implemented signoff
+     - figlio size needed separate corner headers, a parser and a judge for each row, and the decks that it
+       ran did not exist until sizing.json had been written.
+     - 11
+     - The optimiser writes the views of a candidate with the code of make views, calls
+       ``signoff sim CONFIG BENCH --schematic --corner C`` at tt and at the two corners that the hand model
+       ranks worst, and reads spec/values.csv. sizing.json is written only when all binding rows hold
+       there. The batch runner of the project serves the gm/ID sweeps only.
+     - Not built yet (``figlio:plan:gmid_and_hand_model``). The hand sizing of the first cells
+       (``make cells KIT=sky130``) runs no simulation and judges no row, and its cells are judged by
+       signoff/cells_sky130.toml alone.
+   * - R12, sizing pass and full run in one issue
+     - On two cores, ``make ldo KIT=sky130`` takes about 1.5 hours a pass, which one issue cannot hold
+       together with a full signoff run.
+     - 12 (lowest)
+     - The working loop uses ``signoff sim --corner`` and ``signoff run --only``. The full run is made once
+       per issue and is started in the background while other work goes on.
+     - A rule of the working loop (the plan, section 8), with no test. No row of signoff/pending holds it.
+
+2. Cases of the second review
+-----------------------------
+
+The four cases of a second review of the plan are listed in the table below. Each case holds for the plan as
+written, and the rule adopted for it applies to parts that are not built yet. The rules are stated as
+requirements in the datasheet of figlio_ldo, section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Case
+     - Failing case
+     - Rule adopted
+     - Covered by
+   * - Trip point budget
+     - On SKY130 at 10 mA, OTA A trips 10 mV below VREF at FB with a sigma of 3 mV, the EA adds about 3 mV
+       of sigma at FB, and a load regulation of 1 mV/mA lowers FB by 5 mV. This leaves about 1.2 sigma of
+       margin (1.8 sigma on SG13G2), and about 12 % of parts then have MGPD and MPU conducting in steady
+       state.
+     - The trip point of each fast OTA at FB is derived from the combined offset of the EA and the OTA at
+       3 sigma plus the load-regulation drop at 10 mA. A mismatch run at 10 mA must show all four
+       enhancement devices off.
+     - Not built yet (``figlio:review:trip_point_budget``).
+   * - Latch at power-up
+     - The start latch is set only on the rising edge of EN. When VIN rises with EN already high, or comes
+       back after a brown-out, that edge can come before the latch has a supply, and the latch can then wake
+       cleared and let OTA A drive VOUT towards VIN.
+     - The start latch powers up set and is set again whenever VIN has been below the working voltage of
+       the core. An enable testbench ramps VIN from 0 to 3.6 V with EN high and includes a brown-out.
+     - Not built yet (``figlio:review:latch_power_up``).
+   * - Load step after turn-on
+     - The load_step bench starts from a settled operating point, which does not pass through a real
+       turn-on. A latch that stays set after turn-on and keeps MGPD and MPU disarmed can therefore pass
+       all rows.
+     - The load_step testbench starts with EN low, raises EN, lets VOUT settle and then applies the
+       0-10-0 mA pulse.
+     - Not built yet (``figlio:review:load_step_after_turn_on``).
+   * - Nominal VOUT
+     - The binding rows judge changes of VOUT or its distance from its settled or final value, and none
+       checks VOUT against 1.8 V or 1.2 V. An R1/R2 ratio of 0.89 gives 1.70 V on SKY130 while all rows
+       still pass.
+     - The dc testbench prints VOUT minus its nominal value at each VIN, load and corner and bounds it at
+       1 %. The enable and mismatch figures are taken against the same nominal value.
+     - Not built yet (``figlio:review:vout_nominal``).

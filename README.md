@@ -18,7 +18,7 @@ The two main commands are given below.
 
 | command | what it does |
 |---|---|
-| `make ldo KIT=sky130` | installs the package into .venv, writes every netlist and layout, and runs signoff on every SKY130 configuration |
+| `make ldo KIT=sky130` | makes .venv with the packages below, writes every netlist and layout, and runs signoff on every SKY130 configuration |
 | `make test` | runs pytest on the project's own code |
 
 `make views KIT=sky130` rebuilds every netlist (designs/sky130/) and every GDS (build/sky130/gds/) from the
@@ -53,5 +53,5 @@ The folders are listed below.
 | designs/KIT | the committed sizing and the netlists generated from it |
 | benches/KIT | ngspice testbenches that signoff runs |
 | signoff | configurations, the locked specification copies, the project's own limits and the pending list |
-| doc | the datasheet of the first cells and the table of design review findings |
+| doc | the datasheets of the first cells and of the planned figlio_ldo, and the table of design review findings |
 | tests | pytest; tests/cases/ holds inputs that the project writes |
