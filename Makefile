@@ -10,13 +10,16 @@ PACKAGES = numpy scipy jinja2 klayout matplotlib pytest
 PY := $(or $(wildcard $(VENV)/bin/python),$(PYTHON_EXE),python3)
 RUN := PYTHONPATH=src $(PY) -m figlio
 
-.PHONY: ldo venv cells views layout test signoff clean
+.PHONY: ldo venv gmid cells views layout test signoff clean
 
-ldo: venv views signoff
+ldo: venv gmid views signoff
 
 venv:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet $(PACKAGES)
+
+gmid:
+	$(RUN) gmid --kit $(KIT) --corner all
 
 cells:
 	$(RUN) cells --kit $(KIT) --spec signoff/cells_$(KIT).limits.toml

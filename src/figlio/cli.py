@@ -38,6 +38,91 @@ def _layout(args):
         print(f"wrote {path}")
 
 
+def _gmid(args):
+    import os
+
+    kit = kits.load(args.kit)
+    if args.action == "query":
+        from figlio.gmid.lookup import ANSWERS, Lookup
+
+        missing = [name for name in ("corner", "device", "l", "vgs", "vds", "vsb")
+                   if getattr(args, name) is None]
+        if missing:
+            raise FiglioError(f"gmid query needs --{' --'.join(missing)}")
+        answers = Lookup.load(kit, args.corner).point(args.device, args.l, args.vgs, args.vds, args.vsb)
+        for name in ANSWERS:
+            print(f"{name} = {answers[name]:.6g}")
+        return
+
+    from figlio.gmid.sweep import build
+
+    names = None if args.corner in (None, "all") else [args.corner]
+    workers = args.jobs or len(os.sched_getaffinity(0))
+    total = 0.0
+    for corner, seconds in build(kit, names, workers=workers):
+        print(f"gmid {kit.NAME} {corner}: {seconds:.1f} s")
+        total += seconds
+    print(f"gmid {kit.NAME}: {total:.1f} s of ngspice in all")
+
+
+def _hand(args):
+    import dataclasses
+    import tomllib
+    from pathlib import Path
+
+    from figlio.design import ldo
+    from figlio.gmid.lookup import Lookup
+
+    kit = kits.load(args.kit)
+    path = Path(args.design or f"designs/{kit.NAME}/hand.toml")
+    if not path.is_file():
+        raise FiglioError(f"hand-model design {path} is missing")
+    try:
+        entries = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise FiglioError(f"hand-model design {path} is garbled: {error}") from None
+    device = entries.pop("bias_device", None)
+    fields = {field.name for field in dataclasses.fields(ldo.Design)}
+    if set(entries) != fields or not isinstance(device, dict) or set(device) != {"l_um", "vgs_v"}:
+        missing = sorted(fields - set(entries)) + ([] if isinstance(device, dict) else ["bias_device"])
+        extra = sorted(set(entries) - fields)
+        raise FiglioError(f"hand-model design {path}: missing {', '.join(missing) or 'nothing'}, "
+                          f"unknown {', '.join(extra) or 'nothing'}")
+    design = ldo.Design(**entries)
+
+    bounds = ldo.limits(kit, Path("signoff") / f"ldo_{kit.NAME}.limits.toml")
+    mu_cox = {}
+    for name, *_ in bounds.corners:
+        point = ldo.table_point(Lookup.load(kit, name), "nfet", device["l_um"], device["vgs_v"],
+                                device["vgs_v"])
+        mu_cox[name] = ldo.mu_cox_from_point(point, device["l_um"])
+    for line in ldo.report(kit, Lookup.load(kit, args.corner), args.corner, design, bounds, mu_cox):
+        print(line)
+
+
+def _fom(args):
+    from figlio.fom import LETTER, LETTER_FOM_FS, fom_fs
+
+    if args.letter:
+        value = fom_fs(**LETTER)
+        print(f"letter_fom_fs = {LETTER_FOM_FS:g}")
+        print(f"recomputed_fom_fs = {value:.2f}")
+        return
+    missing = [name for name in ("c_tot_pf", "dv_mv", "iq_ua", "iload_ma") if getattr(args, name) is None]
+    if missing:
+        raise FiglioError(f"fom needs --{' --'.join(name.replace('_', '-') for name in missing)} "
+                          f"or --letter")
+    value = fom_fs(args.c_tot_pf, args.dv_mv, args.iq_ua, args.iload_ma, args.k)
+    print(f"fom_fs = {value:.4g}")
+
+
+def _number(text):
+    try:
+        return float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
+
+
 def parser():
     top = argparse.ArgumentParser(prog="figlio", description="Figlio LDO and pad clamp generator")
     commands = top.add_subparsers(dest="command", required=True)
@@ -50,6 +135,31 @@ def parser():
     views = commands.add_parser("views", help="netlists and layouts from the committed sizing")
     views.add_argument("--kit", required=True)
     views.set_defaults(run=_views)
+
+    gmid = commands.add_parser("gmid", help="gm/ID tables of the HV devices, or a query of one")
+    gmid.add_argument("action", nargs="?", choices=["query"])
+    gmid.add_argument("--kit", required=True)
+    gmid.add_argument("--corner")
+    gmid.add_argument("--jobs", type=int)
+    gmid.add_argument("--device", choices=["nfet", "pfet"])
+    for name in ("l", "vgs", "vds", "vsb"):
+        gmid.add_argument(f"--{name}", type=_number)
+    gmid.set_defaults(run=_gmid)
+
+    hand = commands.add_parser("hand", help="hand model of figlio_ldo at one corner")
+    hand.add_argument("--kit", required=True)
+    hand.add_argument("--corner", default="tt")
+    hand.add_argument("--design")
+    hand.set_defaults(run=_hand)
+
+    fom = commands.add_parser("fom", help="transient figure of merit of the letter")
+    fom.add_argument("--c-tot-pf", type=_number)
+    fom.add_argument("--dv-mv", type=_number)
+    fom.add_argument("--iq-ua", type=_number)
+    fom.add_argument("--iload-ma", type=_number)
+    fom.add_argument("--k", type=_number, default=1.0)
+    fom.add_argument("--letter", action="store_true")
+    fom.set_defaults(run=_fom)
 
     layout = commands.add_parser("layout", help="layouts only, from the committed sizing")
     layout.add_argument("--kit", required=True)

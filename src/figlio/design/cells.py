@@ -25,7 +25,7 @@ PAIR_UNITS    = 2
 PAIR_MARGIN   = 1.35
 
 
-def _spec(path):
+def read_spec(path):
     path = Path(path)
     if not path.is_file():
         raise FiglioError(f"specification {path} is missing")
@@ -69,7 +69,7 @@ def corners(spec, path):
 
 def size_pass(kit, spec_path):
     """Finger count of M0 for the on-current row at the weakest corner."""
-    spec = _spec(spec_path)
+    spec = read_spec(spec_path)
     target = _limit(_row(spec, "pass_on_current", spec_path), "min", spec_path) * 1e-3
     if target <= 0:
         raise FiglioError(f"specification {spec_path}: pass_on_current min is not positive")
@@ -94,7 +94,7 @@ def size_pass(kit, spec_path):
 
 def size_pair(kit, spec_path):
     """Finger width of M1/M2 for the offset row at 3 sigma."""
-    spec = _spec(spec_path)
+    spec = read_spec(spec_path)
     row = _row(spec, "inpair_offset", spec_path)
     bound = min(abs(_limit(row, "min", spec_path)), abs(_limit(row, "max", spec_path)))
     if bound == 0:

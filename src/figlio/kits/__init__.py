@@ -8,7 +8,7 @@ from pathlib import Path
 
 from figlio import FiglioError
 
-KNOWN = ("sky130",)
+KNOWN = ("sky130", "sg13g2")
 
 
 def load(name):

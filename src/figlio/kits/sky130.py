@@ -163,6 +163,105 @@ def mismatch_avt(kind):
 
 
 # ----------------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------------
+
+def instance(kind, name, d, g, s, b, w, l):
+    """One single-finger device line; w and l in um, as the kit's scale takes them."""
+    return f"{name} {d} {g} {s} {b} {device(kind).model} w={w:g} l={l:g} nf=1"
+
+
+def opvar(kind, name, quantity):
+    """Vector of an operating-point quantity of an instance inside its subcircuit."""
+    return f"@m.{name.lower()}.m{device(kind).model}[{quantity}]"
+
+
+# BSIM4 names of the quantities that the gm/ID sweep saves
+OPVARS = {"gm": "gm", "gds": "gds", "cgg": "cgg", "vth": "vth"}
+
+
+def prepare(folder):
+    """Make a run folder ready for ngspice; returns the environment it needs."""
+    if not (combined() / "sky130.lib.spice").is_file():
+        raise FiglioError(f"sky130 model library {combined() / 'sky130.lib.spice'} is missing")
+    return {}
+
+
+# ----------------------------------------------------------------------------
+# Passives
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Resistor:
+    name:  str
+    sheet: dict          # passive corner -> ohm per square at tnom
+    tc1:   dict          # passive corner -> first-order coefficient (1/K)
+    tc2:   float
+    tnom:  float
+
+
+def _corner_value(name, corner):
+    """A parameter of a passive corner file, with the library's corner_factor of 1."""
+    text = _parameters(f"parameters_res_{corner}.spice").get(name) \
+        or _parameters(f"parameters_cap_{corner}.spice").get(name)
+    match = text and re.fullmatch(r"\{([-+0-9.eE]+)\+corner_factor\*([-+0-9.eE]+)\}", text.strip())
+    if not match:
+        raise FiglioError(f"sky130 gives no value of {name} at corner {corner}")
+    return float(match.group(1)) + float(match.group(2))
+
+
+@lru_cache(maxsize=None)
+def _resistor_terms():
+    path = combined() / "continuous" / "models_resistors.spice"
+    if not path.is_file():
+        raise FiglioError(f"sky130 model file {path} is missing")
+    text = path.read_text()
+    generic = dict(re.findall(r"\.param\s+(tc[12])sky130_fd_pr__res_generic_pobody\s*=\s*([-+0-9.eE]+)", text))
+    xhigh = re.search(r"\.model resbody r tc1 = \{([-+]?[0-9.]+e[-+]?[0-9]+)([-+][0-9.]+e[-+]?[0-9]+)\*sw_sky130_fd_pr__res_xhigh_po_rs\}"
+                      r" tc2 = ([-+0-9.eE]+) tnom = ([0-9.]+)", text)
+    high_tnom = re.search(r"tc2 = \{tc2sky130_fd_pr__res_generic_pobody\} tnom = ([0-9.]+)", text)
+    if len(generic) != 2 or not xhigh or not high_tnom:
+        raise FiglioError(f"sky130 resistor cards in {path} are not in the expected form")
+    return generic, xhigh.groups(), float(high_tnom.group(1))
+
+
+@lru_cache(maxsize=None)
+def resistor(name):
+    """Sheet resistance per passive corner and temperature terms of a poly resistor body."""
+    generic, (a, b, xtc2, xtnom), high_tnom = _resistor_terms()
+    if name == "high_po":
+        sheet = {c: _corner_value("sw_sky130_fd_pr__res_high_po_rs", c) for c in PASSIVES}
+        return Resistor(name, sheet, {c: float(generic["tc1"]) for c in PASSIVES},
+                        float(generic["tc2"]), high_tnom)
+    if name == "xhigh_po":
+        sheet = {c: _corner_value("sw_sky130_fd_pr__res_xhigh_po_rs", c) for c in PASSIVES}
+        # the body's tc1 depends on the corner's sheet resistance
+        return Resistor(name, sheet, {c: float(a) + float(b) * sheet[c] for c in PASSIVES},
+                        float(xtc2), float(xtnom))
+    raise FiglioError(f"sky130 has no resistor '{name}' (resistors: high_po, xhigh_po)")
+
+
+def sheet_resistance(name, corner="nom", temp=27.0):
+    """Ohm per square of a resistor body at a passive corner and temperature."""
+    r = resistor(name)
+    if corner not in r.sheet:
+        raise FiglioError(f"sky130 passive corners are {', '.join(PASSIVES)}")
+    dt = temp - r.tnom
+    return r.sheet[corner] * (1 + r.tc1[corner] * dt + r.tc2 * dt * dt)
+
+
+def mim_capacitance(area_um2, corner="nom"):
+    """Capacitance (F) of a cap_mim_m3_1 of a given plate area, without its edge growth."""
+    if corner not in PASSIVES:
+        raise FiglioError(f"sky130 passive corners are {', '.join(PASSIVES)}")
+    return _corner_value("sw_cap_mim_ca", corner) * area_um2
+
+
+MIM_DEVICE = "sky130_fd_pr__cap_mim_m3_1"
+RESISTOR_DEVICES = {"high_po": "sky130_fd_pr__res_high_po", "xhigh_po": "sky130_fd_pr__res_xhigh_po"}
+
+
+# ----------------------------------------------------------------------------
 # Layers
 # ----------------------------------------------------------------------------
 
