@@ -97,9 +97,12 @@ The only sign-off run cited is ``make views KIT=sky130 && signoff run signoff/ce
        model carries the sheet corner and temperature coefficients of each resistor, low-TC resistors (rppd
        on SG13G2) are used for Rb, R1 and R2 where area allows, and the rows named in that section are also
        checked at ss_cold with the reduced bias.
-     - Not built yet. The hand model and the dc and mismatch benches at all corners are pending
-       (``figlio:plan:gmid_and_hand_model``, ``ldo_sky130:spec:quiescent``,
-       ``ldo_sky130:spec:quiescent_mismatch``, ``ldo_sg13g2:*``).
+     - Partly covered. The hand model (figlio.design.ldo) sizes the bias and the divider with each
+       resistor's sheet corner and temperature terms from the kit files, and finds the worst corner in
+       either order of the corners (tests/test_design.py). The terms are compared with ngspice in
+       tests/test_passives.py, where xhigh_po on SKY130 is a listed miss because ngspice applies no
+       temperature coefficient to it. The dc and mismatch benches at all corners are not built yet
+       (``ldo_sky130:spec:quiescent``, ``ldo_sky130:spec:quiescent_mismatch``, ``ldo_sg13g2:*``).
    * - R9, OTA A fires too late at 0 pF
      - At 0 pF, VIN 2.7 V and ss_cold, a skew of 12 to 19 mV and an input swing of 6 to 18 mV at FB,
        scaled up by VOUT/FB, put the trip point near 100 mV at VOUT before MGPD moves G.
@@ -110,8 +113,9 @@ The only sign-off run cited is ``make views KIT=sky130 && signoff run signoff/ce
        section 2.2.
      - Partly covered. The input pair of the EA (figlio_inpair) is judged at the new common mode of 0.9 V by
        the inpair_offset row of signoff/cells_sky130.toml (benches/sky130/inpair_offset.sp, 40 fixed-seed
-       samples), which is part of the SIGNOFF PASS at 71a01f2. OTA A, the load_step bench at 0 pF and the
-       mismatch bench are not built yet (``ldo_sky130:spec:undershoot``,
+       samples), which is part of the SIGNOFF PASS at 71a01f2. The hand model computes the first 200 ns of
+       droop at 0 pF and the trip points (doc/hand_model.md, section 6). OTA A, the load_step bench at 0 pF
+       and the mismatch bench are not built yet (``ldo_sky130:spec:undershoot``,
        ``ldo_sky130:spec:quiescent_mismatch``, ``figlio:review:trip_point_budget``).
    * - R10, make views wrote no GDS
      - On a clean clone, and in the guard_ring_deleted fault whose build step is make views, no GDS was
@@ -139,7 +143,8 @@ The only sign-off run cited is ``make views KIT=sky130 && signoff run signoff/ce
        ``signoff sim CONFIG BENCH --schematic --corner C`` at tt and at the two corners that the hand model
        ranks worst, and reads spec/values.csv. sizing.json is written only when all binding rows hold
        there. The batch runner of the project serves the gm/ID sweeps only.
-     - Not built yet (``figlio:plan:gmid_and_hand_model``). The hand sizing of the first cells
+     - The gm/ID sweeps use the project's batch runner (figlio.gmid.runner) and nothing else. The optimiser
+       is not built yet (``figlio:plan:optimiser``). The hand sizing of the first cells
        (``make cells KIT=sky130``) runs no simulation and judges no row, and its cells are judged by
        signoff/cells_sky130.toml alone.
    * - R12, sizing pass and full run in one issue
@@ -173,7 +178,9 @@ requirements in the datasheet of figlio_ldo, section 5.
      - The trip point of each fast OTA at FB is derived from the combined offset of the EA and the OTA at
        3 sigma plus the load-regulation drop at 10 mA. A mismatch run at 10 mA must show all four
        enhancement devices off.
-     - Not built yet (``figlio:review:trip_point_budget``).
+     - Not built yet (``figlio:review:trip_point_budget``). The hand model gives trip points of 17.73 mV
+       at FB on SKY130 and 20.23 mV on SG13G2 for offsets of 3 mV sigma each, above the plan's budgets of
+       10 and 15 mV (doc/hand_model.md, section 6).
    * - Latch at power-up
      - The start latch is set only on the rising edge of EN. When VIN rises with EN already high, or comes
        back after a brown-out, that edge can come before the latch has a supply, and the latch can then wake

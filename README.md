@@ -8,9 +8,10 @@ figlio_vinpad is the VIN pad with its RC-triggered rail clamp. The tool is the P
 
 The first two cells of figlio_ldo are built on SKY130. figlio_pass is the pass device M0, and figlio_inpair is the
 PMOS input pair M1/M2 of the error amplifier in a common-centroid pattern. Both are drawn with klayout.db through
-the project's own device primitives, and their hand sizing is described in doc/cells.md. The rest of figlio_ldo,
-figlio_vinpad and the SG13G2 kit are not built yet. Every row, cell and fault that is still open is listed in
-signoff/pending, which CI prints.
+the project's own device primitives, and their hand sizing is described in doc/cells.md. The gm/ID tables of the
+high-voltage devices of SKY130 and SG13G2, the hand model of figlio_ldo and the letter's transient figure of merit
+are described in doc/hand_model.md. The rest of figlio_ldo, its optimiser, figlio_vinpad and the SG13G2 layouts are
+not built yet. Every row, cell and fault that is still open is listed in signoff/pending, which CI prints.
 
 ## 2. Commands
 
@@ -18,14 +19,26 @@ The two main commands are given below.
 
 | command | what it does |
 |---|---|
-| `make ldo KIT=sky130` | makes .venv with the packages below, writes every netlist and layout, and runs signoff on every SKY130 configuration |
+| `make ldo KIT=sky130` | makes .venv with the packages below, builds the gm/ID tables, writes every netlist and layout, and runs signoff on every SKY130 configuration |
 | `make test` | runs pytest on the project's own code |
+
+The other commands are given below.
+
+| command | what it does |
+|---|---|
+| `make gmid KIT=sky130` (or sg13g2) | builds the gm/ID tables of all nine corners into build/gmid/KIT/, one ngspice process per corner, and prints the time of each |
+| `figlio gmid query --kit K --corner C --device nfet --l UM --vgs V --vds V --vsb V` | prints gm_id, id_w_ua_per_um, gm_gds, ft_hz, cgg_ff_per_um and vth_v of one bias point |
+| `figlio hand --kit K --corner C` | prints the hand model of figlio_ldo for designs/KIT/hand.toml, from the tables |
+| `figlio fom --letter` | prints the letter's transient figure of merit beside its recomputation |
+| `PYTHONPATH=src .venv/bin/python scripts/gmid_benchmark.py --kit sky130` | compares one sweep process per corner with one per L, and prints the ratio of their times |
+
+The tool is run as `PYTHONPATH=src .venv/bin/python -m figlio`, which is what the Makefile does.
 
 `make views KIT=sky130` rebuilds every netlist (designs/sky130/) and every GDS (build/sky130/gds/) from the
 committed sizing in designs/sky130/cells.json. It runs the tool from the tree it stands in, with PYTHONPATH=src and
 relative paths, because signoff plants each fault in a copy of the project. `make cells KIT=sky130` redoes the hand
 sizing and rewrites designs/sky130/cells.json. `.ci/run` installs what CI uses, runs the tests, rebuilds the views,
-checks that the committed netlists equal the rebuilt ones, runs signoff on every configuration in signoff/, prints
+checks that the committed netlists equal the rebuilt ones, builds the gm/ID tables of both kits, runs signoff on every configuration in signoff/, prints
 signoff/pending and prints the time of each stage.
 
 ## 3. Tools
@@ -49,8 +62,11 @@ The folders are listed below.
 |---|---|
 | src/figlio/kits | device names, model lines of each corner, layers and design rules (kit facts live only here) |
 | src/figlio/layout | klayout.db primitives (MOS row, guard ring, via stack) and the floorplans of the cells |
-| src/figlio/design | hand equations and the hand sizing of the cells |
-| designs/KIT | the committed sizing and the netlists generated from it |
+| src/figlio/gmid | gm/ID sweeps, the batch runner of ngspice and the lookup |
+| src/figlio/design | hand equations of figlio_ldo and the hand sizing of the cells |
+| templates | Jinja2 sources of generated decks |
+| scripts | the benchmark of the gm/ID sweep |
+| designs/KIT | the committed sizing, the starting point of the hand model and the netlists generated from them |
 | benches/KIT | ngspice testbenches that signoff runs |
 | signoff | configurations, the locked specification copies, the project's own limits and the pending list |
 | doc | the datasheets of the first cells and of the planned figlio_ldo, and the table of design review findings |
