@@ -3,7 +3,6 @@
 # ============================================================================
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,6 +10,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from figlio import FiglioError
+from figlio.design.cells import read_spec
 from figlio.design.loop import Loop, cases, feedback_factor, worst_case
 from figlio.design.ota import non_negative, number, positive
 
@@ -436,12 +436,7 @@ class Limits:
 def limits(kit, spec_path):
     """Corners and the bounds the hand model needs from a locked limits file."""
     path = Path(spec_path)
-    if not path.is_file():
-        raise FiglioError(f"specification {path} is missing")
-    try:
-        spec = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise FiglioError(f"specification {path} is garbled: {error}") from None
+    spec = read_spec(path)
 
     corners = []
     for corner in spec.get("corner", []):
