@@ -10,7 +10,7 @@ PACKAGES = numpy scipy jinja2 klayout matplotlib pytest
 PY := $(or $(wildcard $(VENV)/bin/python),$(PYTHON_EXE),python3)
 RUN := PYTHONPATH=src $(PY) -m figlio
 
-.PHONY: ldo venv gmid cells views layout test signoff clean
+.PHONY: ldo venv gmid cells views layout test test-primitives signoff clean
 
 ldo: venv gmid views signoff
 
@@ -32,6 +32,9 @@ layout:
 
 test:
 	PYTHONPATH=src $(PY) -m pytest -q tests
+
+test-primitives:
+	PYTHONPATH=src $(PY) -m pytest -q tests/test_primitives.py
 
 signoff:
 	signoff run signoff/cells_$(KIT).toml

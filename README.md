@@ -29,6 +29,7 @@ The other commands are given below.
 | `make gmid KIT=sky130` (or sg13g2) | builds the gm/ID tables of all nine corners into build/gmid/KIT/, one ngspice process per corner, and prints the time of each |
 | `figlio gmid query --kit K --corner C --device nfet --l UM --vgs V --vds V --vsb V` | prints gm_id, id_w_ua_per_um, gm_gds, ft_hz, cgg_ff_per_um and vth_v of one bias point |
 | `figlio hand --kit K --corner C` | prints the hand model of figlio_ldo for designs/KIT/hand.toml, from the tables |
+| `make test-primitives` | runs the geometry tests of the primitives alone, as the fault pair_laid_aabb of signoff/cells_sky130.toml does |
 | `figlio fom --letter` | prints the letter's transient figure of merit beside its recomputation |
 | `PYTHONPATH=src .venv/bin/python scripts/gmid_benchmark.py --kit sky130` | compares one sweep process per corner with one per L, and prints the ratio of their times |
 
