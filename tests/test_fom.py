@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from conftest import run_cli
+from conftest import ROOT, run_cli
 from figlio import FiglioError
 from figlio.fom import fom_fs
 
@@ -68,6 +68,23 @@ def hand(tmp_path, text):
 ])
 def test_hand_command_stops_on_bad_design(tmp_path, text, message):
     result = hand(tmp_path, text)
+    lines = result.stderr.strip().splitlines()
+    assert result.returncode == 1 and len(lines) == 1, result.stderr
+    assert message in lines[0]
+
+
+STARTING_POINT = (ROOT / "designs" / "sky130" / "hand.toml").read_text()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("vgs_v = 1.2", "vgs = 1.2", "missing bias_device.vgs_v, unknown bias_device.vgs"),
+    ("[bias_device]", "bias_device = 2.0\n[unused]", "missing bias_device, unknown unused"),
+    ("l_um  = 2.0", "l_um  = -2.0", "bias_device.l_um must be positive"),
+    ("bias_k           = 4.0", "bias_k           = 4.0\nbias_m = 1.0", "unknown bias_m"),
+])
+def test_hand_command_stops_on_a_changed_starting_point(tmp_path, old, new, message):
+    assert old in STARTING_POINT
+    result = hand(tmp_path, STARTING_POINT.replace(old, new))
     lines = result.stderr.strip().splitlines()
     assert result.returncode == 1 and len(lines) == 1, result.stderr
     assert message in lines[0]

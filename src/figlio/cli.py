@@ -66,29 +66,13 @@ def _gmid(args):
 
 
 def _hand(args):
-    import dataclasses
-    import tomllib
     from pathlib import Path
 
     from figlio.design import ldo
     from figlio.gmid.lookup import Lookup
 
     kit = kits.load(args.kit)
-    path = Path(args.design or f"designs/{kit.NAME}/hand.toml")
-    if not path.is_file():
-        raise FiglioError(f"hand-model design {path} is missing")
-    try:
-        entries = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise FiglioError(f"hand-model design {path} is garbled: {error}") from None
-    device = entries.pop("bias_device", None)
-    fields = {field.name for field in dataclasses.fields(ldo.Design)}
-    if set(entries) != fields or not isinstance(device, dict) or set(device) != {"l_um", "vgs_v"}:
-        missing = sorted(fields - set(entries)) + ([] if isinstance(device, dict) else ["bias_device"])
-        extra = sorted(set(entries) - fields)
-        raise FiglioError(f"hand-model design {path}: missing {', '.join(missing) or 'nothing'}, "
-                          f"unknown {', '.join(extra) or 'nothing'}")
-    design = ldo.Design(**entries)
+    design, device = ldo.read_design(args.design or f"designs/{kit.NAME}/hand.toml")
 
     bounds = ldo.limits(kit, Path("signoff") / f"ldo_{kit.NAME}.limits.toml")
     mu_cox = {}

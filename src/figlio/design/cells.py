@@ -3,10 +3,8 @@
 # ============================================================================
 
 import math
-import tomllib
-from pathlib import Path
 
-from figlio import FiglioError
+from figlio import FiglioError, read_toml
 from figlio.design.mos import drain_current, pair_offset_sigma
 
 # pass device operating point: VIN at its lowest, VOUT 1.8 V, G 0.3 V
@@ -26,14 +24,7 @@ PAIR_MARGIN   = 1.35
 
 
 def read_spec(path):
-    path = Path(path)
-    if not path.is_file():
-        raise FiglioError(f"specification {path} is missing")
-    try:
-        spec = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise FiglioError(f"specification {path} is garbled: {error}") from None
-    return spec
+    return read_toml(path, "specification")
 
 
 def _row(spec, name, path):

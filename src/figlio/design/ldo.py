@@ -2,6 +2,7 @@
 # design/ldo.py   Hand model of figlio_ldo
 # ============================================================================
 
+import dataclasses
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from figlio import FiglioError
+from figlio import FiglioError, read_toml
 from figlio.design.cells import read_spec
 from figlio.design.loop import Loop, cases, feedback_factor, worst_case
 from figlio.design.ota import non_negative, number, positive
@@ -487,6 +488,30 @@ class Design:
     bias_w_over_l:    float
     bias_k:           float
     bias_a:           float      # at the bias's corner of most current
+
+
+BIAS_DEVICE_KEYS = ("l_um", "vgs_v")
+
+
+def read_design(path):
+    """A hand-model design file: the Design and the bias device's bias point,
+    at which its mu Cox is read from the tables."""
+    entries = read_toml(path, "hand-model design")
+    device = entries.pop("bias_device", None)
+    fields = {field.name for field in dataclasses.fields(Design)}
+    missing = sorted(fields - set(entries))
+    extra = sorted(set(entries) - fields)
+    if not isinstance(device, dict):
+        missing.append("bias_device")
+    else:
+        missing += [f"bias_device.{key}" for key in BIAS_DEVICE_KEYS if key not in device]
+        extra += [f"bias_device.{key}" for key in sorted(device) if key not in BIAS_DEVICE_KEYS]
+    if missing or extra:
+        raise FiglioError(f"hand-model design {path}: missing {', '.join(missing) or 'nothing'}, "
+                          f"unknown {', '.join(extra) or 'nothing'}")
+    for key in BIAS_DEVICE_KEYS:
+        positive(f"bias_device.{key}", device[key])
+    return Design(**entries), device
 
 
 def _format(value):

@@ -57,7 +57,7 @@ OPVARS = {"gm": "gm", "gds": "gds", "cgg": "cgg", "vth": "vth"}
 
 def mismatch_avt(kind):
     """Threshold mismatch constant of one device (V um): sigma = A / sqrt(W L)."""
-    model = {"nfet": "sg13g2_hv_nmos", "pfet": "sg13g2_hv_pmos"}[device(kind).polarity + "fet"]
+    model = f"sg13g2_hv_{device(kind).polarity}mos"
     match = re.search(rf"^\.param {model}_delvto_mm\s*=\s*([-+0-9.eE]+)", _text("sg13g2_moshv_mismatch.lib"),
                       re.M)
     if not match:
