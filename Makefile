@@ -14,9 +14,12 @@ RUN := PYTHONPATH=src $(PY) -m figlio
 
 ldo: venv gmid views signoff
 
+# The package is installed too, so that .venv/bin/figlio works; every build
+# still runs the tool through $(RUN), from this tree.
 venv:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet $(PACKAGES)
+	$(VENV)/bin/pip install --quiet --no-deps -e .
 
 gmid:
 	$(RUN) gmid --kit $(KIT) --corner all

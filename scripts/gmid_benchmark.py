@@ -10,14 +10,26 @@ from pathlib import Path
 import numpy as np
 
 from figlio import FiglioError, kits
-from figlio.gmid.runner import run_jobs
-from figlio.gmid.sweep import KINDS, QUANTITIES, collect, job, kit_corners, lengths
+from figlio.gmid.runner import Job, run_jobs
+from figlio.gmid.sweep import QUANTITIES, collect, geometries, job, kit_corners
 
 # Each run lies within the simulator's relative tolerance of 1e-3 of the true
 # solution, so two runs may differ by twice that. Its absolute current
-# tolerance of 1 pA covers the leakage of a device that is off.
+# tolerance of 1 pA covers the leakage of a device that is off, and 1e-18 F
+# covers capacitances that are ten orders below the gate's.
 RELATIVE = 2e-3
-ABSOLUTE = {"id": 1e-12, "gm": 0.0, "gds": 0.0, "cgg": 0.0, "vth": 0.0}
+ABSOLUTE = {"id": 1e-12, "gm": 0.0, "gds": 0.0, "cgg": 1e-18, "cgd": 1e-18, "vth": 0.0}
+
+
+def model_load(kit, process, folder):
+    """A job that loads the corner's models and solves one operating point."""
+    folder.mkdir(parents=True, exist_ok=True)
+    env = kit.prepare(folder)
+    lines = ["* model load alone", *kit.model_lines(process), "vd d 0 1",
+             kit.instance("nfet", "xn", "d", "d", "0", "0", 5.0, 1.0),
+             ".control", "set num_threads=1", "op", ".endc", ".end", ""]
+    (folder / "load.sp").write_text("\n".join(lines))
+    return Job("load", folder, "load.sp", env)
 
 
 def main():
@@ -29,41 +41,42 @@ def main():
     kit = kits.load(args.kit)
     process, temp = kit_corners(kit)[args.corner]
     root = Path("build") / "gmid_benchmark" / kit.NAME / args.corner
-    grid = {kind: lengths(kit, kind) for kind in KINDS}
-    count = len(grid["nfet"])
-    if len(grid["pfet"]) != count:
-        raise FiglioError("both devices need the same number of lengths for a run per L")
+    chosen = geometries(kit)
+
+    # one model load alone
+    load, = run_jobs([model_load(kit, process, root / "load")], label="model load")
 
     # one process for the corner
     start = time.monotonic()
-    run_jobs([job(kit, args.corner, process, temp, root / "whole")], label="one process")
+    whole_job, = run_jobs([job(kit, args.corner, process, temp, root / "whole")], label="one process")
     whole = collect(kit, root / "whole")
     one_s = time.monotonic() - start
 
-    # one process per L, run one after another on one core
+    # one process per swept length and width, run one after another on one core
     start = time.monotonic()
-    split = {kind: {q: [] for q in QUANTITIES} for kind in KINDS}
-    singles = [{kind: (grid[kind][k],) for kind in KINDS} for k in range(count)]
-    jobs = [job(kit, args.corner, process, temp, root / f"l{k}", singles[k]) for k in range(count)]
+    jobs = [job(kit, args.corner, process, temp, root / f"{kind}{j}_{k}", [(kind, j, k, w, l)])
+            for kind, j, k, w, l in chosen]
     run_jobs(jobs, label="one per L")
-    for k, entry in enumerate(jobs):
-        part = collect(kit, entry.folder, singles[k])
-        for kind in KINDS:
-            for q in QUANTITIES:
-                split[kind][q].append(part[kind][q][0])
+    split = {}
+    for (kind, j, k, w, l), entry in zip(chosen, jobs):
+        part = collect(kit, entry.folder, [(kind, j, k, w, l)])
+        split[kind, j, k] = {q: part[kind, j][q][0] for q in QUANTITIES}
     per_l_s = time.monotonic() - start
 
     worst, outside = 0.0, 0
-    for kind in KINDS:
+    for kind, j, k, _, _ in chosen:
         for q in QUANTITIES:
-            a, b = whole[kind][q], np.stack(split[kind][q])
+            a, b = whole[kind, j][q][k], split[kind, j, k][q]
             difference = np.abs(a - b)
             outside += int(np.sum(difference > RELATIVE * np.abs(a) + ABSOLUTE[q]))
             above = np.abs(a) > 1e3 * ABSOLUTE[q]
-            worst = max(worst, float(np.max(difference[above] / np.abs(a[above]))))
+            if np.any(above):
+                worst = max(worst, float(np.max(difference[above] / np.abs(a[above]))))
     print(f"kit = {kit.NAME}")
     print(f"corner = {args.corner}")
-    print(f"lengths = {count}")
+    print(f"instances = {len(chosen)}")
+    print(f"model_load_s = {load.seconds:.1f}")
+    print(f"one_process_ngspice_s = {whole_job.seconds:.1f}")
     print(f"one_process_s = {one_s:.1f}")
     print(f"one_per_l_s = {per_l_s:.1f}")
     print(f"ratio = {per_l_s / one_s:.2f}")

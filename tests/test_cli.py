@@ -2,7 +2,11 @@
 # tests/test_cli.py   Command line stops with one clear line on bad input
 # ============================================================================
 
+import os
 import shutil
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -90,3 +94,18 @@ def test_good_sizing_writes_both_views(tmp_path):
 def test_bad_specification_stops(tmp_path, case, message):
     result = run_cli(["cells", "--kit", "sky130", "--spec", str(CASES / f"{case}.toml")], tmp_path)
     stops_with_one_line(result, message)
+
+
+# ----------------------------------------------------------------------------
+# Source tree
+# ----------------------------------------------------------------------------
+
+def test_a_copy_runs_its_own_source_beside_an_installed_package(tmp_path):
+    """A fault copy runs the tool with PYTHONPATH=src; the package that make venv
+    installs into .venv must not take its place."""
+    shutil.copytree(ROOT / "src", tmp_path / "src")
+    result = subprocess.run([sys.executable, "-c", "import figlio; print(figlio.__file__)"], cwd=tmp_path,
+                            env=dict(os.environ, PYTHONPATH="src"), capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert Path(result.stdout.strip()).resolve().is_relative_to(tmp_path.resolve())

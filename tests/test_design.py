@@ -24,16 +24,21 @@ class FakeTable:
     GM_ID  = [30.0, 24.0, 12.0, 6.0, 4.0, 3.0, 2.5]       # 1/V
     GM_GDS = [50.0, 50.0, 40.0, 30.0, 25.0, 20.0, 18.0]
     CGG    = [1.0, 1.2, 1.6, 2.0, 2.0, 2.0, 2.0]          # fF/um
+    CGD    = [0.3, 0.3, 0.3, 0.4, 0.5, 0.5, 0.5]          # fF/um
+    FINGER = 10.0
 
-    def point(self, device, l, vgs, vds, vsb):
+    def point(self, device, w, l, vgs, vds, vsb):
+        if w != self.FINGER:
+            raise FiglioError(f"the gm/ID tables hold no finger width of {w:g} um")
+
         def at(values):
             return float(np.interp(vgs, self.VGS, values))
         return {"gm_id": at(self.GM_ID), "id_w_ua_per_um": at(self.ID_W), "gm_gds": at(self.GM_GDS),
-                "ft_hz": 1e9, "cgg_ff_per_um": at(self.CGG), "vth_v": 0.8}
+                "ft_hz": 1e9, "cgg_ff_per_um": at(self.CGG), "cgd_ff_per_um": at(self.CGD), "vth_v": 0.8}
 
-    def width_for(self, device, current_a, gm_id, l, vds, vsb):
+    def width_for(self, device, current_a, gm_id, w, l, vds, vsb):
         vgs = float(np.interp(gm_id, self.GM_ID[::-1], self.VGS[::-1]))
-        return current_a / (self.point(device, l, vgs, vds, vsb)["id_w_ua_per_um"] * 1e-6)
+        return current_a / (self.point(device, w, l, vgs, vds, vsb)["id_w_ua_per_um"] * 1e-6)
 
 
 class FakeKit:
@@ -246,7 +251,7 @@ def test_worst_case_is_least_margin_in_either_order(order):
 # ----------------------------------------------------------------------------
 
 def test_pass_device_for_10_ma_at_2_7_v():
-    m0 = ldo.size_pass_device(FakeTable(), 1.8, gm_id=6.0, l_um=0.5)
+    m0 = ldo.size_pass_device(FakeTable(), 1.8, gm_id=6.0, finger_um=10.0, l_um=0.5)
     # gm/ID 6 sits at VSG 1.5 V and 20 uA/um: 10 mA / 20 uA/um = 500 um
     assert m0.width_um == pytest.approx(500.0, rel=1e-3)
     assert m0.vsg_v == pytest.approx(1.5, rel=1e-3)
@@ -254,10 +259,12 @@ def test_pass_device_for_10_ma_at_2_7_v():
     assert m0.gm_s == pytest.approx(6.0 * 10e-3, rel=1e-3)
     assert m0.gds_s == pytest.approx(60e-3 / 30, rel=1e-3)
     assert m0.c_gate_f == pytest.approx(2.0e-15 * 500, rel=1e-3)
+    assert m0.c_gd_f == pytest.approx(0.4e-15 * 500, rel=1e-3)
+    assert m0.finger_um == 10.0
 
 
 def test_pass_point_between_table_points():
-    point = ldo.pass_point(FakeTable(), 500.0, 6.25e-3, 0.5, 0.9, 2.4)
+    point = ldo.pass_point(FakeTable(), 500.0, 6.25e-3, 10.0, 0.5, 0.9, 2.4)
     # 12.5 uA/um lies halfway from VGS 1.0 to 1.5
     assert point.vsg_v == pytest.approx(1.25, rel=1e-3)
     assert point.gm_s == pytest.approx(9.0 * 6.25e-3, rel=1e-3)
@@ -269,33 +276,38 @@ def test_pass_point_between_table_points():
 def test_pass_device_vsg_against_gate_floor(floor, fits):
     # M0 needs VSG 1.5 V; VIN 2.7 V leaves 2.7 - floor
     if fits:
-        assert ldo.size_pass_device(FakeTable(), 1.8, 6.0, 0.5, gate_floor_v=floor).vsg_v == \
+        assert ldo.size_pass_device(FakeTable(), 1.8, 6.0, 10.0, 0.5, gate_floor_v=floor).vsg_v == \
             pytest.approx(1.5, rel=1e-3)
     else:
         with pytest.raises(FiglioError, match="carries less than 10 mA"):
-            ldo.size_pass_device(FakeTable(), 1.8, 6.0, 0.5, gate_floor_v=floor)
+            ldo.size_pass_device(FakeTable(), 1.8, 6.0, 10.0, 0.5, gate_floor_v=floor)
 
 
 class TableWithoutGain(FakeTable):
-    def point(self, device, l, vgs, vds, vsb):
-        point = super().point(device, l, vgs, vds, vsb)
+    def point(self, device, w, l, vgs, vds, vsb):
+        point = super().point(device, w, l, vgs, vds, vsb)
         del point["gm_gds"]
         return point
 
 
 def test_table_point_missing_a_figure_is_refused():
     with pytest.raises(FiglioError, match="lacks gm_gds"):
-        ldo.size_pass_device(TableWithoutGain(), 1.8, 6.0, 0.5)
+        ldo.size_pass_device(TableWithoutGain(), 1.8, 6.0, 10.0, 0.5)
 
 
 def test_table_without_width_lookup_is_refused():
     with pytest.raises(FiglioError, match="no method width_for"):
-        ldo.size_pass_device(object(), 1.8, 6.0, 0.5)
+        ldo.size_pass_device(object(), 1.8, 6.0, 10.0, 0.5)
+
+
+def test_pass_device_at_a_finger_width_the_table_lacks_is_refused():
+    with pytest.raises(FiglioError, match="no finger width of 7 um"):
+        ldo.size_pass_device(FakeTable(), 1.8, 6.0, 7.0, 0.5)
 
 
 def test_vout_above_vin_is_refused():
     with pytest.raises(FiglioError, match="no drop across M0"):
-        ldo.size_pass_device(FakeTable(), 2.8, 6.0, 0.5)
+        ldo.size_pass_device(FakeTable(), 2.8, 6.0, 10.0, 0.5)
 
 
 def test_mu_cox_from_a_strong_inversion_point():
@@ -573,8 +585,8 @@ def test_bad_limits_file_is_refused(kit, case, message):
 
 
 DESIGN = ldo.Design(
-    pass_gm_id=6.0, pass_l_um=0.5, ea_gm_s=50e-6, ea_r_ohm=20e6, ea_c_f=0.2e-12, ea_slew_a=5e-6,
-    ea_sigma_v=3e-3, fast_sigma_v=3e-3, fast_swing_v=5e-3, cc_f=5e-12, rc_ohm=8e3, c_par_f=2e-12,
+    pass_gm_id=6.0, pass_finger_um=10.0, pass_l_um=0.5, ea_gm_s=50e-6, ea_r_ohm=20e6, ea_c_f=0.2e-12,
+    ea_slew_a=5e-6, ea_sigma_v=3e-3, fast_sigma_v=3e-3, fast_swing_v=5e-3, cc_f=5e-12, rc_ohm=8e3, c_par_f=2e-12,
     divider_resistor="high_po", divider_a=20e-6, bias_resistor="high_po", bias_w_over_l=4.0,
     bias_k=4.0, bias_a=2.5e-6)
 

@@ -80,6 +80,8 @@ STARTING_POINT = (ROOT / "designs" / "sky130" / "hand.toml").read_text()
     ("vgs_v = 1.2", "vgs = 1.2", "missing bias_device.vgs_v, unknown bias_device.vgs"),
     ("[bias_device]", "bias_device = 2.0\n[unused]", "missing bias_device, unknown unused"),
     ("l_um  = 2.0", "l_um  = -2.0", "bias_device.l_um must be positive"),
+    ("w_um  = 5.0", "w_um  = 0.0", "bias_device.w_um must be positive"),
+    ("pass_finger_um   = 10.0\n", "", "missing pass_finger_um"),
     ("bias_k           = 4.0", "bias_k           = 4.0\nbias_m = 1.0", "unknown bias_m"),
 ])
 def test_hand_command_stops_on_a_changed_starting_point(tmp_path, old, new, message):

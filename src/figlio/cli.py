@@ -45,11 +45,12 @@ def _gmid(args):
     if args.action == "query":
         from figlio.gmid.lookup import ANSWERS, Lookup
 
-        missing = [name for name in ("corner", "device", "l", "vgs", "vds", "vsb")
+        missing = [name for name in ("corner", "device", "w", "l", "vgs", "vds", "vsb")
                    if getattr(args, name) is None]
         if missing:
             raise FiglioError(f"gmid query needs --{' --'.join(missing)}")
-        answers = Lookup.load(kit, args.corner).point(args.device, args.l, args.vgs, args.vds, args.vsb)
+        answers = Lookup.load(kit, args.corner).point(args.device, args.w, args.l, args.vgs, args.vds,
+                                                      args.vsb)
         for name in ANSWERS:
             print(f"{name} = {answers[name]:.6g}")
         return
@@ -77,8 +78,8 @@ def _hand(args):
     bounds = ldo.limits(kit, Path("signoff") / f"ldo_{kit.NAME}.limits.toml")
     mu_cox = {}
     for name, *_ in bounds.corners:
-        point = ldo.table_point(Lookup.load(kit, name), "nfet", device["l_um"], device["vgs_v"],
-                                device["vgs_v"])
+        point = ldo.table_point(Lookup.load(kit, name), "nfet", device["w_um"], device["l_um"],
+                                device["vgs_v"], device["vgs_v"])
         mu_cox[name] = ldo.mu_cox_from_point(point, device["l_um"])
     for line in ldo.report(kit, Lookup.load(kit, args.corner), args.corner, design, bounds, mu_cox):
         print(line)
@@ -126,7 +127,7 @@ def parser():
     gmid.add_argument("--corner")
     gmid.add_argument("--jobs", type=int)
     gmid.add_argument("--device", choices=["nfet", "pfet"])
-    for name in ("l", "vgs", "vds", "vsb"):
+    for name in ("w", "l", "vgs", "vds", "vsb"):
         gmid.add_argument(f"--{name}", type=_number)
     gmid.set_defaults(run=_gmid)
 

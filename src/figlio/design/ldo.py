@@ -39,19 +39,19 @@ SPLIT_A = {
 MIRRORED = ("error amplifier", "fast OTAs", "bias", "enable")
 QUIESCENT_TARGET_A = 54e-6
 
-POINT_KEYS = ("gm_id", "id_w_ua_per_um", "gm_gds", "ft_hz", "cgg_ff_per_um", "vth_v")
+POINT_KEYS = ("gm_id", "id_w_ua_per_um", "gm_gds", "ft_hz", "cgg_ff_per_um", "cgd_ff_per_um", "vth_v")
 
 
 # ----------------------------------------------------------------------------
 # gm/ID table access
 # ----------------------------------------------------------------------------
 
-def table_point(table, device, l_um, vgs_v, vds_v, vsb_v=0.0):
-    """One operating point of the lookup, checked for every figure the model reads.
-    Voltages are magnitudes, source-referred."""
+def table_point(table, device, w_um, l_um, vgs_v, vds_v, vsb_v=0.0):
+    """One operating point of the lookup for fingers w_um wide, checked for every
+    figure the model reads. Voltages are magnitudes, source-referred."""
     if not callable(getattr(table, "point", None)):
         raise FiglioError("gm/ID table has no method point")
-    point = table.point(device, l_um, vgs_v, vds_v, vsb_v)
+    point = table.point(device, w_um, l_um, vgs_v, vds_v, vsb_v)
     if not isinstance(point, dict):
         raise FiglioError(f"gm/ID table point of {device} is not a mapping: {point!r}")
     missing = [key for key in POINT_KEYS if key not in point]
@@ -60,11 +60,12 @@ def table_point(table, device, l_um, vgs_v, vds_v, vsb_v=0.0):
     return {key: number(f"gm/ID table {key}", point[key]) for key in POINT_KEYS}
 
 
-def table_width(table, device, current_a, gm_id, l_um, vds_v, vsb_v=0.0):
+def table_width(table, device, current_a, gm_id, w_um, l_um, vds_v, vsb_v=0.0):
+    """Total width (um) of fingers w_um wide for a current at a gm/ID."""
     if not callable(getattr(table, "width_for", None)):
         raise FiglioError("gm/ID table has no method width_for")
     return positive(f"gm/ID table width of {device}",
-                    table.width_for(device, current_a, gm_id, l_um, vds_v, vsb_v))
+                    table.width_for(device, current_a, gm_id, w_um, l_um, vds_v, vsb_v))
 
 
 def mu_cox_from_point(point, l_um):
@@ -81,6 +82,7 @@ def mu_cox_from_point(point, l_um):
 @dataclass(frozen=True)
 class PassPoint:
     width_um:  float
+    finger_um: float
     l_um:      float
     current_a: float
     vsg_v:     float
@@ -89,18 +91,21 @@ class PassPoint:
     gm_s:      float
     gds_s:     float
     c_gate_f:  float
+    c_gd_f:    float
     ft_hz:     float
 
 
-def pass_point(table, width_um, current_a, l_um, vsd_v, vsg_max_v, device="pfet"):
-    """M0 of a given width at a drain current (A): the VSG that carries it,
-    found by root finding on the table's current density, and its small signal."""
+def pass_point(table, width_um, current_a, finger_um, l_um, vsd_v, vsg_max_v, device="pfet"):
+    """M0 of a given width in fingers finger_um wide at a drain current (A): the
+    VSG that carries it, found by root finding on the table's current density,
+    and its small signal."""
     width   = positive("M0 width", width_um)
     current = positive("M0 current", current_a)
+    finger  = positive("M0 finger width", finger_um)
     top     = positive("highest VSG", vsg_max_v)
 
     def excess(vsg):
-        return table_point(table, device, l_um, vsg, vsd_v)["id_w_ua_per_um"] * width * 1e-6 - current
+        return table_point(table, device, finger, l_um, vsg, vsd_v)["id_w_ua_per_um"] * width * 1e-6 - current
 
     if excess(top) < 0:
         raise FiglioError(f"M0 of {width:.4g} um carries less than {current * 1e3:.4g} mA "
@@ -109,10 +114,11 @@ def pass_point(table, width_um, current_a, l_um, vsd_v, vsg_max_v, device="pfet"
         raise FiglioError(f"M0 of {width:.4g} um carries more than {current * 1e3:.4g} mA at VSG 0")
     vsg = brentq(excess, 0.0, top, xtol=1e-9)
 
-    point = table_point(table, device, l_um, vsg, vsd_v)
+    point = table_point(table, device, finger, l_um, vsg, vsd_v)
     gm = point["gm_id"] * current
     return PassPoint(
         width_um  = width,
+        finger_um = finger,
         l_um      = l_um,
         current_a = current,
         vsg_v     = vsg,
@@ -121,22 +127,26 @@ def pass_point(table, width_um, current_a, l_um, vsd_v, vsg_max_v, device="pfet"
         gm_s      = gm,
         gds_s     = gm / positive("gm/gds of M0", point["gm_gds"]),
         c_gate_f  = point["cgg_ff_per_um"] * width * 1e-15,
+        c_gd_f    = point["cgd_ff_per_um"] * width * 1e-15,
         ft_hz     = point["ft_hz"],
     )
 
 
-def size_pass_device(table, vout_v, gm_id, l_um, vin_v=VIN_MIN_V, current_a=LOAD_A,
+def size_pass_device(table, vout_v, gm_id, finger_um, l_um, vin_v=VIN_MIN_V, current_a=LOAD_A,
                      gate_floor_v=GATE_FLOOR_V):
-    """Width of M0 (um) that carries current_a (A) at gm/ID gm_id (1/V) with VIN
-    at its lowest, and its operating point there. The VSG it needs must fit
-    between VIN and the lowest gate voltage the EA reaches."""
+    """Width of M0 (um), in fingers finger_um wide, that carries current_a (A)
+    at gm/ID gm_id (1/V) with VIN at its lowest, and its operating point there.
+    The VSG it needs must fit between VIN and the lowest gate voltage the EA
+    reaches."""
     vin, vout = positive("VIN", vin_v), positive("VOUT", vout_v)
     if vout >= vin:
         raise FiglioError(f"VOUT {vout:g} V leaves no drop across M0 at VIN {vin:g} V")
     vsd = vin - vout
+    finger = positive("M0 finger width", finger_um)
     width = table_width(table, "pfet", positive("M0 current", current_a), positive("M0 gm/ID", gm_id),
-                        positive("M0 length", l_um), vsd)
-    return pass_point(table, width, current_a, l_um, vsd, vin - non_negative("gate floor", gate_floor_v))
+                        finger, positive("M0 length", l_um), vsd)
+    return pass_point(table, width, current_a, finger, l_um, vsd,
+                      vin - non_negative("gate floor", gate_floor_v))
 
 
 # ----------------------------------------------------------------------------
@@ -471,6 +481,7 @@ def limits(kit, spec_path):
 class Design:
     """The sizing choices the hand model is evaluated for, SI units."""
     pass_gm_id:       float      # 1/V at full load
+    pass_finger_um:   float
     pass_l_um:        float
     ea_gm_s:          float      # B gm of one input device
     ea_r_ohm:         float      # at G
@@ -490,7 +501,7 @@ class Design:
     bias_a:           float      # at the bias's corner of most current
 
 
-BIAS_DEVICE_KEYS = ("l_um", "vgs_v")
+BIAS_DEVICE_KEYS = ("w_um", "l_um", "vgs_v")
 
 
 def read_design(path):
@@ -539,11 +550,11 @@ def report(kit, table, corner, design, bounds, mu_cox_by_corner):
     lines = [("kit", kit.NAME), ("corner", corner)]
 
     # pass device at full load
-    m0 = size_pass_device(table, vout, design.pass_gm_id, design.pass_l_um)
+    m0 = size_pass_device(table, vout, design.pass_gm_id, design.pass_finger_um, design.pass_l_um)
     vsg_max = VIN_MIN_V - GATE_FLOOR_V
     lines += [("pass_width_um", m0.width_um), ("pass_vsg_v", m0.vsg_v),
               ("pass_gm_ms", m0.gm_s * 1e3), ("pass_gds_ms", m0.gds_s * 1e3),
-              ("pass_cgg_pf", m0.c_gate_f * 1e12)]
+              ("pass_cgg_pf", m0.c_gate_f * 1e12), ("pass_cgd_pf", m0.c_gd_f * 1e12)]
 
     # divider, sized where its resistance is least
     _, sheet = lowest_sheet(kit, design.divider_resistor, bounds.corners)
@@ -555,8 +566,8 @@ def report(kit, table, corner, design, bounds, mu_cox_by_corner):
               ("divider_ua", bleed_a * 1e6)]
 
     # loop gain at the four cases
-    idle = pass_point(table, m0.width_um, bleed_a, m0.l_um, m0.vsd_v, vsg_max)
-    full = pass_point(table, m0.width_um, LOAD_A + bleed_a, m0.l_um, m0.vsd_v, vsg_max)
+    idle = pass_point(table, m0.width_um, bleed_a, m0.finger_um, m0.l_um, m0.vsd_v, vsg_max)
+    full = pass_point(table, m0.width_um, LOAD_A + bleed_a, m0.finger_um, m0.l_um, m0.vsd_v, vsg_max)
     base = Loop(ea_gm_s=design.ea_gm_s, ea_r_ohm=design.ea_r_ohm, ea_c_f=design.ea_c_f,
                 pass_c_gate_f=m0.c_gate_f, vout_v=vout, r1_ohm=network.r1_ohm, r2_ohm=network.r2_ohm,
                 c_par_f=design.c_par_f, cc_f=design.cc_f, rc_ohm=design.rc_ohm)
@@ -596,14 +607,14 @@ def report(kit, table, corner, design, bounds, mu_cox_by_corner):
     # droop at 0 pF, with M0 at no load and at the load the window ends on
     start = next(case for case in found_cases if case.load_a == 0 and case.c_load_f == 0)
     reached = LOAD_A * WINDOW_S / EDGE_S
-    late = pass_point(table, m0.width_um, reached + bleed_a, m0.l_um, m0.vsd_v, vsg_max)
+    late = pass_point(table, m0.width_um, reached + bleed_a, m0.finger_um, m0.l_um, m0.vsd_v, vsg_max)
     end, = cases(base, {reached: (late.gm_s, late.gds_s)}, loads_a=(reached,), caps_f=(0.0,))
     sag = droop(end.exact.unity_hz, end.two_pole.nondominant_hz, design.c_par_f)
     sag_idle = droop(start.exact.unity_hz, start.two_pole.nondominant_hz, design.c_par_f)
     slew = slew_time(full.vsg_v - idle.vsg_v, design.ea_c_f + m0.c_gate_f, design.cc_f, design.ea_slew_a)
     delay = 1 / (2 * math.pi * start.exact.unity_hz)
     charge = deficit_charge(LOAD_A, EDGE_S, delay, slew)
-    density = table_point(table, "pfet", m0.l_um, VIN_MIN_V, m0.vsd_v)["id_w_ua_per_um"]
+    density = table_point(table, "pfet", m0.finger_um, m0.l_um, VIN_MIN_V, m0.vsd_v)["id_w_ua_per_um"]
     mpu = injector(charge, EDGE_S, m0.width_um, density)
     lines += [("droop_200ns_mv", sag.end_v * 1e3), ("droop_idle_200ns_mv", sag_idle.end_v * 1e3),
               ("droop_open_200ns_mv", sag.open_end_v * 1e3), ("droop_settled_mv", sag.settled_v * 1e3),

@@ -14,30 +14,59 @@ from scipy.optimize import brentq
 from figlio import FiglioError
 from figlio.gmid.sweep import KINDS, QUANTITIES, table_path
 
-# Currents, conductances and capacitance are interpolated as logarithms. Over
-# VSB, VDS and VGS a local cubic through the four nearest nodes is used. The
-# kit's model bins change at fixed lengths, so a spline across L would ring:
-# between two swept lengths the values are joined linearly in log L.
+# Currents, conductances and cgg are interpolated as logarithms, cgd and vth
+# as they are. Over VSB, VDS and VGS a local cubic through the four nearest
+# nodes is used, and over L a cubic in log L through the four nearest nodes of
+# the query's own model bin, so no value is joined across a bin edge.
 LOGARITHMIC = {"id", "gm", "gds", "cgg"}
 FLOOR       = 1e-30
-ANSWERS     = ("gm_id", "id_w_ua_per_um", "gm_gds", "ft_hz", "cgg_ff_per_um", "vth_v")
+WIDTH_TOL   = 1e-6
+
+# ngspice takes a length up to 1 nm past a bin edge into the bin below
+EDGE_UM     = 1e-3
+ANSWERS     = ("gm_id", "id_w_ua_per_um", "gm_gds", "ft_hz", "cgg_ff_per_um", "cgd_ff_per_um", "vth_v")
 
 
-def _weights(nodes, x):
-    """Start index and Lagrange weights of the four nodes nearest to x."""
+def _weights(nodes, x, count=4):
+    """Start index and Lagrange weights of the count nodes nearest to x."""
     i = int(np.searchsorted(nodes, x, side="right")) - 1
-    start = min(max(i - 1, 0), len(nodes) - 4)
-    span = nodes[start:start + 4]
-    weights = np.ones(4)
-    for j in range(4):
-        for m in range(4):
+    start = min(max(i - (count - 1) // 2, 0), len(nodes) - count)
+    span = nodes[start:start + count]
+    weights = np.ones(count)
+    for j in range(count):
+        for m in range(count):
             if m != j:
                 weights[j] *= (x - span[m]) / (span[j] - span[m])
     return start, weights
 
 
+class _Width:
+    """The lengths, model bins and value planes of one device at one finger width.
+    A bin (lmin, lmax) holds lmin < l <= lmax, the first one its lmin as well."""
+
+    def __init__(self, lengths, bins, planes):
+        self.lengths = lengths
+        self.bins    = bins
+        self.planes  = planes
+        self.highs   = np.array([high for _, high in bins])
+        self.owner   = np.array([self.bin_of(l) for l in lengths])
+
+    def bin_of(self, l):
+        """Index of the bin that holds l, or -1 outside every bin."""
+        if l < self.bins[0][0] - 1e-9:
+            return -1
+        b = int(np.searchsorted(self.highs, l - EDGE_UM, side="left"))
+        return b if b < len(self.bins) else -1
+
+    def bin_nodes(self, l):
+        """Indices of the swept lengths in the bin that holds l, or None."""
+        b = self.bin_of(l)
+        return None if b < 0 else np.nonzero(self.owner == b)[0]
+
+
 class Lookup:
-    """One corner's table: quantities per um of width of a single-finger device."""
+    """One corner's table: quantities per um of width of single-finger devices
+    at each finger width the tables hold."""
 
     def __init__(self, path):
         path = Path(path)
@@ -51,28 +80,47 @@ class Lookup:
             raise FiglioError(f"gm/ID table {path} is garbled: {error}") from None
         self.path = path
         try:
-            self.kit     = str(arrays["kit"])
-            self.corner  = str(arrays["corner"])
-            self.temp    = float(arrays["temp"])
-            self.w_um    = float(arrays["w_um"])
-            axes         = [arrays["vsb"], arrays["vds"], arrays["vgs"]]
-            self.lengths = {kind: arrays[f"{kind}_l"] for kind in KINDS}
-            raw          = {kind: {q: arrays[f"{kind}_{q}"] for q in QUANTITIES} for kind in KINDS}
+            self.kit    = str(arrays["kit"])
+            self.corner = str(arrays["corner"])
+            self.temp   = float(arrays["temp"])
+            self.widths = tuple(float(w) for w in arrays["widths"])
+            self.axes   = {"vsb": arrays["vsb"], "vds": arrays["vds"], "vgs": arrays["vgs"]}
+            stored = {(kind, j): (arrays[f"{kind}_w{j}_l"], arrays[f"{kind}_w{j}_bins"],
+                                  {q: arrays[f"{kind}_w{j}_{q}"] for q in QUANTITIES})
+                      for kind in KINDS for j in range(len(self.widths))}
         except KeyError as error:
             raise FiglioError(f"gm/ID table {path} has no array {error}") from None
-        self.axes = {"vsb": axes[0], "vds": axes[1], "vgs": axes[2]}
-        self._planes = {}
-        for kind in KINDS:
-            shape = (len(self.lengths[kind]), *(len(a) for a in axes))
-            for q, values in raw[kind].items():
+        except (TypeError, ValueError) as error:
+            raise FiglioError(f"gm/ID table {path} is garbled: {error}") from None
+
+        for name, values in self.axes.items():
+            if values.ndim != 1 or len(values) < 4 or not np.all(np.diff(values) > 0):
+                raise FiglioError(f"gm/ID table {path}: axis {name} is not rising with four nodes or more")
+        self._widths = {}
+        for (kind, j), (lengths, bins, raw) in stored.items():
+            label = f"{kind}_w{j}"
+            if lengths.ndim != 1 or not np.all(np.diff(lengths) > 0):
+                raise FiglioError(f"gm/ID table {path}: {label}_l is not rising")
+            if bins.ndim != 2 or bins.shape[1] != 2 or len(bins) == 0:
+                raise FiglioError(f"gm/ID table {path}: {label}_bins is not a list of (lmin, lmax)")
+            planes = {}
+            shape = (len(lengths), *(len(self.axes[a]) for a in ("vsb", "vds", "vgs")))
+            for q, values in raw.items():
                 if values.shape != shape:
-                    raise FiglioError(f"gm/ID table {path}: {kind}_{q} does not fit its axes")
+                    raise FiglioError(f"gm/ID table {path}: {label}_{q} does not fit its axes")
                 if not np.all(np.isfinite(values)):
-                    raise FiglioError(f"gm/ID table {path}: {kind}_{q} holds a value that is not finite")
+                    raise FiglioError(f"gm/ID table {path}: {label}_{q} holds a value that is not finite")
                 values = values.astype(float)
-                if q in LOGARITHMIC:
-                    values = np.log(np.maximum(values, FLOOR))
-                self._planes[kind, q] = values
+                planes[q] = np.log(np.maximum(values, FLOOR)) if q in LOGARITHMIC else values
+            entry = _Width(lengths.astype(float), [tuple(map(float, b)) for b in bins], planes)
+            if not np.all(np.diff(entry.highs) > 0) or np.any(entry.owner < 0):
+                raise FiglioError(f"gm/ID table {path}: {label}_bins do not hold every length")
+            for b, (low, high) in enumerate(entry.bins):
+                count = int(np.sum(entry.owner == b))
+                if count < 4:
+                    raise FiglioError(f"gm/ID table {path}: {label} holds {count} lengths in the "
+                                      f"bin {low:g} to {high:g} um, fewer than four")
+            self._widths[kind, j] = entry
 
     @classmethod
     def load(cls, kit, corner):
@@ -82,30 +130,47 @@ class Lookup:
     # Raw quantities
     # ------------------------------------------------------------------------
 
-    def _check(self, device, l, vgs, vds, vsb):
+    def _width(self, device, w):
         if device not in KINDS:
             raise FiglioError(f"device '{device}' is neither {' nor '.join(KINDS)}")
-        ranges = {"l": self.lengths[device], "vgs": self.axes["vgs"], "vds": self.axes["vds"],
-                  "vsb": self.axes["vsb"]}
-        for name, value in (("l", l), ("vgs", vgs), ("vds", vds), ("vsb", vsb)):
-            low, high = float(ranges[name][0]), float(ranges[name][-1])
-            if not (isinstance(value, (int, float)) and math.isfinite(value)) or not low <= value <= high:
-                raise FiglioError(f"{name} = {value} lies outside the table's {low:g} to {high:g}")
+        if isinstance(w, bool) or not isinstance(w, (int, float)) or not math.isfinite(w):
+            raise FiglioError(f"finger width {w!r} is not a number")
+        for j, held in enumerate(self.widths):
+            if abs(w - held) <= WIDTH_TOL:
+                return self._widths[device, j]
+        raise FiglioError(f"the gm/ID tables hold no finger width of {w:g} um (they hold "
+                          f"{', '.join(f'{held:g}' for held in self.widths)} um)")
 
-    def raw(self, device, l, vgs, vds, vsb):
-        """id (A), gm (S), gds (S), cgg (F) and vth (V) of the swept width."""
-        self._check(device, l, vgs, vds, vsb)
-        lengths = self.lengths[device]
-        k = min(int(np.searchsorted(lengths, l, side="right")) - 1, len(lengths) - 2)
-        share = (math.log(l) - math.log(lengths[k])) / (math.log(lengths[k + 1]) - math.log(lengths[k]))
+    def _check(self, entry, l, vgs, vds, vsb):
+        ranges = {"vgs": self.axes["vgs"], "vds": self.axes["vds"], "vsb": self.axes["vsb"]}
+        for name, value in (("l", l), ("vgs", vgs), ("vds", vds), ("vsb", vsb)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise FiglioError(f"{name} = {value!r} is not a number")
+        for name, value in (("vgs", vgs), ("vds", vds), ("vsb", vsb)):
+            low, high = float(ranges[name][0]), float(ranges[name][-1])
+            if not low <= value <= high:
+                raise FiglioError(f"{name} = {value} lies outside the table's {low:g} to {high:g}")
+        inside = entry.bin_nodes(l)
+        if inside is None:
+            raise FiglioError(f"l = {l} lies outside the table's {entry.lengths[0]:g} to "
+                              f"{entry.lengths[-1]:g}")
+        return inside
+
+    def raw(self, device, w, l, vgs, vds, vsb):
+        """id (A), gm (S), gds (S), cgg (F), cgd (F) and vth (V) of one finger."""
+        entry = self._width(device, w)
+        inside = self._check(entry, l, vgs, vds, vsb)
+        logs = np.log(entry.lengths[inside])
+        first, along = _weights(logs, math.log(l))
+        rows = inside[first:first + 4]
         (a, wa), (b, wb), (c, wc) = (_weights(self.axes[name], value) for name, value in
                                      (("vsb", vsb), ("vds", vds), ("vgs", vgs)))
-        weights = wa[:, None, None] * wb[None, :, None] * wc[None, None, :]
+        weights = along[:, None, None, None] * wa[None, :, None, None] \
+            * wb[None, None, :, None] * wc[None, None, None, :]
         values = {}
         for q in QUANTITIES:
-            cube = self._planes[device, q][k:k + 2, a:a + 4, b:b + 4, c:c + 4]
-            low, high = (float(np.sum(cube[n] * weights)) for n in (0, 1))
-            value = low + share * (high - low)
+            cube = entry.planes[q][rows[0]:rows[-1] + 1, a:a + 4, b:b + 4, c:c + 4]
+            value = float(np.sum(cube * weights))
             values[q] = math.exp(value) if q in LOGARITHMIC else value
         return values
 
@@ -113,35 +178,36 @@ class Lookup:
     # Sizing questions
     # ------------------------------------------------------------------------
 
-    def point(self, device, l, vgs, vds, vsb):
-        """The answers of one bias point, per um of width."""
-        raw = self.raw(device, l, vgs, vds, vsb)
+    def point(self, device, w, l, vgs, vds, vsb):
+        """The answers of one bias point, per um of width of a finger w um wide."""
+        raw = self.raw(device, w, l, vgs, vds, vsb)
         return {
             "gm_id":          raw["gm"] / raw["id"],
-            "id_w_ua_per_um": raw["id"] / self.w_um * 1e6,
+            "id_w_ua_per_um": raw["id"] / w * 1e6,
             "gm_gds":         raw["gm"] / raw["gds"],
             "ft_hz":          raw["gm"] / (2 * math.pi * raw["cgg"]),
-            "cgg_ff_per_um":  raw["cgg"] / self.w_um * 1e15,
+            "cgg_ff_per_um":  raw["cgg"] / w * 1e15,
+            "cgd_ff_per_um":  raw["cgd"] / w * 1e15,
             "vth_v":          raw["vth"],
         }
 
-    def vgs_for_gm_id(self, device, gm_id, l, vds, vsb):
+    def vgs_for_gm_id(self, device, gm_id, w, l, vds, vsb):
         """The gate-source voltage at which the device runs at a given gm/ID."""
         # gm/ID falls from its subthreshold peak towards strong inversion; below
         # the peak, junction leakage takes over the drain current
         grid = self.axes["vgs"]
-        curve = [self.point(device, l, float(v), vds, vsb)["gm_id"] for v in grid]
+        curve = [self.point(device, w, l, float(v), vds, vsb)["gm_id"] for v in grid]
         low, high = float(grid[int(np.argmax(curve))]), float(grid[-1])
-        below = self.point(device, l, low, vds, vsb)["gm_id"] - gm_id
-        above = self.point(device, l, high, vds, vsb)["gm_id"] - gm_id
+        below = self.point(device, w, l, low, vds, vsb)["gm_id"] - gm_id
+        above = self.point(device, w, l, high, vds, vsb)["gm_id"] - gm_id
         if below * above > 0:
             raise FiglioError(f"gm/ID {gm_id} of {device} at L {l} um is outside the table's range")
-        return brentq(lambda v: self.point(device, l, v, vds, vsb)["gm_id"] - gm_id, low, high,
+        return brentq(lambda v: self.point(device, w, l, v, vds, vsb)["gm_id"] - gm_id, low, high,
                       xtol=1e-5)
 
-    def width_for(self, device, current_a, gm_id, l, vds, vsb):
-        """Width (um) that carries a current at a given gm/ID."""
+    def width_for(self, device, current_a, gm_id, w, l, vds, vsb):
+        """Total width (um) of fingers w um wide that carries a current at a given gm/ID."""
         if current_a <= 0:
             raise FiglioError(f"a current of {current_a} A needs no device")
-        vgs = self.vgs_for_gm_id(device, gm_id, l, vds, vsb)
-        return current_a * 1e6 / self.point(device, l, vgs, vds, vsb)["id_w_ua_per_um"]
+        vgs = self.vgs_for_gm_id(device, gm_id, w, l, vds, vsb)
+        return current_a * 1e6 / self.point(device, w, l, vgs, vds, vsb)["id_w_ua_per_um"]

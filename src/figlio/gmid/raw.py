@@ -10,7 +10,8 @@ from figlio import FiglioError
 
 
 def read_raw(path):
-    """The vectors of the one real plot in a binary raw file, by name."""
+    """The vectors of the one plot in a binary raw file, by name; a complex
+    plot (an AC analysis) gives complex vectors."""
     path = Path(path)
     if not path.is_file():
         raise FiglioError(f"raw file {path} is missing")
@@ -37,13 +38,13 @@ def read_raw(path):
         count, points = int(fields["No. Variables"]), int(fields["No. Points"])
     except (KeyError, ValueError):
         raise FiglioError(f"raw file {path} has no variable or point count") from None
-    if "complex" in fields.get("Flags", ""):
-        raise FiglioError(f"raw file {path} holds a complex plot")
+    width = 2 if "complex" in fields.get("Flags", "") else 1
     if len(names) != count:
         raise FiglioError(f"raw file {path} lists {len(names)} of {count} variables")
 
     body = data[marker + len(b"Binary:\n"):]
-    if len(body) != 8 * count * points:
+    if len(body) != 8 * width * count * points:
         raise FiglioError(f"raw file {path} is cut short")
-    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count, width)
+    values = values[..., 0] + 1j * values[..., 1] if width == 2 else values[..., 0]
     return {name.lower(): values[:, k].copy() for k, name in enumerate(names)}

@@ -12,6 +12,7 @@ from figlio.kits import pdk_root
 
 NAME = "sg13g2"
 PDK  = "ihp-sg13g2"
+GRID = 0.005
 
 
 # ----------------------------------------------------------------------------
@@ -40,6 +41,15 @@ def device(kind):
     return DEVICES[kind]
 
 
+def length_bins(kind, w):
+    """PSP scales with geometry and has no bins: one bin over the device's
+    lengths (um), as (lmin, lmax)."""
+    dev = device(kind)
+    if w < dev.wmin:
+        raise FiglioError(f"{dev.model} is narrower than its least width {dev.wmin} um")
+    return ((dev.lmin, dev.lmax),)
+
+
 def instance(kind, name, d, g, s, b, w, l):
     """One single-finger device line; w and l in um."""
     return f"{name} {d} {g} {s} {b} {device(kind).model} w={w:g}u l={l:g}u ng=1"
@@ -52,7 +62,10 @@ def opvar(kind, name, quantity):
 
 
 # PSP names of the quantities that the gm/ID sweep saves
-OPVARS = {"gm": "gm", "gds": "gds", "cgg": "cgg", "vth": "vth"}
+OPVARS = {"gm": "gm", "gds": "gds", "cgg": "cgg", "cgd": "cgd", "vth": "vth"}
+
+# PSP reports cgd as -dQg/dVd, a capacitance of its own sign
+CGD_SIGN = 1.0
 
 
 def mismatch_avt(kind):

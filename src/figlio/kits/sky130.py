@@ -114,19 +114,49 @@ def _cards(card):
     return tuple(bins)
 
 
+# ngspice takes a length or width on a bin edge, or up to 1 nm past it, into
+# the bin below the edge: at ff and 125 C an nfet of 5 um simulates with the
+# card that ends at L = 1 um up to L = 1.0009 um and with the next from 1.0011 um.
+EDGE_M = 1e-9
+
+
+def _holds(low, high, value):
+    return low - EDGE_M < value < high + EDGE_M
+
+
 def card(kind, w, l):
-    """The bin of a device's model card at a finger width and length (um),
-    with its length, width and area terms folded in."""
+    """The bin of a device's model card at a finger width and length (um), as
+    ngspice selects it, with its length, width and area terms folded in."""
     dev = device(kind)
     wm, lm = w * 1e-6, l * 1e-6
-    for entry in _cards(dev.card):
-        if entry["lmin"] <= lm < entry["lmax"] and entry["wmin"] <= wm < entry["wmax"]:
-            folded = dict(entry)
-            for key in entry:
-                terms = (("l", 1 / lm), ("w", 1 / wm), ("p", 1 / (lm * wm)))
-                folded[key] = entry[key] + sum(entry.get(p + key, 0.0) * f for p, f in terms)
-            return folded
-    raise FiglioError(f"no {dev.card} bin covers w = {w} um, l = {l} um")
+    found = [entry for entry in _cards(dev.card)
+             if _holds(entry["lmin"], entry["lmax"], lm) and _holds(entry["wmin"], entry["wmax"], wm)]
+    if not found:
+        raise FiglioError(f"no {dev.card} bin covers w = {w} um, l = {l} um")
+    entry = min(found, key=lambda bin_: (bin_["lmin"], bin_["wmin"]))
+    folded = dict(entry)
+    for key in entry:
+        terms = (("l", 1 / lm), ("w", 1 / wm), ("p", 1 / (lm * wm)))
+        folded[key] = entry[key] + sum(entry.get(p + key, 0.0) * f for p, f in terms)
+    return folded
+
+
+def length_bins(kind, w):
+    """The model bins in L (um) of a device at one finger width, as (lmin, lmax)
+    pairs in rising order. A length on an edge belongs to the bin below it, so
+    a bin holds lmin < l <= lmax, and the first one its lmin as well."""
+    dev = device(kind)
+    wm = w * 1e-6
+    chosen = [entry for entry in _cards(dev.card) if _holds(entry["wmin"], entry["wmax"], wm)]
+    lowest = min(entry["wmin"] for entry in chosen) if chosen else None
+    bins = sorted({(round(entry["lmin"] * 1e6, 6), round(entry["lmax"] * 1e6, 6))
+                   for entry in chosen if entry["wmin"] == lowest})
+    if not bins:
+        raise FiglioError(f"no {dev.card} bin covers w = {w} um")
+    for (_, high), (low, _) in zip(bins, bins[1:]):
+        if abs(high - low) > 1e-9:
+            raise FiglioError(f"the {dev.card} bins at w = {w} um leave a gap or overlap at l = {high} um")
+    return tuple(bins)
 
 
 @lru_cache(maxsize=None)
@@ -177,7 +207,10 @@ def opvar(kind, name, quantity):
 
 
 # BSIM4 names of the quantities that the gm/ID sweep saves
-OPVARS = {"gm": "gm", "gds": "gds", "cgg": "cgg", "vth": "vth"}
+OPVARS = {"gm": "gm", "gds": "gds", "cgg": "cgg", "cgd": "cgd", "vth": "vth"}
+
+# BSIM4 reports cgd as dQg/dVd, so the gate-drain capacitance is its negative
+CGD_SIGN = -1.0
 
 
 def prepare(folder):

@@ -19,7 +19,7 @@ The two main commands are given below.
 
 | command | what it does |
 |---|---|
-| `make ldo KIT=sky130` | makes .venv with the packages below, builds the gm/ID tables, writes every netlist and layout, and runs signoff on every SKY130 configuration |
+| `make ldo KIT=sky130` | makes .venv with the packages below and the figlio package, builds the gm/ID tables, writes every netlist and layout, and runs signoff on every SKY130 configuration |
 | `make test` | runs pytest on the project's own code |
 
 The other commands are given below.
@@ -27,13 +27,15 @@ The other commands are given below.
 | command | what it does |
 |---|---|
 | `make gmid KIT=sky130` (or sg13g2) | builds the gm/ID tables of all nine corners into build/gmid/KIT/, one ngspice process per corner, and prints the time of each |
-| `figlio gmid query --kit K --corner C --device nfet --l UM --vgs V --vds V --vsb V` | prints gm_id, id_w_ua_per_um, gm_gds, ft_hz, cgg_ff_per_um and vth_v of one bias point |
+| `figlio gmid query --kit K --corner C --device nfet --w UM --l UM --vgs V --vds V --vsb V` | prints gm_id, id_w_ua_per_um, gm_gds, ft_hz, cgg_ff_per_um, cgd_ff_per_um and vth_v of one bias point of a finger w um wide |
 | `figlio hand --kit K --corner C` | prints the hand model of figlio_ldo for designs/KIT/hand.toml, from the tables |
 | `make test-primitives` | runs the geometry tests of the primitives alone, as the fault pair_laid_aabb of signoff/cells_sky130.toml does |
 | `figlio fom --letter` | prints the letter's transient figure of merit beside its recomputation |
-| `PYTHONPATH=src .venv/bin/python scripts/gmid_benchmark.py --kit sky130` | compares one sweep process per corner with one per L, and prints the ratio of their times |
+| `PYTHONPATH=src .venv/bin/python scripts/gmid_benchmark.py --kit sky130` | compares one sweep process per corner with one per swept length, prints the ratio of their times and the time of one model load |
+| `.venv/bin/python scripts/gmid_accuracy.py --kit K --corner C` | prints the largest lookup errors against direct ngspice runs at the test points of tests/test_gmid.py, from the tables of `make gmid` |
 
-The tool is run as `PYTHONPATH=src .venv/bin/python -m figlio`, which is what the Makefile does.
+`make venv` also installs the package into .venv, so `.venv/bin/figlio` works. The builds still run the tool
+as `PYTHONPATH=src .venv/bin/python -m figlio`, which is what the Makefile does.
 
 `make views KIT=sky130` rebuilds every netlist (designs/sky130/) and every GDS (build/sky130/gds/) from the
 committed sizing in designs/sky130/cells.json. It runs the tool from the tree it stands in, with PYTHONPATH=src and
@@ -66,7 +68,7 @@ The folders are listed below.
 | src/figlio/gmid | gm/ID sweeps, the batch runner of ngspice and the lookup |
 | src/figlio/design | hand equations of figlio_ldo and the hand sizing of the cells |
 | templates | Jinja2 sources of generated decks |
-| scripts | the benchmark of the gm/ID sweep |
+| scripts | the benchmark of the gm/ID sweep and the accuracy report of the lookup |
 | designs/KIT | the committed sizing, the starting point of the hand model and the netlists generated from them |
 | benches/KIT | ngspice testbenches that signoff runs |
 | signoff | configurations, the locked specification copies, the project's own limits and the pending list |

@@ -82,18 +82,20 @@ passives are used with ss and fast passives with ff. Each testbench instantiates
 one deck.
 
 The rows of the SKY130 specification and their limits are given in the following table. The SG13G2
-specification has the same rows and limits, except that vout_offset is bounded at -12.0 to 12.0 mV.
+specification has the same rows and limits, except that vout_accuracy and vout_offset are bounded at -12.0 to
+12.0 mV about the nominal 1.2 V.
 
 | row | condition | figure | limit |
 |---|---|---|---|
 | load_regulation | 0 to 10 mA at VIN 2.7 and 3.6 V | dc.load_reg_mv_per_ma | at most 1.0 mV/mA |
 | line_regulation | VIN 2.7 to 3.6 V at 0 mA and 10 mA | dc.line_reg_mv_per_v | at most 5.0 mV/V |
-| undershoot | deepest VOUT below its settled 0 mA value over a 0-10-0 mA pulse with 1 us edges | load_step.undershoot_mv | at most 100.0 mV |
+| vout_accuracy | VOUT minus its nominal 1.8 V, at VIN 2.7 and 3.6 V and at 0 and 10 mA | dc.vout_error_mv | -18.0 to 18.0 mV |
+| undershoot | deepest VOUT below its settled 0 mA value over a 0-10-0 mA pulse with 1 us edges, after a turn-on from EN low | load_step.undershoot_mv | at most 100.0 mV |
 | overshoot | highest VOUT above its settled 0 mA value over the same pulse | load_step.overshoot_mv | at most 100.0 mV |
 | phase_margin | loop broken at VSNS, at 0, 10 uA, 100 uA, 1 mA and 10 mA | ac.phase_margin_deg | at least 45.0 deg |
 | quiescent | current from VIN, enabled, no load | dc.iq_ua | at most 60.0 uA |
 | enable_time | EN rising (50 %) to VOUT within 1 % of its final value, at 0 mA and 10 mA, first and repeated turn-on | enable.t_settle_us | at most 5.0 us |
-| turn_on_overshoot | highest VOUT above its final value during each turn-on | enable.overshoot_mv | at most 100.0 mV |
+| turn_on_overshoot | highest VOUT above its final value at each EN turn-on and each VIN ramp or brown-out with EN high | enable.overshoot_mv | at most 100.0 mV |
 | quiescent_mismatch | as quiescent at VIN 3.6 V, in each of 40 fixed-seed mismatch samples | mismatch.iq_ua | at most 60.0 uA |
 | psr_100k (stretch) | supply rejection at 100 kHz, at 0 mA and 10 mA | ac.psr_db | at most -40.0 dB |
 | shutdown_current (stretch) | current from VIN with EN low | dc.i_off_na | at most 100.0 nA |
@@ -103,7 +105,8 @@ specification has the same rows and limits, except that vout_offset is bounded a
 ## 5. Design rules from review
 
 The four rules below were adopted after a second review of the plan. They bind the design and its testbenches
-in addition to the rows of section 4, and each is open in signoff/pending under the row given with it.
+in addition to the rows of section 4, and each is open in signoff/pending under the row given with it. The rule
+of section 5.4 has since become the binding row vout_accuracy of the locked specification.
 
 ### 5.1 Trip points of the fast OTAs
 
@@ -126,4 +129,4 @@ pulse. The row is figlio:review:load_step_after_turn_on.
 
 The dc testbench must print VOUT minus its nominal value from section 2 at each VIN, load and corner, and this
 difference must stay within 1 % of the nominal value. The figures of the enable and mismatch testbenches must be
-taken against the same nominal value. The row is figlio:review:vout_nominal.
+taken against the same nominal value. The row is ldo_sky130:spec:vout_accuracy.
