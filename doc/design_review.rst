@@ -201,4 +201,95 @@ requirements in the datasheet of figlio_ldo, section 5.
        still pass.
      - The dc testbench prints VOUT minus its nominal value at each VIN, load and corner and bounds it at
        1 %. The enable and mismatch figures are taken against the same nominal value.
-     - Not built yet (``figlio:review:vout_nominal``).
+     - The rule is now the binding row vout_accuracy of both locked LDO specifications (dc.vout_error_mv,
+       within 18 mV on SKY130 and 12 mV on SG13G2). figlio_ldo and its dc bench are not built yet
+       (``ldo_sky130:spec:vout_accuracy``, ``ldo_sg13g2:*``).
+
+3. Later findings
+-----------------
+
+The later findings of "Design review of the Figlio plan" (sections 3 to 5, findings R17 to R28) are listed in the
+table below. R13 to R16 are the four cases of section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - R17, gm/ID lookup off the tested points
+     - At a finger of 10 um the SKY130 nfet's current per um lay about 12 % from a table swept at 5 um, and a
+       pfet just below L = 2 um read about 10 % off because the lookup joined values across the bin edge.
+     - The tables hold every finger width that the layout draws (5, 10 and 26.5 um) and fill each model bin
+       of SKY130 in L, read from the kit's model cards. The lookup takes the finger width, refuses a width it
+       does not hold, and interpolates in L only inside the bin of the query. A length on a bin edge is taken
+       into the bin below, as ngspice does.
+     - tests/test_gmid.py compares the lookup with direct ngspice runs at SKY130 tt and ff_hot and SG13G2 tt,
+       at each bin edge from 0.5 to 4 um and 10 nm either side, three widths and three biases, within 2 %
+       (doc/hand_model.md, section 3). Five points of pfets near L = 2 um at a VSD of 1.7 V and more, where
+       the kit's impact-ionisation terms change sign, and one point of SG13G2 at the edge of saturation are
+       listed misses (tests/misses.md).
+   * - R18, latch cleared by an unbiased OTA A
+     - An OTA A that idles low before its bias arrives clears an output-triggered latch at once, and an
+       edge-triggered clear can be lost while the detector still holds the latch set.
+     - The clear is a level, FB above the trip while the bias is ready, honoured once both set conditions
+       end. load_step also pulses after a VIN ramp with EN high and after a brown-out.
+     - Not built yet (``figlio:review:latch_level_clear``).
+   * - R19, fast paths without a budget of their own
+     - At 0 pF and ss_cold, 20 uA of imbalance crosses the 71 mV window between the trips within one OTA
+       delay, and the two paths can fire in turn below every limit.
+     - The hand model covers the fast loop, and load_step prints the settled ripple and the gate margins of
+       the four enhancement devices at the end of each plateau, judged by an own row.
+     - Not built yet (``figlio:review:fast_loop_budget``).
+   * - R20, trip budget on one side only
+     - A part 3 sigma the other way trips at about 61 mV at VOUT on SKY130, and 40 samples showing all
+       devices off reach only about 2.2 sigma.
+     - The mismatch bench drives VSNS open-loop at 10 mA and finds each sample's trip distance, judged at
+       3 sigma by an own row, and the hand droop takes the far side.
+     - Not built yet (``figlio:review:trip_far_side``).
+   * - R21, optimiser margins against model error
+     - A candidate on its active bound, with a hand figure 1.5 times low, fails signoff sim, and every later
+       candidate sits on the same misjudged bound.
+     - Each hand figure is scaled by its hand-to-simulation ratio, renewed after every signoff sim.
+     - Not built yet (``figlio:review:space_mapping``, ``figlio:plan:optimiser``).
+   * - R22, EN above VIN
+     - EN held at 1.8 V during a VIN ramp or a brown-out sits above VIN, and an EN stage with a junction to
+       VIN back-powers the core.
+     - EN drives gates only, and the enable bench prints the current into EN, judged by an own row.
+     - Not built yet (``figlio:review:en_current``).
+   * - R23, capacitances without overlap
+     - The operating-point cgg of a 10/0.5 um pfet read 9.2 fF where an AC run gives 13.4 fF, and Cgd read
+       0.06 fF, which made M0's Cgg 35 to 49 % low.
+     - Each corner's sweep ends with AC points at VSB 0, gate and drain driven in turn, and the overlap they
+       show is added to the operating-point values over the whole grid. The tables hold cgd as well, and the
+       lookup prints cgd_ff_per_um.
+     - tests/test_gmid.py compares cgg and cgd with the gate current of an AC run of the same device at every
+       test point, within 2 % (largest errors 0.45 % and 0.37 %, doc/hand_model.md, section 3). The hand
+       model's figures with the new tables are in doc/hand_model.md, section 6. M0's Cgd does not yet enter
+       the loop (``figlio:review:loop_test_on_pdk_device``).
+   * - R24, droop overstated
+     - At 0 pF the model gave about 790 mV of droop after 200 ns where a transient of the same linear circuit
+       gives about 60 mV.
+     - The closed-loop linear circuit, or gm0 Cc/(Cc + Cg) as the fast path.
+     - Not built yet (``figlio:review:droop_model``).
+   * - R25, phase margin at one corner
+     - 39 deg was quoted at ff_hot while the model gives 34 deg at ss_hot, and M0 was re-sized at each corner.
+     - One design evaluated at all nine corners, the least margin reported.
+     - Not built yet (``figlio:review:worst_corner``).
+   * - R26, closed-form poles out of their range
+     - At 0 mA and 100 pF the second pole lies below the unity-gain frequency, and at 2 mA and 0 pF the
+       non-dominant roots are complex.
+     - Poles from the roots of the full polynomial, the closed form marked invalid outside its assumptions.
+     - Not built yet (``figlio:review:closed_form_poles``).
+   * - R27, bias from the square law
+     - The bias device sits at 35 to 90 mV of overdrive, where the square law gives a spread over corners of
+       3.6 times against 2.3 times simulated.
+     - The beta multiplier is solved from the lookup at each corner and VIN.
+     - Not built yet (``figlio:review:bias_from_lookup``).
+   * - R28, loop test on the model's own circuit
+     - tests/test_loop_ac.py simulates the two-node circuit of the model and so checks only the linear solve.
+     - The kit's M0 at its operating point, a current-sink load and the loop broken at VSNS, with the model
+       within 3 deg.
+     - Not built yet (``figlio:review:loop_test_on_pdk_device``).

@@ -58,15 +58,3 @@ def direct(kit, process, temp, points, folder):
         figures.append(values)
     return figures
 
-
-def answers(figures, w):
-    """The lookup's answers from direct figures of a finger w um wide."""
-    return {
-        "gm_id":          figures["gm"] / figures["id"],
-        "id_w_ua_per_um": figures["id"] / w * 1e6,
-        "gm_gds":         figures["gm"] / figures["gds"],
-        "ft_hz":          figures["gm"] / (2 * math.pi * figures["cgg"]),
-        "cgg_ff_per_um":  figures["cgg"] / w * 1e15,
-        "cgd_ff_per_um":  figures["cgd"] / w * 1e15,
-        "vth_v":          figures["vth"],
-    }
