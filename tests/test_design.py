@@ -8,10 +8,11 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT
-from figlio import FiglioError, kits
+from conftest import CASES, ROOT, lookup
+from figlio import FiglioError
 from figlio.design import ldo
-from figlio.design.loop import Case, Loop, Response, cases, exact, transfer, two_pole, worst_case
+from figlio.design.loop import (Case, Loop, Response, cases, exact, poles, ramp_droop, transfer, two_pole,
+                                worst_case, zeros)
 from figlio.design.ota import five_transistor_ota, offset_sigma, symmetrical_ota
 
 TWO_PI = 2 * math.pi
@@ -100,14 +101,14 @@ def test_bad_amplifier_input_is_refused(call, message):
 # Loop gain, two-pole picture
 # ----------------------------------------------------------------------------
 
-FULL_LOAD = Loop(ea_gm_s=50e-6, ea_r_ohm=20e6, ea_c_f=0.2e-12, pass_c_gate_f=1.3e-12, vout_v=1.8,
+FULL_LOAD = Loop(ea_gm_s=50e-6, ea_r_ohm=20e6, ea_c_f=0.2e-12, pass_c_gate_f=1.3e-12,
                  r1_ohm=45e3, r2_ohm=45e3, c_par_f=2e-12, cc_f=5e-12, rc_ohm=0.0,
                  pass_gm_s=0.1, pass_gds_s=3e-3, load_a=10e-3, c_load_f=0.0)
 
 # hand figures of FULL_LOAD: G has 1/20 MOhm and 1.5 pF, VOUT has
-# 3 mS + 10 mA / 1.8 V + 1 / 90 kOhm = 8.5667 mS and 2 pF
-G_G, C_G, G_O, C_O, CC, GM0 = 0.05e-6, 1.5e-12, 8.5667e-3, 2e-12, 5e-12, 0.1
-A0 = 0.5 * 50e-6 * 20e6 * GM0 / G_O                                              # 5836.6
+# 3 mS + 1 / 90 kOhm = 3.0111 mS and 2 pF; the load is a current sink
+G_G, C_G, G_O, C_O, CC, GM0 = 0.05e-6, 1.5e-12, 3e-3 + 1 / 90e3, 2e-12, 5e-12, 0.1
+A0 = 0.5 * 50e-6 * 20e6 * GM0 / G_O                                              # 16605
 P1 = 1 / (20e6 * (C_G + CC * (1 + GM0 / G_O)) + (C_O + CC) / G_O) / TWO_PI      # Miller split
 P2 = (G_G * C_O + G_O * C_G + CC * (G_G + G_O + GM0)) / (C_G * C_O + CC * (C_G + C_O)) / TWO_PI
 Z_RHP = GM0 / CC / TWO_PI                                                        # 3.183 GHz
@@ -153,6 +154,61 @@ def test_lhp_zero_adds_phase_and_rhp_zero_removes_it():
     below = two_pole(replace(FULL_LOAD, rc_ohm=9.9))
     above = two_pole(replace(FULL_LOAD, rc_ohm=10.1))
     assert above.phase_margin_deg > below.phase_margin_deg
+
+
+def test_poles_without_rc_are_the_roots_of_the_quadratic():
+    # s0 + s1 s + s2 s^2 of FULL_LOAD
+    s0 = G_G * G_O
+    s1 = G_G * C_O + G_O * C_G + CC * (G_G + G_O + GM0)
+    s2 = C_G * C_O + CC * (C_G + C_O)
+    root = math.sqrt(s1 ** 2 - 4 * s0 * s2)
+    low, high = 2 * s0 / (s1 + root), (s1 + root) / (2 * s2)                     # 46.1 Hz, 4.03 GHz
+    found = poles(FULL_LOAD)
+    assert [r.hz for r in found] == pytest.approx([low / TWO_PI, high / TWO_PI], rel=1e-6)
+    assert not any(r.complex for r in found) and all(r.lhp for r in found)
+    # the zero gm0 / Cc lies in the right half plane
+    zero, = zeros(FULL_LOAD)
+    assert zero.hz == pytest.approx(Z_RHP, rel=1e-6) and not zero.lhp
+
+
+def test_closed_form_valid_where_poles_are_real_and_apart():
+    picture = two_pole(FULL_LOAD)
+    # p2 = 4.03 GHz against 0.77 MHz of unity gain
+    assert picture.valid and picture.why == ""
+
+
+@pytest.mark.parametrize("changes, why", [
+    # no load and 100 pF: p2 0.56 MHz below twice the 0.76 MHz of unity gain
+    ({"pass_gm_s": 0.45e-3, "pass_gds_s": 5e-6, "load_a": 0.0, "c_load_f": 100e-12, "rc_ohm": 8e3},
+     "p2 below 2 x unity gain"),
+    # full load with Rc: the two upper poles form a pair at 331 MHz, Q 1.24
+    ({"rc_ohm": 8e3}, "complex poles"),
+])
+def test_closed_form_invalid_is_reported(changes, why):
+    picture = two_pole(replace(FULL_LOAD, **changes))
+    assert not picture.valid
+    assert picture.why == why
+
+
+def test_complex_pair_is_one_root_with_its_q():
+    pair = [r for r in poles(replace(FULL_LOAD, rc_ohm=8e3)) if r.complex]
+    assert len(pair) == 1
+    assert pair[0].q == pytest.approx(1.24, abs=0.01)
+
+
+def test_transfer_with_cgd_and_fb_capacitance_at_1_mhz():
+    # Cgd 0.3 pF of Cgg 1.3 pF runs from G to VOUT; 0.1 pF at FB sees 22.5 kOhm
+    loop = replace(FULL_LOAD, rc_ohm=8e3, pass_c_gd_f=0.3e-12, c_fb_f=0.1e-12)
+    s = 2j * math.pi * 1e6
+    bridge = s * CC / (1 + s * CC * 8e3) + s * 0.3e-12
+    a, b = G_G + s * (C_G - 0.3e-12), G_O + s * C_O
+    hand = 0.5 * 50e-6 * (GM0 - bridge) / (a * b + bridge * (a + b + GM0)) / (1 + s * 22.5e3 * 0.1e-12)
+    assert transfer(loop, 1e6)[0] == pytest.approx(hand, rel=1e-9)
+
+
+def test_cgd_above_cgg_is_refused():
+    with pytest.raises(FiglioError, match="exceeds its gate capacitance"):
+        transfer(replace(FULL_LOAD, pass_c_gd_f=1.31e-12), 1e6)
 
 
 # ----------------------------------------------------------------------------
@@ -213,7 +269,7 @@ def test_bad_loop_input_is_refused(field, value, message):
 # Load and capacitance cases
 # ----------------------------------------------------------------------------
 
-POINTS = {0.0: (0.45e-3, 5e-6), 10e-3: (0.1, 3e-3)}
+POINTS = {0.0: (0.45e-3, 5e-6, 1.3e-12, 0.0), 10e-3: (0.1, 3e-3, 1.3e-12, 0.0)}
 
 
 def test_four_cases_in_order_with_their_pass_points():
@@ -227,12 +283,12 @@ def test_four_cases_in_order_with_their_pass_points():
 
 def test_missing_pass_point_is_refused():
     with pytest.raises(FiglioError, match="no pass-device point at 10 mA"):
-        cases(FULL_LOAD, {0.0: (0.45e-3, 5e-6)})
+        cases(FULL_LOAD, {0.0: POINTS[0.0]})
 
 
 def test_garbled_pass_point_is_refused():
-    with pytest.raises(FiglioError, match="is not \\(gm, gds\\)"):
-        cases(FULL_LOAD, {0.0: (0.45e-3,), 10e-3: (0.1, 3e-3)})
+    with pytest.raises(FiglioError, match="is not \\(gm, gds, Cgg, Cgd\\)"):
+        cases(FULL_LOAD, {0.0: (0.45e-3, 5e-6), 10e-3: POINTS[10e-3]})
 
 
 def response(margin):
@@ -261,6 +317,13 @@ def test_pass_device_for_10_ma_at_2_7_v():
     assert m0.c_gate_f == pytest.approx(2.0e-15 * 500, rel=1e-3)
     assert m0.c_gd_f == pytest.approx(0.4e-15 * 500, rel=1e-3)
     assert m0.finger_um == 10.0
+
+
+def test_pass_device_in_whole_fingers():
+    # 10.1 mA at 20 uA/um asks for 505 um, which takes 51 fingers of 10 um
+    m0 = ldo.size_pass_device(FakeTable(), 1.8, 6.0, 10.0, 0.5, current_a=10.1e-3)
+    assert m0.width_um == pytest.approx(510.0, rel=1e-9)
+    assert m0.gm_id > 6.0
 
 
 def test_pass_point_between_table_points():
@@ -310,12 +373,6 @@ def test_vout_above_vin_is_refused():
         ldo.size_pass_device(FakeTable(), 2.8, 6.0, 10.0, 0.5)
 
 
-def test_mu_cox_from_a_strong_inversion_point():
-    # (1 um / 2) x 10 A/m x 8^2 = 3.2e-4 A/V2
-    point = {"gm_id": 8.0, "id_w_ua_per_um": 10.0}
-    assert ldo.mu_cox_from_point(point, 1.0) == pytest.approx(3.2e-4, rel=1e-3)
-
-
 # ----------------------------------------------------------------------------
 # Divider
 # ----------------------------------------------------------------------------
@@ -354,79 +411,14 @@ def test_lowest_sheet_in_either_order(corners):
     assert corner[0] == "ff_hot" and sheet == 250.0
 
 
-# ----------------------------------------------------------------------------
-# Bias
-# ----------------------------------------------------------------------------
-
-def test_beta_multiplier_current_at_one_point():
-    # 2 / (100 uA/V2 x 4 x (50 kOhm)^2) x (1 - 1/2)^2 = 2 uA x 0.25
-    assert ldo.beta_multiplier_current(100e-6, 4.0, 50e3, 4.0) == pytest.approx(0.5e-6, rel=1e-3)
-
-
-@pytest.mark.parametrize("k, fits", [(1.0001, True), (1.0, False)])
-def test_beta_multiplier_k_against_one(k, fits):
-    if fits:
-        assert ldo.beta_multiplier_current(100e-6, 4.0, 50e3, k) > 0
-    else:
-        with pytest.raises(FiglioError, match="K above 1"):
-            ldo.beta_multiplier_current(100e-6, 4.0, 50e3, k)
-
-
-MU_COX = {"ff_hot": 80e-6, "ss_cold": 150e-6}
-
-
-@pytest.mark.parametrize("corners", [CORNERS, CORNERS[::-1]])
-def test_bias_worst_and_least_corner_in_either_order(corners):
-    bias = ldo.bias_corners(FakeKit(), "poly", 100.0, 4.0, 4.0, MU_COX, corners)
-    # ff_hot: 2 / (80 uA/V2 x 4 x (25 kOhm)^2) x 0.25 = 2.5 uA
-    # ss_cold: 2 / (150 uA/V2 x 4 x (40 kOhm)^2) x 0.25 = 0.5208 uA
-    assert bias.worst.name == "ff_hot"
-    assert bias.worst.current_a == pytest.approx(2.5e-6, rel=1e-3)
-    assert bias.least.name == "ss_cold"
-    assert bias.least.current_a == pytest.approx(0.5208e-6, rel=1e-3)
-
-
-def test_bias_sized_at_its_worst_corner():
-    bias = ldo.size_bias(FakeKit(), "poly", 5e-6, 4.0, 4.0, MU_COX, CORNERS)
-    # one square at ff_hot gives 2 / (320 uA/V2 x 250^2) x 0.25 = 25 mA
-    assert bias.squares == pytest.approx(math.sqrt(25e-3 / 5e-6), rel=1e-3)      # 70.71
-    assert bias.worst.current_a == pytest.approx(5e-6, rel=1e-3)
-
-
-@pytest.mark.parametrize("name, resistor, nominal", [
-    ("sky130", "high_po", "nom"),
-    ("sg13g2", "rhigh",   "typ"),
-])
-def test_bias_worst_at_ff_hot_on_each_kit(name, resistor, nominal):
-    kit = kits.load(name)
-    spec = ldo.limits(kit, ROOT / "signoff" / f"ldo_{name}.limits.toml")
-    # mobility alone scales as T^-1.5 here, so ff_hot differs from tt by temperature and sheet
-    mu = {corner: 100e-6 * ((temp + 273.15) / 300.15) ** -1.5 for corner, _, temp, _ in spec.corners}
-    bias = ldo.bias_corners(kit, resistor, 100.0, 4.0, 4.0, mu, spec.corners)
-    tt = next(row for row in bias.corners if row.name == "tt")
-    low = "low" if name == "sky130" else "bcs"
-    mobility = (398.15 / 300.15) ** 1.5                                          # 1.528
-    sheets = (kit.sheet_resistance(resistor, nominal, 27) / kit.sheet_resistance(resistor, low, 125)) ** 2
-    assert bias.worst.name == "ff_hot"
-    assert bias.least.name == "ss_cold"
-    assert bias.worst.current_a / tt.current_a == pytest.approx(mobility * sheets, rel=1e-3)
-
-
-def test_bias_nearly_doubles_hot_on_sky130_high_po(kit):
-    # 1.528 x (324.5 / 293.6)^2 at the low sheet corner
-    sheets = (kit.sheet_resistance("high_po", "nom", 27) / kit.sheet_resistance("high_po", "low", 125)) ** 2
-    assert 1.8 < (398.15 / 300.15) ** 1.5 * sheets < 2.0
-
-
-def test_bias_without_mu_cox_for_a_corner_is_refused():
-    with pytest.raises(FiglioError, match="no mu Cox for corner ss_cold"):
-        ldo.bias_corners(FakeKit(), "poly", 100.0, 4.0, 4.0, {"ff_hot": 80e-6}, CORNERS)
-
-
 def test_garbled_corner_is_refused():
     with pytest.raises(FiglioError, match="must be \\(name, process, temp, res\\)"):
-        ldo.bias_corners(FakeKit(), "poly", 100.0, 4.0, 4.0, MU_COX, [("ff_hot", "ff", 125)])
+        ldo.lowest_sheet(FakeKit(), "poly", [("ff_hot", "ff", 125)])
 
+
+# ----------------------------------------------------------------------------
+# Quiescent current
+# ----------------------------------------------------------------------------
 
 def test_quiescent_from_bias_ratio_and_divider():
     # (15 + 10 + 5 + 2) uA x 0.5 + 20 uA
@@ -477,44 +469,55 @@ def test_bad_trip_input_is_refused(args, message):
 
 
 # ----------------------------------------------------------------------------
-# Droop at 0 pF
+# Droop
 # ----------------------------------------------------------------------------
 
 SLOPE = 10e-3 / 1e-6                                                             # 1e4 A/s
 T_END = 200e-9
 
 
+def fast(wp_hz, c_out=2e-12):
+    """The fast-path conductance that puts wp = g_f / C_out at wp_hz."""
+    return TWO_PI * wp_hz * c_out
+
+
+def test_fast_path_of_gate_divider():
+    # 20 mS x 5.3 pF / (5.3 pF + 3.2 pF)
+    assert ldo.fast_path(20e-3, 5.3e-12, 3.2e-12) == pytest.approx(12.47e-3, rel=1e-3)
+
+
 def test_droop_critically_damped():
-    # wp2 = 4 wu makes s^2 + wp2 s + wp2 wu a double root at r = -2 wu
+    # wp = 4 wu makes s^2 + wp s + wp wu a double root at r = -2 wu
     wu = TWO_PI * 1e6
     r = -2 * wu
     hand = SLOPE / 2e-12 * ((1 - math.exp(r * T_END)) / r ** 2 + T_END * math.exp(r * T_END) / r)
-    sag = ldo.droop(1e6, 4e6, 2e-12)
+    sag = ldo.droop(1e6, fast(4e6), 2e-12)
     assert sag.end_v == pytest.approx(hand, rel=1e-3)
     assert sag.settled_v == pytest.approx(SLOPE / (2e-12 * 4 * wu * wu), rel=1e-3)
     assert sag.open_end_v == pytest.approx(SLOPE * T_END ** 2 / (2 * 2e-12), rel=1e-3)   # 100 V
 
 
 def test_droop_underdamped():
-    # wp2 = wu: damping 0.5, ringing at wu sqrt(3)/2
+    # wp = wu: damping 0.5, ringing at wu sqrt(3)/2
     wu = TWO_PI * 1e6
     wd = wu * math.sqrt(3) / 2
     shape = 1 - math.exp(-wu * T_END / 2) * (math.cos(wd * T_END) + wu / (2 * wd) * math.sin(wd * T_END))
-    assert ldo.droop(1e6, 1e6, 2e-12).end_v == pytest.approx(SLOPE / (2e-12 * wu * wu) * shape, rel=1e-3)
+    assert ldo.droop(1e6, fast(1e6), 2e-12).end_v == pytest.approx(SLOPE / (2e-12 * wu * wu) * shape,
+                                                                   rel=1e-3)
 
 
 def test_droop_overdamped():
-    # wp2 = 10 wu: real roots of s^2 + 10 wu s + 10 wu^2
+    # wp = 10 wu: real roots of s^2 + 10 wu s + 10 wu^2
     wu = TWO_PI * 1e6
     r1, r2 = wu * (-5 + math.sqrt(15)), wu * (-5 - math.sqrt(15))
     shape = (1 / (10 * wu * wu) + math.exp(r1 * T_END) / (r1 * (r1 - r2))
              + math.exp(r2 * T_END) / (r2 * (r2 - r1)))
-    assert ldo.droop(1e6, 10e6, 2e-12).end_v == pytest.approx(SLOPE / 2e-12 * shape, rel=1e-3)
+    assert ldo.droop(1e6, fast(10e6), 2e-12).end_v == pytest.approx(SLOPE / 2e-12 * shape, rel=1e-3)
 
 
 def test_droop_starts_as_capacitor_alone():
     # within 0.1 ns the fast root, 8.9 wu, has moved VOUT by well under 1 %
-    sag = ldo.droop(1e6, 10e6, 2e-12, window_s=0.1e-9, points=11)
+    sag = ldo.droop(1e6, fast(10e6), 2e-12, window_s=0.1e-9, points=11)
     assert sag.droop_v[0] == pytest.approx(0.0, abs=1e-12)
     assert sag.end_v == pytest.approx(SLOPE * 0.1e-9 ** 2 / (2 * 2e-12), rel=0.01)
     assert sag.end_v == pytest.approx(sag.open_end_v, rel=0.01)
@@ -522,7 +525,60 @@ def test_droop_starts_as_capacitor_alone():
 
 def test_droop_window_past_edge_is_refused():
     with pytest.raises(FiglioError, match="outlasts"):
-        ldo.droop(1e6, 10e6, 2e-12, window_s=1.1e-6)
+        ldo.droop(1e6, fast(10e6), 2e-12, window_s=1.1e-6)
+
+
+def test_integrated_droop_of_the_fast_path_alone():
+    # With the EA at 1 pS and no Rc, G follows VOUT through Cc alone: M0
+    # answers with gm0 Cc / (Cc + Cg) = 2 mS x 5 / 6.5, and VOUT carries
+    # C_out plus Cc in series with Cg, 2 pF + 1.154 pF. Beside the 3.011 mS
+    # at VOUT that is an RC of 0.5554 ns over 200 ns:
+    # v = S / g (t - tau (1 - exp(-t / tau))).
+    loop = replace(FULL_LOAD, ea_gm_s=1e-12, pass_gm_s=2e-3)
+    g = 2e-3 * 5 / 6.5 + G_O
+    tau = (C_O + CC * C_G / (CC + C_G)) / g
+    hand = SLOPE / g * (T_END - tau * (1 - math.exp(-T_END / tau)))              # 0.5683 V
+    sag = ramp_droop(loop, 10e-3, 1e-6, T_END)
+    assert sag.end_v == pytest.approx(hand, rel=2e-3)
+    assert sag.peak_v == pytest.approx(sag.end_v, rel=1e-9)
+
+
+class LineCurve:
+    """M0 as a straight line through 20 uA at VSG 0.8 V and VSD 0.9 V."""
+    GM, GDS = 20e-3, 0.5e-3
+
+    def current(self, vsg, vsd):
+        return 20e-6 + self.GM * (vsg - 0.8) + self.GDS * (vsd - 0.9)
+
+    def vsg_for(self, current_a):
+        return 0.8 + (current_a - 20e-6) / self.GM
+
+
+def test_large_droop_of_a_straight_m0_is_the_linear_droop():
+    # no clipping, C_fb 0 and R1 + R2 drawing the 20 uA: the two integrations meet
+    loop = replace(FULL_LOAD, r1_ohm=45e3, r2_ohm=45e3, pass_gm_s=LineCurve.GM, pass_gds_s=LineCurve.GDS,
+                   rc_ohm=8e3, pass_c_gd_f=0.3e-12)
+    linear = ramp_droop(loop, 10e-3, 1e-6, T_END)
+    large = ldo.large_droop(LineCurve(), loop, 2.7, 1.8, slew_a=1.0)
+    assert linear.end_v > 0.05
+    assert large.window_v == pytest.approx(linear.end_v, rel=5e-3)
+
+
+def test_large_droop_deepens_when_the_ea_is_clipped():
+    loop = replace(FULL_LOAD, pass_gm_s=LineCurve.GM, pass_gds_s=LineCurve.GDS, rc_ohm=8e3)
+    free = ldo.large_droop(LineCurve(), loop, 2.7, 1.8, slew_a=1.0)
+    clipped = ldo.large_droop(LineCurve(), loop, 2.7, 1.8, slew_a=0.1e-6)
+    assert clipped.peak_v > 1.5 * free.peak_v
+
+
+def test_large_droop_window_past_edge_is_refused():
+    with pytest.raises(FiglioError, match="outlasts"):
+        ldo.large_droop(LineCurve(), FULL_LOAD, 2.7, 1.8, 5e-6, window_s=1.1e-6)
+
+
+def test_integrated_droop_window_past_edge_is_refused():
+    with pytest.raises(FiglioError, match="outlasts"):
+        ramp_droop(FULL_LOAD, 10e-3, 1e-6, 1.1e-6)
 
 
 # ----------------------------------------------------------------------------
@@ -584,44 +640,146 @@ def test_bad_limits_file_is_refused(kit, case, message):
         ldo.limits(kit, CASES / f"{case}.toml")
 
 
-DESIGN = ldo.Design(
-    pass_gm_id=6.0, pass_finger_um=10.0, pass_l_um=0.5, ea_gm_s=50e-6, ea_r_ohm=20e6, ea_c_f=0.2e-12,
-    ea_slew_a=5e-6, ea_sigma_v=3e-3, fast_sigma_v=3e-3, fast_swing_v=5e-3, cc_f=5e-12, rc_ohm=8e3, c_par_f=2e-12,
-    divider_resistor="high_po", divider_a=20e-6, bias_resistor="high_po", bias_w_over_l=4.0,
-    bias_k=4.0, bias_a=2.5e-6)
+# ----------------------------------------------------------------------------
+# Design file
+# ----------------------------------------------------------------------------
+
+HAND = ROOT / "designs" / "sky130" / "hand.toml"
 
 
-def report_lines(kit, corner="ff_hot"):
+@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
+def test_committed_designs_are_read(name):
+    design, cell = ldo.read_design(ROOT / "designs" / name / "hand.toml")
+    assert design.pass_finger_um == 10.0
+    assert cell.k >= 2
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("cc_f             = 5e-12\n", "", "missing cc_f"),
+    ("cc_f             = 5e-12", 'cc_f = "big"', "cc_f is not a number"),
+    ("cc_f             = 5e-12", "cc_f = -5e-12", "cc_f must be positive"),
+    ("rc_ohm           = 8e3", "rc_ohm = -1.0", "rc_ohm must not be negative"),
+    ("cc_f             = 5e-12", "cc_f = 5e-12\ncolour = 1", "unknown colour"),
+    ('divider_resistor = "high_po"', "divider_resistor = 3", "not a resistor name"),
+    ("[bias]", "[biasing]", "missing bias, unknown biasing"),
+    ("k              = 4", "k              = 1.5", "k must be a whole number"),
+    ("cc_f             = 5e-12", "cc_f = = 5", "garbled"),
+])
+def test_bad_design_file_is_refused(tmp_path, old, new, message):
+    text = HAND.read_text()
+    assert old in text
+    path = tmp_path / "hand.toml"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(FiglioError, match=message):
+        ldo.read_design(path)
+
+
+def test_missing_design_file_is_refused(tmp_path):
+    with pytest.raises(FiglioError, match="missing"):
+        ldo.read_design(tmp_path / "hand.toml")
+
+
+# ----------------------------------------------------------------------------
+# Worst values over corners
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_is_least_or_greatest_in_either_order(order):
+    margins = [ldo.Figure("loop_pm_deg", 34.4, "ss_hot", "3.6v_0ma_100pf"),
+               ldo.Figure("loop_pm_deg", 43.7, "tt", "2.7v_0ma_100pf")]
+    currents = [ldo.Figure("quiescent_ua", 50.3, "ff_hot", "3.6v"),
+                ldo.Figure("quiescent_ua", 35.4, "tt", "3.6v")]
+    assert ldo.worst([margins[i] for i in order], "loop_pm_deg").corner == "ss_hot"
+    assert ldo.worst([currents[i] for i in order], "quiescent_ua").corner == "ff_hot"
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_tie_goes_by_corner_name(order):
+    tied = [ldo.Figure("loop_pm_deg", 40.0, "ss_hot", "a"), ldo.Figure("loop_pm_deg", 40.0, "ff_cold", "a")]
+    assert ldo.worst([tied[i] for i in order], "loop_pm_deg").corner == "ff_cold"
+
+
+@pytest.mark.parametrize("figures, name, message", [
+    ([ldo.Figure("loop_pm_deg", 40.0, "tt", "a")], "colour", "no sense is known"),
+    ([ldo.Figure("loop_pm_deg", 40.0, "tt", "a")], "quiescent_ua", "no value of the figure"),
+    ([ldo.Figure("loop_pm_deg", math.nan, "tt", "a")], "loop_pm_deg", "not finite"),
+])
+def test_bad_worst_question_is_refused(figures, name, message):
+    with pytest.raises(FiglioError, match=message):
+        ldo.worst(figures, name)
+
+
+# ----------------------------------------------------------------------------
+# One design at three corners of the tables
+# ----------------------------------------------------------------------------
+
+THREE = ("tt", "ff_hot", "ss_cold")
+
+
+@pytest.fixture(scope="module")
+def three(tables, kit):
     spec = ldo.limits(kit, ROOT / "signoff" / "ldo_sky130.limits.toml")
-    mu = {name: 100e-6 * ((temp + 273.15) / 300.15) ** -1.5 for name, _, temp, _ in spec.corners}
-    lines = ldo.report(kit, FakeTable(), corner, DESIGN, spec, mu)
-    return dict(line.split(" = ") for line in lines)
+    corners = tuple(corner for corner in spec.corners if corner[0] in THREE)
+    design, cell = ldo.read_design(HAND)
+    found = {name: lookup(tables, "sky130", name) for name in THREE}
+    forward = ldo.evaluate(kit, found, design, cell, replace(spec, corners=corners))
+    backward = ldo.evaluate(kit, found, design, cell, replace(spec, corners=corners[::-1]))
+    return {"spec": spec, "corners": corners, "design": design, "cell": cell, "tables": found,
+            "forward": forward, "backward": backward}
 
 
-def test_report_gives_the_hand_figures(kit):
-    figures = report_lines(kit)
-    assert figures["kit"] == "sky130" and figures["corner"] == "ff_hot"
-    assert float(figures["pass_width_um"]) == pytest.approx(500, rel=1e-3)
-    assert float(figures["divider_r1_kohm"]) == pytest.approx(45, rel=1e-3)
-    assert float(figures["trip_mv"]) == pytest.approx((3 * SIGMA + 5e-3) * 1e3, rel=1e-3)
-    assert figures["trip_budget_met"] == "no"
-    assert figures["bias_worst_corner"] == "ff_hot"
-    assert float(figures["bias_ua"]) == pytest.approx(2.5, rel=1e-3)
-    assert float(figures["letter_m0_per_mpu"]) == 60
-    for case in ("0ma_0pf", "0ma_100pf", "10ma_0pf", "10ma_100pf"):
-        assert f"loop_pm_deg_{case}" in figures
+def figures_of(lines):
+    return dict(line.split(" = ", 1) for line in lines)
 
 
-def test_report_for_corner_outside_specification_is_refused(kit):
+def test_worst_values_do_not_depend_on_corner_order(three):
+    assert ldo.report(three["forward"]) == ldo.report(three["backward"])
+
+
+def test_one_m0_for_every_corner(three):
+    design = three["design"]
+    widths = {name: ldo.size_pass_device(three["tables"][name], 1.8, design.pass_gm_id, design.pass_finger_um,
+                                         design.pass_l_um).width_um for name in THREE}
+    assert len(set(widths.values())) == 3
+    assert three["forward"].design["pass_width_um"] == max(widths.values())
+    assert three["forward"].design["pass_sized_at"] == max(widths, key=widths.get)
+
+
+def test_phase_margin_is_least_over_corners_vin_loads_and_cl(three):
+    margins = [figure for figure in three["forward"].figures if figure.name == "loop_pm_deg"]
+    assert len(margins) == len(THREE) * len(ldo.VINS_V) * len(ldo.LOADS_A) * len(ldo.CAPS_F)
+    least = min(margins, key=lambda figure: figure.value)
+    figures = figures_of(ldo.report(three["forward"]))
+    assert float(figures["loop_pm_deg"]) == pytest.approx(least.value, rel=1e-3)
+    assert figures["loop_pm_deg_at"] == f"{least.corner} {least.case}"
+
+
+def test_corner_detail_marks_invalid_closed_form(three):
+    figures = figures_of(ldo.report(three["forward"], "tt"))
+    assert figures["two_pole_pm_deg_2.7v_0ma_100pf"].endswith("invalid: p2 below 2 x unity gain")
+    assert "invalid" not in figures["two_pole_pm_deg_2.7v_10ma_0pf"]
+
+
+def test_bias_worst_at_its_target(three):
+    figures = figures_of(ldo.report(three["forward"]))
+    assert float(figures["bias_ua"]) == pytest.approx(three["design"].bias_a * 1e6, rel=1e-3)
+
+
+def test_report_for_corner_outside_specification_is_refused(three):
     with pytest.raises(FiglioError, match="corner ff_warm is not in the specification"):
-        report_lines(kit, "ff_warm")
+        ldo.report(three["forward"], "ff_warm")
+
+
+def test_evaluation_without_a_table_is_refused(three, kit):
+    partial = {name: table for name, table in three["tables"].items() if name != "ss_cold"}
+    with pytest.raises(FiglioError, match="no gm/ID table for corner ss_cold"):
+        ldo.evaluate(kit, partial, three["design"], three["cell"], replace(three["spec"], corners=three["corners"]))
 
 
 class UnknownKit(FakeKit):
     NAME = "nokit"
 
 
-def test_report_for_unknown_kit_is_refused(kit):
-    spec = ldo.limits(kit, ROOT / "signoff" / "ldo_sky130.limits.toml")
+def test_evaluation_for_unknown_kit_is_refused(three):
     with pytest.raises(FiglioError, match="no VOUT for kit nokit"):
-        ldo.report(UnknownKit(), FakeTable(), "tt", DESIGN, spec, {})
+        ldo.evaluate(UnknownKit(), three["tables"], three["design"], three["cell"], three["spec"])

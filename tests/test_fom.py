@@ -64,7 +64,7 @@ def hand(tmp_path, text):
 @pytest.mark.parametrize("text, message", [
     (None,                             "is missing"),
     ("pass_gm_id = \n",                "is garbled"),
-    ("pass_gm_id = 6.0\n",             "missing bias_a"),
+    ("pass_gm_id = 6.0\n",             "missing pass_finger_um"),
 ])
 def test_hand_command_stops_on_bad_design(tmp_path, text, message):
     result = hand(tmp_path, text)
@@ -77,12 +77,12 @@ STARTING_POINT = (ROOT / "designs" / "sky130" / "hand.toml").read_text()
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("vgs_v = 1.2", "vgs = 1.2", "missing bias_device.vgs_v, unknown bias_device.vgs"),
-    ("[bias_device]", "bias_device = 2.0\n[unused]", "missing bias_device, unknown unused"),
-    ("l_um  = 2.0", "l_um  = -2.0", "bias_device.l_um must be positive"),
-    ("w_um  = 5.0", "w_um  = 0.0", "bias_device.w_um must be positive"),
+    ("k              = 4", "kk             = 4", "bias lacks bias.k"),
+    ("[bias]", "bias = 2.0\n[unused]", "missing bias, unknown unused"),
+    ("nfet_l_um      = 4.0", "nfet_l_um      = -4.0", "bias.nfet_l_um must be positive"),
+    ("pfet_fingers   = 2", "pfet_fingers   = 0", "bias.pfet_fingers must be positive"),
     ("pass_finger_um   = 10.0\n", "", "missing pass_finger_um"),
-    ("bias_k           = 4.0", "bias_k           = 4.0\nbias_m = 1.0", "unknown bias_m"),
+    ("bias_a           = 2.5e-6", "bias_a           = 2.5e-6\nbias_m = 1.0", "unknown bias_m"),
 ])
 def test_hand_command_stops_on_a_changed_starting_point(tmp_path, old, new, message):
     assert old in STARTING_POINT

@@ -4,17 +4,13 @@
 
 import json
 import math
-import os
 import re
-import shutil
-import subprocess
-import sys
 import tomllib
 
 import numpy as np
 import pytest
 
-from conftest import ROOT, run_cli
+from conftest import ROOT, lookup, run_cli
 from figlio import FiglioError, kits
 from figlio.gmid.lookup import ANSWERS, Lookup
 from figlio.gmid.raw import read_raw
@@ -22,7 +18,8 @@ from figlio.gmid.sweep import FINGER_WIDTHS_UM, INV_L_STEP, L_PER_BIN, L_RATIO, 
 from gmid_direct import direct
 
 KITS  = ("sky130", "sg13g2")
-BUILT = (("sky130", "tt"), ("sky130", "ff_hot"), ("sg13g2", "tt"))
+# the tables compared with direct runs; conftest builds these and more
+COMPARED = (("sky130", "tt"), ("sky130", "ff_hot"), ("sg13g2", "tt"))
 
 # three bias points a device (VGS, VDS, VSB), weak to strong inversion, each
 # off the grid in VGS and VDS
@@ -32,27 +29,6 @@ BIASES = {
 }
 RELATIVE = 0.02
 VTH_V    = 2e-3
-
-
-@pytest.fixture(scope="session")
-def tables(tmp_path_factory):
-    """The tables of BUILT, made as the Makefile makes them, one process each."""
-    folder = tmp_path_factory.mktemp("gmid")
-    (folder / "signoff").mkdir()
-    for kit in KITS:
-        shutil.copy(ROOT / "signoff" / f"ldo_{kit}.limits.toml", folder / "signoff")
-    environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
-    runs = [subprocess.Popen([sys.executable, "-m", "figlio", "gmid", "--kit", kit, "--corner", corner,
-                              "--jobs", "1"], cwd=folder, env=environment, stdout=subprocess.PIPE,
-                             stderr=subprocess.PIPE, text=True) for kit, corner in BUILT]
-    for run in runs:
-        out, err = run.communicate(timeout=900)
-        assert run.returncode == 0, out + err
-    return folder
-
-
-def lookup(tables, kit, corner="tt"):
-    return Lookup(tables / "build" / "gmid" / kit / f"{corner}.npz")
 
 
 def corner_of(kit_name, corner):
@@ -126,7 +102,7 @@ def listed_figures(tmp_path_factory):
     return found
 
 
-@pytest.mark.parametrize("kit_name, corner", BUILT)
+@pytest.mark.parametrize("kit_name, corner", COMPARED)
 def test_lookup_matches_direct_simulation(tables, tmp_path, kit_name, corner):
     """id, gm, gds and vth against an operating point, cgg and cgd against the
     gate current of an AC run, never against the table's own source."""

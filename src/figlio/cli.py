@@ -73,15 +73,12 @@ def _hand(args):
     from figlio.gmid.lookup import Lookup
 
     kit = kits.load(args.kit)
-    design, device = ldo.read_design(args.design or f"designs/{kit.NAME}/hand.toml")
-
+    design, cell = ldo.read_design(args.design or f"designs/{kit.NAME}/hand.toml")
     bounds = ldo.limits(kit, Path("signoff") / f"ldo_{kit.NAME}.limits.toml")
-    mu_cox = {}
-    for name, *_ in bounds.corners:
-        point = ldo.table_point(Lookup.load(kit, name), "nfet", device["w_um"], device["l_um"],
-                                device["vgs_v"], device["vgs_v"])
-        mu_cox[name] = ldo.mu_cox_from_point(point, device["l_um"])
-    for line in ldo.report(kit, Lookup.load(kit, args.corner), args.corner, design, bounds, mu_cox):
+    if args.corner is not None and args.corner not in [name for name, *_ in bounds.corners]:
+        raise FiglioError(f"corner {args.corner} is not in the specification")
+    tables = {name: Lookup.load(kit, name) for name, *_ in bounds.corners}
+    for line in ldo.report(ldo.evaluate(kit, tables, design, cell, bounds), args.corner):
         print(line)
 
 
@@ -131,9 +128,9 @@ def parser():
         gmid.add_argument(f"--{name}", type=_number)
     gmid.set_defaults(run=_gmid)
 
-    hand = commands.add_parser("hand", help="hand model of figlio_ldo at one corner")
+    hand = commands.add_parser("hand", help="hand model of figlio_ldo, one design at every corner")
     hand.add_argument("--kit", required=True)
-    hand.add_argument("--corner", default="tt")
+    hand.add_argument("--corner", help="print every figure of this corner instead of the worst values")
     hand.add_argument("--design")
     hand.set_defaults(run=_hand)
 

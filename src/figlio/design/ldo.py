@@ -4,25 +4,32 @@
 
 import dataclasses
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
+from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
 from figlio import FiglioError, read_toml
 from figlio.design.cells import read_spec
-from figlio.design.loop import Loop, cases, feedback_factor, worst_case
+from figlio.design import bias
+from figlio.design.loop import Loop, cases, exact, feedback_factor, format_roots, ramp_droop
 from figlio.design.ota import non_negative, number, positive
 
 VREF_V            = 0.9
 VIN_MIN_V         = 2.7
+VINS_V            = (2.7, 3.6)
 LOAD_A            = 10e-3
 EDGE_S            = 1e-6
 WINDOW_S          = 200e-9
 VOUT_V            = {"sky130": 1.8, "sg13g2": 1.2}
 TRIP_BUDGET_V     = {"sky130": 10e-3, "sg13g2": 15e-3}
 LETTER_M0_PER_MPU = 60.0
+
+# loads and C_L of the ac bench
+LOADS_A = (0.0, 10e-6, 100e-6, 1e-3, 10e-3)
+CAPS_F  = (0.0, 100e-12)
 
 # lowest gate voltage of M0 that the EA output reaches
 GATE_FLOOR_V = 0.3
@@ -66,13 +73,6 @@ def table_width(table, device, current_a, gm_id, w_um, l_um, vds_v, vsb_v=0.0):
         raise FiglioError("gm/ID table has no method width_for")
     return positive(f"gm/ID table width of {device}",
                     table.width_for(device, current_a, gm_id, w_um, l_um, vds_v, vsb_v))
-
-
-def mu_cox_from_point(point, l_um):
-    """Square-law mobility times oxide capacitance (A/V^2) of a table point in
-    strong inversion, (L / 2) (ID/W) (gm/ID)^2; uA/um is A/m."""
-    length = positive("gate length", l_um) * 1e-6
-    return length / 2 * point["id_w_ua_per_um"] * point["gm_id"] ** 2
 
 
 # ----------------------------------------------------------------------------
@@ -134,10 +134,10 @@ def pass_point(table, width_um, current_a, finger_um, l_um, vsd_v, vsg_max_v, de
 
 def size_pass_device(table, vout_v, gm_id, finger_um, l_um, vin_v=VIN_MIN_V, current_a=LOAD_A,
                      gate_floor_v=GATE_FLOOR_V):
-    """Width of M0 (um), in fingers finger_um wide, that carries current_a (A)
-    at gm/ID gm_id (1/V) with VIN at its lowest, and its operating point there.
-    The VSG it needs must fit between VIN and the lowest gate voltage the EA
-    reaches."""
+    """Width of M0 (um), in whole fingers finger_um wide, that carries
+    current_a (A) at gm/ID gm_id (1/V) or more with VIN at its lowest, and its
+    operating point there. The VSG it needs must fit between VIN and the
+    lowest gate voltage the EA reaches."""
     vin, vout = positive("VIN", vin_v), positive("VOUT", vout_v)
     if vout >= vin:
         raise FiglioError(f"VOUT {vout:g} V leaves no drop across M0 at VIN {vin:g} V")
@@ -145,7 +145,8 @@ def size_pass_device(table, vout_v, gm_id, finger_um, l_um, vin_v=VIN_MIN_V, cur
     finger = positive("M0 finger width", finger_um)
     width = table_width(table, "pfet", positive("M0 current", current_a), positive("M0 gm/ID", gm_id),
                         finger, positive("M0 length", l_um), vsd)
-    return pass_point(table, width, current_a, finger, l_um, vsd,
+    fingers = math.ceil(width / finger - 1e-9)
+    return pass_point(table, fingers * finger, current_a, finger, l_um, vsd,
                       vin - non_negative("gate floor", gate_floor_v))
 
 
@@ -209,69 +210,8 @@ def lowest_sheet(kit, resistor_name, corners):
 
 
 # ----------------------------------------------------------------------------
-# Bias: beta multiplier with source resistor Rb
+# Quiescent current
 # ----------------------------------------------------------------------------
-
-def beta_multiplier_current(mu_cox_a_per_v2, w_over_l, rb_ohm, k):
-    """Current (A) of the self-biased beta multiplier with Rb in the source of
-    the device K times wider, both in strong inversion:
-    I = 2 / (mu Cox (W/L) Rb^2) (1 - 1/sqrt(K))^2.
-
-    The bias follows "Integrated 0.35-um CMOS Control Circuits for
-    High-Performance Voltage Mode DC-DC Boost Converter", section 2.1, whose
-    bias circuit sets the transconductance by Rb and the device sizes alone;
-    here gm = 2 (1 - 1/sqrt(K)) / Rb of the narrower device.
-    """
-    beta = positive("mu Cox", mu_cox_a_per_v2) * positive("W/L", w_over_l)
-    rb   = positive("Rb", rb_ohm)
-    k    = number("K", k)
-    if k <= 1:
-        raise FiglioError(f"a beta multiplier needs K above 1, not {k:g}")
-    return 2 / (beta * rb ** 2) * (1 - 1 / math.sqrt(k)) ** 2
-
-
-@dataclass(frozen=True)
-class BiasCorner:
-    name:      str
-    process:   str
-    temp_c:    float
-    res:       str
-    rb_ohm:    float
-    current_a: float
-
-
-@dataclass(frozen=True)
-class Bias:
-    resistor: str
-    squares:  float
-    corners:  tuple
-    worst:    BiasCorner      # most current
-    least:    BiasCorner
-
-
-def bias_corners(kit, resistor_name, squares, w_over_l, k, mu_cox_by_corner, corners):
-    """Bias current at each corner from Rb = squares x the kit's sheet resistance
-    at the corner's passive corner and temperature, and mu Cox (A/V^2) per corner name."""
-    squares = positive("Rb squares", squares)
-    rows = []
-    for name, process, temp, res in _corners(corners):
-        if name not in mu_cox_by_corner:
-            raise FiglioError(f"no mu Cox for corner {name}")
-        rb = squares * kit.sheet_resistance(resistor_name, res, temp)
-        current = beta_multiplier_current(mu_cox_by_corner[name], w_over_l, rb, k)
-        rows.append(BiasCorner(name, process, temp, res, rb, current))
-    return Bias(resistor_name, squares, tuple(rows),
-                max(rows, key=lambda row: row.current_a), min(rows, key=lambda row: row.current_a))
-
-
-def size_bias(kit, resistor_name, target_a, w_over_l, k, mu_cox_by_corner, corners):
-    """Rb in squares that puts the bias at target_a (A) at its corner of most
-    current. Every corner scales as 1/squares^2, so that corner does not move."""
-    target = positive("bias target", target_a)
-    unit = bias_corners(kit, resistor_name, 1.0, w_over_l, k, mu_cox_by_corner, corners)
-    squares = math.sqrt(unit.worst.current_a / target)
-    return bias_corners(kit, resistor_name, squares, w_over_l, k, mu_cox_by_corner, corners)
-
 
 def quiescent(bias_ratio, divider_a, split_a=SPLIT_A):
     """Current (A) from VIN with no load. Every stage of the split but the
@@ -338,7 +278,7 @@ def trip_point(ota_sigma_v, ea_sigma_v, beta, load_reg_ohm, load_a=LOAD_A, budge
 
 
 # ----------------------------------------------------------------------------
-# Droop at 0 pF
+# Droop in closed form
 # ----------------------------------------------------------------------------
 
 @dataclass(frozen=True)
@@ -350,22 +290,28 @@ class Droop:
     settled_v:  float      # ramp error once the loop has responded
 
 
-def droop(unity_hz, nondominant_hz, c_out_f, step_a=LOAD_A, edge_s=EDGE_S, window_s=WINDOW_S,
-          points=201):
-    """VOUT droop (V) during the first window_s of a load ramp of step_a in edge_s.
+def fast_path(gm0_s, c_bridge_f, c_gate_f):
+    """Conductance (S) by which M0 answers VOUT before the EA moves: G
+    follows VOUT through the capacitive divider of the G-VOUT branch
+    c_bridge_f (Cc and Cgd) over the capacitance c_gate_f from G to ground."""
+    bridge = positive("G-VOUT capacitance", c_bridge_f)
+    return positive("M0 transconductance", gm0_s) * bridge / (bridge + non_negative("gate capacitance", c_gate_f))
 
-    The loop gain is taken as wu / (s (1 + s/wp2)), the dominant pole as an
-    integrator, and the load current enters at VOUT. The non-dominant pole
-    wp2 = gm_eff / C_out belongs to the Miller path, by which G follows VOUT
-    through Cc, so the regulator's admittance is gm_eff (1 + wu/s) in parallel
-    with C_out (F). The droop of the ramp S/s^2 is
-    S / (C_out s (s^2 + wp2 s + wp2 wu)), which starts as S t^2 / (2 C_out),
-    the capacitor alone, and settles at S / (C_out wp2 wu) once the loop has
-    responded. The model is linear: gm_eff is taken at one operating point.
+
+def droop(unity_hz, fast_s, c_out_f, step_a=LOAD_A, edge_s=EDGE_S, window_s=WINDOW_S, points=201):
+    """VOUT droop (V) during the first window_s of a load ramp of step_a in
+    edge_s, in closed form, as an explanation of the integrated figure.
+
+    The regulator is taken as the fast path g_f in parallel with C_out, and
+    the EA as an integrator that adds g_f wu / s, so its admittance is
+    g_f (1 + wu/s) + s C_out. With wp = g_f / C_out the droop of the ramp
+    S/s^2 is S / (C_out s (s^2 + wp s + wp wu)), which starts as
+    S t^2 / (2 C_out), the capacitor alone, and settles at
+    S / (C_out wp wu) once the loop has responded.
     """
     wu = 2 * math.pi * positive("unity-gain frequency", unity_hz)
-    wp = 2 * math.pi * positive("non-dominant pole", nondominant_hz)
     c = positive("C_out", c_out_f)
+    wp = positive("fast-path conductance", fast_s) / c
     edge, window = positive("edge time", edge_s), positive("droop window", window_s)
     if window > edge:
         raise FiglioError(f"droop window {window * 1e9:g} ns outlasts the {edge * 1e9:g} ns edge")
@@ -383,6 +329,109 @@ def droop(unity_hz, nondominant_hz, c_out_f, step_a=LOAD_A, edge_s=EDGE_S, windo
         shape = np.real(1 / b + np.exp(r1 * t) / (r1 * (r1 - r2)) + np.exp(r2 * t) / (r2 * (r2 - r1)))
     volts = slope / c * shape
     return Droop(t, volts, float(volts[-1]), slope * window ** 2 / (2 * c), slope / (c * b))
+
+
+# ----------------------------------------------------------------------------
+# Droop of the large signal
+# ----------------------------------------------------------------------------
+
+# VSG grid of M0's current curve
+CURVE_STEP_V = 0.01
+
+
+class PassCurve:
+    """Drain current of all M0's fingers against VSG at one VSD, with the
+    output conductance that carries it to a nearby VSD."""
+
+    def __init__(self, table, width_um, finger_um, l_um, vsd_v, vsg_max_v, device="pfet"):
+        if not callable(getattr(table, "raw", None)):
+            raise FiglioError("gm/ID table has no method raw")
+        self.vsd = positive("M0 VSD", vsd_v)
+        fingers = positive("M0 width", width_um) / positive("M0 finger width", finger_um)
+        self.vsg = np.arange(0.0, positive("highest VSG", vsg_max_v) + CURVE_STEP_V / 2, CURVE_STEP_V)
+        current, gds = [], []
+        for vsg in self.vsg:
+            raw = table.raw(device, finger_um, l_um, float(vsg), self.vsd, 0.0)
+            current.append(positive("M0 drain current", raw["id"]) * fingers)
+            gds.append(non_negative("M0 output conductance", raw["gds"]) * fingers)
+        # below threshold the junction leakage floors the drain current, so the
+        # curve starts above the last VSG where it fails to rise
+        log_current = np.log(np.array(current))
+        flat = np.nonzero(np.diff(log_current) <= 0)[0]
+        first = int(flat[-1]) + 1 if flat.size else 0
+        if len(log_current) - first < 2:
+            raise FiglioError("M0 current does not rise with VSG over the table")
+        self.vsg = self.vsg[first:]
+        self.log_current = log_current[first:]
+        self.gds = np.array(gds)[first:]
+
+    def current(self, vsg, vsd):
+        vsg = min(max(vsg, self.vsg[0]), self.vsg[-1])
+        base = math.exp(np.interp(vsg, self.vsg, self.log_current))
+        return max(base + np.interp(vsg, self.vsg, self.gds) * (vsd - self.vsd), 0.0)
+
+    def vsg_for(self, current_a):
+        target = math.log(positive("M0 current", current_a))
+        if not self.log_current[0] < target < self.log_current[-1]:
+            raise FiglioError(f"M0 cannot carry {current_a * 1e3:.4g} mA within the VSG of its curve")
+        return float(np.interp(target, self.log_current, self.vsg))
+
+
+@dataclass(frozen=True)
+class LargeDroop:
+    times_s:  np.ndarray
+    droop_v:  np.ndarray     # VOUT below its starting value
+    window_v: float          # at the end of the window
+    peak_v:   float          # deepest over the whole edge
+
+
+def large_droop(curve, loop, vin_v, vout_v, slew_a, step_a=LOAD_A, edge_s=EDGE_S, window_s=WINDOW_S,
+                points=1001):
+    """VOUT droop (V) while the load ramps from zero by step_a in edge_s,
+    with M0 on its current curve and the EA's output current clipped at
+    slew_a, integrated over the edge.
+
+    The EA is linear in FB up to its slew current; FB follows VOUT through the
+    divider, and C_fb is left out. M0's capacitances are those of loop, taken
+    at one operating point. The loop starts at rest with M0 carrying the
+    divider current.
+    """
+    vin, vout = positive("VIN", vin_v), positive("VOUT", vout_v)
+    slew = positive("EA slew current", slew_a)
+    edge, window = positive("edge time", edge_s), positive("droop window", window_s)
+    if window > edge:
+        raise FiglioError(f"droop window {window * 1e9:g} ns outlasts the {edge * 1e9:g} ns edge")
+    slope = positive("load step", step_a) / edge
+    r_div = positive("R1", loop.r1_ohm) + positive("R2", loop.r2_ohm)
+    beta = feedback_factor(loop.r1_ohm, loop.r2_ohm)
+    gm, g_g = positive("EA transconductance", loop.ea_gm_s), 1 / positive("EA output resistance", loop.ea_r_ohm)
+    rc, cc = non_negative("Rc", loop.rc_ohm), positive("Cc", loop.cc_f)
+    c_gd = non_negative("M0 gate-drain capacitance", loop.pass_c_gd_f)
+    c_g = non_negative("EA capacitance at G", loop.ea_c_f) + positive("M0 gate capacitance", loop.pass_c_gate_f) - c_gd
+    c_o = positive("C_out", non_negative("C_L", loop.c_load_f) + non_negative("parasitic C_out", loop.c_par_f))
+    g_rc = 1 / max(rc, 1e-3)
+
+    # nodes G, the Cc-Rc joint and VOUT
+    capacitance = np.array([[c_g + c_gd + cc, -cc, -c_gd],
+                            [-cc, cc, 0.0],
+                            [-c_gd, 0.0, c_o + c_gd]])
+    inverse = np.linalg.inv(capacitance)
+    gate0 = vin - curve.vsg_for(vout / r_div)
+
+    def currents(t, x):
+        gate, joint, out = x
+        ea = min(max(gm * beta * (out - vout), -slew), slew) - g_g * (gate - gate0)
+        into_out = curve.current(vin - gate, vin - out) - out / r_div - slope * min(t, edge)
+        through_rc = (joint - out) * g_rc
+        return inverse @ np.array([ea, -through_rc, into_out + through_rc])
+
+    times = np.linspace(0.0, edge, int(points))
+    solution = solve_ivp(currents, (0.0, edge), [gate0, vout, vout], method="LSODA", t_eval=times,
+                         rtol=1e-6, atol=1e-9, max_step=edge / 500)
+    if not solution.success:
+        raise FiglioError(f"the large-signal droop did not integrate: {solution.message}")
+    sag = vout - solution.y[2]
+    return LargeDroop(times, sag, float(np.interp(window, times, sag)), float(np.max(sag)))
 
 
 # ----------------------------------------------------------------------------
@@ -474,13 +523,13 @@ def limits(kit, spec_path):
 
 
 # ----------------------------------------------------------------------------
-# Report
+# Design file
 # ----------------------------------------------------------------------------
 
 @dataclass(frozen=True)
 class Design:
     """The sizing choices the hand model is evaluated for, SI units."""
-    pass_gm_id:       float      # 1/V at full load
+    pass_gm_id:       float      # 1/V at full load, at the weakest corner
     pass_finger_um:   float
     pass_l_um:        float
     ea_gm_s:          float      # B gm of one input device
@@ -488,6 +537,7 @@ class Design:
     ea_c_f:           float      # EA's own capacitance at G
     ea_slew_a:        float      # B times the tail current
     ea_sigma_v:       float      # offset at FB
+    fb_c_f:           float      # EA input and wiring at FB
     fast_sigma_v:     float
     fast_swing_v:     float
     cc_f:             float
@@ -496,33 +546,248 @@ class Design:
     divider_resistor: str
     divider_a:        float      # at the divider's corner of least resistance
     bias_resistor:    str
-    bias_w_over_l:    float
-    bias_k:           float
-    bias_a:           float      # at the bias's corner of most current
+    bias_a:           float      # at the bias's corner and VIN of most current
 
 
-BIAS_DEVICE_KEYS = ("w_um", "l_um", "vgs_v")
+TEXT_KEYS = ("divider_resistor", "bias_resistor")
+ZERO_KEYS = ("rc_ohm", "ea_c_f", "fb_c_f", "c_par_f", "fast_swing_v")
 
 
 def read_design(path):
-    """A hand-model design file: the Design and the bias device's bias point,
-    at which its mu Cox is read from the tables."""
+    """A hand-model design file: the Design and the beta multiplier's sizes
+    from its [bias] table. A missing, unknown or garbled value is refused."""
     entries = read_toml(path, "hand-model design")
-    device = entries.pop("bias_device", None)
-    fields = {field.name for field in dataclasses.fields(Design)}
-    missing = sorted(fields - set(entries))
-    extra = sorted(set(entries) - fields)
-    if not isinstance(device, dict):
-        missing.append("bias_device")
-    else:
-        missing += [f"bias_device.{key}" for key in BIAS_DEVICE_KEYS if key not in device]
-        extra += [f"bias_device.{key}" for key in sorted(device) if key not in BIAS_DEVICE_KEYS]
+    cell = entries.pop("bias", None)
+    fields = [field.name for field in dataclasses.fields(Design)]
+    missing = [name for name in fields if name not in entries]
+    extra = sorted(set(entries) - set(fields))
+    if not isinstance(cell, dict):
+        missing.append("bias")
     if missing or extra:
         raise FiglioError(f"hand-model design {path}: missing {', '.join(missing) or 'nothing'}, "
                           f"unknown {', '.join(extra) or 'nothing'}")
-    for key in BIAS_DEVICE_KEYS:
-        positive(f"bias_device.{key}", device[key])
-    return Design(**entries), device
+    values = {}
+    for name in fields:
+        value = entries[name]
+        if name in TEXT_KEYS:
+            if not isinstance(value, str) or not value:
+                raise FiglioError(f"hand-model design {path}: {name} is not a resistor name: {value!r}")
+            values[name] = value
+            continue
+        check = non_negative if name in ZERO_KEYS else positive
+        try:
+            values[name] = check(name, value)
+        except FiglioError as error:
+            raise FiglioError(f"hand-model design {path}: {error}") from None
+    try:
+        sizes = bias.read_cell(cell)
+    except FiglioError as error:
+        raise FiglioError(f"hand-model design {path}: {error}") from None
+    return Design(**values), sizes
+
+
+# ----------------------------------------------------------------------------
+# One design at every corner
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Figure:
+    """One value of one figure, with the corner and case it belongs to."""
+    name:   str
+    value:  float
+    corner: str
+    case:   str
+
+
+# each figure judged by its least or its greatest value over the corners
+SENSE = {
+    "loop_pm_deg":            min,
+    "loop_unity_mhz":         min,
+    "loop_gain_db":           min,
+    "pass_vsg_full_v":        max,
+    "pass_headroom_v":        min,
+    "divider_ua":             max,
+    "bias_ua":                max,
+    "bias_least_ua":          min,
+    "quiescent_ua":           max,
+    "droop_200ns_mv":         max,
+    "droop_closed_form_mv":   max,
+    "droop_large_200ns_mv":   max,
+    "droop_large_peak_mv":    max,
+    "ea_slew_time_ns":        max,
+    "deficit_charge_pc":      max,
+    "mpu_width_um":           max,
+    "m0_per_mpu":             min,
+}
+
+
+def worst(figures, name):
+    """The figure of that name with the least or greatest value, as SENSE
+    says. A tie goes to the first corner and case in name order, so the order
+    of the corners does not matter."""
+    if name not in SENSE:
+        raise FiglioError(f"no sense is known for the figure {name}")
+    found = [figure for figure in figures if figure.name == name]
+    if not found:
+        raise FiglioError(f"no value of the figure {name}")
+    for figure in found:
+        number(f"{name} at {figure.corner} {figure.case}", figure.value)
+    ordered = sorted(found, key=lambda figure: (figure.corner, figure.case))
+    pick = SENSE[name]
+    return pick(ordered, key=lambda figure: figure.value)
+
+
+@dataclass(frozen=True)
+class Evaluation:
+    kit:        str
+    design:     dict      # values that hold at every corner
+    figures:    tuple     # Figure
+    details:    dict      # corner -> list of (name, value)
+
+
+def _tag(vin, load, cap):
+    return f"{vin:g}v_{load * 1e3:g}ma_{cap * 1e12:g}pf"
+
+
+def pass_width(tables, vout_v, design, corners):
+    """One M0 for every corner: the widest that gm/ID at full load asks for,
+    in whole fingers, and the corner that sets it."""
+    widths = {}
+    for name, *_ in corners:
+        widths[name] = size_pass_device(tables[name], vout_v, design.pass_gm_id, design.pass_finger_um,
+                                        design.pass_l_um).width_um
+    widest = max(sorted(widths), key=widths.get)
+    return widths[widest], widest
+
+
+def evaluate(kit, tables, design, cell, bounds, vins=VINS_V, loads_a=LOADS_A, caps_f=CAPS_F):
+    """The hand model of one design at every corner of bounds.
+
+    tables maps each corner name to its gm/ID lookup. M0, R1/R2 (in squares),
+    Rb (in squares) and every other size are chosen once; each corner then
+    has its own sheet resistances, bias current and operating points.
+    """
+    if kit.NAME not in VOUT_V:
+        raise FiglioError(f"the hand model knows no VOUT for kit {kit.NAME}")
+    corners = _corners(bounds.corners)
+    missing = [name for name, *_ in corners if name not in tables]
+    if missing:
+        raise FiglioError(f"no gm/ID table for corner {', '.join(missing)}")
+    vout = VOUT_V[kit.NAME]
+    vin_low = min(positive("VIN", vin) for vin in vins)
+
+    # sizes that hold at every corner
+    width, width_corner = pass_width(tables, vout, design, corners)
+    _, sheet = lowest_sheet(kit, design.divider_resistor, corners)
+    network = divider(vout, design.divider_a, sheet)
+    squares = network.squares_r1 + network.squares_r2
+    rb = bias.size(kit, design.bias_resistor, design.bias_a, cell, tables, corners, vins)
+    bias_at = {(case.corner, case.point.vin_v): case.point for case in rb.cases}
+    trip = trip_point(design.fast_sigma_v, design.ea_sigma_v, network.beta, bounds.load_reg_ohm,
+                      budget_v=TRIP_BUDGET_V[kit.NAME], undershoot_v=bounds.undershoot_v,
+                      swing_v=design.fast_swing_v)
+    shared = {
+        "pass_width_um":            width,
+        "pass_fingers":             round(width / design.pass_finger_um),
+        "pass_sized_at":            width_corner,
+        "divider_squares_r1":       network.squares_r1,
+        "divider_squares_r2":       network.squares_r2,
+        "bias_rb_squares":          rb.squares,
+        "bias_spread":              rb.spread,
+        "trip_mv":                  trip.trip_v * 1e3,
+        "trip_sigma_mv":            trip.sigma_v * 1e3,
+        "trip_drop_mv":             trip.drop_v * 1e3,
+        "trip_latest_vout_mv":      trip.latest_vout_v * 1e3,
+        "trip_budget_mv":           trip.budget_v * 1e3,
+        "trip_budget_margin_sigma": trip.margin_sigma,
+        "trip_budget_met":          trip.met,
+        "quiescent_target_ua":      QUIESCENT_TARGET_A * 1e6,
+        "letter_m0_per_mpu":        LETTER_M0_PER_MPU,
+    }
+
+    figures, details = [], {}
+    for name, process, temp, res in corners:
+        table = tables[name]
+        lines = details.setdefault(name, [])
+
+        def add(figure, value, case="", show=True):
+            figures.append(Figure(figure, float(value), name, case))
+            if show:
+                lines.append((f"{figure}_{case}" if case else figure, value))
+
+        r1 = network.squares_r1 * kit.sheet_resistance(design.divider_resistor, res, temp)
+        r2 = network.squares_r2 * kit.sheet_resistance(design.divider_resistor, res, temp)
+        bleed = vout / (r1 + r2)
+        lines += [("divider_r1_kohm", r1 * 1e-3), ("divider_r2_kohm", r2 * 1e-3)]
+        add("divider_ua", bleed * 1e6)
+
+        base = Loop(ea_gm_s=design.ea_gm_s, ea_r_ohm=design.ea_r_ohm, ea_c_f=design.ea_c_f,
+                    pass_c_gate_f=0.0, r1_ohm=r1, r2_ohm=r2, c_par_f=design.c_par_f, cc_f=design.cc_f,
+                    rc_ohm=design.rc_ohm, c_fb_f=design.fb_c_f)
+        for vin in vins:
+            vsd, vsg_max = vin - vout, vin - GATE_FLOOR_V
+            points = {}
+            for load in loads_a:
+                point = pass_point(table, width, load + bleed, design.pass_finger_um, design.pass_l_um,
+                                   vsd, vsg_max)
+                points[load] = (point.gm_s, point.gds_s, point.c_gate_f, point.c_gd_f)
+                if load == max(loads_a):
+                    full = point
+            add("pass_vsg_full_v", full.vsg_v, f"{vin:g}v")
+            add("pass_headroom_v", vsg_max - full.vsg_v, f"{vin:g}v")
+            for case in cases(base, points, loads_a, caps_f):
+                tag = _tag(vin, case.load_a, case.c_load_f)
+                closed = case.two_pole
+                add("loop_pm_deg", case.exact.phase_margin_deg, tag)
+                add("loop_unity_mhz", case.exact.unity_hz * 1e-6, tag)
+                add("loop_gain_db", 20 * math.log10(case.exact.dc_gain), tag, show=False)
+                lines += [(f"loop_poles_hz_{tag}", format_roots(case.poles)),
+                          (f"loop_zeros_hz_{tag}", format_roots(case.zeros)),
+                          (f"two_pole_pm_deg_{tag}", closed.phase_margin_deg if closed.valid
+                           else f"{closed.phase_margin_deg:.4g} invalid: {closed.why}")]
+
+            # bias and quiescent current at this VIN
+            here = bias_at[name, vin]
+            add("bias_ua", here.rb_a * 1e6, f"{vin:g}v")
+            add("bias_least_ua", here.rb_a * 1e6, f"{vin:g}v", show=False)
+            add("quiescent_ua", quiescent(here.rb_a / design.bias_a, bleed) * 1e6, f"{vin:g}v")
+
+            # droop over the first 200 ns of the 1 us edge
+            reached = LOAD_A * WINDOW_S / EDGE_S
+            late = pass_point(table, width, reached + bleed, design.pass_finger_um, design.pass_l_um,
+                              vsd, vsg_max)
+            curve = PassCurve(table, width, design.pass_finger_um, design.pass_l_um, vsd, vsg_max)
+            for cap in caps_f:
+                tag = f"{vin:g}v_{cap * 1e12:g}pf"
+                loop = replace(base, pass_gm_s=late.gm_s, pass_gds_s=late.gds_s, pass_c_gate_f=late.c_gate_f,
+                               pass_c_gd_f=late.c_gd_f, load_a=reached, c_load_f=cap)
+                add("droop_200ns_mv", ramp_droop(loop, LOAD_A, EDGE_S, WINDOW_S).end_v * 1e3, tag)
+                large = large_droop(curve, loop, vin, vout, design.ea_slew_a)
+                add("droop_large_200ns_mv", large.window_v * 1e3, tag)
+                add("droop_large_peak_mv", large.peak_v * 1e3, tag)
+                c_gate = design.ea_c_f + late.c_gate_f - late.c_gd_f
+                fast = fast_path(late.gm_s, design.cc_f + late.c_gd_f, c_gate)
+                closed = droop(exact(loop).unity_hz, fast, design.c_par_f + cap)
+                add("droop_closed_form_mv", closed.end_v * 1e3, tag)
+
+            # injector MPU from the charge the EA leaves in the 1 us edge
+            if vin == vin_low:
+                idle = pass_point(table, width, bleed, design.pass_finger_um, design.pass_l_um, vsd, vsg_max)
+                slew = slew_time(full.vsg_v - idle.vsg_v, design.ea_c_f + full.c_gate_f, design.cc_f,
+                                 design.ea_slew_a)
+                unity = min(figure.value for figure in figures
+                            if figure.name == "loop_unity_mhz" and figure.corner == name) * 1e6
+                charge = deficit_charge(LOAD_A, EDGE_S, 1 / (2 * math.pi * unity), slew)
+                density = table_point(table, "pfet", design.pass_finger_um, design.pass_l_um, vin,
+                                      vsd)["id_w_ua_per_um"]
+                mpu = injector(charge, EDGE_S, width, density)
+                tag = f"{vin:g}v"
+                add("ea_slew_time_ns", slew * 1e9, tag)
+                add("deficit_charge_pc", charge * 1e12, tag)
+                add("mpu_width_um", mpu.width_um, tag)
+                add("m0_per_mpu", mpu.m0_per_mpu, tag)
+
+    return Evaluation(kit.NAME, shared, tuple(figures), details)
 
 
 def _format(value):
@@ -533,94 +798,18 @@ def _format(value):
     return f"{value:.4g}"
 
 
-def report(kit, table, corner, design, bounds, mu_cox_by_corner):
-    """The hand model of one kit at one corner as lines 'name = value'.
-
-    table is the gm/ID lookup of that corner, from which M0 is sized; bounds
-    comes from limits();
-    mu_cox_by_corner gives the bias devices' mu Cox (A/V^2) at every corner.
-    """
-    if kit.NAME not in VOUT_V:
-        raise FiglioError(f"the hand model knows no VOUT for kit {kit.NAME}")
-    found = {row[0]: row for row in bounds.corners}
-    if corner not in found:
-        raise FiglioError(f"corner {corner} is not in the specification")
-    _, _, temp, res = found[corner]
-    vout = VOUT_V[kit.NAME]
-    lines = [("kit", kit.NAME), ("corner", corner)]
-
-    # pass device at full load
-    m0 = size_pass_device(table, vout, design.pass_gm_id, design.pass_finger_um, design.pass_l_um)
-    vsg_max = VIN_MIN_V - GATE_FLOOR_V
-    lines += [("pass_width_um", m0.width_um), ("pass_vsg_v", m0.vsg_v),
-              ("pass_gm_ms", m0.gm_s * 1e3), ("pass_gds_ms", m0.gds_s * 1e3),
-              ("pass_cgg_pf", m0.c_gate_f * 1e12), ("pass_cgd_pf", m0.c_gd_f * 1e12)]
-
-    # divider, sized where its resistance is least
-    _, sheet = lowest_sheet(kit, design.divider_resistor, bounds.corners)
-    network = divider(vout, design.divider_a, sheet)
-    squares = network.squares_r1 + network.squares_r2
-    bleed_a = divider_current(kit, design.divider_resistor, squares, vout, res, temp)
-    lines += [("divider_r1_kohm", network.r1_ohm * 1e-3), ("divider_r2_kohm", network.r2_ohm * 1e-3),
-              ("divider_squares_r1", network.squares_r1), ("divider_squares_r2", network.squares_r2),
-              ("divider_ua", bleed_a * 1e6)]
-
-    # loop gain at the four cases
-    idle = pass_point(table, m0.width_um, bleed_a, m0.finger_um, m0.l_um, m0.vsd_v, vsg_max)
-    full = pass_point(table, m0.width_um, LOAD_A + bleed_a, m0.finger_um, m0.l_um, m0.vsd_v, vsg_max)
-    base = Loop(ea_gm_s=design.ea_gm_s, ea_r_ohm=design.ea_r_ohm, ea_c_f=design.ea_c_f,
-                pass_c_gate_f=m0.c_gate_f, vout_v=vout, r1_ohm=network.r1_ohm, r2_ohm=network.r2_ohm,
-                c_par_f=design.c_par_f, cc_f=design.cc_f, rc_ohm=design.rc_ohm)
-    found_cases = cases(base, {0.0: (idle.gm_s, idle.gds_s), LOAD_A: (full.gm_s, full.gds_s)})
-    for case in found_cases:
-        tag = f"{case.load_a * 1e3:g}ma_{case.c_load_f * 1e12:g}pf"
-        lines += [(f"loop_pm_deg_{tag}", case.exact.phase_margin_deg),
-                  (f"loop_unity_mhz_{tag}", case.exact.unity_hz * 1e-6),
-                  (f"two_pole_pm_deg_{tag}", case.two_pole.phase_margin_deg),
-                  (f"two_pole_p2_mhz_{tag}", case.two_pole.nondominant_hz * 1e-6),
-                  (f"two_pole_zero_mhz_{tag}", case.two_pole.zero_hz * 1e-6),
-                  (f"two_pole_zero_lhp_{tag}", case.two_pole.zero_lhp)]
-    worst = worst_case(found_cases)
-    lines.append(("loop_worst_case", f"{worst.load_a * 1e3:g}ma_{worst.c_load_f * 1e12:g}pf"))
-
-    # bias and quiescent current
-    bias = size_bias(kit, design.bias_resistor, design.bias_a, design.bias_w_over_l, design.bias_k,
-                     mu_cox_by_corner, bounds.corners)
-    here = next(row for row in bias.corners if row.name == corner)
-    worst_bleed_a = max(divider_current(kit, design.divider_resistor, squares, vout, c[3], c[2])
-                    for c in bounds.corners)
-    lines += [("bias_rb_kohm", here.rb_ohm * 1e-3), ("bias_ua", here.current_a * 1e6),
-              ("bias_worst_corner", bias.worst.name), ("bias_least_corner", bias.least.name),
-              ("quiescent_ua", quiescent(here.current_a / bias.worst.current_a, bleed_a) * 1e6),
-              ("quiescent_worst_ua", quiescent(1.0, worst_bleed_a) * 1e6),
-              ("quiescent_target_ua", QUIESCENT_TARGET_A * 1e6)]
-
-    # trip points of the fast OTAs
-    trip = trip_point(design.fast_sigma_v, design.ea_sigma_v, network.beta, bounds.load_reg_ohm,
-                      budget_v=TRIP_BUDGET_V[kit.NAME], undershoot_v=bounds.undershoot_v,
-                      swing_v=design.fast_swing_v)
-    lines += [("trip_mv", trip.trip_v * 1e3), ("trip_sigma_mv", trip.sigma_v * 1e3),
-              ("trip_drop_mv", trip.drop_v * 1e3), ("trip_latest_vout_mv", trip.latest_vout_v * 1e3),
-              ("trip_budget_mv", trip.budget_v * 1e3), ("trip_budget_margin_sigma", trip.margin_sigma),
-              ("trip_budget_met", trip.met)]
-
-    # droop at 0 pF, with M0 at no load and at the load the window ends on
-    start = next(case for case in found_cases if case.load_a == 0 and case.c_load_f == 0)
-    reached = LOAD_A * WINDOW_S / EDGE_S
-    late = pass_point(table, m0.width_um, reached + bleed_a, m0.finger_um, m0.l_um, m0.vsd_v, vsg_max)
-    end, = cases(base, {reached: (late.gm_s, late.gds_s)}, loads_a=(reached,), caps_f=(0.0,))
-    sag = droop(end.exact.unity_hz, end.two_pole.nondominant_hz, design.c_par_f)
-    sag_idle = droop(start.exact.unity_hz, start.two_pole.nondominant_hz, design.c_par_f)
-    slew = slew_time(full.vsg_v - idle.vsg_v, design.ea_c_f + m0.c_gate_f, design.cc_f, design.ea_slew_a)
-    delay = 1 / (2 * math.pi * start.exact.unity_hz)
-    charge = deficit_charge(LOAD_A, EDGE_S, delay, slew)
-    density = table_point(table, "pfet", m0.finger_um, m0.l_um, VIN_MIN_V, m0.vsd_v)["id_w_ua_per_um"]
-    mpu = injector(charge, EDGE_S, m0.width_um, density)
-    lines += [("droop_200ns_mv", sag.end_v * 1e3), ("droop_idle_200ns_mv", sag_idle.end_v * 1e3),
-              ("droop_open_200ns_mv", sag.open_end_v * 1e3), ("droop_settled_mv", sag.settled_v * 1e3),
-              ("ea_slew_time_ns", slew * 1e9),
-              ("deficit_charge_pc", mpu.charge_c * 1e12), ("mpu_ma", mpu.current_a * 1e3),
-              ("mpu_width_um", mpu.width_um), ("m0_per_mpu", mpu.m0_per_mpu),
-              ("letter_m0_per_mpu", mpu.letter_m0_per_mpu)]
-
+def report(evaluation, corner=None):
+    """Lines 'name = value': the sizes that hold at every corner, then each
+    figure's worst value with its corner and case ('name_at'); with a corner,
+    every figure of that corner instead of the worst values."""
+    lines = [("kit", evaluation.kit)] + list(evaluation.design.items())
+    if corner is not None:
+        if corner not in evaluation.details:
+            raise FiglioError(f"corner {corner} is not in the specification")
+        lines += [("corner", corner)] + evaluation.details[corner]
+    else:
+        for name in SENSE:
+            if any(figure.name == name for figure in evaluation.figures):
+                pick = worst(evaluation.figures, name)
+                lines += [(name, pick.value), (f"{name}_at", f"{pick.corner} {pick.case}".strip())]
     return [f"{name} = {_format(value)}" for name, value in lines]

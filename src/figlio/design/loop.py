@@ -2,11 +2,14 @@
 # design/loop.py   Loop gain of figlio_ldo broken at VSNS
 # ============================================================================
 
+import cmath
 import math
 from dataclasses import dataclass, replace
 
 import numpy as np
+from numpy.polynomial import Polynomial
 from scipy.optimize import brentq
+from scipy.signal import lsim
 
 from figlio import FiglioError
 from figlio.design.ota import non_negative, number, positive
@@ -16,9 +19,17 @@ F_START    = 1e-3
 F_STOP     = 1e12
 PER_DECADE = 50
 
+# the closed form holds while the second pole lies this far above unity gain
+SPREAD = 2.0
+
+# a pair of roots counts as complex above this ratio of imaginary to real part
+COMPLEX_TOL = 1e-6
+
 # the four cases of the ac bench's extremes
 LOADS_A = (0.0, 10e-3)
 CAPS_F  = (0.0, 100e-12)
+
+TWO_PI = 2 * math.pi
 
 
 # ----------------------------------------------------------------------------
@@ -29,22 +40,26 @@ CAPS_F  = (0.0, 100e-12)
 class Loop:
     """figlio_ldo in small signal, SI units throughout.
 
-    The EA turns FB into a current gm into G, where it sees ea_r_ohm and ea_c_f;
-    M0 adds its gate capacitance at G and draws pass_gm_s * v(G) out of VOUT.
-    VOUT carries M0's output conductance, the load as the resistor
-    vout_v / load_a, the divider R1 + R2, C_L and the parasitic C_out. Cc in
-    series with Rc joins G and VOUT. FB is R2 / (R1 + R2) of VSNS.
+    VSNS drives FB through R1 over R2, with C_fb at FB. The EA turns FB into a
+    current gm into G, where it sees ea_r_ohm and ea_c_f. M0 has its gate
+    capacitance Cgg, of which Cgd runs from G to VOUT and the rest to VIN,
+    and draws pass_gm_s * v(G) out of VOUT. VOUT carries M0's output
+    conductance, the divider R1 + R2, C_L, the parasitic C_out and M0's own
+    drain capacitance. Cc in series with Rc joins G and VOUT. The load is a
+    current sink, which adds no conductance; load_a only names the case.
     """
     ea_gm_s:       float
     ea_r_ohm:      float
     ea_c_f:        float
     pass_c_gate_f: float
-    vout_v:        float
     r1_ohm:        float
     r2_ohm:        float
     c_par_f:       float
     cc_f:          float
     rc_ohm:        float
+    pass_c_gd_f:   float = 0.0
+    pass_c_db_f:   float = 0.0
+    c_fb_f:        float = 0.0
     pass_gm_s:     float = 0.0
     pass_gds_s:    float = 0.0
     load_a:        float = 0.0
@@ -58,23 +73,117 @@ def feedback_factor(r1_ohm, r2_ohm):
 
 
 def _lumped(loop):
-    """The circuit reduced to two nodes: conductance and capacitance at G and VOUT."""
-    load = non_negative("load current", loop.load_a)
-    vout = positive("VOUT", loop.vout_v)
-    r1   = non_negative("R1", loop.r1_ohm)
-    r2   = positive("R2", loop.r2_ohm)
+    """Conductance and capacitance at G and VOUT, and the branches between them."""
+    r1 = non_negative("R1", loop.r1_ohm)
+    r2 = positive("R2", loop.r2_ohm)
+    non_negative("load current", loop.load_a)
+    c_gate = non_negative("M0 gate capacitance", loop.pass_c_gate_f)
+    c_gd = non_negative("M0 gate-drain capacitance", loop.pass_c_gd_f)
+    if c_gd > c_gate:
+        raise FiglioError(f"M0 gate-drain capacitance {c_gd:.4g} F exceeds its gate capacitance {c_gate:.4g} F")
     return {
         "beta": feedback_factor(r1, r2),
+        "r_fb": r1 * r2 / (r1 + r2),
+        "c_fb": non_negative("capacitance at FB", loop.c_fb_f),
         "gm":   positive("EA transconductance", loop.ea_gm_s),
         "g_g":  1 / positive("EA output resistance", loop.ea_r_ohm),
-        "c_g":  non_negative("EA capacitance at G", loop.ea_c_f)
-                + non_negative("M0 gate capacitance", loop.pass_c_gate_f),
+        "c_g":  non_negative("EA capacitance at G", loop.ea_c_f) + c_gate - c_gd,
+        "c_gd": c_gd,
         "gm0":  positive("M0 transconductance", loop.pass_gm_s),
-        "g_o":  non_negative("M0 output conductance", loop.pass_gds_s) + load / vout + 1 / (r1 + r2),
-        "c_o":  non_negative("C_L", loop.c_load_f) + non_negative("parasitic C_out", loop.c_par_f),
+        "g_o":  non_negative("M0 output conductance", loop.pass_gds_s) + 1 / (r1 + r2),
+        "c_o":  non_negative("C_L", loop.c_load_f) + non_negative("parasitic C_out", loop.c_par_f)
+                + non_negative("M0 drain capacitance", loop.pass_c_db_f),
         "cc":   positive("Cc", loop.cc_f),
         "rc":   non_negative("Rc", loop.rc_ohm),
     }
+
+
+# ----------------------------------------------------------------------------
+# Polynomials of the loop gain and the output impedance
+# ----------------------------------------------------------------------------
+
+S = Polynomial([0.0, 1.0])
+
+
+def _branches(n):
+    """Admittances at G and VOUT to ground, 1 + s Cc Rc, and the G-VOUT branch
+    times 1 + s Cc Rc."""
+    series = 1 + S * n["cc"] * n["rc"]
+    bridge = S * n["cc"] + S * n["c_gd"] * series
+    return n["g_g"] + S * n["c_g"], n["g_o"] + S * n["c_o"], series, bridge
+
+
+def polynomials(loop):
+    """Numerator and denominator of T(s) = -v(VOUT) / v(VSNS), as numpy
+    Polynomials in s (rad/s). The denominator is the determinant of the nodal
+    equations at G and VOUT times 1 + s Cc Rc, times the FB pole."""
+    n = _lumped(loop)
+    at_g, at_out, series, bridge = _branches(n)
+    divider = 1 + S * n["r_fb"] * n["c_fb"]
+    numerator = n["beta"] * n["gm"] * (n["gm0"] * series - bridge)
+    denominator = (at_g * at_out * series + bridge * (at_g + at_out + n["gm0"])) * divider
+    return numerator, denominator
+
+
+def output_impedance(loop):
+    """Numerator and denominator of the closed loop's v(VOUT) / i, with the
+    current i drawn from VOUT by the load."""
+    n = _lumped(loop)
+    at_g, at_out, series, bridge = _branches(n)
+    divider = 1 + S * n["r_fb"] * n["c_fb"]
+    drive = n["beta"] * n["gm"] * series
+    gate = (at_g * series + bridge) * divider
+    numerator = -series * gate
+    denominator = (n["gm0"] * series - bridge) * (bridge * divider + drive) + (at_out * series + bridge) * gate
+    return numerator, denominator
+
+
+def transfer(loop, freqs_hz):
+    """Loop gain T = -v(VOUT) / v(VSNS) at each frequency (Hz)."""
+    numerator, denominator = polynomials(loop)
+    s = 2j * np.pi * np.atleast_1d(np.asarray(freqs_hz, dtype=float))
+    return numerator(s) / denominator(s)
+
+
+# ----------------------------------------------------------------------------
+# Roots
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Root:
+    """One real root or one complex pair, in Hz; q is 0.5 or less for a real root."""
+    hz:      float        # magnitude
+    q:       float
+    complex: bool
+    lhp:     bool
+
+
+def _roots(polynomial):
+    found = []
+    for root in polynomial.roots():
+        if root.imag < -COMPLEX_TOL * abs(root.real):
+            continue
+        pair = abs(root.imag) > COMPLEX_TOL * abs(root.real)
+        size = abs(root)
+        q = size / (-2 * root.real) if root.real != 0 else math.inf
+        found.append(Root(float(size / TWO_PI), float(abs(q)) if pair else 0.5, bool(pair), bool(root.real < 0)))
+    return tuple(sorted(found, key=lambda r: r.hz))
+
+
+def poles(loop):
+    """Poles of the loop gain, lowest first."""
+    return _roots(polynomials(loop)[1])
+
+
+def zeros(loop):
+    """Zeros of the loop gain, lowest first."""
+    return _roots(polynomials(loop)[0])
+
+
+def format_roots(roots):
+    """Roots as one line, each in Hz, with the Q of a complex pair."""
+    return " ".join(f"{r.hz:.4g}" + (f"(Q{r.q:.3g})" if r.complex else "")
+                    + ("" if r.lhp else "(rhp)") for r in roots) or "none"
 
 
 # ----------------------------------------------------------------------------
@@ -91,22 +200,29 @@ class TwoPole:
     zero_lhp:         bool
     unity_hz:         float
     phase_margin_deg: float
+    valid:            bool
+    why:              str        # why the closed form does not hold, or ""
 
 
 def two_pole(loop):
     """Poles, zero, unity-gain frequency and phase margin in closed form.
 
-    The loop gain is beta gm (gm0 - Yc) / det with Yc = s Cc / (1 + s Cc Rc),
-    whose denominator is the cubic s0 + s1 s + s2 s^2 + s3 s^3. Its poles are
-    taken as widely spaced, p1 = s0/s1 (the Miller-split dominant pole,
-    about 1 / (gm0 Ro Rea Cc)), p2 = s1/s2 (the non-dominant pole, about
+    Cgd and C_fb are left out here. The loop gain is then
+    beta gm (gm0 - Yc) / det with Yc = s Cc / (1 + s Cc Rc), whose denominator
+    is the cubic s0 + s1 s + s2 s^2 + s3 s^3. Its poles are taken as widely
+    spaced, p1 = s0/s1 (the Miller-split dominant pole, about
+    1 / (gm0 Ro Rea Cc)), p2 = s1/s2 (the non-dominant pole, about
     gm0 Cc / (Cg Co + Cc (Cg + Co)) with Rc at 0) and p3 = s2/s3, the pole that
     Rc brings. The zero sits at gm0 / (Cc (1 - gm0 Rc)), in the left half plane
     once Rc exceeds 1/gm0. The unity-gain frequency is the gain-bandwidth
-    product A0 p1, which holds while the other roots lie above it.
+    product A0 p1.
+
+    The picture is marked invalid where p2 lies below SPREAD times the
+    unity-gain frequency, or where the full polynomial has a complex pair.
     """
-    n = _lumped(loop)
+    n = _lumped(replace(loop, pass_c_gd_f=0.0, c_fb_f=0.0))
     g_g, c_g, gm0, g_o, c_o, cc, rc = (n[k] for k in ("g_g", "c_g", "gm0", "g_o", "c_o", "cc", "rc"))
+    c_g += non_negative("M0 gate-drain capacitance", loop.pass_c_gd_f)
 
     s0 = g_g * g_o
     s1 = g_g * c_o + g_o * c_g + g_g * g_o * cc * rc + cc * (g_g + g_o + gm0)
@@ -128,16 +244,23 @@ def two_pole(loop):
         lead = math.degrees(math.atan(unity / abs(zero)))
         phase += lead if zero < 0 else -lead
 
-    hz = 1 / (2 * math.pi)
+    reasons = []
+    if p2 < SPREAD * unity:
+        reasons.append(f"p2 below {SPREAD:g} x unity gain")
+    if any(r.complex for r in poles(loop)):
+        reasons.append("complex poles")
+
     return TwoPole(
         dc_gain          = dc_gain,
-        dominant_hz      = p1 * hz,
-        nondominant_hz   = p2 * hz,
-        rc_pole_hz       = p3 * hz,
-        zero_hz          = abs(zero) * hz,
+        dominant_hz      = p1 / TWO_PI,
+        nondominant_hz   = p2 / TWO_PI,
+        rc_pole_hz       = p3 / TWO_PI,
+        zero_hz          = abs(zero) / TWO_PI,
         zero_lhp         = zero < 0,
-        unity_hz         = unity * hz,
+        unity_hz         = unity / TWO_PI,
         phase_margin_deg = phase,
+        valid            = not reasons,
+        why              = ", ".join(reasons),
     )
 
 
@@ -150,27 +273,6 @@ class Response:
     dc_gain:          float
     unity_hz:         float
     phase_margin_deg: float
-
-
-def transfer(loop, freqs_hz):
-    """Loop gain T = -v(VOUT) / v(VSNS) at each frequency (Hz), from the nodal
-    equations at G and VOUT solved by numpy."""
-    n = _lumped(loop)
-    f = np.atleast_1d(np.asarray(freqs_hz, dtype=float))
-    s = 2j * np.pi * f
-    y_c = s * n["cc"] / (1 + s * n["cc"] * n["rc"])
-
-    # currents leaving G, then VOUT
-    matrix = np.empty(f.shape + (2, 2), dtype=complex)
-    matrix[..., 0, 0] = n["g_g"] + s * n["c_g"] + y_c
-    matrix[..., 0, 1] = -y_c
-    matrix[..., 1, 0] = n["gm0"] - y_c
-    matrix[..., 1, 1] = n["g_o"] + s * n["c_o"] + y_c
-    drive = np.zeros(f.shape + (2, 1), dtype=complex)
-    drive[..., 0, 0] = n["beta"] * n["gm"]
-
-    v_out = np.linalg.solve(matrix, drive)[..., 1, 0]
-    return -v_out
 
 
 def exact(loop):
@@ -197,9 +299,43 @@ def exact(loop):
     # phase unwrapped from DC up to the crossing
     phase = np.unwrap(np.angle(gain[:i]))
     at_unity = transfer(loop, unity)[0]
-    phase_unity = phase[-1] + np.angle(at_unity / gain[i - 1])
+    phase_unity = phase[-1] + cmath.phase(at_unity / gain[i - 1])
     return Response(dc_gain=dc_gain, unity_hz=unity,
                     phase_margin_deg=180 + math.degrees(phase_unity))
+
+
+# ----------------------------------------------------------------------------
+# Droop of the closed loop
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Droop:
+    times_s: np.ndarray
+    droop_v: np.ndarray      # VOUT below its starting value
+    end_v:   float
+    peak_v:  float
+
+
+def ramp_droop(loop, step_a, edge_s, window_s, points=2001):
+    """Droop (V) of VOUT over window_s while the load ramps by step_a in
+    edge_s, from the closed loop's output impedance, integrated in time.
+    The circuit is linear about the operating point of loop."""
+    edge, window = positive("edge time", edge_s), positive("droop window", window_s)
+    if window > edge:
+        raise FiglioError(f"droop window {window * 1e9:g} ns outlasts the {edge * 1e9:g} ns edge")
+    slope = positive("load step", step_a) / edge
+    numerator, denominator = output_impedance(loop)
+
+    # scipy takes coefficients highest power first; time is scaled to ns
+    scale = 1e-9
+    num = (numerator.coef * scale ** -np.arange(len(numerator.coef)))[::-1]
+    den = (denominator.coef * scale ** -np.arange(len(denominator.coef)))[::-1]
+    t = np.linspace(0.0, window / scale, int(points))
+    _, vout, _ = lsim((num, den), slope * t * scale, t)
+    sag = -np.asarray(vout, dtype=float)
+    if not np.all(np.isfinite(sag)):
+        raise FiglioError("the droop integration did not converge")
+    return Droop(t * scale, sag, float(sag[-1]), float(np.max(sag)))
 
 
 # ----------------------------------------------------------------------------
@@ -212,14 +348,26 @@ class Case:
     c_load_f: float
     two_pole: TwoPole
     exact:    Response
+    poles:    tuple = ()
+    zeros:    tuple = ()
+
+
+def pass_values(point, load):
+    """(gm, gds, Cgg, Cgd) of M0 at a load, checked."""
+    try:
+        gm0, gds0, c_gate, c_gd = point
+    except (TypeError, ValueError):
+        raise FiglioError(f"pass-device point at {load * 1e3:g} mA is not (gm, gds, Cgg, Cgd): "
+                          f"{point!r}") from None
+    return gm0, gds0, c_gate, c_gd
 
 
 def cases(loop, pass_points, loads_a=LOADS_A, caps_f=CAPS_F):
     """Both pictures at each load current (A) and C_L (F).
 
-    pass_points maps a load current to M0's (gm in S, gds in S) there, which
-    the caller takes from the gm/ID tables at the current M0 then carries,
-    the load plus the divider's.
+    pass_points maps a load current to M0's (gm, gds, Cgg, Cgd) there, in S
+    and F, which the caller takes from the gm/ID tables at the current M0 then
+    carries, the load plus the divider's.
     """
     found = []
     for load in loads_a:
@@ -229,13 +377,11 @@ def cases(loop, pass_points, loads_a=LOADS_A, caps_f=CAPS_F):
                      None)
         if point is None:
             raise FiglioError(f"no pass-device point at {load * 1e3:g} mA")
-        try:
-            gm0, gds0 = point
-        except (TypeError, ValueError):
-            raise FiglioError(f"pass-device point at {load * 1e3:g} mA is not (gm, gds): {point!r}") from None
+        gm0, gds0, c_gate, c_gd = pass_values(point, load)
         for cap in caps_f:
-            case = replace(loop, pass_gm_s=gm0, pass_gds_s=gds0, load_a=load, c_load_f=cap)
-            found.append(Case(load, cap, two_pole(case), exact(case)))
+            case = replace(loop, pass_gm_s=gm0, pass_gds_s=gds0, pass_c_gate_f=c_gate, pass_c_gd_f=c_gd,
+                           load_a=load, c_load_f=cap)
+            found.append(Case(load, cap, two_pole(case), exact(case), poles(case), zeros(case)))
     return found
 
 

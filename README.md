@@ -28,7 +28,7 @@ The other commands are given below.
 |---|---|
 | `make gmid KIT=sky130` (or sg13g2) | builds the gm/ID tables of all nine corners into build/gmid/KIT/, one ngspice process per corner, and prints the time of each |
 | `figlio gmid query --kit K --corner C --device nfet --w UM --l UM --vgs V --vds V --vsb V` | prints gm_id, id_w_ua_per_um, gm_gds, ft_hz, cgg_ff_per_um, cgd_ff_per_um and vth_v of one bias point of a finger w um wide |
-| `figlio hand --kit K --corner C` | prints the hand model of figlio_ldo for designs/KIT/hand.toml, from the tables |
+| `figlio hand --kit K [--corner C]` | evaluates the hand model of figlio_ldo for designs/KIT/hand.toml at all nine corners and prints each figure's worst value with its corner, or every figure of corner C |
 | `make test-primitives` | runs the geometry tests of the primitives alone, as the fault pair_laid_aabb of signoff/cells_sky130.toml does |
 | `figlio fom --letter` | prints the letter's transient figure of merit beside its recomputation |
 | `PYTHONPATH=src .venv/bin/python scripts/gmid_benchmark.py --kit sky130` | compares one sweep process per corner with one per swept length, prints the ratio of their times and the time of one model load |
