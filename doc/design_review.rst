@@ -267,29 +267,42 @@ table below. R13 to R16 are the four cases of section 2.
        lookup prints cgd_ff_per_um.
      - tests/test_gmid.py compares cgg and cgd with the gate current of an AC run of the same device at every
        test point, within 2 % (largest errors 0.45 % and 0.37 %, doc/hand_model.md, section 3). The hand
-       model's figures with the new tables are in doc/hand_model.md, section 6. M0's Cgd does not yet enter
-       the loop (``figlio:review:loop_test_on_pdk_device``).
+       model's figures with the new tables are in doc/hand_model.md, section 6. M0's Cgd enters the loop as
+       a branch from G to VOUT (R28).
    * - R24, droop overstated
      - At 0 pF the model gave about 790 mV of droop after 200 ns where a transient of the same linear circuit
        gives about 60 mV.
      - The closed-loop linear circuit, or gm0 Cc/(Cc + Cg) as the fast path.
-     - Not built yet (``figlio:review:droop_model``).
+     - The droop is integrated from the closed loop's output impedance, and the closed form with the fast
+       path is printed beside it. tests/test_loop_ac.py runs a transient of the same linear circuit at 0 pF
+       and tt (within 20 %). Because the linear figure leaves out the rise of M0's gm with its current, the
+       model also integrates the loop with M0 on its current curve from the tables and the EA clipped at its
+       slew current, compared with a transient of the kit's M0 (within 20 %).
    * - R25, phase margin at one corner
      - 39 deg was quoted at ff_hot while the model gives 34 deg at ss_hot, and M0 was re-sized at each corner.
      - One design evaluated at all nine corners, the least margin reported.
-     - Not built yet (``figlio:review:worst_corner``).
+     - M0 is sized once, at the corner that needs it widest, in whole fingers, and R1/R2 and Rb once in
+       squares. `figlio hand` prints each figure's worst value with its corner and case over nine corners,
+       VIN 2.7 and 3.6 V, five loads and both C_L. tests/test_design.py finds the worst corner in either
+       order of the corners, for single figures and for the whole evaluation.
    * - R26, closed-form poles out of their range
      - At 0 mA and 100 pF the second pole lies below the unity-gain frequency, and at 2 mA and 0 pF the
        non-dominant roots are complex.
      - Poles from the roots of the full polynomial, the closed form marked invalid outside its assumptions.
-     - Not built yet (``figlio:review:closed_form_poles``).
+     - Poles and zeros are the roots of the loop's numerator and denominator, with Cgd and the pole at FB.
+       The closed form is printed with "invalid" and its reason where the second pole lies below twice the
+       unity-gain frequency or the poles hold a complex pair. tests/test_design.py holds a case of each.
    * - R27, bias from the square law
      - The bias device sits at 35 to 90 mV of overdrive, where the square law gives a spread over corners of
        3.6 times against 2.3 times simulated.
      - The beta multiplier is solved from the lookup at each corner and VIN.
-     - Not built yet (``figlio:review:bias_from_lookup``).
+     - figlio.design.bias solves the four devices of the beta multiplier from the tables at each corner and
+       VIN, and tests/test_bias.py compares it with a transistor-level beta multiplier of the same sizes at
+       tt, ss_cold and ff_hot (within 15 %).
    * - R28, loop test on the model's own circuit
      - tests/test_loop_ac.py simulates the two-node circuit of the model and so checks only the linear solve.
      - The kit's M0 at its operating point, a current-sink load and the loop broken at VSNS, with the model
        within 3 deg.
-     - Not built yet (``figlio:review:loop_test_on_pdk_device``).
+     - tests/test_loop_ac.py runs M0 as one kit instance a finger, the EA as a transconductance with its
+       output resistance and capacitance, a current-sink load, and Middlebrook's double injection at VSNS.
+       The model lies within 0.3 deg of it at 0 and 10 mA and both C_L (doc/hand_model.md, section 5).

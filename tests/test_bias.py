@@ -367,6 +367,8 @@ def test_model_current_within_tolerance_of_ngspice(simulated):
     kit_name, currents = simulated
     _, checks = SIMULATED[kit_name]
     assert len(currents) == 2 * len(checks)
+    for (tag, branch), (model, simulation) in sorted(currents.items()):
+        print(f"{kit_name} {tag} {branch}: model over ngspice {model / simulation:.4f}")
     misses = [f"{tag} {branch}: model {model * 1e6:.4g} uA, ngspice {simulation * 1e6:.4g} uA"
               for (tag, branch), (model, simulation) in currents.items()
               if simulation <= 0 or abs(model / simulation - 1) > TOLERANCE]

@@ -2,8 +2,8 @@
 
 The sizing of figlio_ldo rests on gm/ID tables of the high-voltage devices of both kits, built by the tool from
 its own ngspice sweeps, and on hand equations written as code in figlio.design. Nothing here is judged by
-signoff. The tables and their figures below were made at commit a41de54, and section 6 compares them with the
-tables of commit 1817805.
+signoff. The tables and their figures below were made at commit a41de54, and section 3 compares them with the
+tables of commit 1817805. Section 6 gives the hand model of one design over the nine corners.
 
 ## 1. Devices and corners
 
@@ -119,14 +119,52 @@ relative plus the simulator's current tolerance of 1 pA (largest difference 1.0e
 ## 5. Hand model
 
 figlio.design contains the equations below. Each is compared at one point with a hand calculation written out in
-tests/test_design.py, and the loop gain with an ngspice AC run of the same small-signal circuit
-(tests/test_loop_ac.py, within 2 degrees and 5 %).
+tests/test_design.py and tests/test_bias.py.
 
 | module | equations |
 |---|---|
 | ota | symmetrical OTA (gain, GBW, output pole, slew rate), five-transistor fast OTA, input offset from A_VT |
-| loop | loop gain broken at VSNS with the Miller split, the non-dominant pole, the Rc zero and the pole Rc adds, in closed form and as the exact two-node solution, at 0 and 10 mA and C_L 0 and 100 pF |
-| ldo | M0 width for 10 mA at VIN 2.7 V from the tables, the divider R1/R2, the beta-multiplier bias with each resistor's sheet corner and temperature terms, the trip points of the fast OTAs, the first 200 ns of droop at 0 pF, and the injector ratio M0:MPU from the charge missing in the 1 us edge |
+| loop | loop gain broken at VSNS as a ratio of polynomials from the nodal equations at G and VOUT, with Cc in series with Rc, M0's Cgd as a branch from G to VOUT, its other gate capacitance to VIN, the pole at FB and a current-sink load; poles and zeros as the roots of those polynomials; unity-gain frequency and phase margin on a frequency grid; the two-pole closed form as an explanation; the closed loop's output impedance and the droop integrated from it |
+| bias | the beta multiplier (MN1, MN2 with Rb in its source, MP1 and MP2 on VIN) solved from the tables at each corner and VIN, with MN2's body effect and the drain voltage of each device, and Rb sized on the corner and VIN of most current |
+| ldo | one design at every corner: M0 in whole fingers, the divider R1/R2, the quiescent current, the trip points of the fast OTAs, the droop in the first 200 ns of the 1 us edge (linear, closed form and large-signal), and the injector ratio M0:MPU from the charge missing in the edge |
+
+The closed form takes the dominant pole from the Miller split, the second pole from s1/s2 and the pole of Rc from
+s2/s3 of the cubic without Cgd and C_fb. It is printed with "invalid" and its reason wherever the second pole lies
+below twice the unity-gain frequency or the loop's poles hold a complex pair, because its second and third poles
+are then not poles of the loop. At no load and 100 pF, for instance, it gives 27.4 deg at tt where the roots give
+43.7 deg.
+
+The linear droop holds M0 at the operating point of the 2 mA reached after 200 ns. M0's gm rises with its current
+during the edge, so the model also integrates the loop in the large signal, with M0 on its current curve from the
+tables (current against VSG at the nominal VSD, carried to the actual VSD by gds), the EA's output current
+clipped at its slew current, and the capacitances of the 2 mA point. The closed form takes M0's fast path as
+gm0 (Cc + Cgd) / (Cc + Cgd + Cg), the share of VOUT that G follows through the capacitive divider, and the EA as an
+integrator at the unity-gain frequency.
+
+The figures that signoff does not simulate are compared with ngspice runs that are not the model's own circuit.
+The results at tt with VIN 2.7 V, for M0 as the hand model sizes it (208 fingers of 10/0.5 um), are given below.
+tests/test_loop_ac.py runs M0 as one kit instance a finger, the EA as a transconductance of 50 uS with 20 MOhm and
+0.2 pF, Cc 5 pF and Rc 8 kOhm, R1 and R2 of 45 kOhm with 0.1 pF at FB, and 2 pF at VOUT. The loop is broken at VSNS
+by Middlebrook's double injection, a voltage and a current, each in its own AC run. The droop runs take the load
+from zero to 10 mA in 1 us. tests/test_bias.py runs the beta multiplier with the sizes of designs/KIT/hand.toml
+and an ideal Rb of the model's value at each corner.
+
+| figure | case | model | ngspice | bound |
+|---|---|---|---|---|
+| phase margin | 0 mA, 0 pF | 92.52 deg | 92.31 deg | 3 deg |
+| phase margin | 0 mA, 100 pF | 48.53 deg | 48.42 deg | 3 deg |
+| phase margin | 10 mA, 0 pF | 98.34 deg | 98.34 deg | 3 deg |
+| phase margin | 10 mA, 100 pF | 97.78 deg | 97.78 deg | 3 deg |
+| unity-gain frequency | 0 mA, 100 pF | 0.4945 MHz | 0.4947 MHz | 10 % |
+| droop at 200 ns, linear circuit | 0 pF | 65.73 mV | 65.73 mV | 20 % |
+| droop at 200 ns, kit's M0 | 0 pF | 174.2 mV | 170.0 mV | 20 % |
+| deepest droop in the edge, kit's M0 | 0 pF | 223.5 mV | 202.1 mV | 20 % |
+| bias current in Rb, SKY130 | tt, ss_cold and ff_hot at 3.6 V, tt at 2.7 V | 0.9875 to 0.9915 of ngspice | reference | 15 % |
+| bias current in Rb, SG13G2 | tt at 3.6 and 2.7 V | 1.0061 and 1.0070 of ngspice | reference | 15 % |
+
+A linear
+droop of 66 mV against 170 mV on the kit's M0 shows why the large-signal figure is the one that the injector must
+be sized against.
 
 The resistor terms come from the kit files through the kit modules. They are compared with ngspice at the slow
 corner, at the fast corner and 125 C, and at -40 C (tests/test_passives.py). For xhigh_po on SKY130 ngspice applies
@@ -134,34 +172,44 @@ no temperature coefficient, which is listed in tests/misses.md.
 
 ## 6. Starting point
 
-`figlio hand --kit KIT --corner C` evaluates the hand model for designs/KIT/hand.toml, a hand-written starting
-point that the optimiser will replace. M0 and MPU are read at the finger width of figlio_pass (10 um), and the
-bias device at 5 um. The figures at ff_hot are given in the following table, from the tables of commit 1817805
-(old) and of commit a41de54 (new), each run with `make gmid KIT=...` and `figlio hand --kit KIT --corner ff_hot`
-on the code of its commit.
+`figlio hand --kit KIT` evaluates the hand model for designs/KIT/hand.toml, a hand-written starting point that the
+optimiser will replace, at the nine corners of the locked specification, at VIN 2.7 and 3.6 V, at loads of 0,
+10 uA, 100 uA, 1 mA and 10 mA and at C_L of 0 and 100 pF. It prints the sizes that hold at every corner, and then
+each figure's worst value with its corner and case. `figlio hand --kit KIT --corner C` prints every figure of one
+corner, with the poles and zeros of each case.
+
+M0 is sized once, at the corner that needs the widest device for gm/ID 6 at 10 mA and VIN 2.7 V, and rounded up to
+whole fingers of 10 um. R1 and R2 are sized in squares for 20 uA at the corner of least sheet resistance, and Rb in
+squares for 2.5 uA at the corner and VIN of most current. Each corner then has its own sheet resistances, divider
+current, bias current and operating points. The earlier model re-sized M0 at each corner, took the loop's R1 and R2
+at one corner, loaded VOUT with a resistor and reported one corner at a time. Its worst values below are the least
+or greatest over its nine corners.
+
+The figures are given in the following table. The old ones are from commit 600284c, run as
+`figlio hand --kit KIT --corner C` at each corner, and the new ones from commit COMMIT, run as
+`figlio hand --kit KIT`, both on the tables of commit a41de54 built by `make gmid KIT=...`.
 
 | figure | SKY130 old | SKY130 new | SG13G2 old | SG13G2 new |
 |---|---|---|---|---|
-| M0 width at gm/ID 6 | 2645 um | 2533 um | 3617 um | 3703 um |
-| M0 gate capacitance at 10 mA | 1.977 pF | 3.031 pF | 4.763 pF | 6.177 pF |
-| M0 gate-drain capacitance at 10 mA | not held | 0.554 pF | not held | 0.639 pF |
-| phase margin, 0 mA and 100 pF | 39.19 deg | 36.63 deg | 31.36 deg | 29.30 deg |
-| phase margin, 10 mA and 0 pF | 99.06 deg | 98.60 deg | 101.9 deg | 101.1 deg |
-| quiescent current at the worst corner | 52 uA | 52 uA | 52 uA | 52 uA |
+| M0 width | 1561 to 2769 um | 2770 um (ss_hot) | 2095 to 4154 um | 4160 um (ss_hot) |
+| least phase margin | 31.49 deg (ss_hot, 0 mA, 100 pF) | 34.36 deg (ss_hot, 3.6 V, 0 mA, 100 pF) | 26.13 deg | 31.25 deg (ss_hot, 3.6 V, 0 mA, 100 pF) |
+| phase margin at 10 mA and 0 pF, least | 98.58 deg | 97.67 deg (ss_hot, 2.7 V) | 101.0 deg | 102.4 deg (ff_hot, 2.7 V) |
+| bias current, most and least | 2.5 and 0.70 uA | 2.5 and 1.05 uA | 2.5 and 1.01 uA | 2.5 and 1.31 uA |
+| bias spread over corners | 3.56 | 2.38 | 2.48 | 1.91 |
+| quiescent current, worst | 52 uA (budget sum) | 50.30 uA (ff_hot, 3.6 V) | 52 uA (budget sum) | 51.41 uA (ff_hot, 3.6 V) |
+| droop at 200 ns, linear, 0 pF | 1453 mV | 80.11 mV (ss_hot, 2.7 V) | 2335 mV | 93.62 mV (ss_hot, 2.7 V) |
+| droop at 200 ns, large signal | not held | 347.4 mV (ss_hot, 3.6 V, 100 pF) | not held | 427.2 mV (ss_hot, 2.7 V, 100 pF) |
+| deepest droop in the edge, large signal | not held | 384.5 mV (ss_hot, 3.6 V, 100 pF) | not held | 487.4 mV (ss_hot, 2.7 V, 0 pF) |
+| M0:MPU, least | 67.41 | 48.31 (ss_hot) | 182.3 | 119.0 (ss_hot) |
 | trip point at FB | 17.73 mV | 17.73 mV | 20.23 mV | 20.23 mV |
-| M0:MPU | 91.49 | 85.84 | 326.5 | 246.9 |
 
-The gate capacitance of M0 grows by 53 % on SKY130 and 30 % on SG13G2 once the overlap is counted. This lowers
-the non-dominant pole and takes about 2 deg from the phase margin at no load and 100 pF, and it slows the EA's
-slew of G, which raises the charge that MPU must deliver in the 1 us edge and so lowers M0:MPU. The M0 gate-drain
-capacitance is printed (pass_cgd_pf) but does not yet enter the loop, which still models M0 by its gate
-capacitance alone. The quiescent current and the trip point do not depend on the tables.
-
-The phase margin of the starting point at no load and 100 pF is below the 45 deg of the specification. The trip
-point of each fast OTA is taken from the EA and OTA offsets of 3 mV sigma each at 3 sigma plus the load-regulation
-drop of 10 mA at 1 mV/mA referred to FB. It is above the plan's budget of 10 mV on SKY130 and 15 mV on SG13G2,
-which leave 1.18 and 1.77 sigma. The combined sigma must come down to 1.67 mV on SKY130 and 2.5 mV on SG13G2 to
-hold those budgets. The letter's M0:MPU of 60 is printed beside the computed ratio as a comparison only.
+The worst phase margin of the starting point lies at ss_hot with no load and 100 pF, below the 45 deg of the
+specification on both kits, and the closed form is invalid there. The large-signal droop without the enhancement
+loop is three to five times the 100 mV undershoot bound, which the transient enhancement loop has to close. The
+trip point of each fast OTA is taken from the EA and OTA offsets of 3 mV sigma each at 3 sigma plus the
+load-regulation drop of 10 mA at 1 mV/mA referred to FB. It is above the plan's budget of 10 mV on SKY130 and
+15 mV on SG13G2, which leave 1.18 and 1.77 sigma. The letter's M0:MPU of 60 is printed beside the computed ratio
+as a comparison only.
 
 ## 7. Figure of merit
 
