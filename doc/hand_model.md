@@ -144,11 +144,12 @@ integrator at the unity-gain frequency.
 The figures that signoff does not simulate are compared with ngspice runs that are not the model's own circuit.
 The results below were printed by `PYTHONPATH=src .venv/bin/python -m pytest -s tests/test_loop_ac.py
 tests/test_bias.py` at commit 4ae4f92 and are given in the following table. The loop and droop cases hold at tt
-with VIN 2.7 V, for M0 as the hand model sizes it at tt alone (208 fingers of 10/0.5 um). tests/test_loop_ac.py runs M0 as one kit instance a finger, the EA as a transconductance of 50 uS with 20 MOhm and
-0.2 pF, Cc 5 pF and Rc 8 kOhm, R1 and R2 of 45 kOhm with 0.1 pF at FB, and 2 pF at VOUT. The loop is broken at VSNS
-by Middlebrook's double injection, a voltage and a current, each in its own AC run. The droop runs take the load
-from zero to 10 mA in 1 us. tests/test_bias.py runs the beta multiplier with the sizes of designs/KIT/hand.toml
-and an ideal Rb of the model's value at each corner.
+with VIN 2.7 V, for M0 as the hand model sizes it at tt alone (208 fingers of 10/0.5 um). tests/test_loop_ac.py
+runs M0 as one kit instance a finger, the EA as a transconductance of 50 uS with 20 MOhm and 0.2 pF, Cc 5 pF and Rc
+8 kOhm, R1 and R2 of 45 kOhm with 0.1 pF at FB, and 2 pF at VOUT. The loop is broken at VSNS by Middlebrook's
+double injection, a voltage and a current, each in its own AC run. The droop runs take the load from zero to 10 mA
+in 1 us. tests/test_bias.py runs the beta multiplier with the sizes of designs/KIT/hand.toml and an ideal Rb of the
+model's value at each corner.
 
 | figure | case | model | ngspice | bound |
 |---|---|---|---|---|
