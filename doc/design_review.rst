@@ -101,8 +101,10 @@ The only sign-off run cited is ``make views KIT=sky130 && signoff run signoff/ce
        resistor's sheet corner and temperature terms from the kit files, and finds the worst corner in
        either order of the corners (tests/test_design.py). The terms are compared with ngspice in
        tests/test_passives.py, where xhigh_po on SKY130 is a listed miss because ngspice applies no
-       temperature coefficient to it. The dc and mismatch benches at all corners are not built yet
-       (``ldo_sky130:spec:quiescent``, ``ldo_sky130:spec:quiescent_mismatch``, ``ldo_sg13g2:*``).
+       temperature coefficient to it. On SKY130 the dc bench judges the quiescent current of the
+       schematic at all nine corners (doc/figlio_ldo.md, section 6), and the worst lies at ff_hot. The
+       mismatch bench, the layout and SG13G2 are open (``ldo_sky130:spec:quiescent_mismatch``,
+       ``ldo_sky130:spec:quiescent``, ``ldo_sg13g2:*``).
    * - R9, OTA A fires too late at 0 pF
      - At 0 pF, VIN 2.7 V and ss_cold, a skew of 12 to 19 mV and an input swing of 6 to 18 mV at FB,
        scaled up by VOUT/FB, put the trip point near 100 mV at VOUT before MGPD moves G.
@@ -187,7 +189,10 @@ requirements in the datasheet of figlio_ldo, section 5.
        cleared and let OTA A drive VOUT towards VIN.
      - The start latch powers up set and is set again whenever VIN has been below the working voltage of
        the core. An enable testbench ramps VIN from 0 to 3.6 V with EN high and includes a brown-out.
-     - Not built yet (``figlio:review:latch_power_up``).
+     - The enable bench holds both cases, judged by turn_on_overshoot on the schematic of the regulation
+       loop. They miss without the enhancement loop and the latch, because the EA cannot slew G as fast as
+       VIN rises (doc/figlio_ldo.md, section 6, ``ldo_sky130:spec:turn_on_overshoot/schematic``). The latch
+       itself is not built yet (``figlio:review:latch_power_up``).
    * - Load step after turn-on
      - The load_step bench starts from a settled operating point, which does not pass through a real
        turn-on. A latch that stays set after turn-on and keeps MGPD and MPU disarmed can therefore pass
@@ -202,8 +207,9 @@ requirements in the datasheet of figlio_ldo, section 5.
      - The dc testbench prints VOUT minus its nominal value at each VIN, load and corner and bounds it at
        1 %. The enable and mismatch figures are taken against the same nominal value.
      - The rule is now the binding row vout_accuracy of both locked LDO specifications (dc.vout_error_mv,
-       within 18 mV on SKY130 and 12 mV on SG13G2). figlio_ldo and its dc bench are not built yet
-       (``ldo_sky130:spec:vout_accuracy``, ``ldo_sg13g2:*``).
+       within 18 mV on SKY130 and 12 mV on SG13G2). On SKY130 the dc bench judges it on the schematic at
+       all nine corners, both VIN and both loads (doc/figlio_ldo.md, section 6). The layout and SG13G2 are
+       open (``ldo_sky130:spec:vout_accuracy``, ``ldo_sg13g2:*``).
 
 3. Later findings
 -----------------
@@ -258,7 +264,10 @@ table below. R13 to R16 are the four cases of section 2.
      - EN held at 1.8 V during a VIN ramp or a brown-out sits above VIN, and an EN stage with a junction to
        VIN back-powers the core.
      - EN drives gates only, and the enable bench prints the current into EN, judged by an own row.
-     - Not built yet (``figlio:review:en_current``).
+     - figlio_en takes EN on the gates of a ratioed inverter alone. The enable bench prints the largest
+       current into EN during the VIN ramp and the brown-out, which the own row en_current of
+       signoff/ldo_sky130.toml bounds at 500 nA. It is met on the schematic at all nine corners
+       (doc/figlio_ldo.md, section 6).
    * - R23, capacitances without overlap
      - The operating-point cgg of a 10/0.5 um pfet read 9.2 fF where an AC run gives 13.4 fF, and Cgd read
        0.06 fF, which made M0's Cgg 35 to 49 % low.

@@ -22,9 +22,11 @@ def stops_with_one_line(result, message):
 
 
 def project(tmp_path, cells):
-    """A working folder holding one sizing file, as designs/sky130/cells.json."""
+    """A working folder holding one sizing file of the cells, as
+    designs/sky130/cells.json, beside the committed sizing of figlio_ldo."""
     folder = tmp_path / "designs" / "sky130"
     folder.mkdir(parents=True)
+    shutil.copy(ROOT / "designs" / "sky130" / "sizing.json", folder)
     if cells:
         shutil.copy(cells, folder / "cells.json")
     return tmp_path

@@ -655,15 +655,15 @@ def test_committed_designs_are_read(name):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("cc_f             = 5e-12\n", "", "missing cc_f"),
-    ("cc_f             = 5e-12", 'cc_f = "big"', "cc_f is not a number"),
-    ("cc_f             = 5e-12", "cc_f = -5e-12", "cc_f must be positive"),
-    ("rc_ohm           = 8e3", "rc_ohm = -1.0", "rc_ohm must not be negative"),
-    ("cc_f             = 5e-12", "cc_f = 5e-12\ncolour = 1", "unknown colour"),
+    ("cc_f             = 8e-12\n", "", "missing cc_f"),
+    ("cc_f             = 8e-12", 'cc_f = "big"', "cc_f is not a number"),
+    ("cc_f             = 8e-12", "cc_f = -5e-12", "cc_f must be positive"),
+    ("rc_ohm           = 20e3", "rc_ohm = -1.0", "rc_ohm must not be negative"),
+    ("cc_f             = 8e-12", "cc_f = 5e-12\ncolour = 1", "unknown colour"),
     ('divider_resistor = "high_po"', "divider_resistor = 3", "not a resistor name"),
     ("[bias]", "[biasing]", "missing bias, unknown biasing"),
     ("k              = 4", "k              = 1.5", "k must be a whole number"),
-    ("cc_f             = 5e-12", "cc_f = = 5", "garbled"),
+    ("cc_f             = 8e-12", "cc_f = = 5", "garbled"),
 ])
 def test_bad_design_file_is_refused(tmp_path, old, new, message):
     text = HAND.read_text()

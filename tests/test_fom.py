@@ -82,7 +82,7 @@ STARTING_POINT = (ROOT / "designs" / "sky130" / "hand.toml").read_text()
     ("nfet_l_um      = 4.0", "nfet_l_um      = -4.0", "bias.nfet_l_um must be positive"),
     ("pfet_fingers   = 2", "pfet_fingers   = 0", "bias.pfet_fingers must be positive"),
     ("pass_finger_um   = 10.0\n", "", "missing pass_finger_um"),
-    ("bias_a           = 2.5e-6", "bias_a           = 2.5e-6\nbias_m = 1.0", "unknown bias_m"),
+    ("bias_a           = 2.4e-6", "bias_a           = 2.4e-6\nbias_m = 1.0", "unknown bias_m"),
 ])
 def test_hand_command_stops_on_a_changed_starting_point(tmp_path, old, new, message):
     assert old in STARTING_POINT

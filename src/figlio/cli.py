@@ -67,19 +67,39 @@ def _gmid(args):
 
 
 def _hand(args):
+    import json
     from pathlib import Path
 
     from figlio.design import ldo
     from figlio.gmid.lookup import Lookup
 
     kit = kits.load(args.kit)
-    design, cell = ldo.read_design(args.design or f"designs/{kit.NAME}/hand.toml")
+    source = args.design or f"designs/{kit.NAME}/hand.toml"
+    design, cell = ldo.read_design(source)
     bounds = ldo.limits(kit, Path("signoff") / f"ldo_{kit.NAME}.limits.toml")
     if args.corner is not None and args.corner not in [name for name, *_ in bounds.corners]:
         raise FiglioError(f"corner {args.corner} is not in the specification")
+    unit = 1
+    if args.write:
+        from figlio.ldo_views import sizing_path
+        from figlio.views import read_cells
+
+        devices = ldo.read_devices(source)
+        unit = int(read_cells(kit)["figlio_pass"]["fingers"])
     tables = {name: Lookup.load(kit, name) for name, *_ in bounds.corners}
-    for line in ldo.report(ldo.evaluate(kit, tables, design, cell, bounds), args.corner):
+    evaluation = ldo.evaluate(kit, tables, design, cell, bounds, unit_fingers=unit)
+    lines = ldo.report(evaluation, args.corner)
+    for line in lines:
         print(line)
+    if args.write:
+        from figlio.netlist import write
+
+        figures = dict(line.split(" = ", 1) for line in ldo.report(evaluation))
+        sizing = {"generated": f"figlio hand --kit {kit.NAME} --write from {source}",
+                  "devices": ldo.device_sizing(kit, design, cell, devices, evaluation, unit),
+                  "hand": figures}
+        write(sizing_path(kit), json.dumps(sizing, indent=1) + "\n")
+        print(f"wrote {sizing_path(kit)}")
 
 
 def _fom(args):
@@ -132,6 +152,7 @@ def parser():
     hand.add_argument("--kit", required=True)
     hand.add_argument("--corner", help="print every figure of this corner instead of the worst values")
     hand.add_argument("--design")
+    hand.add_argument("--write", action="store_true", help="write designs/KIT/sizing.json for the views")
     hand.set_defaults(run=_hand)
 
     fom = commands.add_parser("fom", help="transient figure of merit of the letter")

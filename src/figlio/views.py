@@ -59,8 +59,14 @@ def draw(kit, sizing):
 def build(kit, netlists=True):
     """Write every netlist into designs/KIT and every GDS into build/KIT/gds."""
     sizing = read_cells(kit)
+    if netlists:
+        from figlio import ldo_views
+
+        # every sizing is read before anything is written
+        ldo_sizing = ldo_views.read_sizing(kit)
     canvas, drawn = draw(kit, sizing)
     written = []
+    records = [record for _, record in drawn]
     for cell, record in drawn:
         gds = Path("build") / kit.NAME / "gds" / f"{record.name}.gds"
         canvas.write(cell, gds)
@@ -69,4 +75,6 @@ def build(kit, netlists=True):
             spice = Path("designs") / kit.NAME / f"{record.name}.spice"
             write(spice, subcircuit(record, f"figlio views --kit {kit.NAME} from {cells_path(kit)}"))
             written.append(spice)
+    if netlists:
+        written += ldo_views.build(kit, records, ldo_sizing)
     return written

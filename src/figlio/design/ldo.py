@@ -558,6 +558,7 @@ def read_design(path):
     from its [bias] table. A missing, unknown or garbled value is refused."""
     entries = read_toml(path, "hand-model design")
     cell = entries.pop("bias", None)
+    entries.pop("devices", None)
     fields = [field.name for field in dataclasses.fields(Design)]
     missing = [name for name in fields if name not in entries]
     extra = sorted(set(entries) - set(fields))
@@ -584,6 +585,64 @@ def read_design(path):
     except FiglioError as error:
         raise FiglioError(f"hand-model design {path}: {error}") from None
     return Design(**values), sizes
+
+
+# devices of the circuit that the hand model does not size
+FIXED_DEVICES = ("ME1", "ME2", "ME3", "ME4", "CS", "MS1", "MS2", "MS3", "MS4", "MF1", "MF2",
+                 "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "M11", "MPOFF", "MDIS",
+                 "CD", "MDB", "MDC", "MDF", "MDS", "MFN", "MFP", "MFG", "MFQ")
+FIXED_KEYS    = ("w_um", "l_um", "fingers")
+POLY_WIDTH_UM = 1.0
+MIM_UNIT_UM   = 30.0      # largest side of one Cc plate
+
+
+def read_devices(path):
+    """The [devices] table of a design file: the sizes of the devices that
+    the hand model takes as given, each checked."""
+    table = read_toml(path, "hand-model design").get("devices")
+    if not isinstance(table, dict):
+        raise FiglioError(f"hand-model design {path}: missing devices")
+    missing = [name for name in FIXED_DEVICES if name not in table]
+    unknown = sorted(name for name in table if name not in FIXED_DEVICES)
+    if missing or unknown:
+        raise FiglioError(f"hand-model design {path}: devices missing {', '.join(missing) or 'nothing'}, "
+                          f"unknown {', '.join(unknown) or 'nothing'}")
+    found = {}
+    for name in FIXED_DEVICES:
+        entry = table[name]
+        if not isinstance(entry, dict) or sorted(entry) != sorted(FIXED_KEYS):
+            raise FiglioError(f"hand-model design {path}: devices.{name} must hold {', '.join(FIXED_KEYS)}")
+        size = {key: positive(f"devices.{name}.{key}", entry[key]) for key in FIXED_KEYS}
+        if size["fingers"] != int(size["fingers"]):
+            raise FiglioError(f"hand-model design {path}: devices.{name}.fingers is not a whole number")
+        size["fingers"] = int(size["fingers"])
+        found[name] = size
+    return found
+
+
+def device_sizing(kit, design, cell, devices, evaluation, unit_fingers):
+    """Every device of figlio_ldo: the given ones, and those the hand model
+    sizes (M0 in drawn pass cells, the resistors in squares of a body
+    POLY_WIDTH_UM wide, Cc in equal square MiM plates of at most
+    MIM_UNIT_UM a side, the beta multiplier)."""
+    sizes = {name: dict(size) for name, size in devices.items()}
+    shared = evaluation.design
+    sizes["M0"] = {"cells": int(round(shared["pass_width_um"] / design.pass_finger_um / unit_fingers))}
+    sheet = kit.sheet_resistance(design.divider_resistor, kit.PASSIVES[0], 27.0)
+    for name, squares in (("R1", shared["divider_squares_r1"]), ("R2", shared["divider_squares_r2"]),
+                          ("RB", shared["bias_rb_squares"]), ("RC", design.rc_ohm / sheet)):
+        sizes[name] = {"w_um": POLY_WIDTH_UM, "l_um": round(squares * POLY_WIDTH_UM, 2)}
+    area = design.cc_f / kit.mim_capacitance(1.0)
+    units = math.ceil(area / MIM_UNIT_UM ** 2 - 1e-9)
+    side = math.sqrt(area / units)
+    sizes["CC"] = {"w_um": round(side, 2), "l_um": round(side, 2), "units": units}
+    nfet = {"w_um": cell.nfet_finger_um, "l_um": cell.nfet_l_um}
+    pfet = {"w_um": cell.pfet_finger_um, "l_um": cell.pfet_l_um}
+    sizes["MN1"] = {**nfet, "fingers": cell.nfet_fingers}
+    sizes["MN2"] = {**nfet, "fingers": cell.k * cell.nfet_fingers}
+    sizes["MP1"] = {**pfet, "fingers": cell.pfet_fingers}
+    sizes["MP2"] = {**pfet, "fingers": cell.pfet_fingers}
+    return sizes
 
 
 # ----------------------------------------------------------------------------
@@ -649,21 +708,23 @@ def _tag(vin, load, cap):
     return f"{vin:g}v_{load * 1e3:g}ma_{cap * 1e12:g}pf"
 
 
-def pass_width(tables, vout_v, design, corners):
+def pass_width(tables, vout_v, design, corners, unit_fingers=1):
     """One M0 for every corner: the widest that gm/ID at full load asks for,
-    in whole fingers, and the corner that sets it."""
+    in whole units of unit_fingers fingers, and the corner that sets it."""
     widths = {}
     for name, *_ in corners:
         widths[name] = size_pass_device(tables[name], vout_v, design.pass_gm_id, design.pass_finger_um,
                                         design.pass_l_um).width_um
     widest = max(sorted(widths), key=widths.get)
-    return widths[widest], widest
+    unit = positive("M0 unit", unit_fingers) * design.pass_finger_um
+    return math.ceil(widths[widest] / unit - 1e-9) * unit, widest
 
 
-def evaluate(kit, tables, design, cell, bounds, vins=VINS_V, loads_a=LOADS_A, caps_f=CAPS_F):
+def evaluate(kit, tables, design, cell, bounds, vins=VINS_V, loads_a=LOADS_A, caps_f=CAPS_F, unit_fingers=1):
     """The hand model of one design at every corner of bounds.
 
-    tables maps each corner name to its gm/ID lookup. M0, R1/R2 (in squares),
+    tables maps each corner name to its gm/ID lookup. M0 (in units of
+    unit_fingers fingers, the drawn pass cell), R1/R2 (in squares),
     Rb (in squares) and every other size are chosen once; each corner then
     has its own sheet resistances, bias current and operating points.
     """
@@ -677,7 +738,7 @@ def evaluate(kit, tables, design, cell, bounds, vins=VINS_V, loads_a=LOADS_A, ca
     vin_low = min(positive("VIN", vin) for vin in vins)
 
     # sizes that hold at every corner
-    width, width_corner = pass_width(tables, vout, design, corners)
+    width, width_corner = pass_width(tables, vout, design, corners, unit_fingers)
     _, sheet = lowest_sheet(kit, design.divider_resistor, corners)
     network = divider(vout, design.divider_a, sheet)
     squares = network.squares_r1 + network.squares_r2

@@ -213,6 +213,23 @@ OPVARS = {"gm": "gm", "gds": "gds", "cgg": "cgg", "cgd": "cgd", "vth": "vth"}
 CGD_SIGN = -1.0
 
 
+def xschem_rc():
+    """The kit's xschemrc, which the project's own sources."""
+    path = pdk_root() / PDK / "libs.tech" / "xschem" / "xschemrc"
+    if not path.is_file():
+        raise FiglioError(f"sky130 xschemrc {path} is missing")
+    return path
+
+
+def xschem_symbols():
+    return pdk_root() / PDK / "libs.tech" / "xschem"
+
+
+def xschem_env():
+    """What the kit's xschemrc reads from the environment."""
+    return {"PDK_ROOT": str(pdk_root()), "PDK": PDK}
+
+
 def prepare(folder):
     """Make a run folder ready for ngspice; returns the environment it needs."""
     if not (combined() / "sky130.lib.spice").is_file():

@@ -1,0 +1,264 @@
+# ============================================================================
+# ldo_views.py   figlio_ldo as xschem views, netlist and benches
+# ============================================================================
+
+import json
+import math
+from pathlib import Path
+
+import jinja2
+
+from figlio import FiglioError
+from figlio.netlist import write
+from figlio.schematic import Circuit, netlist, schematic_text, symbol_pins, symbol_text, xschemrc_text
+
+TEMPLATES = Path(__file__).resolve().parents[2] / "templates"
+
+NFET = "sky130_fd_pr/nfet_g5v0d10v5.sym"
+PFET = "sky130_fd_pr/pfet_g5v0d10v5.sym"
+POLY = "sky130_fd_pr/res_high_po.sym"
+MIM  = "sky130_fd_pr/cap_mim_m3_1.sym"
+
+LDO_PORTS = [("VIN", "inout"), ("VOUT", "inout"), ("VSNS", "in"), ("VREF", "in"), ("EN", "in"), ("VSS", "inout")]
+
+# every device of the sizing and the keys it needs
+MOS_KEYS  = ("w_um", "l_um", "fingers")
+BODY_KEYS = ("w_um", "l_um")
+DEVICES = {
+    "ME1": MOS_KEYS, "ME2": MOS_KEYS, "ME3": MOS_KEYS, "ME4": MOS_KEYS,
+    "MN1": MOS_KEYS, "MN2": MOS_KEYS, "MP1": MOS_KEYS, "MP2": MOS_KEYS,
+    "MS1": MOS_KEYS, "MS2": MOS_KEYS, "MS3": MOS_KEYS, "MS4": MOS_KEYS, "MF1": MOS_KEYS, "MF2": MOS_KEYS,
+    "CS": MOS_KEYS,
+    "M3": MOS_KEYS, "M4": MOS_KEYS, "M5": MOS_KEYS, "M6": MOS_KEYS, "M7": MOS_KEYS, "M8": MOS_KEYS,
+    "M9": MOS_KEYS, "M10": MOS_KEYS, "M11": MOS_KEYS,
+    "CD": MOS_KEYS, "MDB": MOS_KEYS, "MDC": MOS_KEYS, "MDF": MOS_KEYS, "MDS": MOS_KEYS,
+    "MFN": MOS_KEYS, "MFP": MOS_KEYS, "MFG": MOS_KEYS, "MFQ": MOS_KEYS,
+    "MPOFF": MOS_KEYS, "MDIS": MOS_KEYS,
+    "M0": ("cells",),
+    "R1": BODY_KEYS, "R2": BODY_KEYS, "RB": BODY_KEYS, "RC": BODY_KEYS, "CC": ("w_um", "l_um", "units"),
+}
+
+
+def sizing_path(kit):
+    return Path("designs") / kit.NAME / "sizing.json"
+
+
+# ----------------------------------------------------------------------------
+# Sizing file
+# ----------------------------------------------------------------------------
+
+def read_sizing(kit, path=None):
+    """The committed sizing of figlio_ldo: every device with positive sizes,
+    whole finger counts, and nothing unknown."""
+    path = Path(path or sizing_path(kit))
+    if not path.is_file():
+        raise FiglioError(f"sizing {path} is missing (run 'figlio hand --kit {kit.NAME} --write')")
+    try:
+        sizing = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise FiglioError(f"sizing {path} is garbled: {error}") from None
+    devices = sizing.get("devices") if isinstance(sizing, dict) else None
+    if not isinstance(devices, dict):
+        raise FiglioError(f"sizing {path} has no table of devices")
+    missing = [name for name in DEVICES if name not in devices]
+    unknown = sorted(name for name in devices if name not in DEVICES)
+    if missing or unknown:
+        raise FiglioError(f"sizing {path}: missing {', '.join(missing) or 'nothing'}, "
+                          f"unknown {', '.join(unknown) or 'nothing'}")
+    for name, keys in DEVICES.items():
+        entry = devices[name]
+        if not isinstance(entry, dict) or sorted(entry) != sorted(keys):
+            raise FiglioError(f"sizing {path}: {name} must hold {', '.join(keys)}, not {entry!r}")
+        for key in keys:
+            value = entry[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                    or value <= 0:
+                raise FiglioError(f"sizing {path}: {name}.{key} is not a positive number: {value!r}")
+            if key in ("fingers", "cells", "units") and value != int(value):
+                raise FiglioError(f"sizing {path}: {name}.{key} is not a whole number: {value!r}")
+    return sizing
+
+
+# ----------------------------------------------------------------------------
+# Circuits
+# ----------------------------------------------------------------------------
+
+def _mos(circuit, symbol, name, size, d, g, s, b):
+    """A device of several fingers, one instance a finger."""
+    model = Path(symbol).stem
+    for i in range(int(size["fingers"])):
+        circuit.add(f"{name}_{i + 1}", symbol, {"D": d, "G": g, "S": s, "B": b}, L=size["l_um"],
+                    W=size["w_um"], nf=1, mult=1, model=model, spiceprefix="X")
+
+
+def _poly(circuit, name, size, p, m, body="VSS"):
+    circuit.add(name, POLY, {"P": p, "M": m, "B": body}, W=size["w_um"], L=size["l_um"], model="res_high_po",
+                spiceprefix="X", mult=1)
+
+
+def enable_stage(sizes):
+    """EN to the VIN domain: a ratioed inverter with a weak long PMOS, so EN
+    drives gates only, then a full inverter."""
+    circuit = Circuit("figlio_en", [("VIN", "inout"), ("EN", "in"), ("EN_HV", "out"), ("ENB", "out"),
+                                    ("VSS", "inout")], about="EN input stage")
+    _mos(circuit, NFET, "ME1", sizes["ME1"], "ENB", "EN", "VSS", "VSS")
+    _mos(circuit, PFET, "ME2", sizes["ME2"], "ENB", "EN", "VIN", "VIN")
+    _mos(circuit, PFET, "ME3", sizes["ME3"], "EN_HV", "ENB", "VIN", "VIN")
+    _mos(circuit, NFET, "ME4", sizes["ME4"], "EN_HV", "ENB", "VSS", "VSS")
+    return circuit
+
+
+def bias_cell(sizes):
+    """Beta multiplier with Rb, its start-up branch and power-down switches."""
+    circuit = Circuit("figlio_bias", [("VIN", "inout"), ("EN_HV", "in"), ("ENB", "in"), ("NB", "out"),
+                                      ("PB", "out"), ("VSS", "inout")], about="beta-multiplier bias")
+    _mos(circuit, NFET, "MN1", sizes["MN1"], "NB", "NB", "VSS", "VSS")
+    _mos(circuit, NFET, "MN2", sizes["MN2"], "PB", "NB", "NR", "VSS")
+    _mos(circuit, PFET, "MP1", sizes["MP1"], "PB", "PB", "VIN", "VIN")
+    _mos(circuit, PFET, "MP2", sizes["MP2"], "NB", "PB", "VIN", "VIN")
+    _poly(circuit, "RB", sizes["RB"], "NR", "VSS")
+
+    # Start-up: EN_HV rising, by EN or with VIN, kicks X up through CS, and MS1
+    # then draws current through MP1 and MN1. Once the bias runs, MS2 holds X low.
+    for i in range(int(sizes["CS"]["fingers"])):
+        circuit.add(f"CS_{i + 1}", MIM, {"c0": "EN_HV", "c1": "X"}, W=sizes["CS"]["w_um"], L=sizes["CS"]["l_um"],
+                    MF=1, model="cap_mim_m3_1", spiceprefix="X")
+    _mos(circuit, NFET, "MS1", sizes["MS1"], "PB", "X", "NB", "VSS")
+    _mos(circuit, NFET, "MS2", sizes["MS2"], "X", "NB", "VSS", "VSS")
+    _mos(circuit, PFET, "MS3", sizes["MS3"], "X", "PB", "VIN", "VIN")
+
+    # power-down
+    _mos(circuit, NFET, "MS4", sizes["MS4"], "X", "ENB", "VSS", "VSS")
+    _mos(circuit, NFET, "MF1", sizes["MF1"], "NB", "ENB", "VSS", "VSS")
+    _mos(circuit, PFET, "MF2", sizes["MF2"], "PB", "EN_HV", "VIN", "VIN")
+    return circuit
+
+
+def error_amplifier(sizes):
+    """Symmetrical OTA M1 to M11 with the PMOS pair figlio_inpair."""
+    circuit = Circuit("figlio_ea", [("VIN", "inout"), ("VREF", "in"), ("FB", "in"), ("NB", "in"),
+                                    ("G", "out"), ("D", "out"), ("VSS", "inout")], about="error amplifier")
+    _mos(circuit, NFET, "M11", sizes["M11"], "PT", "NB", "VSS", "VSS")
+    _mos(circuit, PFET, "M10", sizes["M10"], "PT", "PT", "VIN", "VIN")
+    _mos(circuit, PFET, "M9", sizes["M9"], "TAIL", "PT", "VIN", "VIN")
+    circuit.add("XM1M2", "figlio_inpair.sym", {"INP": "VREF", "INN": "FB", "DA": "DA", "DB": "DB", "S": "TAIL"})
+    _mos(circuit, NFET, "M3", sizes["M3"], "DA", "DA", "VSS", "VSS")
+    _mos(circuit, NFET, "M4", sizes["M4"], "DB", "DB", "VSS", "VSS")
+    _mos(circuit, NFET, "M5", sizes["M5"], "D5", "DA", "VSS", "VSS")
+    _mos(circuit, NFET, "M6", sizes["M6"], "G", "DB", "VSS", "VSS")
+    _mos(circuit, PFET, "M7", sizes["M7"], "D5", "D5", "VIN", "VIN")
+    _mos(circuit, PFET, "M8", sizes["M8"], "G", "D5", "VIN", "VIN")
+
+    # VIN-rise feed-forward. CD turns dVIN/dt into a current in the diode MDC,
+    # which MDB holds just on so that it answers at once and MDF keeps from
+    # falling far below VSS when VIN drops. MFN copies it, MFQ takes a standing
+    # share, and MFP/MFG pass only the excess into G, so G follows a rising VIN
+    # without the EA slewing it through Cc. D leaves the cell for the sink MDS.
+    for i in range(int(sizes["CD"]["fingers"])):
+        circuit.add(f"CD_{i + 1}", MIM, {"c0": "VIN", "c1": "D"}, W=sizes["CD"]["w_um"], L=sizes["CD"]["l_um"],
+                    MF=1, model="cap_mim_m3_1", spiceprefix="X")
+    _mos(circuit, PFET, "MDB", sizes["MDB"], "D", "PT", "VIN", "VIN")
+    _mos(circuit, NFET, "MDC", sizes["MDC"], "D", "D", "VSS", "VSS")
+    _mos(circuit, NFET, "MDF", sizes["MDF"], "VIN", "NB", "D", "VSS")
+    _mos(circuit, NFET, "MFN", sizes["MFN"], "F", "D", "VSS", "VSS")
+    _mos(circuit, PFET, "MFP", sizes["MFP"], "F", "F", "VIN", "VIN")
+    _mos(circuit, PFET, "MFG", sizes["MFG"], "G", "F", "VIN", "VIN")
+    _mos(circuit, PFET, "MFQ", sizes["MFQ"], "F", "PT", "VIN", "VIN")
+    return circuit
+
+
+def regulator(sizes):
+    """figlio_ldo: the regulation loop with its bias, EN stage and power-down."""
+    circuit = Circuit("figlio_ldo", LDO_PORTS, about="regulation loop")
+    circuit.add("XEN", "figlio_en.sym", {"VIN": "VIN", "EN": "EN", "EN_HV": "EN_HV", "ENB": "ENB", "VSS": "VSS"})
+    circuit.add("XBIAS", "figlio_bias.sym", {"VIN": "VIN", "EN_HV": "EN_HV", "ENB": "ENB", "NB": "NB", "PB": "PB",
+                                             "VSS": "VSS"})
+    circuit.add("XEA", "figlio_ea.sym", {"VIN": "VIN", "VREF": "VREF", "FB": "FB", "NB": "NB", "G": "G",
+                                         "D": "D", "VSS": "VSS"})
+
+    # MDS sinks from VOUT what Cc couples into it while G follows a rising VIN
+    _mos(circuit, NFET, "MDS", sizes["MDS"], "VOUT", "D", "VSS", "VSS")
+    for i in range(int(sizes["M0"]["cells"])):
+        circuit.add(f"XM0C_{i + 1}", "figlio_pass.sym", {"VIN": "VIN", "G": "G", "VOUT": "VOUT"})
+    _poly(circuit, "R1", sizes["R1"], "VSNS", "FB")
+    _poly(circuit, "R2", sizes["R2"], "FB", "VSS")
+    for i in range(int(sizes["CC"]["units"])):
+        circuit.add(f"CC_{i + 1}", MIM, {"c0": "G", "c1": "CR"}, W=sizes["CC"]["w_um"], L=sizes["CC"]["l_um"],
+                    MF=1, model="cap_mim_m3_1", spiceprefix="X")
+    _poly(circuit, "RC", sizes["RC"], "CR", "VOUT")
+    _mos(circuit, PFET, "MPOFF", sizes["MPOFF"], "G", "EN_HV", "VIN", "VIN")
+    _mos(circuit, NFET, "MDIS", sizes["MDIS"], "VOUT", "ENB", "VSS", "VSS")
+    return circuit
+
+
+def drawn_cell(record):
+    """A drawn cell (figlio_pass, figlio_inpair) as a circuit, from its record."""
+    directions = {"G": "in", "INP": "in", "INN": "in"}
+    circuit = Circuit(record.name, [(port, directions.get(port, "inout")) for port in record.ports],
+                      about="drawn cell")
+    for name, d, g, s, b, model, w, l in record.devices:
+        symbol = f"sky130_fd_pr/{model.replace('sky130_fd_pr__', '')}.sym"
+        circuit.add(name, symbol, {"D": d, "G": g, "S": s, "B": b}, L=l, W=w, nf=1, mult=1,
+                    model=model.replace("sky130_fd_pr__", ""), spiceprefix="X")
+    return circuit
+
+
+def circuits(sizing, records):
+    sizes = sizing["devices"]
+    return [drawn_cell(record) for record in records] + \
+        [enable_stage(sizes), bias_cell(sizes), error_amplifier(sizes), regulator(sizes)]
+
+
+# ----------------------------------------------------------------------------
+# Views
+# ----------------------------------------------------------------------------
+
+def build(kit, records, sizing):
+    """Write xschem/KIT/*.sch and *.sym, the netlist designs/KIT/figlio_ldo.spice
+    that xschem writes from them, and the benches, from a sizing read by
+    read_sizing."""
+    generator = f"figlio views --kit {kit.NAME} from {sizing_path(kit)}"
+    folder = Path("xschem") / kit.NAME
+    found = circuits(sizing, records)
+    write(folder / "xschemrc", xschemrc_text(kit.xschem_rc()))
+    written = [folder / "xschemrc"]
+
+    symbols = {}
+    for circuit in found:
+        text = symbol_text(circuit, generator)
+        write(folder / f"{circuit.name}.sym", text)
+        written.append(folder / f"{circuit.name}.sym")
+
+    def find_symbol(name):
+        if name not in symbols:
+            own = folder / name
+            symbols[name] = symbol_pins(own if own.is_file() else kit.xschem_symbols() / name)
+        return symbols[name]
+
+    for circuit in found:
+        write(folder / f"{circuit.name}.sch", schematic_text(circuit, find_symbol, generator))
+        written.append(folder / f"{circuit.name}.sch")
+
+    out = Path("designs") / kit.NAME / "figlio_ldo.spice"
+    netlist(folder, "figlio_ldo", out, kit.xschem_env(),
+            f"* figlio_ldo.spice  written by xschem from {folder}/figlio_ldo.sch ({generator})")
+    written.append(out)
+    written += benches(kit, sizing)
+    return written
+
+
+def benches(kit, sizing):
+    """Render every bench template of the kit into benches/KIT."""
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True)
+    written = []
+    for name in ("dc", "ac", "enable"):
+        template = f"{kit.NAME}_{name}.sp.j2"
+        if not (TEMPLATES / template).is_file():
+            continue
+        text = environment.get_template(template).render(kit=kit.NAME, generator=f"figlio views --kit {kit.NAME}",
+                                                         template=template, hand=sizing.get("hand", {}))
+        path = Path("benches") / kit.NAME / f"{name}.sp"
+        write(path, text)
+        written.append(path)
+    return written

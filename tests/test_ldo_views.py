@@ -1,0 +1,112 @@
+# ============================================================================
+# tests/test_ldo_views.py   figlio_ldo views from the committed sizing
+# ============================================================================
+
+import json
+import re
+import shutil
+
+import pytest
+
+from conftest import ROOT, run_cli
+from figlio import FiglioError, kits
+from figlio.ldo_views import DEVICES, read_sizing
+
+NETLIST = ROOT / "designs" / "sky130" / "figlio_ldo.spice"
+SIZING  = ROOT / "designs" / "sky130" / "sizing.json"
+
+# the letter's devices and the cell's own, as instance names in the netlist
+NAMES = ["XM0C_1", "XM0_1", "XM1_1", "XM2_1", "XM3_1", "XM4_1", "XM5_1", "XM6_1", "XM7_1", "XM8_1", "XM9_1", "XM10_1",
+         "XM11_1", "XR1", "XR2", "XRC", "XCC_1", "XRB", "XMN1_1", "XMN2_1", "XMP1_1", "XMP2_1", "XCS_1", "XMS1_1",
+         "XMS2_1", "XMS3_1", "XMS4_1", "XMF1_1", "XMF2_1", "XME1_1", "XME2_1", "XME3_1", "XME4_1", "XMPOFF_1",
+         "XMDIS_1", "XCD_1", "XMDB_1", "XMDC_1", "XMDF_1", "XMDS_1", "XMFN_1", "XMFP_1", "XMFG_1", "XMFQ_1"]
+
+
+def instances():
+    return {line.split()[0] for line in NETLIST.read_text().splitlines() if line[:1] in ("X", "x")}
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_every_device_in_the_netlist(name):
+    assert name in instances()
+
+
+def test_netlist_names_its_generator_and_ports():
+    lines = NETLIST.read_text().splitlines()
+    assert lines[0].startswith("* figlio_ldo.spice  written by xschem from xschem/sky130/figlio_ldo.sch")
+    assert ".subckt figlio_ldo VIN VOUT VSNS VREF EN VSS" in lines
+
+
+def test_no_multiplier_on_own_subcircuits():
+    for line in NETLIST.read_text().splitlines():
+        if re.match(r"x\w+ .* figlio_\w+$", line, re.I):
+            assert " m=" not in line
+
+
+def test_pass_device_in_cells_of_the_sizing():
+    cells = read_sizing(kits.load("sky130"))["devices"]["M0"]["cells"]
+    assert len([name for name in instances() if name.startswith("XM0C_")]) == cells
+
+
+def test_committed_sizing_holds_every_device():
+    assert set(read_sizing(kits.load("sky130"))["devices"]) == set(DEVICES)
+
+
+def project_copy(tmp_path, change):
+    """The files that 'figlio views' reads, with the LDO sizing changed."""
+    for folder in ("designs/sky130", "signoff"):
+        (tmp_path / folder).mkdir(parents=True)
+    shutil.copy(ROOT / "designs" / "sky130" / "cells.json", tmp_path / "designs" / "sky130")
+    sizing = json.loads(SIZING.read_text())
+    change(sizing)
+    (tmp_path / "designs" / "sky130" / "sizing.json").write_text(json.dumps(sizing))
+    return tmp_path
+
+
+def drop_cc(sizing):
+    del sizing["devices"]["CC"]
+
+
+def garble_m9(sizing):
+    sizing["devices"]["M9"]["fingers"] = "four"
+
+
+def negative_r1(sizing):
+    sizing["devices"]["R1"]["l_um"] = -167.5
+
+
+def half_finger(sizing):
+    sizing["devices"]["M5"]["fingers"] = 1.5
+
+
+@pytest.mark.parametrize("change, message", [
+    (drop_cc,     "missing CC"),
+    (garble_m9,   "M9.fingers is not a positive number"),
+    (negative_r1, "R1.l_um is not a positive number"),
+    (half_finger, "M5.fingers is not a whole number"),
+])
+def test_bad_sizing_is_refused_before_any_view_is_written(tmp_path, change, message):
+    folder = project_copy(tmp_path, change)
+    result = run_cli(["views", "--kit", "sky130"], folder)
+    lines = result.stderr.strip().splitlines()
+    assert result.returncode == 1 and len(lines) == 1, result.stderr
+    assert message in lines[0]
+    assert not (folder / "xschem").exists()
+    assert not (folder / "build").exists()
+    assert not (folder / "designs" / "sky130" / "figlio_ldo.spice").exists()
+
+
+def test_garbled_sizing_file_is_refused(tmp_path):
+    path = tmp_path / "sizing.json"
+    path.write_text('{"devices": {')
+    with pytest.raises(FiglioError, match="garbled"):
+        read_sizing(kits.load("sky130"), path)
+
+
+def test_views_rebuild_equal_to_committed(tmp_path):
+    folder = project_copy(tmp_path, lambda sizing: None)
+    result = run_cli(["views", "--kit", "sky130"], folder)
+    assert result.returncode == 0, result.stderr
+    for path in ("designs/sky130/figlio_ldo.spice", "benches/sky130/dc.sp", "benches/sky130/ac.sp",
+                 "benches/sky130/enable.sp", "xschem/sky130/figlio_ldo.sch", "xschem/sky130/figlio_ea.sym"):
+        assert (folder / path).read_text() == (ROOT / path).read_text(), path

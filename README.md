@@ -10,8 +10,10 @@ The first two cells of figlio_ldo are built on SKY130. figlio_pass is the pass d
 PMOS input pair M1/M2 of the error amplifier in a common-centroid pattern. Both are drawn with klayout.db through
 the project's own device primitives, and their hand sizing is described in doc/cells.md. The gm/ID tables of the
 high-voltage devices of SKY130 and SG13G2, the hand model of figlio_ldo and the letter's transient figure of merit
-are described in doc/hand_model.md. The rest of figlio_ldo, its optimiser, figlio_vinpad and the SG13G2 layouts are
-not built yet. Every row, cell and fault that is still open is listed in signoff/pending, which CI prints.
+are described in doc/hand_model.md. The regulation loop of figlio_ldo on SKY130 exists as generated xschem
+schematics with dc, ac and enable benches, signed off on the schematic at nine corners but for enable_time
+(doc/figlio_ldo.md, section 6). Its enhancement loop, start latch and layout, its optimiser, figlio_vinpad and the
+SG13G2 cells are not built yet. Every row, cell and fault that is still open is listed in signoff/pending, which CI prints.
 
 ## 2. Commands
 
@@ -28,7 +30,7 @@ The other commands are given below.
 |---|---|
 | `make gmid KIT=sky130` (or sg13g2) | builds the gm/ID tables of all nine corners into build/gmid/KIT/, one ngspice process per corner, and prints the time of each |
 | `figlio gmid query --kit K --corner C --device nfet --w UM --l UM --vgs V --vds V --vsb V` | prints gm_id, id_w_ua_per_um, gm_gds, ft_hz, cgg_ff_per_um, cgd_ff_per_um and vth_v of one bias point of a finger w um wide |
-| `figlio hand --kit K [--corner C]` | evaluates the hand model of figlio_ldo for designs/KIT/hand.toml at all nine corners and prints each figure's worst value with its corner, or every figure of corner C |
+| `figlio hand --kit K [--corner C] [--write]` | evaluates the hand model of figlio_ldo for designs/KIT/hand.toml at all nine corners and prints each figure's worst value with its corner, or every figure of corner C; --write writes designs/KIT/sizing.json, every device of figlio_ldo with the hand figures (SKY130 only) |
 | `make test-primitives` | runs the geometry tests of the primitives alone, as the fault pair_laid_aabb of signoff/cells_sky130.toml does |
 | `figlio fom --letter` | prints the letter's transient figure of merit beside its recomputation |
 | `PYTHONPATH=src .venv/bin/python scripts/gmid_benchmark.py --kit sky130` | compares one sweep process per corner with one per swept length, prints the ratio of their times and the time of one model load |
@@ -38,7 +40,9 @@ The other commands are given below.
 as `PYTHONPATH=src .venv/bin/python -m figlio`, which is what the Makefile does.
 
 `make views KIT=sky130` rebuilds every netlist (designs/sky130/) and every GDS (build/sky130/gds/) from the
-committed sizing in designs/sky130/cells.json. It runs the tool from the tree it stands in, with PYTHONPATH=src and
+committed sizing in designs/sky130/cells.json, and renders figlio_ldo from designs/sky130/sizing.json into
+xschem/sky130/*.sch and *.sym and the benches into benches/sky130/. xschem writes designs/sky130/figlio_ldo.spice,
+the netlist that signoff reads, from those schematics with the kit's xschemrc. It runs the tool from the tree it stands in, with PYTHONPATH=src and
 relative paths, because signoff plants each fault in a copy of the project. `make cells KIT=sky130` redoes the hand
 sizing and rewrites designs/sky130/cells.json. `.ci/run` installs what CI uses, runs the tests, rebuilds the views,
 checks that the committed netlists equal the rebuilt ones, builds the gm/ID tables of both kits, runs signoff on every configuration in signoff/, prints
@@ -52,6 +56,7 @@ The project needs the tools below on PATH, with the process kits under PDK_ROOT.
 |---|---|
 | signoff | the sign-off: DRC (Magic and KLayout), LVS (Magic and netgen), extraction, every specification row over corners and mismatch, the planted faults and the lock |
 | ngspice, Magic, netgen, KLayout | run by signoff |
+| xschem | writes the netlist of figlio_ldo from its generated schematics (`make views`) |
 | Python 3.11 | the tool, with numpy, scipy, jinja2, klayout, matplotlib and pytest from PyPI |
 
 Only a run of signoff whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
@@ -71,6 +76,7 @@ The folders are listed below.
 | scripts | the benchmark of the gm/ID sweep and the accuracy report of the lookup |
 | designs/KIT | the committed sizing, the starting point of the hand model and the netlists generated from them |
 | benches/KIT | ngspice testbenches that signoff runs |
+| xschem/KIT | generated xschem schematics and symbols of figlio_ldo and its cells |
 | signoff | configurations, the locked specification copies, the project's own limits and the pending list |
 | doc | the datasheets of the first cells and of the planned figlio_ldo, and the table of design review findings |
 | tests | pytest; tests/cases/ holds inputs that the project writes |

@@ -1,6 +1,7 @@
 # figlio_ldo capacitor-less LDO regulator
 
-figlio_ldo is not built yet, and all of its specification rows and faults are open in signoff/pending.
+The regulation loop of figlio_ldo exists on SKY130 as a schematic (section 6). Its transient enhancement loop,
+start latch, layout and the SG13G2 version are not built yet, and every open row is listed in signoff/pending.
 
 ## 1. Design
 
@@ -130,3 +131,93 @@ pulse. The row is figlio:review:load_step_after_turn_on.
 The dc testbench must print VOUT minus its nominal value from section 2 at each VIN, load and corner, and this
 difference must stay within 1 % of the nominal value. The figures of the enable and mismatch testbenches must be
 taken against the same nominal value. The row is ldo_sky130:spec:vout_accuracy.
+
+## 6. Regulation loop on SKY130
+
+### 6.1 Circuit as built
+
+The regulation loop is drawn as generated xschem views. `figlio hand --kit sky130 --write` evaluates the hand model
+for designs/sky130/hand.toml and writes designs/sky130/sizing.json, which holds every device and the hand figures it
+predicts. `figlio views --kit sky130` (`make views`) renders xschem/sky130/*.sch and *.sym from that file, and
+xschem writes designs/sky130/figlio_ldo.spice from the schematics, which signoff reads. Every transistor is a
+g5v0d10v5 device drawn one instance a finger. The cells are listed below.
+
+| cell | devices | role |
+|---|---|---|
+| figlio_ldo | M0 (5 figlio_pass cells, 180 fingers of 10/0.5 um), R1, R2, Cc (5 MiM plates, 8 pF), Rc, MPOFF, MDIS, MDS | pass device, divider, compensation, power-down, VOUT discharge, VIN-rise sink |
+| figlio_ea | M1/M2 (figlio_inpair), M3 to M11, CD, MDB, MDC, MDF, MFN, MFP, MFG, MFQ | symmetrical OTA with B = 3, and the VIN-rise feed-forward |
+| figlio_bias | MN1, MN2 (K = 4), MP1, MP2, Rb, CS, MS1 to MS4, MF1, MF2 | beta multiplier, start-up, power-down |
+| figlio_en | ME1 to ME4 | EN input stage, a ratioed inverter and a full inverter on VIN |
+
+M9 is the tail of the pair and mirrors M10, which M11 feeds from the bias line NB. The EA's output mirrors M6 and
+M8 swing G from near VSS to VIN without a level shift, so M10 and M11 form the tail's reference branch rather than
+the letter's common-mode shift. The start-up branch draws no current once the bias runs: EN_HV rising, by EN or
+with VIN, kicks node X up through CS, MS1 then draws current through MP1 and MN1, and MS2 holds X low as soon as
+the bias conducts. EN reaches only the gates of ME1 and ME2. With EN low the bias lines are pulled off, MPOFF holds
+G at VIN and MDIS discharges VOUT.
+
+The EA cannot slew G as fast as VIN rises in a 5 us ramp, and VOUT would follow VIN by up to 1.08 V. CD therefore
+turns dVIN/dt into a current that MFN, MFP and MFG pass into G above a standing share taken by MFQ, so that G
+follows a rising VIN, and MDS sinks from VOUT the charge that Cc couples into it meanwhile.
+
+### 6.2 Benches
+
+The benches are rendered from templates/sky130_*.sp.j2 into benches/sky130. Each steps VIN, C_L and the load inside
+one deck, and its sources and loads are ideal. dc prints load_reg_mv_per_ma, line_reg_mv_per_v, vout_error_mv
+against 1.8 V, iq_ua and i_off_na. ac breaks the loop between VOUT and VSNS by Middlebrook's double injection, a
+voltage and a current in two AC runs, and prints phase_margin_deg at 0, 10 uA, 100 uA, 1 mA and 10 mA, both C_L and
+both VIN, and psr_db at 100 kHz. enable turns the cell on by EN twice, the second time after 2 us off, at 0 and
+10 mA (a resistor, which draws nothing while VOUT is discharged) and both C_L, and prints t_settle_us and
+overshoot_mv. It also ramps VIN from 0 to 3.6 V in 5 us with EN high and takes VIN to 1 V and back, and prints
+overshoot_mv and en_current_na for each. The own row en_current of signoff/ldo_sky130.toml bounds the current into
+EN at 500 nA, because EN drives gates only and its current is their charge (tens of nA), while a junction from EN
+to VIN or to the core would conduct microamperes once EN stands above VIN.
+
+### 6.3 Measured
+
+The table below gives the worst value of each row over the nine corners, from `signoff run signoff/ldo_sky130.toml`
+on the schematic (spec/table.md of that run, commit COMMIT), beside the hand model's worst value
+(`figlio hand --kit sky130`, the same commit).
+
+| row | limit | schematic | corner | hand model |
+|---|---|---|---|---|
+| load_regulation | 1 mV/mA | 0.372 mV/mA | fs_hot | not modelled |
+| line_regulation | 5 mV/V | 0.534 mV/V | fs_hot | not modelled |
+| vout_accuracy | +-18 mV | 3.97 mV | fs_hot | 0 (VOUT = VREF (1 + R1/R2)) |
+| phase_margin | 45 deg min | 47.01 deg | ff_hot | 42.71 deg (ss_hot) |
+| quiescent | 60 uA | 56.62 uA | ff_hot | 48.47 uA (ff_hot) |
+| enable_time | 5 us | 6.13 us, missed | ss_cold | not modelled |
+| turn_on_overshoot | 100 mV | 97.94 mV | ss_hot | not modelled |
+| en_current (own row) | 500 nA | 71.7 nA | sf_cold | not modelled |
+| psr_100k (stretch) | -40 dB | -14.8 dB, missed | ss_cold | not modelled |
+| shutdown_current (stretch) | 100 nA | 31.3 nA | fs_hot | not modelled |
+
+The hand model takes the EA's transconductance (120 uS), output resistance and slew current as given, not from
+M1 to M11 at each corner (``figlio:plan:ea_hand_model``), which is why its margin and its corner differ from the
+schematic's. tests/test_ldo_benches.py compares it with the benches at tt: 58.2 deg against 57.2 deg at VIN 2.7 V,
+no load and 100 pF, and 36.8 uA against 41.2 uA of quiescent current at VIN 3.6 V.
+
+The loop alone answers a plain 0-10-0 mA pulse with 1 us edges, after a turn-on from EN low at tt and VIN 2.7 V,
+with 264 mV of undershoot and 212 mV of overshoot at 0 pF, and 297 mV and 372 mV at 100 pF. This is the figure that
+the transient enhancement loop must bring under 100 mV.
+
+### 6.4 Enable time
+
+The enable time misses at ss_cold, where the bias is 0.42 of its ff_hot value. The EA slews G through Cc at
+B I_tail / Cc, and the pair works in weak inversion, so slew and transconductance scale together and a faster
+slew raises the unity-gain frequency, whose margin at ff_hot, no load and 100 pF is only 2 deg. The attempts are
+listed below. Attempts 1 to 4 were run with ngspice on copies of the tree of commit 8b41854 carrying the change
+named, at tt, ss with -40 C and ff with 125 C with the kit's typical resistors, outside the repository. Attempts 5
+and 6 are `signoff run signoff/ldo_sky130.toml` over the nine corners of the specification.
+
+| attempt | change | enable time, worst | turn-on overshoot, worst | phase margin, least | quiescent, most |
+|---|---|---|---|---|---|
+| 1 | B = 1, Cc 8 pF | 9.93 us | 1048 mV | 65.0 deg | 31.4 uA |
+| 2 | B = 3, M7/M8 6 fingers | 4.59 us | 688 mV | 47.5 deg | 40.0 uA |
+| 3 | B = 2, Cc 4 pF (ac only) | not run | not run | 36.2 deg | not run |
+| 4 | B = 3 with the VIN-rise feed-forward and sink | 4.66 us | 85.7 mV | 53.4 deg | 49.8 uA |
+| 5 | attempt 4 at the nine corners of the specification | 5.93 us (ss_cold) | 96.7 mV | 48.9 deg | 60.02 uA, missed |
+| 6 | attempt 5 with the bias at 2.4 uA and the divider at 18 uA | 6.13 us (ss_cold) | 97.9 mV | 47.0 deg | 56.6 uA |
+
+Attempt 6 is the committed design. A bias with less spread over the corners, or a slew boost of the EA that does
+not raise its small-signal transconductance, would meet the row; neither is built yet.
