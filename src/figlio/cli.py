@@ -95,9 +95,11 @@ def _hand(args):
         from figlio.netlist import write
 
         figures = dict(line.split(" = ", 1) for line in ldo.report(evaluation))
+        corner = figures["loop_pm_deg_at"].split()[0]
         sizing = {"generated": f"figlio hand --kit {kit.NAME} --write from {source}",
                   "devices": ldo.device_sizing(kit, design, cell, devices, evaluation, unit),
-                  "hand": figures}
+                  "hand": figures,
+                  "hand_at_least_margin": dict(line.split(" = ", 1) for line in ldo.report(evaluation, corner))}
         write(sizing_path(kit), json.dumps(sizing, indent=1) + "\n")
         print(f"wrote {sizing_path(kit)}")
 

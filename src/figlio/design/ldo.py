@@ -812,6 +812,9 @@ def evaluate(kit, tables, design, cell, bounds, vins=VINS_V, loads_a=LOADS_A, ca
             add("bias_ua", here.rb_a * 1e6, f"{vin:g}v")
             add("bias_least_ua", here.rb_a * 1e6, f"{vin:g}v", show=False)
             add("quiescent_ua", quiescent(here.rb_a / design.bias_a, bleed) * 1e6, f"{vin:g}v")
+            for stage, share in SPLIT_A.items():
+                if stage in MIRRORED:
+                    lines.append((f"current_{stage.replace(' ', '_')}_ua_{vin:g}v", share * here.rb_a / design.bias_a * 1e6))
 
             # droop over the first 200 ns of the 1 us edge
             reached = LOAD_A * WINDOW_S / EDGE_S
