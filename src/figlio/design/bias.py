@@ -13,7 +13,7 @@ import numpy as np
 from scipy.optimize import brentq, root
 
 from figlio import FiglioError
-from figlio.design.ota import number, positive
+from figlio.design.ota import checked_corners, number, positive
 
 VIN_V = (2.7, 3.6)
 
@@ -268,19 +268,6 @@ class BiasSpread:
     spread:   float           # worst over least
 
 
-def _corners(corners):
-    found = []
-    for corner in corners:
-        try:
-            name, process, temp, res = corner
-        except (TypeError, ValueError):
-            raise FiglioError(f"a corner must be (name, process, temp, res), not {corner!r}") from None
-        found.append((str(name), str(process), number(f"temperature of {name}", temp), str(res)))
-    if not found:
-        raise FiglioError("no corners given")
-    return found
-
-
 def _order(case):
     """Rank of a case by its current in Rb; a tie goes by corner name and VIN,
     never by the order the cases came in."""
@@ -296,7 +283,7 @@ def evaluate(kit, resistor_name, squares, cell, tables, corners, vins_v=VIN_V):
     if not vins:
         raise FiglioError("no VIN given")
     cases = []
-    for name, process, temp, res in _corners(corners):
+    for name, process, temp, res in checked_corners(corners):
         if name not in tables:
             raise FiglioError(f"no gm/ID table for corner {name}")
         rb = squares * kit.sheet_resistance(resistor_name, res, temp)
@@ -321,7 +308,7 @@ def size(kit, resistor_name, target_a, cell, tables, corners, vins_v=VIN_V):
     target_a (A). The corner of most current may move with Rb, so the root is
     found on that maximum, by secant steps of ln current over ln squares."""
     target  = positive("bias target", target_a)
-    corners = _corners(corners)
+    corners = checked_corners(corners)
     if not isinstance(cell, BiasCell):
         raise FiglioError(f"bias cell must be a BiasCell, not {cell!r}")
     for name, *_ in corners:

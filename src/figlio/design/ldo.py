@@ -15,7 +15,7 @@ from figlio import FiglioError, read_toml
 from figlio.design.cells import read_spec
 from figlio.design import bias
 from figlio.design.loop import Loop, cases, exact, feedback_factor, format_roots, ramp_droop
-from figlio.design.ota import non_negative, number, positive
+from figlio.design.ota import checked_corners, non_negative, number, positive
 
 VREF_V            = 0.9
 VIN_MIN_V         = 2.7
@@ -151,24 +151,6 @@ def size_pass_device(table, vout_v, gm_id, finger_um, l_um, vin_v=VIN_MIN_V, cur
 
 
 # ----------------------------------------------------------------------------
-# Corners
-# ----------------------------------------------------------------------------
-
-def _corners(corners):
-    """Corners as (name, process, temp in C, passive corner), checked."""
-    found = []
-    for corner in corners:
-        try:
-            name, process, temp, res = corner
-        except (TypeError, ValueError):
-            raise FiglioError(f"a corner must be (name, process, temp, res), not {corner!r}") from None
-        found.append((str(name), str(process), number(f"temperature of {name}", temp), str(res)))
-    if not found:
-        raise FiglioError("no corners given")
-    return found
-
-
-# ----------------------------------------------------------------------------
 # Divider R1/R2
 # ----------------------------------------------------------------------------
 
@@ -204,7 +186,7 @@ def divider_current(kit, resistor_name, squares, vout_v, res_corner, temp_c):
 def lowest_sheet(kit, resistor_name, corners):
     """The corner (name, process, temp, res) of least sheet resistance, and that sheet."""
     sheets = {corner: kit.sheet_resistance(resistor_name, corner[3], corner[2])
-              for corner in _corners(corners)}
+              for corner in checked_corners(corners)}
     least = min(sheets, key=sheets.get)
     return least, sheets[least]
 
@@ -730,7 +712,7 @@ def evaluate(kit, tables, design, cell, bounds, vins=VINS_V, loads_a=LOADS_A, ca
     """
     if kit.NAME not in VOUT_V:
         raise FiglioError(f"the hand model knows no VOUT for kit {kit.NAME}")
-    corners = _corners(bounds.corners)
+    corners = checked_corners(bounds.corners)
     missing = [name for name, *_ in corners if name not in tables]
     if missing:
         raise FiglioError(f"no gm/ID table for corner {', '.join(missing)}")

@@ -39,6 +39,20 @@ def non_negative(name, value):
     return value
 
 
+def checked_corners(corners):
+    """Corners as (name, process, temp in C, passive corner), checked."""
+    found = []
+    for corner in corners:
+        try:
+            name, process, temp, res = corner
+        except (TypeError, ValueError):
+            raise FiglioError(f"a corner must be (name, process, temp, res), not {corner!r}") from None
+        found.append((str(name), str(process), number(f"temperature of {name}", temp), str(res)))
+    if not found:
+        raise FiglioError("no corners given")
+    return found
+
+
 def conductance_sum(name, conductances_s):
     """Sum (S) of the conductances that meet at one node."""
     try:
