@@ -176,7 +176,7 @@ to VIN or to the core would conduct microamperes once EN stands above VIN.
 ### 6.3 Measured
 
 The table below gives the worst value of each row over the nine corners, from `signoff run signoff/ldo_sky130.toml`
-on the schematic (spec/table.md of that run, commit COMMIT), beside the hand model's worst value
+on the schematic (spec/table.md of the clean-clone CI run of commit c9f0b69), beside the hand model's worst value
 (`figlio hand --kit sky130`, the same commit).
 
 | row | limit | schematic | corner | hand model |
@@ -195,11 +195,16 @@ on the schematic (spec/table.md of that run, commit COMMIT), beside the hand mod
 The hand model takes the EA's transconductance (120 uS), output resistance and slew current as given, not from
 M1 to M11 at each corner (``figlio:plan:ea_hand_model``), which is why its margin and its corner differ from the
 schematic's. tests/test_ldo_benches.py compares it with the benches at tt: 58.2 deg against 57.2 deg at VIN 2.7 V,
-no load and 100 pF, and 36.8 uA against 41.2 uA of quiescent current at VIN 3.6 V.
+no load and 100 pF, and 36.8 uA against 41.2 uA of quiescent current at VIN 3.6 V. The same file compares the dc
+bench's load regulation at VIN 2.7 V (0.162 mV/mA) with the mean output resistance of separate AC runs over 0 to
+10 mA (0.172 ohm), and the bench's double injection at VSNS with a single voltage injection at the EA's input
+(57.2 against 59.0 deg at 100 pF and no load). These figures were printed by
+`PYTHONPATH=src .venv/bin/python -m pytest -s tests/test_ldo_benches.py` at commit fce4430.
 
 The loop alone answers a plain 0-10-0 mA pulse with 1 us edges, after a turn-on from EN low at tt and VIN 2.7 V,
-with 264 mV of undershoot and 212 mV of overshoot at 0 pF, and 297 mV and 372 mV at 100 pF. This is the figure that
-the transient enhancement loop must bring under 100 mV.
+with 264 mV of undershoot and 212 mV of overshoot at 0 pF, and 297 mV and 372 mV at 100 pF (an ngspice transient of
+the netlist of commit c9f0b69 with the kit's tt models, outside the repository). This is the figure that the
+transient enhancement loop must bring under 100 mV.
 
 ### 6.4 Enable time
 
