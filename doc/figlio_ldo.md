@@ -202,9 +202,9 @@ bench's load regulation at VIN 2.7 V (0.162 mV/mA) with the mean output resistan
 `PYTHONPATH=src .venv/bin/python -m pytest -s tests/test_ldo_benches.py` at commit fce4430.
 
 The loop alone answers a plain 0-10-0 mA pulse with 1 us edges, after a turn-on from EN low at tt and VIN 2.7 V,
-with 297 mV of undershoot and 372 mV of overshoot at 0 pF, and 264 mV and 212 mV at 100 pF
-(`bash scripts/loop_alone_pulse.sh` at commit 83f06cf, whose netlist is that of commit c9f0b69). This is the figure that the
-transient enhancement loop must bring under 100 mV.
+with 297 mV of undershoot and 372 mV of overshoot at 0 pF, and 264 mV and 212 mV at 100 pF (`bash
+scripts/loop_alone_pulse.sh` at commit 83f06cf, whose netlist is that of commit c9f0b69). This is the figure that
+the transient enhancement loop must bring under 100 mV.
 
 ### 6.4 Enable time
 
