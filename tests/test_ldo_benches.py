@@ -2,11 +2,12 @@
 # tests/test_ldo_benches.py   Second simulations of figlio_ldo at tt
 # ============================================================================
 
-import math
+import json
 import os
 import re
 import shutil
 import subprocess
+from dataclasses import replace
 
 import pytest
 
@@ -158,10 +159,10 @@ def hand(tables):
     kit = kits.load("sky130")
     design, cell = ldo.read_design(ROOT / "designs" / "sky130" / "hand.toml")
     spec = ldo.limits(kit, ROOT / "signoff" / "ldo_sky130.limits.toml")
-    from dataclasses import replace
     corners = tuple(corner for corner in spec.corners if corner[0] in ("tt", "ff_hot", "ss_cold"))
     found = {name: lookup(tables, "sky130", name) for name, *_ in corners}
-    unit = 36
+    cells = json.loads((ROOT / "designs" / "sky130" / "cells.json").read_text())
+    unit = int(cells["figlio_pass"]["fingers"])
     return ldo.evaluate(kit, found, design, cell, replace(spec, corners=corners), unit_fingers=unit)
 
 
