@@ -754,8 +754,14 @@ def test_phase_margin_is_least_over_corners_vin_loads_and_cl(three):
     assert figures["loop_pm_deg_at"] == f"{least.corner} {least.case}"
 
 
-def test_corner_detail_marks_invalid_closed_form(three):
-    figures = figures_of(ldo.report(three["forward"], "tt"))
+def test_corner_detail_marks_invalid_closed_form(three, kit):
+    # the committed design has C_f and C_ff, which the closed form leaves out
+    committed = figures_of(ldo.report(three["forward"], "tt"))
+    assert committed["two_pole_pm_deg_2.7v_10ma_0pf"].endswith("invalid: C_f and C_ff left out")
+    # without them the closed form holds at 10 mA and 0 pF, not at no load and 100 pF
+    plain = replace(three["design"], cf_f=0.0, cff_f=0.0)
+    evaluation = ldo.evaluate(kit, three["tables"], plain, three["cell"], replace(three["spec"], corners=three["corners"]))
+    figures = figures_of(ldo.report(evaluation, "tt"))
     assert figures["two_pole_pm_deg_2.7v_0ma_100pf"].endswith("invalid: p2 below 2 x unity gain")
     assert "invalid" not in figures["two_pole_pm_deg_2.7v_10ma_0pf"]
 

@@ -9,24 +9,25 @@ import shutil
 import subprocess
 from dataclasses import replace
 
+import jinja2
 import pytest
 
 from conftest import ROOT, lookup
-from figlio import kits
+from figlio import FiglioError, kits
 from figlio.design import ldo
 
 NETLIST = ROOT / "designs" / "sky130" / "figlio_ldo.spice"
 BENCHES = ROOT / "benches" / "sky130"
 
 
-def run(folder, name, body, corner="tt", temp=27):
+def run(folder, name, body, corner="tt", temp=27, res="nom", cap="nom"):
     """One ngspice run of a deck body on the committed netlist; its printed figures."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     kit = kits.load("sky130")
     folder.mkdir(parents=True, exist_ok=True)
     env = kit.prepare(folder)
-    deck = [f"* {name} of figlio_ldo at {corner}", *kit.model_lines(corner), f".temp {temp}",
+    deck = [f"* {name} of figlio_ldo at {corner}", *kit.model_lines(corner, res, cap), f".temp {temp}",
             f".include {NETLIST}", body]
     (folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
@@ -190,3 +191,127 @@ def test_hand_quiescent_against_bench(hand, dc):
 def test_vout_against_nominal(dc):
     # the hand model puts VOUT at VREF (1 + R1/R2) = 1.8 V
     assert max(abs(error) for error in dc["vout_error_mv"]) < 0.01 * 1800
+
+
+# ----------------------------------------------------------------------------
+# Transient enhancement loop against the hand model
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def hand_fast(tables):
+    """The hand model with the enhancement loop, at tt, ss_cold and ff_hot."""
+    kit = kits.load("sky130")
+    source = ROOT / "designs" / "sky130" / "hand.toml"
+    design, cell = ldo.read_design(source)
+    spec = ldo.limits(kit, ROOT / "signoff" / "ldo_sky130.limits.toml")
+    corners = tuple(corner for corner in spec.corners if corner[0] in ("tt", "ff_hot", "ss_cold"))
+    found = {name: lookup(tables, "sky130", name) for name, *_ in corners}
+    cells = json.loads((ROOT / "designs" / "sky130" / "cells.json").read_text())
+    devices = ldo.given_devices(ldo.read_devices(source), cell)
+    pair = ldo.input_pair(cells)
+    return ldo.evaluate(kit, found, design, cell, replace(spec, corners=corners),
+                        unit_fingers=int(cells["figlio_pass"]["fingers"]), devices=devices, pair=pair)
+
+
+def fast_value(evaluation, name, corner, case):
+    figure, = [figure for figure in evaluation.figures
+               if figure.name == name and figure.corner == corner and figure.case == case]
+    return figure.value
+
+
+TRIPS = """vin  vin  0 2.7
+vref vref 0 0.9
+vfb  fb   0 0.9
+ven  en   0 1.8
+xen  vin en en_hv enb 0 figlio_en
+xb   vin en_hv enb nb pb 0 figlio_bias
+xa   vin vref fb pb oa 0 figlio_ota_a
+xo   vin fb vref pb ob 0 figlio_ota_b
+.control
+set num_threads=1
+dc vfb 0.8 1.0 0.0002
+meas dc fa when v(oa)=0.9 fall=1
+meas dc fb when v(ob)=0.9 rise=1
+let a = (0.9 - fa) * 1e3
+let b = (fb - 0.9) * 1e3
+echo "trip_a_mv = $&a"
+echo "trip_b_mv = $&b"
+.endc
+.end
+"""
+
+
+def test_trip_of_each_ota_against_a_dc_sweep(hand_fast, tmp_path):
+    # OTA A's output falls through mid-swing as FB rises past VREF less its
+    # trip, OTA B's rises as FB passes VREF plus its trip; the hand model puts
+    # each trip where the two sides of the pair carry half the tail
+    found = run(tmp_path, "trips", TRIPS)
+    for label in ("a", "b"):
+        model = fast_value(hand_fast, f"trip_{label}_mv", "tt", "2.7v")
+        simulated = found[f"trip_{label}_mv"][0]
+        print(f"OTA {label.upper()} trip at FB: hand {model:.2f} mV, dc sweep {simulated:.2f} mV")
+        assert simulated > 0
+        assert model == pytest.approx(simulated, rel=0.3)
+
+
+def load_step(folder, corner, temp, res="nom", cap="nom"):
+    """The committed load_step bench, one case: VIN 2.7 V and C_L 0."""
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "templates"),
+                                     undefined=jinja2.StrictUndefined)
+    text = environment.get_template("sky130_load_step.sp.j2").render(
+        kit="sky130", generator="tests/test_ldo_benches.py", template="sky130_load_step.sp.j2", hand={},
+        vins=[2.7], caps=["0"])
+    body = "\n".join(text.splitlines()[1:])
+    return run(folder, "load_step", body, corner, temp, res, cap)
+
+
+def test_hand_droop_against_undershoot_at_0pf(hand_fast, tmp_path):
+    # the droop with OTA A's path, its trip on the far side, against the
+    # deepest VOUT of the pulse at tt, VIN 2.7 V and C_L 0
+    model = fast_value(hand_fast, "droop_enhanced_mv", "tt", "2.7v_0pf")
+    simulated = load_step(tmp_path, "tt", 27)["undershoot_mv"][0]
+    print(f"undershoot at tt, 2.7 V, 0 pF: hand {model:.1f} mV, load_step {simulated:.1f} mV")
+    assert simulated / 1.5 <= model <= simulated * 1.5
+
+
+def test_fast_loop_ripple_against_load_step_at_ss_cold(hand_fast, tmp_path):
+    # where the hand model keeps each firing inside the window between the
+    # trips it predicts no cycle, and the settled ripple stays well inside
+    # the window; where a firing leaves the window, the ripple spans it
+    found = load_step(tmp_path, "ss", -40, "high", "high")
+    window = fast_value(hand_fast, "fast_window_mv", "ss_cold", "2.7v")
+    for index, load in enumerate(("10ma", "0ma")):
+        predicted = fast_value(hand_fast, "fast_ripple_mv", "ss_cold", f"2.7v_{load}_0pf")
+        simulated = found["ripple_mv"][index]
+        print(f"ss_cold, 2.7 V, 0 pF, {load} plateau: hand ripple {predicted:.2f} mV, load_step {simulated:.2f} mV, "
+              f"window {window:.1f} mV")
+        if predicted == 0:
+            assert simulated < window / 4
+        else:
+            assert simulated > window / 2
+
+
+def test_sizing_with_trip_below_its_need_is_refused(tables, tmp_path):
+    # the committed sizing with the wide side of each fast OTA one finger
+    # narrower than the narrow side and one more: the built-in trip falls to
+    # about 11 mV at ss_cold, below the combined 3 sigma offset, drop and margin
+    kit = kits.load("sky130")
+    sizing = json.loads((ROOT / "designs" / "sky130" / "sizing.json").read_text())
+    for name, narrow in (("M13", "M14"), ("M20", "M21")):
+        sizing["devices"][name]["fingers"] = sizing["devices"][narrow]["fingers"] + 1
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(sizing))
+    from figlio.ldo_views import read_sizing
+
+    design, cell = ldo.read_design(ROOT / "designs" / "sky130" / "hand.toml")
+    spec = ldo.limits(kit, ROOT / "signoff" / "ldo_sky130.limits.toml")
+    corners = tuple(corner for corner in spec.corners if corner[0] in ("tt", "ff_hot", "ss_cold"))
+    found = {name: lookup(tables, "sky130", name) for name, *_ in corners}
+    cells = json.loads((ROOT / "designs" / "sky130" / "cells.json").read_text())
+    devices = ldo.given_devices(ldo.sizing_devices(read_sizing(kit, path)), cell)
+    with pytest.raises(FiglioError, match=r"^trip point of OTA A is [0-9.]+ mV at FB at \w+ [0-9.]+ V, below "
+                                          r"the combined 3 sigma offset") as caught:
+        ldo.evaluate(kit, found, design, cell, replace(spec, corners=corners),
+                     unit_fingers=int(cells["figlio_pass"]["fingers"]), devices=devices,
+                     pair=ldo.input_pair(cells))
+    assert "\n" not in str(caught.value)

@@ -19,7 +19,11 @@ SIZING  = ROOT / "designs" / "sky130" / "sizing.json"
 NAMES = ["XM0C_1", "XM0_1", "XM1_1", "XM2_1", "XM3_1", "XM4_1", "XM5_1", "XM6_1", "XM7_1", "XM8_1", "XM9_1", "XM10_1",
          "XM11_1", "XR1", "XR2", "XRC", "XCC_1", "XRB", "XMN1_1", "XMN2_1", "XMP1_1", "XMP2_1", "XCS_1", "XMS1_1",
          "XMS2_1", "XMS3_1", "XMS4_1", "XMF1_1", "XMF2_1", "XME1_1", "XME2_1", "XME3_1", "XME4_1", "XMPOFF_1",
-         "XMDIS_1", "XCD_1", "XMDB_1", "XMDC_1", "XMDF_1", "XMDS_1", "XMFN_1", "XMFP_1", "XMFG_1", "XMFQ_1"]
+         "XMDIS_1", "XCD_1", "XMDB_1", "XMDC_1", "XMDF_1", "XMDS_1", "XMFN_1", "XMFP_1", "XMFG_1", "XMFQ_1",
+         "XOTAA", "XOTAB", "XM12_1", "XM13_1", "XM14_1", "XM15_1", "XM16_1", "XM17_1", "XM18_1", "XM19_1", "XM20_1",
+         "XM21_1", "XM22_1", "XM23_1", "XM24_1", "XM25_1", "XMGPD_1", "XMGPU_1", "XMPU_1", "XMPD_1", "XMB1_1",
+         "XMB2_1", "XM17L_1", "XM25L_1", "XMRU_1", "XMRD_1", "XMGPDL_1", "XMGPUL_1", "XMAOFF_1", "XMBOFF_1",
+         "XCF_1", "XCFF_1"]
 
 
 def instances():
@@ -110,3 +114,15 @@ def test_views_rebuild_equal_to_committed(tmp_path):
     for path in ("designs/sky130/figlio_ldo.spice", "benches/sky130/dc.sp", "benches/sky130/ac.sp",
                  "benches/sky130/enable.sp", "xschem/sky130/figlio_ldo.sch", "xschem/sky130/figlio_ea.sym"):
         assert (folder / path).read_text() == (ROOT / path).read_text(), path
+
+
+def test_enhancement_gates_are_nets_of_the_top_cell():
+    # benches probe v(xdut.gpd), v(xdut.pu), v(xdut.gpu) and v(xdut.pd)
+    text = NETLIST.read_text()
+    top = re.search(r"^\.subckt figlio_ldo .*?^\.ends", text, re.M | re.S).group(0)
+    gates = {"XMGPD_1": "GPD", "XMPU_1": "PU", "XMGPU_1": "GPU", "XMPD_1": "PD"}
+    for line in top.splitlines():
+        name = line.split()[0] if line.strip() else ""
+        if name in gates:
+            assert line.split()[2] == gates.pop(name)
+    assert not gates

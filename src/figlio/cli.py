@@ -79,19 +79,28 @@ def _hand(args):
     bounds = ldo.limits(kit, Path("signoff") / f"ldo_{kit.NAME}.limits.toml")
     if args.corner is not None and args.corner not in [name for name, *_ in bounds.corners]:
         raise FiglioError(f"corner {args.corner} is not in the specification")
-    unit = 1
-    if args.write:
-        from figlio.ldo_views import sizing_path
-        from figlio.views import read_cells
+    from figlio.views import read_cells
 
+    # the given devices of the design file, or those of a sizing file
+    if args.sizing and args.write:
+        raise FiglioError("hand takes --sizing or --write, not both")
+    if args.sizing:
+        from figlio.ldo_views import read_sizing
+
+        devices = ldo.sizing_devices(read_sizing(kit, args.sizing))
+    else:
         devices = ldo.read_devices(source)
-        unit = int(read_cells(kit)["figlio_pass"]["fingers"])
+    cells = read_cells(kit)
+    unit = int(cells["figlio_pass"]["fingers"])
+    pair = ldo.input_pair(cells)
+    given = ldo.given_devices(devices, cell)
     tables = {name: Lookup.load(kit, name) for name, *_ in bounds.corners}
-    evaluation = ldo.evaluate(kit, tables, design, cell, bounds, unit_fingers=unit)
+    evaluation = ldo.evaluate(kit, tables, design, cell, bounds, unit_fingers=unit, devices=given, pair=pair)
     lines = ldo.report(evaluation, args.corner)
     for line in lines:
         print(line)
     if args.write:
+        from figlio.ldo_views import sizing_path
         from figlio.netlist import write
 
         figures = dict(line.split(" = ", 1) for line in ldo.report(evaluation))
@@ -155,6 +164,7 @@ def parser():
     hand.add_argument("--corner", help="print every figure of this corner instead of the worst values")
     hand.add_argument("--design")
     hand.add_argument("--write", action="store_true", help="write designs/KIT/sizing.json for the views")
+    hand.add_argument("--sizing", help="take the given devices from this sizing file, and write nothing")
     hand.set_defaults(run=_hand)
 
     fom = commands.add_parser("fom", help="transient figure of merit of the letter")

@@ -34,6 +34,12 @@ DEVICES = {
     "CD": MOS_KEYS, "MDB": MOS_KEYS, "MDC": MOS_KEYS, "MDF": MOS_KEYS, "MDS": MOS_KEYS,
     "MFN": MOS_KEYS, "MFP": MOS_KEYS, "MFG": MOS_KEYS, "MFQ": MOS_KEYS,
     "MPOFF": MOS_KEYS, "MDIS": MOS_KEYS,
+    "M12": MOS_KEYS, "M13": MOS_KEYS, "M14": MOS_KEYS, "M15": MOS_KEYS, "M16": MOS_KEYS,
+    "M19": MOS_KEYS, "M20": MOS_KEYS, "M21": MOS_KEYS, "M22": MOS_KEYS, "M23": MOS_KEYS,
+    "M17": MOS_KEYS, "M17L": MOS_KEYS, "M18": MOS_KEYS, "MRU": MOS_KEYS, "MPU": MOS_KEYS,
+    "MB1": MOS_KEYS, "MB2": MOS_KEYS, "M24": MOS_KEYS, "M25": MOS_KEYS, "M25L": MOS_KEYS, "MRD": MOS_KEYS,
+    "MPD": MOS_KEYS, "MGPD": MOS_KEYS, "MGPDL": MOS_KEYS, "MGPU": MOS_KEYS, "MGPUL": MOS_KEYS,
+    "MAOFF": MOS_KEYS, "MBOFF": MOS_KEYS, "CF": MOS_KEYS, "CFF": MOS_KEYS,
     "M0": ("cells",),
     "R1": BODY_KEYS, "R2": BODY_KEYS, "RB": BODY_KEYS, "RC": BODY_KEYS, "CC": ("w_um", "l_um", "units"),
 }
@@ -167,9 +173,80 @@ def error_amplifier(sizes):
     return circuit
 
 
+# the letter's names of each fast OTA: tail, wide input, narrow input, diode, output
+OTA_A = ("M12", "M13", "M14", "M15", "M16")
+OTA_B = ("M19", "M20", "M21", "M22", "M23")
+
+
+def fast_ota(name, names, sizes):
+    """Five-transistor OTA with a PMOS pair. The wide side, on INW, feeds the
+    NMOS diode, so at equal inputs the mirror sinks more than the narrow side
+    gives and OUT idles low; OUT goes high once INN stands below INW by the
+    built-in offset that the width ratio sets."""
+    tail, wide, narrow, diode, out = names
+    circuit = Circuit(name, [("VIN", "inout"), ("INW", "in"), ("INN", "in"), ("PB", "in"), ("OUT", "out"),
+                             ("VSS", "inout")], about="fast OTA")
+    _mos(circuit, PFET, tail, sizes[tail], "T", "PB", "VIN", "VIN")
+    _mos(circuit, PFET, wide, sizes[wide], "X", "INW", "T", "T")
+    _mos(circuit, PFET, narrow, sizes[narrow], "OUT", "INN", "T", "T")
+    _mos(circuit, NFET, diode, sizes[diode], "X", "X", "VSS", "VSS")
+    _mos(circuit, NFET, out, sizes[out], "OUT", "X", "VSS", "VSS")
+    return circuit
+
+
+def _mim(circuit, name, size, top, bottom):
+    for i in range(int(size["fingers"])):
+        circuit.add(f"{name}_{i + 1}", MIM, {"c0": top, "c1": bottom}, W=size["w_um"], L=size["l_um"], MF=1,
+                    model="cap_mim_m3_1", spiceprefix="X")
+
+
+def enhancement(circuit, sizes):
+    """The transient enhancement loop in the top cell. The gates of MGPD,
+    MPU, MGPU and MPD are the labelled nets GPD, PU, GPU and PD.
+
+    OTA A fires when FB falls below VREF by its trip: MGPD, limited by the
+    mirror MGPDL, pulls G down, and INV1 (M17 limited by M17L against the weak
+    M18) pulls PU down into the diode MRU, so MPU injects a mirror of M17L's
+    current into VOUT. OTA B fires when FB rises above VREF by its trip: the
+    VIN-powered ratioed inverter INVB (MB1 against the weak MB2) pulls GPU
+    down, so MGPU, limited by MGPUL, pulls G up, and INV2 (M25 limited by
+    M25L against M24) lifts PD into the diode MRD, so MPD sinks a mirror of
+    M25L's current from VOUT. EN low holds both OTA outputs low through MAOFF
+    and MBOFF, which leaves every injector off."""
+    circuit.add("XOTAA", "figlio_ota_a.sym", {"VIN": "VIN", "INW": "VREF", "INN": "FB", "PB": "PB", "OUT": "GPD",
+                                              "VSS": "VSS"})
+    _mos(circuit, NFET, "MAOFF", sizes["MAOFF"], "GPD", "ENB", "VSS", "VSS")
+    _mos(circuit, NFET, "MGPD", sizes["MGPD"], "G", "GPD", "GL", "VSS")
+    _mos(circuit, NFET, "MGPDL", sizes["MGPDL"], "GL", "NB", "VSS", "VSS")
+    _mos(circuit, PFET, "M18", sizes["M18"], "PU", "GPD", "VIN", "VIN")
+    _mos(circuit, NFET, "M17", sizes["M17"], "PU", "GPD", "NI", "VSS")
+    _mos(circuit, NFET, "M17L", sizes["M17L"], "NI", "NB", "VSS", "VSS")
+    _mos(circuit, PFET, "MRU", sizes["MRU"], "PU", "PU", "VIN", "VIN")
+    _mos(circuit, PFET, "MPU", sizes["MPU"], "VOUT", "PU", "VIN", "VIN")
+
+    circuit.add("XOTAB", "figlio_ota_b.sym", {"VIN": "VIN", "INW": "FB", "INN": "VREF", "PB": "PB", "OUT": "OB",
+                                              "VSS": "VSS"})
+    _mos(circuit, NFET, "MBOFF", sizes["MBOFF"], "OB", "ENB", "VSS", "VSS")
+    _mos(circuit, PFET, "MB2", sizes["MB2"], "GPU", "OB", "VIN", "VIN")
+    _mos(circuit, NFET, "MB1", sizes["MB1"], "GPU", "OB", "VSS", "VSS")
+    _mos(circuit, PFET, "MGPU", sizes["MGPU"], "G", "GPU", "GH", "VIN")
+    _mos(circuit, PFET, "MGPUL", sizes["MGPUL"], "GH", "PB", "VIN", "VIN")
+    _mos(circuit, NFET, "M24", sizes["M24"], "PD", "GPU", "VSS", "VSS")
+    _mos(circuit, PFET, "M25", sizes["M25"], "PD", "GPU", "NP", "VIN")
+    _mos(circuit, PFET, "M25L", sizes["M25L"], "NP", "PB", "VIN", "VIN")
+    _mos(circuit, NFET, "MRD", sizes["MRD"], "PD", "PD", "VSS", "VSS")
+    _mos(circuit, NFET, "MPD", sizes["MPD"], "VOUT", "PD", "VSS", "VSS")
+
+    # CF ties G to VOUT beside Rc, so that G follows a fast VOUT step and M0
+    # answers before any OTA; CFF carries a fast VOUT step to FB past R1
+    _mim(circuit, "CF", sizes["CF"], "G", "VOUT")
+    _mim(circuit, "CFF", sizes["CFF"], "FB", "VSNS")
+
+
 def regulator(sizes):
-    """figlio_ldo: the regulation loop with its bias, EN stage and power-down."""
-    circuit = Circuit("figlio_ldo", LDO_PORTS, about="regulation loop")
+    """figlio_ldo: the regulation loop with its bias, EN stage and power-down,
+    and the transient enhancement loop."""
+    circuit = Circuit("figlio_ldo", LDO_PORTS, about="regulator")
     circuit.add("XEN", "figlio_en.sym", {"VIN": "VIN", "EN": "EN", "EN_HV": "EN_HV", "ENB": "ENB", "VSS": "VSS"})
     circuit.add("XBIAS", "figlio_bias.sym", {"VIN": "VIN", "EN_HV": "EN_HV", "ENB": "ENB", "NB": "NB", "PB": "PB",
                                              "VSS": "VSS"})
@@ -188,6 +265,7 @@ def regulator(sizes):
     _poly(circuit, "RC", sizes["RC"], "CR", "VOUT")
     _mos(circuit, PFET, "MPOFF", sizes["MPOFF"], "G", "EN_HV", "VIN", "VIN")
     _mos(circuit, NFET, "MDIS", sizes["MDIS"], "VOUT", "ENB", "VSS", "VSS")
+    enhancement(circuit, sizes)
     return circuit
 
 
@@ -206,7 +284,8 @@ def drawn_cell(record):
 def circuits(sizing, records):
     sizes = sizing["devices"]
     return [drawn_cell(record) for record in records] + \
-        [enable_stage(sizes), bias_cell(sizes), error_amplifier(sizes), regulator(sizes)]
+        [enable_stage(sizes), bias_cell(sizes), error_amplifier(sizes), fast_ota("figlio_ota_a", OTA_A, sizes),
+         fast_ota("figlio_ota_b", OTA_B, sizes), regulator(sizes)]
 
 
 # ----------------------------------------------------------------------------
@@ -252,7 +331,7 @@ def benches(kit, sizing):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
     written = []
-    for name in ("dc", "ac", "enable"):
+    for name in ("dc", "ac", "enable", "load_step"):
         template = f"{kit.NAME}_{name}.sp.j2"
         if not (TEMPLATES / template).is_file():
             continue

@@ -13,7 +13,7 @@ from scipy.optimize import brentq
 
 from figlio import FiglioError, read_toml
 from figlio.design.cells import read_spec
-from figlio.design import bias
+from figlio.design import bias, fast
 from figlio.design.loop import Loop, cases, exact, feedback_factor, format_roots, ramp_droop
 from figlio.design.ota import checked_corners, non_negative, number, positive
 
@@ -365,10 +365,11 @@ class LargeDroop:
     droop_v:  np.ndarray     # VOUT below its starting value
     window_v: float          # at the end of the window
     peak_v:   float          # deepest over the whole edge
+    early_v:  float = 0.0    # deepest within the window
 
 
 def large_droop(curve, loop, vin_v, vout_v, slew_a, step_a=LOAD_A, edge_s=EDGE_S, window_s=WINDOW_S,
-                points=1001):
+                points=1001, enhance=None):
     """VOUT droop (V) while the load ramps from zero by step_a in edge_s,
     with M0 on its current curve and the EA's output current clipped at
     slew_a, integrated over the edge.
@@ -377,6 +378,11 @@ def large_droop(curve, loop, vin_v, vout_v, slew_a, step_a=LOAD_A, edge_s=EDGE_S
     divider, and C_fb is left out. M0's capacitances are those of loop, taken
     at one operating point. The loop starts at rest with M0 carrying the
     divider current.
+
+    enhance, if given, is OTA A's path as (trip at VOUT, delay, gate current,
+    injected current): once the droop first reaches the trip, and the delay
+    later, MGPD draws the gate current from G and MPU injects into VOUT,
+    until the droop falls back below the trip.
     """
     vin, vout = positive("VIN", vin_v), positive("VOUT", vout_v)
     slew = positive("EA slew current", slew_a)
@@ -390,8 +396,15 @@ def large_droop(curve, loop, vin_v, vout_v, slew_a, step_a=LOAD_A, edge_s=EDGE_S
     rc, cc = non_negative("Rc", loop.rc_ohm), positive("Cc", loop.cc_f)
     c_gd = non_negative("M0 gate-drain capacitance", loop.pass_c_gd_f)
     c_g = non_negative("EA capacitance at G", loop.ea_c_f) + positive("M0 gate capacitance", loop.pass_c_gate_f) - c_gd
+    c_gd += non_negative("C_f", loop.cf_f)
     c_o = positive("C_out", non_negative("C_L", loop.c_load_f) + non_negative("parasitic C_out", loop.c_par_f))
     g_rc = 1 / max(rc, 1e-3)
+    if enhance is None:
+        trip, delay, gate_a, inject_a = math.inf, 0.0, 0.0, 0.0
+    else:
+        trip, delay, gate_a, inject_a = enhance
+        trip, delay = positive("trip at VOUT", trip), non_negative("OTA delay", delay)
+        gate_a, inject_a = non_negative("MGPD current", gate_a), non_negative("MPU current", inject_a)
 
     # nodes G, the Cc-Rc joint and VOUT
     capacitance = np.array([[c_g + c_gd + cc, -cc, -c_gd],
@@ -400,20 +413,55 @@ def large_droop(curve, loop, vin_v, vout_v, slew_a, step_a=LOAD_A, edge_s=EDGE_S
     inverse = np.linalg.inv(capacitance)
     gate0 = vin - curve.vsg_for(vout / r_div)
 
-    def currents(t, x):
-        gate, joint, out = x
-        ea = min(max(gm * beta * (out - vout), -slew), slew) - g_g * (gate - gate0)
-        into_out = curve.current(vin - gate, vin - out) - out / r_div - slope * min(t, edge)
-        through_rc = (joint - out) * g_rc
-        return inverse @ np.array([ea, -through_rc, into_out + through_rc])
+    def currents(on):
+        def rates(t, x):
+            gate, joint, out = x
+            ea = min(max(gm * beta * (out - vout), -slew), slew) - g_g * (gate - gate0) - (gate_a if on else 0.0)
+            into_out = curve.current(vin - gate, vin - out) - out / r_div - slope * min(t, edge) + \
+                (inject_a if on else 0.0)
+            through_rc = (joint - out) * g_rc
+            return inverse @ np.array([ea, -through_rc, into_out + through_rc])
+        return rates
+
+    def crossing(direction):
+        def event(t, x):
+            return vout - x[2] - trip
+        event.terminal, event.direction = True, direction
+        return event
 
     times = np.linspace(0.0, edge, int(points))
-    solution = solve_ivp(currents, (0.0, edge), [gate0, vout, vout], method="LSODA", t_eval=times,
-                         rtol=1e-6, atol=1e-9, max_step=edge / 500)
-    if not solution.success:
-        raise FiglioError(f"the large-signal droop did not integrate: {solution.message}")
-    sag = vout - solution.y[2]
-    return LargeDroop(times, sag, float(np.interp(window, times, sag)), float(np.max(sag)))
+    found_t, found_y = [], []
+
+    def run(start, stop, state, on, event=None):
+        inside = times[(times >= start) & (times < stop)]
+        solution = solve_ivp(currents(on), (start, stop), state, method="LSODA", t_eval=inside,
+                             rtol=1e-6, atol=1e-9, max_step=edge / 500, dense_output=True,
+                             events=None if event is None else [event])
+        if not solution.success:
+            raise FiglioError(f"the large-signal droop did not integrate: {solution.message}")
+        end = solution.t_events[0][0] if event is not None and len(solution.t_events[0]) else stop
+        keep = solution.t <= end
+        found_t.extend(solution.t[keep])
+        found_y.extend(solution.y[:, keep].T)
+        return end, solution.sol(end)
+
+    # at rest, then from the crossing through the OTA's delay, then fired
+    # until VOUT is back above the trip, then at rest again
+    t, state = run(0.0, edge, [gate0, vout, vout], False, crossing(1) if enhance is not None else None)
+    if t < edge:
+        fire = min(t + delay, edge)
+        t, state = run(t, fire, state, False)
+        if t < edge:
+            t, state = run(t, edge, state, True, crossing(-1))
+            if t < edge:
+                t, state = run(t, edge, state, False)
+    found_t.append(edge)
+    found_y.append(state)
+    order = np.argsort(found_t, kind="stable")
+    t_all = np.asarray(found_t)[order]
+    sag = vout - np.asarray(found_y)[order][:, 2]
+    return LargeDroop(t_all, sag, float(np.interp(window, t_all, sag)), float(np.max(sag)),
+                      float(np.max(sag[t_all <= window])))
 
 
 # ----------------------------------------------------------------------------
@@ -524,6 +572,8 @@ class Design:
     fast_swing_v:     float
     cc_f:             float
     rc_ohm:           float
+    cf_f:             float      # G to VOUT beside Cc and Rc
+    cff_f:            float      # across R1
     c_par_f:          float
     divider_resistor: str
     divider_a:        float      # at the divider's corner of least resistance
@@ -532,7 +582,7 @@ class Design:
 
 
 TEXT_KEYS = ("divider_resistor", "bias_resistor")
-ZERO_KEYS = ("rc_ohm", "ea_c_f", "fb_c_f", "c_par_f", "fast_swing_v")
+ZERO_KEYS = ("rc_ohm", "ea_c_f", "fb_c_f", "c_par_f", "fast_swing_v", "cf_f", "cff_f")
 
 
 def read_design(path):
@@ -572,7 +622,10 @@ def read_design(path):
 # devices of the circuit that the hand model does not size
 FIXED_DEVICES = ("ME1", "ME2", "ME3", "ME4", "CS", "MS1", "MS2", "MS3", "MS4", "MF1", "MF2",
                  "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "M11", "MPOFF", "MDIS",
-                 "CD", "MDB", "MDC", "MDF", "MDS", "MFN", "MFP", "MFG", "MFQ")
+                 "CD", "MDB", "MDC", "MDF", "MDS", "MFN", "MFP", "MFG", "MFQ",
+                 "M12", "M13", "M14", "M15", "M16", "M19", "M20", "M21", "M22", "M23",
+                 "M17", "M17L", "M18", "MRU", "MPU", "MGPD", "MGPDL",
+                 "MB1", "MB2", "M24", "M25", "M25L", "MRD", "MPD", "MGPU", "MGPUL", "MAOFF", "MBOFF")
 FIXED_KEYS    = ("w_um", "l_um", "fingers")
 POLY_WIDTH_UM = 1.0
 MIM_UNIT_UM   = 30.0      # largest side of one Cc plate
@@ -602,6 +655,30 @@ def read_devices(path):
     return found
 
 
+def given_devices(devices, cell):
+    """The given devices, with MN1 and MP1 of the bias cell, which the fast
+    OTAs' tails and the injectors' limits mirror."""
+    return {**devices,
+            "MN1": {"w_um": cell.nfet_finger_um, "l_um": cell.nfet_l_um, "fingers": cell.nfet_fingers},
+            "MP1": {"w_um": cell.pfet_finger_um, "l_um": cell.pfet_l_um, "fingers": cell.pfet_fingers}}
+
+
+def sizing_devices(sizing):
+    """The given devices of a sizing read by ldo_views.read_sizing."""
+    return {name: size for name, size in sizing["devices"].items() if name in FIXED_DEVICES}
+
+
+def input_pair(cells):
+    """Finger width, length and fingers a side of M1/M2, from the cells sizing."""
+    try:
+        pair = cells["figlio_inpair"]
+        return (positive("M1 finger width", pair["w_finger_um"]), positive("M1 length", pair["l_um"]),
+                positive("M1 fingers", pair["fingers_per_side"]))
+    except (KeyError, TypeError):
+        raise FiglioError("the cells sizing has no figlio_inpair with w_finger_um, l_um and fingers_per_side") \
+            from None
+
+
 def device_sizing(kit, design, cell, devices, evaluation, unit_fingers):
     """Every device of figlio_ldo: the given ones, and those the hand model
     sizes (M0 in drawn pass cells, the resistors in squares of a body
@@ -614,10 +691,12 @@ def device_sizing(kit, design, cell, devices, evaluation, unit_fingers):
     for name, squares in (("R1", shared["divider_squares_r1"]), ("R2", shared["divider_squares_r2"]),
                           ("RB", shared["bias_rb_squares"]), ("RC", design.rc_ohm / sheet)):
         sizes[name] = {"w_um": POLY_WIDTH_UM, "l_um": round(squares * POLY_WIDTH_UM, 2)}
-    area = design.cc_f / kit.mim_capacitance(1.0)
-    units = math.ceil(area / MIM_UNIT_UM ** 2 - 1e-9)
-    side = math.sqrt(area / units)
-    sizes["CC"] = {"w_um": round(side, 2), "l_um": round(side, 2), "units": units}
+    for name, capacitance, key in (("CC", design.cc_f, "units"), ("CF", design.cf_f, "fingers"),
+                                   ("CFF", design.cff_f, "fingers")):
+        area = positive(f"{name} capacitance", capacitance) / kit.mim_capacitance(1.0)
+        units = math.ceil(area / MIM_UNIT_UM ** 2 - 1e-9)
+        side = math.sqrt(area / units)
+        sizes[name] = {"w_um": round(side, 2), "l_um": round(side, 2), key: units}
     nfet = {"w_um": cell.nfet_finger_um, "l_um": cell.nfet_l_um}
     pfet = {"w_um": cell.pfet_finger_um, "l_um": cell.pfet_l_um}
     sizes["MN1"] = {**nfet, "fingers": cell.nfet_fingers}
@@ -659,6 +738,29 @@ SENSE = {
     "deficit_charge_pc":      max,
     "mpu_width_um":           max,
     "m0_per_mpu":             min,
+    "m0_per_mpd":             min,
+    "ea_sigma_mv":            max,
+    "ota_a_sigma_mv":         max,
+    "ota_b_sigma_mv":         max,
+    "trip_a_mv":              min,
+    "trip_b_mv":              min,
+    "trip_a_most_mv":         max,
+    "trip_b_most_mv":         max,
+    "trip_a_needed_mv":       max,
+    "trip_b_needed_mv":       max,
+    "trip_a_far_vout_mv":     max,
+    "trip_b_far_vout_mv":     max,
+    "fast_window_mv":         min,
+    "ota_a_delay_ns":         max,
+    "ota_b_delay_ns":         max,
+    "mgpd_ua":                max,
+    "mgpu_ua":                max,
+    "mpu_firing_ua":          max,
+    "mpd_firing_ua":          max,
+    "gate_step_mv":           max,
+    "fast_excursion_mv":      max,
+    "fast_ripple_mv":         max,
+    "droop_enhanced_mv":      max,
 }
 
 
@@ -702,13 +804,19 @@ def pass_width(tables, vout_v, design, corners, unit_fingers=1):
     return math.ceil(widths[widest] / unit - 1e-9) * unit, widest
 
 
-def evaluate(kit, tables, design, cell, bounds, vins=VINS_V, loads_a=LOADS_A, caps_f=CAPS_F, unit_fingers=1):
+def evaluate(kit, tables, design, cell, bounds, vins=VINS_V, loads_a=LOADS_A, caps_f=CAPS_F, unit_fingers=1,
+             devices=None, pair=None):
     """The hand model of one design at every corner of bounds.
 
     tables maps each corner name to its gm/ID lookup. M0 (in units of
     unit_fingers fingers, the drawn pass cell), R1/R2 (in squares),
     Rb (in squares) and every other size are chosen once; each corner then
     has its own sheet resistances, bias current and operating points.
+
+    With devices (the given sizes, as read_devices returns them) and pair
+    (finger width, length and fingers a side of M1/M2), the transient
+    enhancement loop is evaluated too: the trip of each fast OTA against its
+    need, refused if below it, the fast loop, and the droop with OTA A's path.
     """
     if kit.NAME not in VOUT_V:
         raise FiglioError(f"the hand model knows no VOUT for kit {kit.NAME}")
@@ -766,7 +874,7 @@ def evaluate(kit, tables, design, cell, bounds, vins=VINS_V, loads_a=LOADS_A, ca
 
         base = Loop(ea_gm_s=design.ea_gm_s, ea_r_ohm=design.ea_r_ohm, ea_c_f=design.ea_c_f,
                     pass_c_gate_f=0.0, r1_ohm=r1, r2_ohm=r2, c_par_f=design.c_par_f, cc_f=design.cc_f,
-                    rc_ohm=design.rc_ohm, c_fb_f=design.fb_c_f)
+                    rc_ohm=design.rc_ohm, c_fb_f=design.fb_c_f, cf_f=design.cf_f, cff_f=design.cff_f)
         for vin in vins:
             vsd, vsg_max = vin - vout, vin - GATE_FLOOR_V
             points = {}
@@ -798,6 +906,12 @@ def evaluate(kit, tables, design, cell, bounds, vins=VINS_V, loads_a=LOADS_A, ca
                 if stage in MIRRORED:
                     lines.append((f"current_{stage.replace(' ', '_')}_ua_{vin:g}v", share * here.rb_a / design.bias_a * 1e6))
 
+            # the transient enhancement loop
+            enhance = None
+            if devices is not None:
+                enhance = _enhancement(kit, table, devices, pair, design, network, bounds, here.rb_a, width,
+                                       bleed, vsd, vsg_max, caps_f, f"{name} {vin:g} V", add, f"{vin:g}v")
+
             # droop over the first 200 ns of the 1 us edge
             reached = LOAD_A * WINDOW_S / EDGE_S
             late = pass_point(table, width, reached + bleed, design.pass_finger_um, design.pass_l_um,
@@ -812,9 +926,12 @@ def evaluate(kit, tables, design, cell, bounds, vins=VINS_V, loads_a=LOADS_A, ca
                 add("droop_large_200ns_mv", large.window_v * 1e3, tag)
                 add("droop_large_peak_mv", large.peak_v * 1e3, tag)
                 c_gate = design.ea_c_f + late.c_gate_f - late.c_gd_f
-                fast = fast_path(late.gm_s, design.cc_f + late.c_gd_f, c_gate)
+                fast = fast_path(late.gm_s, design.cc_f + design.cf_f + late.c_gd_f, c_gate)
                 closed = droop(exact(loop).unity_hz, fast, design.c_par_f + cap)
                 add("droop_closed_form_mv", closed.end_v * 1e3, tag)
+                if enhance is not None:
+                    helped = large_droop(curve, loop, vin, vout, design.ea_slew_a, enhance=enhance)
+                    add("droop_enhanced_mv", helped.early_v * 1e3, tag)
 
             # injector MPU from the charge the EA leaves in the 1 us edge
             if vin == vin_low:
@@ -832,8 +949,65 @@ def evaluate(kit, tables, design, cell, bounds, vins=VINS_V, loads_a=LOADS_A, ca
                 add("deficit_charge_pc", charge * 1e12, tag)
                 add("mpu_width_um", mpu.width_um, tag)
                 add("m0_per_mpu", mpu.m0_per_mpu, tag)
+                sink = table_point(table, "nfet", design.pass_finger_um, design.pass_l_um, vin,
+                                   vout)["id_w_ua_per_um"]
+                add("m0_per_mpd", injector(charge, EDGE_S, width, sink).m0_per_mpu, tag)
 
     return Evaluation(kit.NAME, shared, tuple(figures), details)
+
+
+def _width(size):
+    return size["w_um"] * size["fingers"]
+
+
+def _enhancement(kit, table, devices, pair, design, network, bounds, bias_a, m0_width, bleed, vsd, vsg_max,
+                 caps_f, where, add, tag):
+    """Trips, offsets and fast loop at one corner and VIN; returns OTA A's
+    path for the droop, with the trip on its far side."""
+    beta = network.beta
+    ea = fast.ea_sigma(kit, table, devices, pair, bias_a)
+    add("ea_sigma_mv", ea * 1e3, tag)
+    trips = {}
+    for label, names in (("a", fast.OTA_A), ("b", fast.OTA_B)):
+        sigma = fast.ota_sigma(kit, table, devices, names, bias_a)
+        built = fast.built_in_trip(table, devices, names, bias_a)
+        found = fast.trip(built, fast.Offsets(ea, sigma), beta, bounds.load_reg_ohm, LOAD_A)
+        fast.check_trip(found, f"OTA {label.upper()}", where)
+        trips[label] = found
+        add(f"ota_{label}_sigma_mv", sigma * 1e3, tag)
+        add(f"trip_{label}_mv", built * 1e3, tag)
+        add(f"trip_{label}_most_mv", built * 1e3, tag, show=False)
+        add(f"trip_{label}_needed_mv", found.needed_v * 1e3, tag)
+        add(f"trip_{label}_far_vout_mv", found.far_v / beta * 1e3, tag)
+    window = (trips["a"].trip_v + trips["b"].trip_v) / beta
+    add("fast_window_mv", window * 1e3, tag)
+
+    delay_a = fast.ota_delay(table, devices, fast.OTA_A, (("MGPD", "nfet"), ("M17", "nfet"), ("M18", "pfet")),
+                             bias_a)
+    delay_b = fast.ota_delay(table, devices, fast.OTA_B, (("MB1", "nfet"), ("MB2", "pfet")), bias_a)
+    add("ota_a_delay_ns", delay_a * 1e9, tag)
+    add("ota_b_delay_ns", delay_b * 1e9, tag)
+    per_n = bias_a / _width(devices["MN1"])
+    per_p = bias_a / _width(devices["MP1"])
+    gpd, gpu = per_n * _width(devices["MGPDL"]), per_p * _width(devices["MGPUL"])
+    pu = per_n * _width(devices["M17L"]) * _width(devices["MPU"]) / _width(devices["MRU"])
+    pd = per_p * _width(devices["M25L"]) * _width(devices["MPD"]) / _width(devices["MRD"])
+    for figure, value in (("mgpd_ua", gpd), ("mgpu_ua", gpu), ("mpu_firing_ua", pu), ("mpd_firing_ua", pd)):
+        add(figure, value * 1e6, tag)
+
+    for load in (0.0, LOAD_A):
+        point = pass_point(table, m0_width, load + bleed, design.pass_finger_um, design.pass_l_um, vsd, vsg_max)
+        c_gate = design.ea_c_f + point.c_gate_f + design.cf_f
+        g_fast = point.gm_s * (design.cf_f + point.c_gd_f) / c_gate
+        for cap in caps_f:
+            case = f"{tag}_{load * 1e3:g}ma_{cap * 1e12:g}pf"
+            c_out = cap + design.c_par_f
+            paths = [fast.fast_loop(delay_a, gpd, c_gate, point.gm_s, g_fast, pu, c_out, window),
+                     fast.fast_loop(delay_b, gpu, c_gate, point.gm_s, g_fast, pd, c_out, window)]
+            add("gate_step_mv", max(path.gate_step_v for path in paths) * 1e3, case)
+            add("fast_excursion_mv", max(path.excursion_v for path in paths) * 1e3, case)
+            add("fast_ripple_mv", max(0.0 if path.inside else path.excursion_v for path in paths) * 1e3, case)
+    return trips["a"].far_v / beta, delay_a, gpd, pu
 
 
 def _format(value):

@@ -45,8 +45,9 @@ class Loop:
     capacitance Cgg, of which Cgd runs from G to VOUT and the rest to VIN,
     and draws pass_gm_s * v(G) out of VOUT. VOUT carries M0's output
     conductance, the divider R1 + R2, C_L, the parasitic C_out and M0's own
-    drain capacitance. Cc in series with Rc joins G and VOUT. The load is a
-    current sink, which adds no conductance; load_a only names the case.
+    drain capacitance. Cc in series with Rc joins G and VOUT, and C_f beside
+    them; C_ff runs across R1 from VSNS to FB. The load is a current sink,
+    which adds no conductance; load_a only names the case.
     """
     ea_gm_s:       float
     ea_r_ohm:      float
@@ -64,6 +65,8 @@ class Loop:
     pass_gds_s:    float = 0.0
     load_a:        float = 0.0
     c_load_f:      float = 0.0
+    cf_f:          float = 0.0
+    cff_f:         float = 0.0
 
 
 def feedback_factor(r1_ohm, r2_ohm):
@@ -83,12 +86,14 @@ def _lumped(loop):
         raise FiglioError(f"M0 gate-drain capacitance {c_gd:.4g} F exceeds its gate capacitance {c_gate:.4g} F")
     return {
         "beta": feedback_factor(r1, r2),
+        "r1":   r1,
         "r_fb": r1 * r2 / (r1 + r2),
+        "cff":  non_negative("C_ff", loop.cff_f),
         "c_fb": non_negative("capacitance at FB", loop.c_fb_f),
         "gm":   positive("EA transconductance", loop.ea_gm_s),
         "g_g":  1 / positive("EA output resistance", loop.ea_r_ohm),
         "c_g":  non_negative("EA capacitance at G", loop.ea_c_f) + c_gate - c_gd,
-        "c_gd": c_gd,
+        "c_gd": c_gd + non_negative("C_f", loop.cf_f),
         "gm0":  positive("M0 transconductance", loop.pass_gm_s),
         "g_o":  non_negative("M0 output conductance", loop.pass_gds_s) + 1 / (r1 + r2),
         "c_o":  non_negative("C_L", loop.c_load_f) + non_negative("parasitic C_out", loop.c_par_f)
@@ -113,14 +118,19 @@ def _branches(n):
     return n["g_g"] + S * n["c_g"], n["g_o"] + S * n["c_o"], series, bridge
 
 
+def _divider(n):
+    """The divider's zero (C_ff with R1) and pole (R1 || R2 with C_fb + C_ff)."""
+    return 1 + S * n["r1"] * n["cff"], 1 + S * n["r_fb"] * (n["c_fb"] + n["cff"])
+
+
 def polynomials(loop):
     """Numerator and denominator of T(s) = -v(VOUT) / v(VSNS), as numpy
     Polynomials in s (rad/s). The denominator is the determinant of the nodal
     equations at G and VOUT times 1 + s Cc Rc, times the FB pole."""
     n = _lumped(loop)
     at_g, at_out, series, bridge = _branches(n)
-    divider = 1 + S * n["r_fb"] * n["c_fb"]
-    numerator = n["beta"] * n["gm"] * (n["gm0"] * series - bridge)
+    lead, divider = _divider(n)
+    numerator = n["beta"] * n["gm"] * lead * (n["gm0"] * series - bridge)
     denominator = (at_g * at_out * series + bridge * (at_g + at_out + n["gm0"])) * divider
     return numerator, denominator
 
@@ -130,8 +140,8 @@ def output_impedance(loop):
     current i drawn from VOUT by the load."""
     n = _lumped(loop)
     at_g, at_out, series, bridge = _branches(n)
-    divider = 1 + S * n["r_fb"] * n["c_fb"]
-    drive = n["beta"] * n["gm"] * series
+    lead, divider = _divider(n)
+    drive = n["beta"] * n["gm"] * lead * series
     gate = (at_g * series + bridge) * divider
     numerator = -series * gate
     denominator = (n["gm0"] * series - bridge) * (bridge * divider + drive) + (at_out * series + bridge) * gate
@@ -249,6 +259,8 @@ def two_pole(loop):
         reasons.append(f"p2 below {SPREAD:g} x unity gain")
     if any(r.complex for r in poles(loop)):
         reasons.append("complex poles")
+    if loop.cf_f or loop.cff_f:
+        reasons.append("C_f and C_ff left out")
 
     return TwoPole(
         dc_gain          = dc_gain,
