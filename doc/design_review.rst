@@ -28,9 +28,15 @@ The only sign-off run cited is ``make views KIT=sky130 && signoff run signoff/ce
        including the recovery after the release. The mpd_removed fault is kept as the requirements word it,
        and mpd_removed_overshoot and mpu_removed are the sense-correct proofs. A schematic run at 0 pF must
        show the intact design passing and the patched copy failing before the patch is committed.
-     - The undershoot row of the locked specification already carries the whole-pulse definition. MPD, the
-       load_step bench, the patch and the 0 pF run are not built yet (``ldo_sky130:spec:undershoot``,
-       ``ldo_sky130:faults:mpd_removed``, ``ldo_sky130:faults:mpd_removed_overshoot``,
+     - The undershoot row of the locked specification carries the whole-pulse definition, and the load_step
+       bench takes it so (doc/figlio_ldo.md, section 7.3). MPD and the patches mpd_removed and mpu_removed
+       are built (tests/faults/sky130/). The intact design misses undershoot and overshoot at every corner on
+       the schematic (``ldo_sky130:spec:undershoot/schematic``, ``ldo_sky130:spec:overshoot/schematic``),
+       so no 0 pF run can show it passing, and signoff reports that the three faults can catch nothing. At
+       tt the patched copies show what R1 expects: without MPD the undershoot stays at 187.1 to 219.6 mV
+       against 187.1 to 219.5 mV intact, while the overshoot rises from 141.8 to 199.6 mV to 167.9 to
+       285.4 mV; without MPU the undershoot does not change by more than 0.2 mV (doc/figlio_ldo.md,
+       section 7.6; ``ldo_sky130:faults:mpd_removed``, ``ldo_sky130:faults:mpd_removed_overshoot``,
        ``ldo_sky130:faults:mpu_removed``).
    * - R2, OTA B drive of MGPU and INV2
      - In regulate mode at VIN = 3.6 V, a five-transistor OTA with a PMOS pair near 0.9 V cannot raise its
@@ -39,8 +45,12 @@ The only sign-off run cited is ``make views KIT=sky130 && signoff run signoff/ce
      - OTA B idles low like OTA A and drives INVB, a VIN-powered inverter with a ratioed threshold, which in
        turn drives MGPU and INV2. The gate of any PMOS whose source is on VIN is driven by a stage that swings
        to VIN.
-     - Not built yet. The dc bench at 3.6 V and ff_hot and the quiescent_mismatch row are pending
-       (``ldo_sky130:spec:quiescent``, ``ldo_sky130:spec:quiescent_mismatch``).
+     - OTA B idles low and drives INVB (MB1 against the weak MB2, on VIN), which drives MGPU and INV2; INV1
+       of OTA A is a VIN-powered ratioed inverter too (doc/figlio_ldo.md, section 7.1). The load_step bench
+       prints the gate drive of MGPD, MPU, MGPU and MPD at the end of each plateau, judged by the own row
+       injectors_off (at most 0.3 V), met on the schematic at all nine corners, and the dc bench judges the
+       quiescent current at 3.6 V and ff_hot (59.2 uA). The layout and the quiescent_mismatch row are
+       pending (``ldo_sky130:spec:quiescent``, ``ldo_sky130:spec:quiescent_mismatch``).
    * - R3, turn-on drives VOUT towards VIN
      - When EN rises with VOUT at 0 V, OTA A sees FB far below VREF and MGPD pulls G to VSS, and M0 then
        drives 30 to 45 mA into at most 100 pF and carries VOUT past 1.8 V within nanoseconds.
@@ -48,9 +58,10 @@ The only sign-off run cited is ``make views KIT=sky130 && signoff run signoff/ce
      - A start latch keeps MGPD and MPU disarmed during turn-on until FB first reaches the trip point of
        OTA A. OTA B and MPD stay armed, and the EA brings VOUT up at its slew rate I/Cc. The binding row
        turn_on_overshoot judges each turn-on.
-     - The turn_on_overshoot row is in the locked specification. The latch and the enable bench with first
-       and repeated turn-on at both C_L are not built yet (``ldo_sky130:spec:turn_on_overshoot``). The latch
-       also carries the rule of ``figlio:review:latch_power_up`` in section 2.
+     - The turn_on_overshoot row is in the locked specification, and the enable bench judges first and
+       repeated turn-on at both C_L. With the enhancement loop armed and no latch yet, the row misses on the
+       schematic (174 mV at ff_cold), as R3 predicts (``ldo_sky130:spec:turn_on_overshoot/schematic``). The
+       latch is not built yet; it also carries the rule of ``figlio:review:latch_power_up`` in section 2.
    * - R4, CI budget of 60 minutes
      - With one ngspice process for each corner and operating point, ldo_sky130 and its faults needed about
        430 processes and 18 minutes of model loading alone, and the first plan budgeted 90 minutes in all.
@@ -115,10 +126,12 @@ The only sign-off run cited is ``make views KIT=sky130 && signoff run signoff/ce
        section 2.2.
      - Partly covered. The input pair of the EA (figlio_inpair) is judged at the new common mode of 0.9 V by
        the inpair_offset row of signoff/cells_sky130.toml (benches/sky130/inpair_offset.sp, 40 fixed-seed
-       samples), which is part of the SIGNOFF PASS at 71a01f2. The hand model computes the first 200 ns of
-       droop at 0 pF and the trip points (doc/hand_model.md, section 6). OTA A, the load_step bench at 0 pF
-       and the mismatch bench are not built yet (``ldo_sky130:spec:undershoot``,
-       ``ldo_sky130:spec:quiescent_mismatch``, ``figlio:review:trip_point_budget``).
+       samples), which is part of the SIGNOFF PASS at 71a01f2. OTA A and the load_step bench at 0 pF are
+       built. Its offset sigma is 2.6 to 2.7 mV, but its trip, derived from the EA's and its own offset,
+       lies at 19.8 to 33.4 mV at FB, above the 10 mV budget, and OTA A fires 7 to 12 ns after crossing it
+       (hand model). The undershoot at 0 pF misses (doc/figlio_ldo.md, section 7.5,
+       ``ldo_sky130:spec:undershoot/schematic``); the mismatch bench is not built yet
+       (``ldo_sky130:spec:quiescent_mismatch``, ``figlio:review:trip_point_budget``).
    * - R10, make views wrote no GDS
      - On a clean clone, and in the guard_ring_deleted fault whose build step is make views, no GDS was
        written and a file was needed that only signoff writes.
@@ -180,9 +193,12 @@ requirements in the datasheet of figlio_ldo, section 5.
      - The trip point of each fast OTA at FB is derived from the combined offset of the EA and the OTA at
        3 sigma plus the load-regulation drop at 10 mA. A mismatch run at 10 mA must show all four
        enhancement devices off.
-     - Not built yet (``figlio:review:trip_point_budget``). The hand model gives trip points of 17.73 mV
-       at FB on SKY130 and 20.23 mV on SG13G2 for offsets of 3 mV sigma each, above the plan's budgets of
-       10 and 15 mV (doc/hand_model.md, section 6).
+     - Partly covered. On SKY130 the hand model derives each trip from the sizes: the EA's offset sigma
+       from M1/M2 and its three mirrors, each OTA's from its pair and mirror, 3 sigma of both combined plus
+       5 mV of drop (1 mV/mA at 10 mA, at FB) plus 1 mV, and it refuses a sizing whose built-in trip falls
+       below that (tests/test_ldo_benches.py). The built-in trip is 19.8 mV at ss_cold against 17.1 mV
+       needed, and a dc sweep of FB at tt gives 25.2 mV against the model's 25.1 mV (doc/figlio_ldo.md,
+       section 7.2). The mismatch run at 10 mA is not built yet (``figlio:review:trip_point_budget``).
    * - Latch at power-up
      - The start latch is set only on the rising edge of EN. When VIN rises with EN already high, or comes
        back after a brown-out, that edge can come before the latch has a supply, and the latch can then wake
@@ -199,7 +215,9 @@ requirements in the datasheet of figlio_ldo, section 5.
        all rows.
      - The load_step testbench starts with EN low, raises EN, lets VOUT settle and then applies the
        0-10-0 mA pulse.
-     - Not built yet (``figlio:review:load_step_after_turn_on``).
+     - The load_step bench of SKY130 starts with EN low, raises EN at 0.5 us, takes VOUT's settled value
+       at 9 us and then applies the pulse (doc/figlio_ldo.md, section 7.3). The pulses after a VIN ramp and
+       after a brown-out wait for the start latch (``figlio:review:latch_level_clear``).
    * - Nominal VOUT
      - The binding rows judge changes of VOUT or its distance from its settled or final value, and none
        checks VOUT against 1.8 V or 1.2 V. An R1/R2 ratio of 0.89 gives 1.70 V on SKY130 while all rows
@@ -248,13 +266,21 @@ table below. R13 to R16 are the four cases of section 2.
        delay, and the two paths can fire in turn below every limit.
      - The hand model covers the fast loop, and load_step prints the settled ripple and the gate margins of
        the four enhancement devices at the end of each plateau, judged by an own row.
-     - Not built yet (``figlio:review:fast_loop_budget``).
+     - The hand model's fast loop (figlio.design.fast) takes each OTA's delay, the step on G of the limited
+       MGPD or MGPU, and the imbalance against the window between the trips at every corner, and predicts no
+       cycle where a firing stays inside the window. The load_step bench prints the ripple over the last 2 us
+       of each plateau and the gate drive of the four devices, judged by the own rows settled_ripple (10 mV)
+       and injectors_off (0.3 V), both met on the schematic at all nine corners. At ss_cold and 0 pF the
+       model's ripple is compared with the bench's (tests/test_ldo_benches.py). At ff_cold and no load the
+       model predicts a cycle that the bench does not show (doc/figlio_ldo.md, section 7.2).
    * - R20, trip budget on one side only
      - A part 3 sigma the other way trips at about 61 mV at VOUT on SKY130, and 40 samples showing all
        devices off reach only about 2.2 sigma.
      - The mismatch bench drives VSNS open-loop at 10 mA and finds each sample's trip distance, judged at
        3 sigma by an own row, and the hand droop takes the far side.
-     - Not built yet (``figlio:review:trip_far_side``).
+     - The hand droop with OTA A's path takes the trip 3 sigma on its far side (at VOUT, 86.3 mV at worst),
+       and lies within 1.5 times the simulated undershoot at tt and 0 pF (tests/test_ldo_benches.py). The
+       mismatch bench's trip distances are not built yet (``figlio:review:trip_far_side``).
    * - R21, optimiser margins against model error
      - A candidate on its active bound, with a hand figure 1.5 times low, fails signoff sim, and every later
        candidate sits on the same misjudged bound.

@@ -1,7 +1,8 @@
 # figlio_ldo capacitor-less LDO regulator
 
-The regulation loop of figlio_ldo exists on SKY130 as a schematic (section 6). Its transient enhancement loop,
-start latch, layout and the SG13G2 version are not built yet, and every open row is listed in signoff/pending.
+The regulation loop and the transient enhancement loop of figlio_ldo exist on SKY130 as a schematic (sections 6
+and 7). Its start latch, layout and the SG13G2 version are not built yet, and every open row is listed in
+signoff/pending.
 
 ## 1. Design
 
@@ -35,7 +36,8 @@ given in the following table.
 Both OTAs idle with their outputs low. INVB is a VIN-powered inverter with a ratioed threshold, because an OTA
 output that stays below about 1.8 V cannot hold off a PMOS whose source is at 3.6 V. For the same reason the gate
 of any PMOS with its source on VIN is driven by a stage that swings to VIN. The size of MPU and MPD relative to
-M0 is computed from the charge needed during the 1 us load edge.
+M0 is computed from the charge needed during the 1 us load edge; on SKY130 the drawn MPU and MPD are limited to a
+firing current instead (section 7.1).
 
 The bias is a self-biased beta multiplier with a source resistor Rb, after "Integrated 0.35-um CMOS Control
 Circuits for High-Performance Voltage Mode DC-DC Boost Converter" (Electronics, 2023), section 2.1. Its start-up
@@ -226,3 +228,177 @@ and 6 are `signoff run signoff/ldo_sky130.toml` over the nine corners of the spe
 
 Attempt 6 is the committed design. A bias with less spread over the corners, or a slew boost of the EA that does
 not raise its small-signal transconductance, would meet the row; neither is built yet.
+
+## 7. Transient enhancement loop on SKY130
+
+### 7.1 Circuit as built
+
+The transient enhancement loop is drawn in the same generated views as the regulation loop. The sizes of its
+devices are given in designs/sky130/hand.toml, and `figlio hand --kit sky130 --write` copies them into
+designs/sky130/sizing.json with the plates of C_f and C_ff. The parts are listed below.
+
+| cell | devices | role |
+|---|---|---|
+| figlio_ota_a | M12 (tail, 2 fingers of 5/4 um on PB), M13 (6 fingers of 5/4 um, gate VREF), M14 (4 fingers, gate FB), M15/M16 (2 fingers of 5/4 um each) | OTA A, fires when FB falls below VREF by its trip |
+| figlio_ota_b | M19 to M23, the same sizes, the wide side M20 on FB | OTA B, fires when FB rises above VREF by its trip |
+| figlio_ldo | MGPD with its limit MGPDL, INV1 (M17 with its limit M17L, and the weak M18), MRU, MPU (8 fingers of 5/0.5 um), MAOFF | path A: G pulled down, current injected into VOUT |
+| figlio_ldo | INVB (MB1 and the weak MB2), MGPU with its limit MGPUL, INV2 (M24, and M25 with its limit M25L), MRD, MPD (8 fingers of 5/0.5 um), MBOFF | path B: G pulled up, current sunk from VOUT |
+| figlio_ldo | C_f (4 pF, two MiM plates) from G to VOUT, C_ff (2 pF, one plate) across R1 | M0's and FB's answer to a fast VOUT step |
+
+Each OTA's wide side feeds the NMOS diode, so at equal inputs the mirror sinks more than the narrow side gives
+and the output idles low; it rises once the narrow side's input stands below the wide side's by the trip that
+the ratio of 6 to 4 fingers builds in. OTA A's output GPD drives MGPD and INV1 directly. INV1, INVB and INV2 are
+powered from VIN, so every PMOS whose source is on VIN (MPU, MGPU, and M18, MB2, M25 themselves) has a gate that
+swings to VIN. MGPD and MGPU draw at most four fingers' share of the bias current (MGPDL on NB, MGPUL on PB). MPU
+and MPD are not switches at full gate drive: when INV1 fires, M17 pulls PU into the diode MRU with M17L's current,
+and MPU carries 8 times that; INV2 does the same for MPD through M25L and MRD. The firing currents are 24 uA at tt
+and 38 uA at ff_hot. With EN low, MAOFF and MBOFF hold both OTA outputs low, which leaves PU at VIN, PD at VSS and
+GPU at VIN. The gates of MGPD, MPU, MGPU and MPD are the nets GPD, PU, GPU and PD of the top cell.
+
+The letter drives MPD from M17/M18 and MPU from M24/M25; the plan's table of paths, which the design follows,
+pairs INV1 with MPU and INV2 with MPD. The design departs from the letter in three ways. MPU and MPD are limited by
+their firing mirrors, because MPU and MPD as switches of 20 um at full gate drive made the two paths fire in turn
+at 0 pF (attempt 1 of section 7.5). C_f joins G to VOUT beside Cc and Rc, so that G follows a fast VOUT step through
+a capacitive divider of about 0.7 rather than M0's Cgd alone, and C_ff carries a fast VOUT step to FB past R1, whose
+parallel resistance with R2 and the input capacitance of the EA and the OTAs made FB lag VOUT by tens of ns.
+Both raise the least phase margin (50.8 deg against 47.0 deg of part 1, section 7.4). And the trips are derived
+from the offsets (section 7.2), which puts them above the plan's budget of 10 mV.
+
+### 7.2 Hand model of the enhancement loop
+
+`figlio hand --kit sky130` evaluates the enhancement loop with the rest of the hand model, at every corner and VIN
+(figlio.design.fast). The figures below were printed by it at commit 732a84b.
+
+- Offsets. The EA's input-referred sigma is that of M1/M2 plus each mirror's (M3/M4, M5/M6, M7/M8) threshold
+  mismatch times its gm/ID over the pair's, from the kit's A_VT and the tables: 2.29 mV at tt, 2.54 mV at most.
+  Each OTA's is that of its unequal pair plus its mirror's, referred the same way: 2.59 mV at tt, 2.69 mV at
+  most.
+- Trip. The built-in trip is the narrow side's VSG less the wide side's where both carry half the tail, from the
+  tables: 25.1 mV at FB at tt, 19.8 mV at ss_cold and 33.4 mV at ff_hot, because the pair works in weak
+  inversion and its trip follows n UT ln(6/4). Each trip needs 3 sigma of the EA and the OTA combined, plus the
+  drop of FB that 1 mV/mA gives at 10 mA (5 mV), plus 1 mV: 16.4 mV at tt and 17.1 mV at most. A sizing whose trip
+  falls below its need is refused with one line (`figlio hand --kit sky130 --sizing FILE`). A dc sweep of FB at
+  tt and VIN 2.7 V puts OTA A's output at mid-swing 25.2 mV below VREF and OTA B's 25.2 mV above it, against the
+  model's 25.1 mV. A part 3 sigma the other way fires 86.3 mV below VOUT's target at worst (ff_hot).
+- Fast loop. Each OTA's delay is its output's load (the gates it drives and the Cgd of its output devices;
+  junction capacitance left out) charged to the threshold of the NMOS it drives by the whole tail: 6.8 ns at tt,
+  11.9 ns at ss_cold. Within it MGPD or MGPU moves G by at most 4.5 mV, and the imbalance (MPU's or MPD's firing
+  current and M0's answer to that step) moves VOUT by its charge over C_out, or by the imbalance over M0's fast
+  path (gm0 times the share of a VOUT step that reaches G), the smaller. The window between the trips is 79.3 mV
+  at VOUT at ss_cold and 100.5 mV at tt. The model keeps each firing inside the window at every corner with load
+  or with 100 pF (an excursion of 6.3 mV at most). At no load and 0 pF the excursion is 59 to 85 mV, and at the
+  cold corners it meets the window: ff_cold and fs_cold at VIN 3.6 V lie 0.5 and 0.9 mV outside it, where the
+  model predicts a cycle, and ss_cold and sf_cold lie 0.2 to 1.7 mV inside it. The bench shows no cycle at any of
+  them (section 7.4), so the model is pessimistic there: it takes C_out as 2 pF and MPU's or MPD's firing current
+  as reached at once, while PU and PD slew into their diodes. tests/test_ldo_benches.py compares it with the
+  bench at ss_cold, VIN 2.7 V and 0 pF, where both say no cycle; ff_cold and fs_cold have no gm/ID tables in the
+  tests, and their disagreement is named here rather than tested.
+- Droop. The large-signal droop of section 6 with OTA A's path added (MGPD's and MPU's firing currents switched
+  on the OTA's delay after the droop reaches the far-side trip) gives 154 mV at tt, VIN 2.7 V and 0 pF, against
+  189 mV from the load_step bench, and 274 mV at worst (ss_hot, VIN 3.6 V, 100 pF).
+- Injectors. The charge that the EA leaves in the 1 us edge (3.15 nC at ss_hot) needs an MPU 54 um wide at full
+  gate drive, M0:MPU = 33.3, and an MPD 17 um wide, M0:MPD = 106, beside the letter's 60 as a comparison. The drawn
+  MPU and MPD are 40 um wide each (M0:MPU = 45), but carry only their firing mirrors' current, for the reason
+  given in section 7.1.
+
+The second simulations of these figures are in tests/test_ldo_benches.py.
+
+### 7.3 Bench and own rows
+
+load_step (templates/sky130_load_step.sp.j2) holds EN low, raises it at 0.5 us, takes VOUT's settled 0 mA value at
+9 us, then draws 0 to 10 mA in 1 us, 10 mA for 6 us, back to 0 in 1 us and 0 mA for 6 us, from an ideal current
+sink, at VIN 2.7 and 3.6 V and C_L 0 and 100 pF, with a largest time step of 5 ns. undershoot_mv is the deepest VOUT
+below its settled value over the whole pulse and overshoot_mv the highest above it. For each plateau it prints
+ripple_mv, the peak-to-peak VOUT over the last 2 us, and gate_drive_v, the largest of v(GPD), v(PD), VIN - v(PU) and
+VIN - v(GPU) at the plateau's end. The own rows settled_ripple (at most 10 mV) and injectors_off (at most 0.3 V,
+well below every threshold) of signoff/ldo_sky130.toml judge them, because a cycle of the two paths that stays
+under 100 mV passes every row of the specification. The plateaus were first 4 us long, and at ss_hot with 100 pF
+VOUT was then still recovering from the release (18.5 mV of ripple), which 6 us removes (0.75 mV).
+
+### 7.4 Measured
+
+The table below gives the worst value of each row over the nine corners, from `signoff run
+signoff/ldo_sky130.toml` on the schematic at commit 732a84b (spec/table.md and spec/values.csv), beside part 1's
+values without the enhancement loop (section 6.3, commit c9f0b69).
+
+| row | limit | with the enhancement loop | corner and case | part 1 |
+|---|---|---|---|---|
+| undershoot | 100 mV | 291.3 mV, missed (least 142.0 mV) | ss_hot, 2.7 V, 100 pF (least ff_cold, 3.6 V, 0 pF) | not built; 297 and 264 mV at tt, 2.7 V, 0 and 100 pF (loop alone) |
+| overshoot | 100 mV | 268.7 mV, missed (least 107.4 mV) | ss_hot, 2.7 V, 0 pF (least ff_cold, 3.6 V, 100 pF) | not built; 372 and 212 mV at tt, 2.7 V, 0 and 100 pF (loop alone) |
+| settled_ripple (own row) | 10 mV | 0.88 mV | sf_hot, 2.7 V, 100 pF, 0 mA plateau | not built |
+| injectors_off (own row) | 0.3 V | 0.076 V | ff_hot | not built |
+| load_regulation | 1 mV/mA | 0.382 mV/mA | fs_hot | 0.372 mV/mA |
+| line_regulation | 5 mV/V | 0.558 mV/V | fs_hot | 0.534 mV/V |
+| vout_accuracy | +-18 mV | 4.07 mV | fs_hot | 3.97 mV |
+| phase_margin | 45 deg min | 50.75 deg | ff_hot | 47.01 deg |
+| quiescent | 60 uA | 59.18 uA | ff_hot | 56.62 uA |
+| enable_time | 5 us | 6.23 us, missed | ss_cold | 6.13 us, missed |
+| turn_on_overshoot | 100 mV | 174.2 mV, missed | ff_cold | 97.94 mV |
+| en_current (own row) | 500 nA | 71.9 nA | ss_cold | 71.7 nA |
+| psr_100k (stretch) | -40 dB | -11.5 dB, missed | ss_cold | -14.8 dB |
+| shutdown_current (stretch) | 100 nA | 32.5 nA | fs_hot | 31.3 nA |
+
+At tt the enhancement loop takes the undershoot from 297 to 189 mV at 0 pF and from 264 to 219 mV at 100 pF, and
+the overshoot from 372 to 199 mV and from 212 to 152 mV, all at VIN 2.7 V (the loop-alone figures are those of
+section 6.3). The divider now draws 15.5 uA where part 1 drew 18 uA, to pay for the fast OTAs' tails in the
+quiescent current. The turn-on overshoot misses because OTA A sees FB far below its trip at every turn-on and MGPD
+and MPU are armed until the start latch of part 3 exists (design review R3). The settled ripple of 0.88 mV at most
+and a gate drive of 76 mV at most show that neither path keeps firing once the pulse is over, at any corner.
+
+### 7.5 Undershoot and overshoot
+
+Both rows miss at every corner, by 1.1 to 2.9 times. The waveforms of tt and VIN 2.7 V show where (the first two
+cases of the load_step deck that `signoff sim signoff/ldo_sky130.toml load_step --schematic --corner tt` wrote at
+commit 732a84b, re-run with a largest step of 0.5 ns and VOUT, G, FB and GPD written out). At 0 pF VOUT
+carries about 2 pF and M0 idles at the divider's current, in weak inversion; the load ramps at 10 uA/ns, FB crosses
+OTA A's trip 4.5 ns into the edge, and VOUT reaches its lowest value, 189 mV below its target, 42 ns into the edge,
+arrested by M0 alone as G follows VOUT through C_f. OTA A's output reaches 0.9 V, where MGPD and INV1 act, only
+50 ns into the edge: its tail is one bias current (1.6 uA at tt) and its output node holds about 60 fF, so it slews
+at about 27 mV/ns. At 100 pF the droop is slower, FB crosses the trip 24 ns into the edge, but the overdrive then
+grows only as fast as VOUT falls, and OTA A's output reaches 0.9 V 84 ns into the edge, when VOUT is 220 mV low.
+Its lowest value follows 4 ns later. The hand model's delay of 6.8 ns at tt takes the whole tail into the gates
+alone, which is right only once the overdrive is large and leaves out the output node's junction capacitance.
+
+The row thus needs OTA A to act within about 10 ns of the trip at 0 pF and within about 20 ns at 100 pF, with a
+trip no larger than the combined offset allows, while the quiescent row leaves 0.8 uA at ff_hot for more tail
+current. A faster OTA needs a larger tail: the delay falls about as the square root of the tail current with a
+slowly growing overdrive, and as the current itself in slew. A smaller trip would need smaller offsets, that is
+larger pairs and mirrors, whose junctions load the same output. The attempts below were run as signoff sim of
+load_step at tt, ss_hot, ff_cold and ss_cold, with ac and dc at ff_hot, on copies of the tree carrying the change
+(attempts 6 to 9 on the tree of commit 732a84b); attempts 1 to 4 were ngspice runs at tt and VIN 2.7 V on the
+netlist of commit c620924 with the enhancement loop added as a hand-written subcircuit, outside the repository.
+
+| attempt | change | undershoot, 0 / 100 pF | overshoot, 0 / 100 pF | notes |
+|---|---|---|---|---|
+| 1 | the letter's injectors: MPU and MPD as 20 um switches at full gate drive, MGPD and MGPU 4 uA | relaxation oscillation | relaxation oscillation | VOUT swings between 0.9 and 2.47 V at 17 MHz at 0 pF |
+| 2 | MPU and MPD limited by firing mirrors (8 times 2 bias currents), OTAs with a 3:2 pair of 5/1 um | 286 / 262 mV | 221 / 172 mV | at tt |
+| 3 | attempt 2 with C_f 4 pF and C_ff 2 pF | 168 / 186 mV | 191 / 145 mV | at tt; the 5/1 um pair has an offset sigma near 5 mV, too large for its trip |
+| 4 | attempt 3 with 2.5 times the firing current | cycles at 0 pF (quiescent 77 uA) / 164 mV | cycles / 104 mV | at tt |
+| 5 | trips from the combined offset (pairs of 5/4 um, 6:4), the committed design | 142 to 259 / 167 to 291 mV | 130 to 269 / 107 to 203 mV | nine corners, section 7.4 |
+| 6 | attempt 5 with C_f 8 pF and Cc 4 pF | 147 to 255 / 171 to 289 mV | 114 to 272 / 151 to 208 mV | phase margin 42.0 deg at ff_hot, missed |
+| 7 | attempt 5 with four times MPU's and MPD's firing current | 75 to 762 mV | up to 608 mV | VOUT settles at 1.41 to 2.33 V after some turn-ons: the paths latch each other |
+| 8 | attempt 5 with the OTA devices at L = 8 um in half the fingers | 142 to 259 / 171 to 300 mV | 134 to 275 / 157 to 209 mV | trip 28.6 mV at ss_cold |
+| 9 | attempt 8 with MGPD and MGPU three times stronger | 142 to 259 / 171 to 300 mV | 111 to 398 mV | overshoot worse |
+
+The best figures are those of the committed design: an undershoot of 142.0 mV at best and 291.3 mV at worst, and an
+overshoot of 107.4 mV at best and 268.7 mV at worst. The rows stay open in signoff/pending as unmet with these
+figures. What would close them is a faster OTA A and OTA B at the same trip: more tail current, which the quiescent
+row does not hold at ff_hot while the EA and the VIN-rise feed-forward take 23 uA there, or an output stage whose
+output node does not carry the pair's and the mirror's junctions.
+
+### 7.6 Planted faults
+
+The four faults of the specification that the enhancement loop carries are patches of src/figlio/ldo_views.py in
+tests/faults/sky130/, each opening with the words that it is a deliberate test bug. signoff's run at commit
+732a84b gives the results below.
+
+| fault | patch | must fail | result |
+|---|---|---|---|
+| mpd_removed | MPD left out | undershoot | not caught: the intact design misses undershoot, so signoff finds the fault can catch nothing. At tt the patched copy gives 187.4 to 219.5 mV against 187.5 to 219.5 mV intact, as design review R1 expected: the deepest VOUT comes on the rising edge, before OTA B acts. Its settled ripple rises to 16.1 mV, which the own row settled_ripple would catch |
+| mpd_removed_overshoot | the same patch | overshoot | not caught for the same reason; at tt the patched copy raises the overshoot from 141.8 to 199.2 mV to 167.9 to 285.7 mV |
+| mpu_removed | MPU left out | undershoot | not caught for the same reason; at tt the undershoot moves by less than 0.1 mV (187.4 to 219.5 mV), because MPU's firing current of 24 uA comes after the deepest VOUT |
+| mpu_on_in_steady_state | INV1's gates tied to VIN, so PU sits low | quiescent | caught (70.8 uA at tt and VIN 3.6 V) |
+
+The tt figures of the patched copies are `signoff sim signoff/ldo_sky130.toml load_step --schematic --corner tt`
+and `... dc ...` on copies of the tree of commit 732a84b with each patch applied and `figlio views --kit sky130`
+run. The intact figures are the same command on the unpatched tree.

@@ -126,7 +126,8 @@ tests/test_design.py and tests/test_bias.py.
 | ota | symmetrical OTA (gain, GBW, output pole, slew rate), five-transistor fast OTA, input offset from A_VT |
 | loop | loop gain broken at VSNS as a ratio of polynomials from the nodal equations at G and VOUT, with Cc in series with Rc, M0's Cgd as a branch from G to VOUT, its other gate capacitance to VIN, the pole at FB and a current-sink load; poles and zeros as the roots of those polynomials; unity-gain frequency and phase margin on a frequency grid; the two-pole closed form as an explanation; the closed loop's output impedance and the droop integrated from it |
 | bias | the beta multiplier (MN1, MN2 with Rb in its source, MP1 and MP2 on VIN) solved from the tables at each corner and VIN, with MN2's body effect and the drain voltage of each device, and Rb sized on the corner and VIN of most current |
-| ldo | one design at every corner: M0 in whole fingers, the divider R1/R2, the quiescent current, the trip points of the fast OTAs, the droop in the first 200 ns of the 1 us edge (linear, closed form and large-signal), and the injector ratio M0:MPU from the charge missing in the edge |
+| ldo | one design at every corner: M0 in whole fingers, the divider R1/R2, the quiescent current, the trip points of the fast OTAs, the droop in the first 200 ns of the 1 us edge (linear, closed form and large-signal, the last also with OTA A's path), and the injector ratios M0:MPU and M0:MPD from the charge missing in the edge |
+| fast | the offsets of the EA and of each fast OTA from the kit's A_VT and the tables, each OTA's built-in trip from its pair's ratio, the trip each needs, the OTA's delay, and one firing of a fast path against the window between the trips (doc/figlio_ldo.md, section 7.2) |
 
 The closed form takes the dominant pole from the Miller split, the second pole from s1/s2 and the pole of Rc from
 s2/s3 of the cubic without Cgd and C_fb. It is printed with "invalid" and its reason wherever the second pole lies
