@@ -270,9 +270,10 @@ table below. R13 to R16 are the four cases of section 2.
        MGPD or MGPU, and the imbalance against the window between the trips at every corner, and predicts no
        cycle where a firing stays inside the window. The load_step bench prints the ripple over the last 2 us
        of each plateau and the gate drive of the four devices, judged by the own rows settled_ripple (10 mV)
-       and injectors_off (0.3 V), both met on the schematic at all nine corners. At ss_cold and 0 pF the
-       model's ripple is compared with the bench's (tests/test_ldo_benches.py). At ff_cold and no load the
-       model predicts a cycle that the bench does not show (doc/figlio_ldo.md, section 7.2).
+       and injectors_off (0.3 V), both met on the schematic at all nine corners. The model's OTA delay is
+       compared with a step of FB at tt (0.64 of the simulated 51.8 ns). At no load and 0 pF the model
+       predicts at every corner that the paths can fire in turn, which the bench never shows; the comparison
+       at ss_cold is a listed miss (tests/misses.md, doc/figlio_ldo.md, section 7.2).
    * - R20, trip budget on one side only
      - A part 3 sigma the other way trips at about 61 mV at VOUT on SKY130, and 40 samples showing all
        devices off reach only about 2.2 sigma.

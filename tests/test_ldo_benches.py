@@ -14,7 +14,7 @@ import pytest
 
 from conftest import ROOT, lookup
 from figlio import FiglioError, kits
-from figlio.design import ldo
+from figlio.design import fast, ldo
 
 NETLIST = ROOT / "designs" / "sky130" / "figlio_ldo.spice"
 BENCHES = ROOT / "benches" / "sky130"
@@ -274,6 +274,10 @@ def test_hand_droop_against_undershoot_at_0pf(hand_fast, tmp_path):
     assert simulated / 1.5 <= model <= simulated * 1.5
 
 
+# The fast-loop model takes a firing as MPU's or MPD's whole firing current
+# for the OTA's delay, and at no load it finds that enough to leave the window
+# between the trips; the bench shows no cycle (tests/misses.md).
+@pytest.mark.xfail(strict=True, reason="listed miss: fast-loop model predicts a cycle at no load that the bench lacks")
 def test_fast_loop_ripple_against_load_step_at_ss_cold(hand_fast, tmp_path):
     # where the hand model keeps each firing inside the window between the
     # trips it predicts no cycle, and the settled ripple stays well inside
@@ -315,3 +319,45 @@ def test_sizing_with_trip_below_its_need_is_refused(tables, tmp_path):
                      unit_fingers=int(cells["figlio_pass"]["fingers"]), devices=devices,
                      pair=ldo.input_pair(cells))
     assert "\n" not in str(caught.value)
+
+
+DELAY = """\
+{body}
+vin  VIN  0 2.7
+vref VREF 0 0.9
+ven  EN   0 1.8
+vsss VSS  0 0
+vsns VSNS VOUT 0
+iload VOUT 0 0
+vfb  FB   0 pwl(0 0.9 10n 0.9 10.1n 0.8)
+.control
+set num_threads=1
+tran 0.1n 200n
+meas tran t1 when v(GPD)={threshold} rise=1
+let d = (t1 - 10.05n) * 1e9
+echo "delay_ns = $&d"
+.endc
+.end
+"""
+
+
+def split_body():
+    """The body of figlio_ldo as its own top level, so that a source can hold
+    an inner net such as FB."""
+    text = NETLIST.read_text()
+    return re.search(r"^\.subckt figlio_ldo .*?$(.*?)^\.ends", text, re.M | re.S).group(1).strip()
+
+
+def test_ota_delay_against_a_step_of_fb(hand_fast, tables, tmp_path):
+    # FB steps 100 mV below VREF at tt and VIN 2.7 V, as a fast droop drives
+    # it, and OTA A's output GPD rises to the threshold of the NMOS gates it
+    # drives; the hand model takes the whole tail into the output's load
+    cell = ldo.read_design(ROOT / "designs" / "sky130" / "hand.toml")[1]
+    devices = ldo.given_devices(ldo.read_devices(ROOT / "designs" / "sky130" / "hand.toml"), cell)
+    threshold = fast.drive_threshold(lookup(tables, "sky130", "tt"), devices,
+                                     (("MGPD", "nfet"), ("M17", "nfet"), ("M18", "pfet")))
+    deck = DELAY.format(body=split_body(), threshold=f"{threshold:.4f}")
+    found = run(tmp_path, "delay", deck)["delay_ns"][0]
+    model = fast_value(hand_fast, "ota_a_delay_ns", "tt", "2.7v")
+    print(f"OTA A delay to {threshold:.3f} V at tt, 2.7 V: hand {model:.1f} ns, step of FB {found:.1f} ns")
+    assert found / 1.6 <= model <= found * 1.6

@@ -24,6 +24,9 @@ OTA_B = ("M19", "M20", "M21", "M22", "M23")
 PAIR_VSD_V   = 1.0
 MIRROR_VDS_V = 0.7
 
+# output of an idle OTA, the mirror's output device in triode (V)
+IDLE_OUTPUT_V = 0.05
+
 SIGMAS        = 3.0
 TRIP_MARGIN_V = 1e-3
 
@@ -197,25 +200,44 @@ class FastLoop:
     inside:        bool
 
 
+def drive_threshold(table, devices, driven):
+    """Highest threshold (V) of the NMOS gates an OTA drives. They are
+    narrower than any finger the tables hold, so their threshold, like their
+    capacitance per um, is read at the narrowest one."""
+    found = [table.point(kind, min(table.widths), positive(f"{name} length", _device(devices, name)["l_um"]), 0.0,
+                         MIRROR_VDS_V, 0.0)["vth_v"] for name, kind in driven if kind == "nfet"]
+    if not found:
+        raise FiglioError("an OTA must drive at least one NMOS gate")
+    return max(found)
+
+
 def ota_delay(table, devices, names, driven, bias_a):
-    """Time (s) that the OTA's output takes to slew from VSS to the threshold
-    of the gates it drives, at its whole tail current, into their gate
-    capacitance and the gate-drain capacitance of its output devices.
-    Junction capacitance is left out."""
+    """Time (s) that the OTA's output takes to slew from its idle level to the
+    threshold of the NMOS it drives, at its whole tail current.
+
+    The output carries the gates it drives, the Cgd of the narrow pair device
+    in saturation and the Cgd of the mirror's output device, which sits in
+    triode at the idle output of a few tens of mV and there holds about half
+    its gate's channel charge. Junction capacitance is left out."""
     tail_name, wide, narrow, diode, out = names
     tail = tail_current(devices, names, bias_a)
     load = 0.0
-    threshold = 0.0
     for name, kind in driven:
         size = _device(devices, name)
-        # the driven gates are narrower than any finger the tables hold: their
-        # capacitance per um and threshold are read at the narrowest one
-        finger = min(table.widths)
-        point = table.point(kind, finger, positive(f"{name} length", size["l_um"]), 0.0, MIRROR_VDS_V, 0.0)
+        point = table.point(kind, min(table.widths), positive(f"{name} length", size["l_um"]), 0.0, MIRROR_VDS_V,
+                            0.0)
         load += point["cgg_ff_per_um"] * _width(name, size) * 1e-15
-        threshold = max(threshold, point["vth_v"] if kind == "nfet" else 0.0)
-    for name, kind in ((narrow, "pfet"), (out, "nfet")):
-        load += operating(table, kind, name, _device(devices, name), tail / 2, PAIR_VSD_V).cgd_f
+    threshold = drive_threshold(table, devices, driven)
+    load += operating(table, "pfet", narrow, _device(devices, narrow), tail / 2, PAIR_VSD_V).cgd_f
+    # at idle the wide side carries the larger share of the tail, and the
+    # mirror's output device holds the output near VSS
+    wide_width, narrow_width = _width(wide, _device(devices, wide)), _width(narrow, _device(devices, narrow))
+    share = tail * wide_width / (wide_width + narrow_width)
+    vgs = operating(table, "nfet", diode, _device(devices, diode), share, MIRROR_VDS_V).vgs_v
+    size = _device(devices, out)
+    point = table.point("nfet", positive(f"{out} width", size["w_um"]), positive(f"{out} length", size["l_um"]), vgs,
+                        IDLE_OUTPUT_V, 0.0)
+    load += point["cgd_ff_per_um"] * _width(out, size) * 1e-15
     return load * positive("threshold", threshold) / tail
 
 

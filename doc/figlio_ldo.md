@@ -267,7 +267,9 @@ from the offsets (section 7.2), which puts them above the plan's budget of 10 mV
 ### 7.2 Hand model of the enhancement loop
 
 `figlio hand --kit sky130` evaluates the enhancement loop with the rest of the hand model, at every corner and VIN
-(figlio.design.fast). The figures below were printed by it at commit 732a84b.
+(figlio.design.fast). The figures below were printed by it at commit 732a84b, but for those of the OTA delay, the
+fast loop and the droop, which come from the next commit, where the delay counts the mirror's capacitance; the
+tests' figures are from `PYTHONPATH=src .venv/bin/python -m pytest -s tests/test_ldo_benches.py` at that commit.
 
 - Offsets. The EA's input-referred sigma is that of M1/M2 plus each mirror's (M3/M4, M5/M6, M7/M8) threshold
   mismatch times its gm/ID over the pair's, from the kit's A_VT and the tables: 2.29 mV at tt, 2.54 mV at most.
@@ -280,22 +282,25 @@ from the offsets (section 7.2), which puts them above the plan's budget of 10 mV
   falls below its need is refused with one line (`figlio hand --kit sky130 --sizing FILE`). A dc sweep of FB at
   tt and VIN 2.7 V puts OTA A's output at mid-swing 25.2 mV below VREF and OTA B's 25.2 mV above it, against the
   model's 25.1 mV. A part 3 sigma the other way fires 86.3 mV below VOUT's target at worst (ff_hot).
-- Fast loop. Each OTA's delay is its output's load (the gates it drives and the Cgd of its output devices;
-  junction capacitance left out) charged to the threshold of the NMOS it drives by the whole tail: 6.8 ns at tt,
-  11.9 ns at ss_cold. Within it MGPD or MGPU moves G by at most 4.5 mV, and the imbalance (MPU's or MPD's firing
-  current and M0's answer to that step) moves VOUT by its charge over C_out, or by the imbalance over M0's fast
-  path (gm0 times the share of a VOUT step that reaches G), the smaller. The window between the trips is 79.3 mV
-  at VOUT at ss_cold and 100.5 mV at tt. The model keeps each firing inside the window at every corner with load
-  or with 100 pF (an excursion of 6.3 mV at most). At no load and 0 pF the excursion is 59 to 85 mV, and at the
-  cold corners it meets the window: ff_cold and fs_cold at VIN 3.6 V lie 0.5 and 0.9 mV outside it, where the
-  model predicts a cycle, and ss_cold and sf_cold lie 0.2 to 1.7 mV inside it. The bench shows no cycle at any of
-  them (section 7.4), so the model is pessimistic there: it takes C_out as 2 pF and MPU's or MPD's firing current
-  as reached at once, while PU and PD slew into their diodes. tests/test_ldo_benches.py compares it with the
-  bench at ss_cold, VIN 2.7 V and 0 pF, where both say no cycle; ff_cold and fs_cold have no gm/ID tables in the
-  tests, and their disagreement is named here rather than tested.
+- Fast loop. Each OTA's delay is its output's load charged to the threshold of the NMOS it drives by the whole
+  tail. The load is the gates it drives, the Cgd of the narrow pair device, and the Cgd of the mirror's output
+  device, which sits in triode at the idle output of about 50 mV and there holds half its channel's charge: 51 of
+  the 60 fF at tt. Junction capacitance is left out. The delay is 33.4 ns at tt, 56.9 ns at ss_cold and 17.4 ns at
+  ff_hot. A step of FB 100 mV below VREF at tt takes OTA A's output to that threshold in 51.8 ns, so the model
+  reads 0.64 of the simulated delay (tests/test_ldo_benches.py, within 1.6 times). Within the delay MGPD or MGPU
+  moves G by at most 21.5 mV, and the imbalance (MPU's or MPD's firing current and M0's answer to that step) moves
+  VOUT by its charge over C_out, or by the imbalance over M0's fast path (gm0 times the share of a VOUT step that
+  reaches G), the smaller. The window between the trips is 79.3 mV at VOUT at ss_cold and 100.5 mV at tt. With load
+  or with 100 pF every firing stays inside the window (23.6 mV at most). At no load and 0 pF the model puts every
+  corner outside it (99.0 mV at ss_cold, 254.7 mV at ff_hot) and so predicts that the paths can fire in turn,
+  which the bench never shows (section 7.4): an excursion just past a trip gives the OTA too little overdrive to
+  swing its output, and the model has no overdrive in it. The comparison at ss_cold, VIN 2.7 V and 0 pF is a
+  listed miss (tests/misses.md). Before the mirror's capacitance was counted the model's delay was 6.8 ns at tt,
+  and it kept those firings inside the window; that version stands at commit 732a84b.
 - Droop. The large-signal droop of section 6 with OTA A's path added (MGPD's and MPU's firing currents switched
-  on the OTA's delay after the droop reaches the far-side trip) gives 154 mV at tt, VIN 2.7 V and 0 pF, against
-  189 mV from the load_step bench, and 274 mV at worst (ss_hot, VIN 3.6 V, 100 pF).
+  on the OTA's delay after the droop reaches the far-side trip) gives 180 mV at tt, VIN 2.7 V and 0 pF, against
+  189.5 mV from the load_step bench, and 285 mV at worst (ss_hot, VIN 3.6 V, 100 pF). The test of this comparison
+  sizes the bias on three corners only and reads 169 mV.
 - Injectors. The charge that the EA leaves in the 1 us edge (3.15 nC at ss_hot) needs an MPU 54 um wide at full
   gate drive, M0:MPU = 33.3, and an MPD 17 um wide, M0:MPD = 106, beside the letter's 60 as a comparison. The drawn
   MPU and MPD are 40 um wide each (M0:MPU = 45), but carry only their firing mirrors' current, for the reason
@@ -356,8 +361,9 @@ arrested by M0 alone as G follows VOUT through C_f. OTA A's output reaches 0.9 V
 50 ns into the edge: its tail is one bias current (1.6 uA at tt) and its output node holds about 60 fF, so it slews
 at about 27 mV/ns. At 100 pF the droop is slower, FB crosses the trip 24 ns into the edge, but the overdrive then
 grows only as fast as VOUT falls, and OTA A's output reaches 0.9 V 84 ns into the edge, when VOUT is 220 mV low.
-Its lowest value follows 4 ns later. The hand model's delay of 6.8 ns at tt takes the whole tail into the gates
-alone, which is right only once the overdrive is large and leaves out the output node's junction capacitance.
+Its lowest value follows 4 ns later. The output node's capacitance is mostly the Cgd of the mirror's output
+device M16, two fingers of 5/4 um in triode at idle, 24 fF a finger (an ngspice operating point at tt); the hand
+model's delay of 33.4 ns counts it, and reads 0.64 of the simulated 51.8 ns (section 7.2).
 
 The row thus needs OTA A to act within about 10 ns of the trip at 0 pF and within about 20 ns at 100 pF, with a
 trip no larger than the combined offset allows, while the quiescent row leaves 0.8 uA at ff_hot for more tail
@@ -383,8 +389,11 @@ netlist of commit c620924 with the enhancement loop added as a hand-written subc
 The best figures are those of the committed design: an undershoot of 142.0 mV at best and 291.3 mV at worst, and an
 overshoot of 107.4 mV at best and 268.7 mV at worst. The rows stay open in signoff/pending as unmet with these
 figures. What would close them is a faster OTA A and OTA B at the same trip: more tail current, which the quiescent
-row does not hold at ff_hot while the EA and the VIN-rise feed-forward take 23 uA there, or an output stage whose
-output node does not carry the pair's and the mirror's junctions.
+row does not hold at ff_hot while the EA and the VIN-rise feed-forward take 23 uA there, or a mirror of small gate
+area in strong inversion, whose offset referred to the input stays near today's while its triode Cgd falls about
+tenfold. That mirror needs fingers narrower than the 5 um that the gm/ID tables hold, so the tables would first
+have to grow a width. At 100 pF that would bring the firing from 84 ns to about 40 ns into the edge, when VOUT is
+about 100 mV low at tt, and it leaves the 0 pF droop, which M0 arrests at 42 ns, nearly where it is.
 
 ### 7.6 Planted faults
 
