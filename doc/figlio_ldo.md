@@ -268,7 +268,7 @@ from the offsets (section 7.2), which puts them above the plan's budget of 10 mV
 
 `figlio hand --kit sky130` evaluates the enhancement loop with the rest of the hand model, at every corner and VIN
 (figlio.design.fast). The figures below were printed by it at commit 732a84b, but for those of the OTA delay, the
-fast loop and the droop, which come from the next commit, where the delay counts the mirror's capacitance; the
+fast loop and the droop, which come from commit e67472e, where the delay counts the mirror's capacitance; the
 tests' figures are from `PYTHONPATH=src .venv/bin/python -m pytest -s tests/test_ldo_benches.py` at that commit.
 
 - Offsets. The EA's input-referred sigma is that of M1/M2 plus each mirror's (M3/M4, M5/M6, M7/M8) threshold
