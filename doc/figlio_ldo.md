@@ -258,8 +258,8 @@ GPU at VIN. The gates of MGPD, MPU, MGPU and MPD are the nets GPD, PU, GPU and P
 The letter drives MPD from M17/M18 and MPU from M24/M25; the plan's table of paths, which the design follows,
 pairs INV1 with MPU and INV2 with MPD. The design departs from the letter in three ways. MPU and MPD are limited by
 their firing mirrors, because MPU and MPD as switches of 20 um at full gate drive made the two paths fire in turn
-at 0 pF (attempt 1 of section 7.5). C_f joins G to VOUT beside Cc and Rc, so that G follows a fast VOUT step through
-a capacitive divider of about 0.7 rather than M0's Cgd alone, and C_ff carries a fast VOUT step to FB past R1, whose
+at 0 pF (attempt 1 of section 7.5). C_f joins G to VOUT beside Cc and Rc, so that G follows most of a fast VOUT step
+(0.93 of it over the first 40 ns of the edge at tt and 0 pF, section 7.5) rather than M0's Cgd alone, and C_ff carries a fast VOUT step to FB past R1, whose
 parallel resistance with R2 and the input capacitance of the EA and the OTAs made FB lag VOUT by tens of ns.
 Both raise the least phase margin (50.8 deg against 47.0 deg of part 1, section 7.4). And the trips are derived
 from the offsets (section 7.2), which puts them above the plan's budget of 10 mV.
@@ -318,7 +318,8 @@ ripple_mv, the peak-to-peak VOUT over the last 2 us, and gate_drive_v, the large
 VIN - v(GPU) at the plateau's end. The own rows settled_ripple (at most 10 mV) and injectors_off (at most 0.3 V,
 well below every threshold) of signoff/ldo_sky130.toml judge them, because a cycle of the two paths that stays
 under 100 mV passes every row of the specification. The plateaus were first 4 us long, and at ss_hot with 100 pF
-VOUT was then still recovering from the release (18.5 mV of ripple), which 6 us removes (0.75 mV).
+VOUT was then still recovering from the release (18.5 mV of ripple in a signoff run of the tree that became commit
+732a84b), which 6 us removes (0.75 mV).
 
 ### 7.4 Measured
 
