@@ -6,6 +6,7 @@ import json
 import os
 import re
 import shutil
+import statistics
 import subprocess
 from dataclasses import replace
 
@@ -361,3 +362,56 @@ def test_ota_delay_against_a_step_of_fb(hand_fast, tables, tmp_path):
     model = fast_value(hand_fast, "ota_a_delay_ns", "tt", "2.7v")
     print(f"OTA A delay to {threshold:.3f} V at tt, 2.7 V: hand {model:.1f} ns, step of FB {found:.1f} ns")
     assert found / 1.6 <= model <= found * 1.6
+
+
+# ----------------------------------------------------------------------------
+# Offsets of the fast OTA and the EA from mismatch samples
+# ----------------------------------------------------------------------------
+
+MISMATCH_SAMPLES = 40
+
+
+def trip_spread(tmp_path, cell, pins, output, count=MISMATCH_SAMPLES):
+    """The input offsets of count copies of a cell, each with its own
+    threshold mismatch from the kit's tt_mm section, as the FB at which each
+    output crosses mid-swing in one sweep of FB; one bias cell feeds them all."""
+    kit = kits.load("sky130")
+    env = kit.prepare(tmp_path)
+    lines = ["* input offsets of one cell in mismatch samples", ".option seed=11",
+             *kit.model_lines("tt", mismatch=True), ".temp 27", f".include {NETLIST}",
+             "vin vin 0 2.7", "vref vref 0 0.9", "vfb fb 0 0.9", "ven en 0 1.8",
+             "xen vin en en_hv enb 0 figlio_en", "xbias vin en_hv enb nb pb 0 figlio_bias"]
+    control = [".control", "set num_threads=1", "dc vfb 0.84 0.96 0.0002"]
+    for k in range(count):
+        lines.append(f"x{k} {pins.format(out=f'o{k}')} {cell}")
+        control += [f"meas dc c{k} when v(o{k})=0.9 cross=1", f"let t{k} = (c{k} - 0.9) * 1e3",
+                    f'echo "crossing_mv = $&t{k}"']
+    (tmp_path / "spread.sp").write_text("\n".join(lines + control + [".endc", ".end", ""]))
+    result = subprocess.run(["ngspice", "-b", "spread.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env=dict(os.environ, **env), timeout=900)
+    values = [float(v) for v in re.findall(r"^crossing_mv = ([-+0-9.eE]+)$", result.stdout, re.M)]
+    if len(values) != count:
+        pytest.fail(f"{len(values)} of {count} crossings found:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return values
+
+
+def test_ota_offset_against_mismatch_samples(hand_fast, tmp_path):
+    # 40 copies of OTA A: the spread of their trips is the OTA's offset sigma;
+    # 40 samples hold the sample spread within 0.7 to 1.3 times the true one
+    # at about two standard errors
+    values = trip_spread(tmp_path, "figlio_ota_a", "vin vref fb pb {out} 0", "o")
+    spread = statistics.stdev(values)
+    model = fast_value(hand_fast, "ota_a_sigma_mv", "tt", "2.7v")
+    print(f"OTA A trip over {len(values)} samples: mean {statistics.mean(values):.2f} mV, sigma {spread:.2f} mV; "
+          f"hand sigma {model:.2f} mV")
+    assert 0.7 < spread / model < 1.3
+
+
+def test_ea_offset_against_mismatch_samples(hand_fast, tmp_path):
+    # 40 copies of the EA, open loop: FB at which G crosses mid-swing
+    values = trip_spread(tmp_path, "figlio_ea", "vin vref fb nb {out} d{out} 0", "o")
+    spread = statistics.stdev(values)
+    model = fast_value(hand_fast, "ea_sigma_mv", "tt", "2.7v")
+    print(f"EA offset over {len(values)} samples: mean {statistics.mean(values):.2f} mV, sigma {spread:.2f} mV; "
+          f"hand sigma {model:.2f} mV")
+    assert 0.7 < spread / model < 1.3
