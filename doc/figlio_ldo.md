@@ -276,7 +276,7 @@ tests' figures are from `PYTHONPATH=src .venv/bin/python -m pytest -s tests/test
   Each OTA's is that of its unequal pair plus its mirror's, referred the same way: 2.59 mV at tt, 2.69 mV at
   most. Forty copies of OTA A with the kit's mismatch at tt (tt_mm, one seed), swept together over FB, put their
   trips at -25.17 mV on average with a sigma of 2.41 mV, and forty copies of the EA, open loop, give a sigma of
-  2.19 mV; the tests hold each within 0.7 to 1.3 times the model's (commit of this paragraph, `pytest -s
+  2.19 mV; the tests hold each within 0.7 to 1.3 times the model's (commit ee1ad4e, `pytest -s
   tests/test_ldo_benches.py -k mismatch_samples`).
 - Trip. The built-in trip is the narrow side's VSG less the wide side's where both carry half the tail, from the
   tables: 25.1 mV at FB at tt, 19.8 mV at ss_cold and 33.4 mV at ff_hot, because the pair works in weak
