@@ -375,7 +375,8 @@ current. A faster OTA needs a larger tail: the delay falls about as the square r
 slowly growing overdrive, and as the current itself in slew. A smaller trip would need smaller offsets, that is
 larger pairs and mirrors, whose junctions load the same output. The attempts below were run as signoff sim of
 load_step at tt, ss_hot, ff_cold and ss_cold, with ac and dc at ff_hot, on copies of the tree carrying the change
-(attempts 6 to 9 on the tree of commit 732a84b); attempts 1 to 4 were ngspice runs at tt and VIN 2.7 V on the
+(attempts 6 to 9 on the tree of commit 732a84b, attempts 10 and 11 on that of commit 95c1ffc, whose circuit is the
+same); attempts 1 to 4 were ngspice runs at tt and VIN 2.7 V on the
 netlist of commit c620924 with the enhancement loop added as a hand-written subcircuit, outside the repository.
 
 | attempt | change | undershoot, 0 / 100 pF | overshoot, 0 / 100 pF | notes |
@@ -389,15 +390,18 @@ netlist of commit c620924 with the enhancement loop added as a hand-written subc
 | 7 | attempt 5 with four times MPU's and MPD's firing current | 75 to 762 mV | up to 608 mV | VOUT settles at 1.41 to 2.33 V after some turn-ons: the paths latch each other |
 | 8 | attempt 5 with the OTA devices at L = 8 um in half the fingers | 142 to 259 / 171 to 300 mV | 134 to 275 / 157 to 209 mV | trip 28.6 mV at ss_cold |
 | 9 | attempt 8 with MGPD and MGPU three times stronger | 142 to 259 / 171 to 300 mV | 111 to 398 mV | overshoot worse |
+| 10 | attempt 5 with each OTA's mirror as one finger of 1/4 um (a tenth of the triode Cgd) | 182 and 247 / 203 and 275 mV | 140 to 264 mV | tt and ss_hot only; sizing edited, no hand model (the tables hold no 1 um finger) |
+| 11 | attempt 5 with OTA A's tail boosted by VOUT's fall: a 2 pF capacitor from VOUT into a PMOS diode held at 40 nA, mirrored eight times into the tail | 188 and 258 / 219 and 291 mV | 142 to 268 mV | tt and ss_hot only; netlist edited. No change: the boost raises both sides of the pair until FB is past the trip, and OTA A's output reaches its threshold at the same 85 ns at 100 pF |
 
 The best figures are those of the committed design: an undershoot of 142.0 mV at best and 291.3 mV at worst, and an
 overshoot of 107.4 mV at best and 268.7 mV at worst. The rows stay open in signoff/pending as unmet with these
-figures. What would close them is a faster OTA A and OTA B at the same trip: more tail current, which the quiescent
-row does not hold at ff_hot while the EA and the VIN-rise feed-forward take 23 uA there, or a mirror of small gate
-area in strong inversion, whose offset referred to the input stays near today's while its triode Cgd falls about
-tenfold. That mirror needs fingers narrower than the 5 um that the gm/ID tables hold, so the tables would first
-have to grow a width. At 100 pF that would bring the firing from 84 ns to about 40 ns into the edge, when VOUT is
-about 100 mV low at tt, and it leaves the 0 pF droop, which M0 arrests at 42 ns, nearly where it is.
+figures. The attempts show where the limits lie. A faster OTA output (attempt 10) gains 10 to 16 mV, and a
+faster tail (attempt 11) none. MPU's and MPD's firing currents cannot grow much past the 24 to 38 uA of today
+without the two paths latching each other at turn-on (attempt 7) or cycling at 0 pF (attempt 4), while at 100 pF
+the droop calls for about 0.4 mA within 50 ns of the edge's start, and at 0 pF M0 alone arrests VOUT about 190 mV
+low within 42 ns. The rows would need an injector that answers in proportion to the droop within about 20 ns
+without a latching cycle, inside the 0.8 uA of quiescent current left at ff_hot; none of the eleven attempts found
+one.
 
 ### 7.6 Planted faults
 
