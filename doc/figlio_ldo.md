@@ -248,8 +248,9 @@ designs/sky130/sizing.json with the plates of C_f and C_ff. The parts are listed
 Each OTA's wide side feeds the NMOS diode, so at equal inputs the mirror sinks more than the narrow side gives
 and the output idles low; it rises once the narrow side's input stands below the wide side's by the trip that
 the ratio of 6 to 4 fingers builds in. OTA A's output GPD drives MGPD and INV1 directly. INV1, INVB and INV2 are
-powered from VIN, so every PMOS whose source is on VIN (MPU, MGPU, and M18, MB2, M25 themselves) has a gate that
-swings to VIN. MGPD and MGPU draw at most four fingers' share of the bias current (MGPDL on NB, MGPUL on PB). MPU
+powered from VIN, so every PMOS on VIN that must be held off (MPU, MGPU, and M25 of INV2) has a gate that swings to
+VIN. M18 and MB2, the weak loads of the ratioed inverters INV1 and INVB, take an OTA's output on their gates, as
+the plan's INVB does; they conduct a little even when it is high, and their NMOS outweighs them once it fires. MGPD and MGPU draw at most four fingers' share of the bias current (MGPDL on NB, MGPUL on PB). MPU
 and MPD are not switches at full gate drive: when INV1 fires, M17 pulls PU into the diode MRU with M17L's current,
 and MPU carries 8 times that; INV2 does the same for MPD through M25L and MRD. The firing currents are 24 uA at tt
 and 38 uA at ff_hot. With EN low, MAOFF and MBOFF hold both OTA outputs low, which leaves PU at VIN, PD at VSS and
