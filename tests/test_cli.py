@@ -111,3 +111,23 @@ def test_a_copy_runs_its_own_source_beside_an_installed_package(tmp_path):
                             timeout=60)
     assert result.returncode == 0, result.stderr
     assert Path(result.stdout.strip()).resolve().is_relative_to(tmp_path.resolve())
+
+
+# ----------------------------------------------------------------------------
+# Hand model
+# ----------------------------------------------------------------------------
+
+def test_hand_refuses_sizing_and_write_together(tmp_path):
+    shutil.copytree(ROOT / "designs", tmp_path / "designs")
+    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
+    result = run_cli(["hand", "--kit", "sky130", "--write", "--sizing", "designs/sky130/sizing.json"], tmp_path)
+    stops_with_one_line(result, "hand takes --sizing or --write, not both")
+
+
+def test_designs_with_and_without_an_enhancement_loop():
+    # SKY130's design file gives the enhancement loop's devices; SG13G2's has
+    # none yet, and its hand model runs without that loop
+    from figlio.design import ldo
+
+    assert ldo.holds_devices(ROOT / "designs" / "sky130" / "hand.toml")
+    assert not ldo.holds_devices(ROOT / "designs" / "sg13g2" / "hand.toml")

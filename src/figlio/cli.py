@@ -88,12 +88,17 @@ def _hand(args):
         from figlio.ldo_views import read_sizing
 
         devices = ldo.sizing_devices(read_sizing(kit, args.sizing))
-    else:
+    elif ldo.holds_devices(source) or args.write:
         devices = ldo.read_devices(source)
-    cells = read_cells(kit)
-    unit = int(cells["figlio_pass"]["fingers"])
-    pair = ldo.input_pair(cells)
-    given = ldo.given_devices(devices, cell)
+    else:
+        # a design without [devices] has no enhancement loop yet (SG13G2)
+        devices = None
+    unit, pair, given = 1, None, None
+    if devices is not None:
+        cells = read_cells(kit)
+        unit = int(cells["figlio_pass"]["fingers"])
+        pair = ldo.input_pair(cells)
+        given = ldo.given_devices(devices, cell)
     tables = {name: Lookup.load(kit, name) for name, *_ in bounds.corners}
     evaluation = ldo.evaluate(kit, tables, design, cell, bounds, unit_fingers=unit, devices=given, pair=pair)
     lines = ldo.report(evaluation, args.corner)

@@ -631,6 +631,11 @@ POLY_WIDTH_UM = 1.0
 MIM_UNIT_UM   = 30.0      # largest side of one Cc plate
 
 
+def holds_devices(path):
+    """Whether a design file has a [devices] table."""
+    return "devices" in read_toml(path, "hand-model design")
+
+
 def read_devices(path):
     """The [devices] table of a design file: the sizes of the devices that
     the hand model takes as given, each checked."""
