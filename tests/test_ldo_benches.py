@@ -371,7 +371,7 @@ def test_ota_delay_against_a_step_of_fb(hand_fast, tables, tmp_path):
 MISMATCH_SAMPLES = 40
 
 
-def trip_spread(tmp_path, cell, pins, output, count=MISMATCH_SAMPLES):
+def trip_spread(tmp_path, cell, pins, count=MISMATCH_SAMPLES):
     """The input offsets of count copies of a cell, each with its own
     threshold mismatch from the kit's tt_mm section, as the FB at which each
     output crosses mid-swing in one sweep of FB; one bias cell feeds them all."""
@@ -395,23 +395,17 @@ def trip_spread(tmp_path, cell, pins, output, count=MISMATCH_SAMPLES):
     return values
 
 
-def test_ota_offset_against_mismatch_samples(hand_fast, tmp_path):
-    # 40 copies of OTA A: the spread of their trips is the OTA's offset sigma;
-    # 40 samples hold the sample spread within 0.7 to 1.3 times the true one
-    # at about two standard errors
-    values = trip_spread(tmp_path, "figlio_ota_a", "vin vref fb pb {out} 0", "o")
+# 40 copies of OTA A, whose trips spread as its offset, and 40 copies of the
+# EA, open loop, with FB where G crosses mid-swing; 40 samples hold the sample
+# spread within 0.7 to 1.3 times the true one at about two standard errors
+@pytest.mark.parametrize("cell, pins, figure", [
+    ("figlio_ota_a", "vin vref fb pb {out} 0", "ota_a_sigma_mv"),
+    ("figlio_ea", "vin vref fb nb {out} d{out} 0", "ea_sigma_mv"),
+])
+def test_offset_against_mismatch_samples(hand_fast, tmp_path, cell, pins, figure):
+    values = trip_spread(tmp_path, cell, pins)
     spread = statistics.stdev(values)
-    model = fast_value(hand_fast, "ota_a_sigma_mv", "tt", "2.7v")
-    print(f"OTA A trip over {len(values)} samples: mean {statistics.mean(values):.2f} mV, sigma {spread:.2f} mV; "
-          f"hand sigma {model:.2f} mV")
-    assert 0.7 < spread / model < 1.3
-
-
-def test_ea_offset_against_mismatch_samples(hand_fast, tmp_path):
-    # 40 copies of the EA, open loop: FB at which G crosses mid-swing
-    values = trip_spread(tmp_path, "figlio_ea", "vin vref fb nb {out} d{out} 0", "o")
-    spread = statistics.stdev(values)
-    model = fast_value(hand_fast, "ea_sigma_mv", "tt", "2.7v")
-    print(f"EA offset over {len(values)} samples: mean {statistics.mean(values):.2f} mV, sigma {spread:.2f} mV; "
-          f"hand sigma {model:.2f} mV")
+    model = fast_value(hand_fast, figure, "tt", "2.7v")
+    print(f"{cell} crossing over {len(values)} samples: mean {statistics.mean(values):.2f} mV, "
+          f"sigma {spread:.2f} mV; hand sigma {model:.2f} mV")
     assert 0.7 < spread / model < 1.3
