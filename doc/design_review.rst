@@ -342,3 +342,84 @@ table below. R13 to R16 are the four cases of section 2.
      - tests/test_loop_ac.py runs M0 as one kit instance a finger, the EA as a transconductance with its
        output resistance and capacitance, a current-sink load, and Middlebrook's double injection at VSNS.
        The model lies within 0.3 deg of it at 0 and 10 mA and both C_L (doc/hand_model.md, section 5).
+
+4. Findings on the redesigned fast path
+---------------------------------------
+
+The findings of section 6 of "Design review of the Figlio plan" (R29 to R38) are listed in the table below with
+the part of the repository that covers each. The circuit is described in the datasheet of figlio_ldo,
+section 7.7, and the open rows are named by their keys in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - R29, VOUT-powered OTAs and the brown-out
+     - With the OTAs on VOUT and the divider at a quarter, VOUT reached 2.58 V when VIN returned from a 1 V
+       brown-out at no load.
+     - Part of M0's minimum load independent of the bias and VIN, and the own row vout_peak at 1.95 V.
+     - The divider keeps half of its former current (7.75 uA at tt). The own rows vout_peak (enable bench) and
+       vout_peak_load_step (load_step bench) of signoff/ldo_sky130.toml bound VOUT at 1.95 V, and the enable
+       bench prints core_stress_v. vout_peak is met on the schematic at all nine corners (1.911 V at sf_cold)
+       once the VIN detector of R36 is in; without it the brown-out gave 2.57 V. vout_peak_load_step misses on
+       the release (2.059 V at ss_hot, ``ldo_sky130:spec:vout_peak_load_step/schematic``).
+   * - R30, offset of the core pair
+     - A 6:4 pfet_01v8_lvt pair of 4/1 um has 4.35 mV of offset sigma and trips below its budget at the cold
+       corners.
+     - A larger pair or mirror, sized by the hand model at every corner.
+     - The pair is 6:4 of 4/1 um with a 1/2 um nfet_01v8 mirror. Forty mismatch samples at tt give 4.25 mV for
+       OTA A and 4.92 mV for OTA B, and a dc sweep puts the least trip at 25.1 mV at FB (ss_cold), above the
+       budgets that these sigmas and the EA's 2.29 mV give at tt (20.5 mV for OTA A, 22.3 mV for OTA B). The hand model's check of the budget at every corner
+       and its comparison with mismatch samples are in doc/hand_model.md.
+   * - R31, two strong paths cycle
+     - MGPD and MGPU both 20 times stronger gave up to 1.2 V of settled ripple at 0 pF.
+     - Only MGPD is made strong, with an asymmetry that the hand model shows.
+     - MGPD's limit is 3 fingers of 5/0.5 um, MGPU's is unchanged. settled_ripple (0.48 mV) and injectors_off
+       (0.126 V) are met on the schematic at all nine corners. A stronger MGPD (5 to 10 fingers) cycled while
+       VIN fell at 0 pF (datasheet, section 7.7). The 20-pulse run and the asymmetry belong to part B of the
+       redesign and are not built yet (``ldo_sky130:spec:overshoot/schematic``).
+   * - R32, load-following MPD
+     - MPD's firing current at 0.8 of M0's current made OTA B and INVB chatter.
+     - A small share, checked at every turn-on route.
+     - Not built yet: the load-following release is part B of the redesign
+       (``ldo_sky130:spec:overshoot/schematic``).
+   * - R33, VREF over resistor bias
+     - The resistor-mix bias moved the binding quiescent corner to ff_cold.
+     - A mix whose current peaks hot, checked at all nine corners.
+     - Not built yet: the bias with less spread is part B of the redesign
+       (``ldo_sky130:spec:enable_time/schematic``).
+   * - R34, latch clear without OTA A's supply
+     - OTA A on VOUT sits low while VOUT is near 0 V, so a clear from "FB above the trip" arms MGPD and MPU too
+       early.
+     - The clear also needs VOUT good, read by a VIN-powered detector.
+     - The start latch is not built yet (``figlio:review:latch_level_clear``). Without it OTA A on VOUT cannot
+       fire while VOUT is low, and every EN turn-on and VIN ramp stays within 50 mV of its final value on the
+       schematic (turn_on_overshoot, 49.8 mV at sf_hot).
+   * - R35, level trip too late at 0 pF
+     - VOUT passes 100 mV about 23 ns into the edge, while a level trip behind the 2:1 divider fires later, and
+       a fast pfet_01v8_lvt pair has a large offset.
+     - Trigger on the droop as well, through a capacitor from VOUT, with the level trip as a backstop.
+     - CX couples VOUT into OTA A's mirror. Droop detectors through a capacitor into OTA A's output, into G and
+       into OTA A's input were tried (datasheet, section 7.7, attempts 12 to 14 and 18); those that answered in
+       time made the paths cycle, and none was kept. The undershoot stays open
+       (``ldo_sky130:spec:undershoot/schematic``).
+   * - R36, nothing bounds VOUT below 1.95 V
+     - A brown-out of VIN to 1 V and back at 100 pF gave 2.58 V; with M0 off only the divider sinks.
+     - A sink on VOUT that needs neither M0's current nor the bias, G held at VIN while VIN is low, and the own
+       row vout_peak.
+     - figlio_vdet, powered from VIN, drives MGH (G to VIN), MDA (OTA A's output low) and MDV (VOUT to VSS)
+       while VIN is below about 2 V. vout_peak is met on the schematic at all nine corners (1.911 V).
+   * - R37, VOUT-powered OTA on SG13G2
+     - VOUT 1.2 V leaves no headroom for a PMOS pair and tail.
+     - An NMOS pair on SG13G2, or HV OTAs on VIN there.
+     - Not built yet: figlio_ldo on SG13G2 (``ldo_sg13g2:*``).
+   * - R38, open-loop mismatch bench
+     - Driving VSNS open-loop at 10 mA moves VOUT to VIN or to 0 V, where the VOUT-powered OTAs are measured at
+       the wrong supply.
+     - Hold VOUT with a source at the sample's closed-loop value and drive VSNS apart.
+     - Not built yet: the mismatch bench (``ldo_sky130:spec:quiescent_mismatch``,
+       ``figlio:review:trip_far_side``).

@@ -23,12 +23,14 @@ def main():
     options = argparse.ArgumentParser(description="largest gm/ID lookup errors at the test points")
     options.add_argument("--kit", default="sky130")
     options.add_argument("--corner", default="tt")
+    options.add_argument("--device", action="append", help="only this kind (repeatable); default every kind")
     args = options.parse_args()
 
     kit = kits.load(args.kit)
     table = Lookup(table_path(kit, args.corner))
-    listed = MISSES.get((args.kit, args.corner), [])
-    points = [point for point in points_of(args.kit) if point not in listed]
+    devices = tuple(args.device or table.kinds)
+    listed = [point for point in MISSES.get((args.kit, args.corner), []) if point[0] in devices]
+    points = [point for point in points_of(args.kit, devices) if point not in listed]
     with tempfile.TemporaryDirectory() as folder:
         figures = direct(kit, *corner_of(args.kit, args.corner), points + listed, Path(folder) / "direct")
 
@@ -45,6 +47,7 @@ def main():
 
     print(f"kit = {args.kit}")
     print(f"corner = {args.corner}")
+    print(f"devices = {', '.join(devices)}")
     print(f"points = {len(points)}")
     for name in FIGURES:
         error, point = worst[name]

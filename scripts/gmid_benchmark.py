@@ -11,7 +11,7 @@ import numpy as np
 
 from figlio import FiglioError, kits
 from figlio.gmid.runner import Job, run_jobs
-from figlio.gmid.sweep import QUANTITIES, collect, geometries, job, kit_corners
+from figlio.gmid.sweep import QUANTITIES, collect, geometries, job, kit_corners, model_lines
 
 # Each run lies within the simulator's relative tolerance of 1e-3 of the true
 # solution, so two runs may differ by twice that. Its absolute current
@@ -25,7 +25,7 @@ def model_load(kit, process, folder):
     """A job that loads the corner's models and solves one operating point."""
     folder.mkdir(parents=True, exist_ok=True)
     env = kit.prepare(folder)
-    lines = ["* model load alone", *kit.model_lines(process), "vd d 0 1",
+    lines = ["* model load alone", *model_lines(kit, process), "vd d 0 1",
              kit.instance("nfet", "xn", "d", "d", "0", "0", 5.0, 1.0),
              ".control", "set num_threads=1", "op", ".endc", ".end", ""]
     (folder / "load.sp").write_text("\n".join(lines))

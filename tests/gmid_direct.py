@@ -26,7 +26,7 @@ def direct(kit, process, temp, points, folder):
     control = [".control", "set num_threads=1", "op"]
     gate_on, drain_on = [], []
     for n, (device, w, l, vgs, vds, vsb) in enumerate(points):
-        sign = 1 if device == "nfet" else -1
+        sign = 1 if kit.device(device).polarity == "n" else -1
         lines += [f"vg{n} g{n} 0 dc {sign * vgs} ac 0", f"vd{n} d{n} 0 dc {sign * vds} ac 0",
                   f"vb{n} b{n} 0 {-sign * vsb}",
                   kit.instance(device, f"x{n}", f"d{n}", f"g{n}", "0", f"b{n}", w, l)]

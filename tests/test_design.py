@@ -9,7 +9,9 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT, lookup
+from test_fast import Table as CoreTable, devices as core_devices
 from figlio import FiglioError
+from figlio.design import fast as fast_ota
 from figlio.design import ldo
 from figlio.design.loop import (Case, Loop, Response, cases, exact, poles, ramp_droop, transfer, two_pole,
                                 worst_case, zeros)
@@ -425,6 +427,13 @@ def test_quiescent_from_bias_ratio_and_divider():
     assert ldo.quiescent(0.5, 20e-6) == pytest.approx(36e-6, rel=1e-3)
 
 
+def test_quiescent_with_the_fast_otas_drawn_through_m0():
+    # (15 + 5 + 2) uA x 0.5 from VIN, 7 uA of the OTAs and their reference, and 20 uA
+    assert ldo.quiescent(0.5, 20e-6, 7e-6) == pytest.approx(38e-6, rel=1e-3)
+    with pytest.raises(FiglioError, match="fast OTA current must not be negative"):
+        ldo.quiescent(0.5, 20e-6, -1e-6)
+
+
 # ----------------------------------------------------------------------------
 # Trip points
 # ----------------------------------------------------------------------------
@@ -569,6 +578,55 @@ def test_large_droop_deepens_when_the_ea_is_clipped():
     free = ldo.large_droop(LineCurve(), loop, 2.7, 1.8, slew_a=1.0)
     clipped = ldo.large_droop(LineCurve(), loop, 2.7, 1.8, slew_a=0.1e-6)
     assert clipped.peak_v > 1.5 * free.peak_v
+
+
+def test_large_droop_with_a_small_capacitance_at_fb_meets_the_divider_alone():
+    # 0.01 fF at FB puts its pole at 1 / (22.5 kOhm x 0.01 fF), far above the loop
+    loop = replace(FULL_LOAD, pass_gm_s=LineCurve.GM, pass_gds_s=LineCurve.GDS, rc_ohm=8e3)
+    alone = ldo.large_droop(LineCurve(), loop, 2.7, 1.8, slew_a=1.0)
+    held = ldo.large_droop(LineCurve(), replace(loop, c_fb_f=1e-17), 2.7, 1.8, slew_a=1.0)
+    assert held.peak_v == pytest.approx(alone.peak_v, rel=1e-3)
+
+
+def test_large_droop_with_c_ff_feeds_more_of_vout_to_the_ea():
+    # C_ff across R1 hands the EA all of a fast VOUT step rather than half
+    loop = replace(FULL_LOAD, pass_gm_s=LineCurve.GM, pass_gds_s=LineCurve.GDS, rc_ohm=8e3, c_fb_f=0.1e-12)
+    plain = ldo.large_droop(LineCurve(), loop, 2.7, 1.8, slew_a=1.0)
+    fed = ldo.large_droop(LineCurve(), replace(loop, cff_f=2e-12), 2.7, 1.8, slew_a=1.0)
+    assert fed.peak_v < plain.peak_v
+
+
+def test_large_droop_starts_with_the_current_drawn_from_vout():
+    # a standing sink moves M0's starting point up its curve, not VOUT
+    loop = replace(FULL_LOAD, pass_gm_s=LineCurve.GM, pass_gds_s=LineCurve.GDS, rc_ohm=8e3)
+    sunk = ldo.large_droop(LineCurve(), loop, 2.7, 1.8, slew_a=1.0, sink_a=10e-6)
+    assert abs(sunk.droop_v[0]) < 1e-9
+    with pytest.raises(FiglioError, match="current drawn from VOUT must not be negative"):
+        ldo.large_droop(LineCurve(), loop, 2.7, 1.8, slew_a=1.0, sink_a=-1e-6)
+
+
+def _firing(gate_a, inject_a):
+    table, found = CoreTable(), core_devices()
+    ota = fast_ota.comparator(table, found, fast_ota.OTA_A, fast_ota.DRIVEN_A, 1e-6, 2.7, 1.8, 0.9, 0.5e-12)
+    return fast_ota.firing(table, found, ota, gate_a, inject_a, 2.7, 1.8)
+
+
+def test_large_droop_with_ota_a_fires_after_its_delay_and_is_shallower():
+    loop = replace(FULL_LOAD, pass_gm_s=LineCurve.GM, pass_gds_s=LineCurve.GDS, rc_ohm=8e3, c_fb_f=0.3e-12,
+                   cff_f=2e-12)
+    plain = ldo.large_droop(LineCurve(), loop, 2.7, 1.8, slew_a=9.6e-6)
+    firing = _firing(5e-6, 5e-6)
+    helped = ldo.large_droop(LineCurve(), loop, 2.7, 1.8, slew_a=9.6e-6, enhance=firing)
+    assert math.isnan(plain.delay_s) and plain.firings == 0
+    assert helped.firings >= 1
+    assert helped.crossing_s < helped.firing_s
+    assert helped.delay_s == pytest.approx(helped.firing_s - helped.crossing_s)
+    assert helped.crossing_fb_rate_v_per_s > 0 and helped.crossing_vout_rate_v_per_s > 0
+    assert helped.early_v < plain.early_v and helped.peak_v < plain.peak_v
+    # a path that fires without current leaves the droop as it was
+    idle = ldo.large_droop(LineCurve(), loop, 2.7, 1.8, slew_a=9.6e-6, enhance=replace(firing, gate_a=0.0,
+                                                                                       inject_a=0.0))
+    assert idle.early_v == pytest.approx(plain.early_v, rel=1e-3)
 
 
 def test_large_droop_window_past_edge_is_refused():

@@ -3,60 +3,148 @@
 # ============================================================================
 
 import math
-
 import pytest
+from scipy.optimize import brentq
 
 from figlio import FiglioError, kits
 from figlio.design import fast
 
 KIT = kits.load("sky130")
 
+# slope of the made-up devices in weak inversion (V per e-fold of current)
+SLOPE_V = 0.04
+
 
 class Table:
-    """A made-up gm/ID table: a square-law device whose current per um at a
-    VGS is k (VGS - 0.5)^2, with fixed capacitances per um."""
-    widths = (5.0, 10.0)
+    """A made-up gm/ID table: a device in weak inversion whose current per um
+    is 10 nA exp((VGS - 0.5) / SLOPE_V) / L at any VDS, with fixed
+    capacitances per um."""
 
-    def __init__(self, k=1.0):
-        self.k = k
+    def __init__(self, widths=(5.0, 10.0)):
+        self.widths = widths
+        self.kind_widths = {"nfet": widths, "pfet": widths, "nfet_01v8": (1.0, 2.0), "pfet_01v8": (1.0, 2.0),
+                            "pfet_01v8_lvt": (2.0, 4.0)}
+
+    def density(self, vgs, l):
+        return 0.01 * math.exp((vgs - 0.5) / SLOPE_V) / l
 
     def point(self, kind, w, l, vgs, vds, vsb):
-        over = max(vgs - 0.5, 1e-3)
-        density = self.k * over ** 2 / l
-        return {"gm_id": 2 / over, "id_w_ua_per_um": density, "gm_gds": 100.0, "ft_hz": 1e8,
+        return {"gm_id": 1 / SLOPE_V, "id_w_ua_per_um": self.density(vgs, l), "gm_gds": 100.0, "ft_hz": 1e8,
                 "cgg_ff_per_um": 2.0 * l, "cgd_ff_per_um": 0.2, "vth_v": 0.5}
+
+    def raw(self, kind, w, l, vgs, vds, vsb):
+        current = self.density(vgs, l) * w * 1e-6
+        return {"id": current, "gm": current / SLOPE_V, "gds": current / 100 / SLOPE_V, "cgg": 2e-15 * l * w,
+                "cgd": 0.2e-15 * w, "vth": 0.5}
 
 
 def devices(wide=6, narrow=4):
-    mos = {"w_um": 5.0, "l_um": 4.0}
-    found = {name: {**mos, "fingers": 2} for name in ("M12", "M15", "M16", "MP1")}
-    found["M13"] = {**mos, "fingers": wide}
-    found["M14"] = {**mos, "fingers": narrow}
+    lvt = {"w_um": 4.0, "l_um": 1.0}
+    core = {"w_um": 1.0, "l_um": 2.0}
+    hv = {"w_um": 5.0, "l_um": 4.0}
+    found = {"M12": {**core, "fingers": 5}, "M15": {**core, "fingers": 1}, "M16": {**core, "fingers": 1},
+             "M13": {**lvt, "fingers": wide}, "M14": {**lvt, "fingers": narrow},
+             "MTB": {**core, "fingers": 2}, "MTR": {**hv, "fingers": 1}, "MN1": {**hv, "fingers": 2},
+             "MGPD": {"w_um": 5.0, "l_um": 0.5, "fingers": 1}, "M17": {"w_um": 1.0, "l_um": 0.5, "fingers": 1},
+             "M18": {"w_um": 0.5, "l_um": 4.0, "fingers": 1}, "MGPDL": {"w_um": 5.0, "l_um": 0.5, "fingers": 10}}
+    found.update({name: found[twin] for name, twin in zip(fast.OTA_B, fast.OTA_A)})
     return found
+
+
+def comparator(coupling_f=0.0, found=None):
+    found = found or devices()
+    return fast.comparator(Table(), found, fast.OTA_A, fast.DRIVEN_A, fast.tail_current(found, fast.OTA_A, 0.8e-6),
+                           2.7, 1.8, 0.9, coupling_f)
+
+
+# ----------------------------------------------------------------------------
+# Currents
+# ----------------------------------------------------------------------------
+
+def test_tail_mirrors_the_nb_branch_through_mtr_and_mtb():
+    # MTR takes 5 of MN1's 10 um, and M12 carries 5 um over MTB's 2 um
+    found = devices()
+    assert fast.reference_current(found, 1e-6) == pytest.approx(0.5e-6)
+    assert fast.tail_current(found, fast.OTA_A, 1e-6) == pytest.approx(1.25e-6)
+    assert fast.drawn_current(found, 1e-6) == pytest.approx(0.5e-6 + 2 * 1.25e-6)
+
+
+def test_tail_without_its_reference_is_refused():
+    found = devices()
+    del found["MTB"]
+    with pytest.raises(FiglioError, match="no device MTB"):
+        fast.tail_current(found, fast.OTA_A, 1e-6)
+
+
+def test_limit_on_nb_is_read_from_the_table():
+    # ten fingers of 5/0.5 um at NB 0.6 V, 10 nA e^2.5 / 0.5 per um
+    expected = 0.01e-6 * math.exp(0.1 / SLOPE_V) / 0.5 * 50
+    assert fast.limit_current(Table(), devices(), "MGPDL", 0.6) == pytest.approx(expected, rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Offsets
+# ----------------------------------------------------------------------------
+
+def test_mismatch_of_the_core_pair_is_avt_over_root_area():
+    size = {"w_um": 4.0, "l_um": 1.0, "fingers": 4}
+    assert fast.mismatch_sigma(KIT, "pfet_01v8_lvt", size) == \
+        pytest.approx(KIT.mismatch_avt("pfet_01v8_lvt") / math.sqrt(16.0))
+
+
+def test_mismatch_of_nfet_01v8_carries_the_kits_geometry_factor():
+    # (0.008 x 8/2 + 0.992) (0.035 x 7/1 + 0.965) (0.001 x 56/2 + 0.999) at 1/2 um
+    factor = 1.024 * 1.21 * 1.027
+    size = {"w_um": 1.0, "l_um": 2.0, "fingers": 1}
+    assert fast.mismatch_sigma(KIT, "nfet_01v8", size) == \
+        pytest.approx(KIT.mismatch_avt("nfet_01v8") * factor / math.sqrt(2.0), rel=1e-9)
+
+
+def test_offset_refers_the_mirror_through_its_gm_over_the_pair():
+    # every device of the made-up table has gm/ID 25, and at the balance both
+    # sides carry half the tail, so the mirror adds its mismatch in full
+    found = devices()
+    balance = fast.balance(Table(), found, fast.OTA_A, 1e-6, 1.8, 0.9)
+    pair = math.hypot(fast.mismatch_sigma(KIT, "pfet_01v8_lvt", found["M13"]),
+                      fast.mismatch_sigma(KIT, "pfet_01v8_lvt", found["M14"]))
+    mirror = math.sqrt(2) * fast.mismatch_sigma(KIT, "nfet_01v8", found["M15"])
+    assert fast.ota_sigma(KIT, balance, found, fast.OTA_A) == pytest.approx(math.hypot(pair, mirror), rel=1e-4)
+
+
+def test_sigma_of_unequal_pair():
+    avt = KIT.mismatch_avt("pfet")
+    assert fast.pair_sigma(KIT, "pfet", 120.0, 80.0) == pytest.approx(avt * math.sqrt(1 / 120 + 1 / 80))
+    with pytest.raises(FiglioError):
+        fast.pair_sigma(KIT, "pfet", 0.0, 80.0)
 
 
 # ----------------------------------------------------------------------------
 # Trip points
 # ----------------------------------------------------------------------------
 
-def test_built_in_trip_is_the_narrow_side_vsg_over_the_wide_one():
-    # square law: at equal currents VSG - 0.5 scales as 1/sqrt(W)
-    tail = 1e-6 * 2 / 2          # M12 is as wide as MP1
-    trip = fast.built_in_trip(Table(), devices(), fast.OTA_A, 1e-6)
-    half = tail / 2 * 1e6 * 4.0  # uA x L
-    expected = math.sqrt(half / 20) - math.sqrt(half / 30)
-    assert trip == pytest.approx(expected, rel=1e-4)
+def test_trip_in_weak_inversion_is_the_slope_times_the_log_of_the_width_ratio():
+    # both sides carry half the tail, so the narrow side needs ln(6/4) more
+    balance = fast.balance(Table(), devices(), fast.OTA_A, 1e-6, 1.8, 0.9)
+    assert balance.narrow_a == pytest.approx(0.5e-6, rel=1e-6)
+    assert balance.trip_v == pytest.approx(SLOPE_V * math.log(6 / 4), rel=1e-4)
 
 
 def test_wider_ratio_gives_larger_trip():
-    assert fast.built_in_trip(Table(), devices(8, 4), fast.OTA_A, 1e-6) > \
-        fast.built_in_trip(Table(), devices(6, 4), fast.OTA_A, 1e-6)
+    assert fast.built_in_trip(Table(), devices(8, 4), fast.OTA_A, 1e-6, 1.8, 0.9) > \
+        fast.built_in_trip(Table(), devices(6, 4), fast.OTA_A, 1e-6, 1.8, 0.9)
 
 
 @pytest.mark.parametrize("wide, narrow", [(4, 4), (3, 4)])
 def test_pair_that_would_idle_high_is_refused(wide, narrow):
     with pytest.raises(FiglioError, match="must be wider"):
-        fast.built_in_trip(Table(), devices(wide, narrow), fast.OTA_A, 1e-6)
+        fast.built_in_trip(Table(), devices(wide, narrow), fast.OTA_A, 1e-6, 1.8, 0.9)
+
+
+def test_pair_of_unlike_fingers_is_refused():
+    found = devices()
+    found["M13"] = {**found["M13"], "w_um": 2.0, "fingers": 12}
+    with pytest.raises(FiglioError, match="more fingers of the same size"):
+        fast.built_in_trip(Table(), found, fast.OTA_A, 1e-6, 1.8, 0.9)
 
 
 def test_trip_needs_offset_drop_and_margin():
@@ -83,18 +171,77 @@ def test_trip_refuses_a_bad_feedback_factor(beta):
         fast.trip(20e-3, fast.Offsets(3e-3, 4e-3), beta, 1.0, 10e-3)
 
 
-def test_sigma_of_unequal_pair():
-    avt = KIT.mismatch_avt("pfet")
-    assert fast.pair_sigma(KIT, "pfet", 120.0, 80.0) == pytest.approx(avt * math.sqrt(1 / 120 + 1 / 80))
-    with pytest.raises(FiglioError):
-        fast.pair_sigma(KIT, "pfet", 0.0, 80.0)
-
-
 def test_missing_device_is_refused():
     found = devices()
     del found["M14"]
     with pytest.raises(FiglioError, match="no device M14"):
-        fast.built_in_trip(Table(), found, fast.OTA_A, 1e-6)
+        fast.built_in_trip(Table(), found, fast.OTA_A, 1e-6, 1.8, 0.9)
+
+
+# ----------------------------------------------------------------------------
+# Output of a fast OTA
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("widths", [(5.0, 10.0), (10.0, 5.0)])
+def test_gates_narrower_than_the_tables_are_read_at_the_narrowest_width(widths):
+    assert fast._finger(Table(widths), "nfet", 1.0) == 5.0
+    assert fast._finger(Table(widths), "nfet", 10.0) == 10.0
+
+
+def test_output_holds_at_its_rails():
+    ota = comparator()
+    top = ota.full_c / ota.charge_c
+    # at rest the mirror sinks more than the narrow side gives, and far past
+    # the trip the narrow side gives more than the mirror sinks
+    assert ota.rates(0.0, ota.rest_v, 0.0, 0.0)[1] == 0.0
+    assert ota.rates(0.0, ota.rest_v, 0.5, 0.0)[1] < 0.0
+    assert ota.rates(0.3, ota.rest_v - 0.2, top, 0.0)[1] == 0.0
+    assert ota.rates(0.3, ota.rest_v - 0.2, top / 2, 0.0)[1] > 0.0
+
+
+def test_delay_falls_as_fb_falls_faster():
+    ota = comparator()
+    assert fast.ramp_delay(ota, 20e6) < fast.ramp_delay(ota, 2e6)
+
+
+def test_coupling_capacitor_shortens_the_delay_while_vout_falls():
+    still = fast.ramp_delay(comparator(0.5e-12), 5e6, 0.0)
+    falling = fast.ramp_delay(comparator(0.5e-12), 5e6, -10e6)
+    assert falling < still
+    # without the capacitor the fall of VOUT does nothing
+    assert fast.ramp_delay(comparator(), 5e6, -10e6) == pytest.approx(fast.ramp_delay(comparator(), 5e6, 0.0))
+
+
+def test_step_of_fb_charges_the_output_with_the_tail_less_the_mirrors_lag():
+    # The whole tail moves to the narrow side at once. The diode, in weak
+    # inversion, discharges its own node as I0 / (1 + t / tau), tau =
+    # C S / I0, and the mirror sinks that: tail T - C S ln(1 + T / tau) = Q.
+    ota = comparator()
+    start = ota.split(0.0)[1]
+    tau = ota.c_diode_f * SLOPE_V / start
+    expected = brentq(lambda t: ota.tail_a * t - ota.c_diode_f * SLOPE_V * math.log(1 + t / tau) - ota.charge_c,
+                      1e-12, 1e-6)
+    assert fast.ramp_delay(ota, 1e12) == pytest.approx(expected, rel=0.01)
+
+
+def test_firing_span_reaches_vout_just_past_what_mgpd_carries_there():
+    ota = comparator()
+    table, found = Table(), devices()
+    most = table.density(1.8, 0.5) * 5e-6
+    below = fast.firing(table, found, ota, most * 0.999, 10e-6, 2.7, 1.8)
+    above = fast.firing(table, found, ota, most * 1.001, 10e-6, 2.7, 1.8)
+    assert below.span_c < ota.full_c - ota.charge_c
+    assert above.span_c == pytest.approx(ota.full_c - ota.charge_c, rel=1e-6)
+
+
+def test_threshold_below_the_idle_output_is_refused():
+    class Low(Table):
+        def point(self, kind, w, l, vgs, vds, vsb):
+            return {**super().point(kind, w, l, vgs, vds, vsb), "vth_v": 0.01}
+
+    found = devices()
+    with pytest.raises(FiglioError, match="lies below the idle output"):
+        fast.comparator(Low(), found, fast.OTA_A, fast.DRIVEN_A, 1e-6, 2.7, 1.8, 0.9)
 
 
 # ----------------------------------------------------------------------------
@@ -136,12 +283,3 @@ def test_fast_loop_takes_the_smaller_bound_in_either_order():
 def test_fast_loop_refuses_garbled_input(args):
     with pytest.raises(FiglioError):
         fast.fast_loop(*args)
-
-
-def test_ota_delay_is_load_times_threshold_over_tail():
-    found = devices()
-    found.update({"MGPD": {"w_um": 1.0, "l_um": 0.5, "fingers": 1}})
-    delay = fast.ota_delay(Table(), found, fast.OTA_A, (("MGPD", "nfet"),), 1e-6)
-    # MGPD's gate 2 fF/um x L 0.5 x 1 um, and Cgd of M14 (4 x 5 um) and M16 (2 x 5 um)
-    load = (1.0 + 0.2 * 20 + 0.2 * 10) * 1e-15
-    assert delay == pytest.approx(load * 0.5 / 1e-6, rel=1e-6)

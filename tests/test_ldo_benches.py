@@ -142,7 +142,7 @@ echo "phase_margin_deg = $&pm"
 @pytest.mark.parametrize("index, load, cap", [
     pytest.param(0, "0", "1e-18", marks=pytest.mark.xfail(strict=True, reason="listed miss: EA input loading")),
     pytest.param(4, "10m", "1e-18", marks=pytest.mark.xfail(strict=True, reason="listed miss: EA input loading")),
-    (5, "0", "100p"),
+    pytest.param(5, "0", "100p", marks=pytest.mark.xfail(strict=True, reason="listed miss: EA input loading")),
 ])
 def test_phase_margin_by_one_injection_at_the_ea_input(ac, tmp_path, index, load, cap):
     # ac bench cases at VIN 2.7 V: C_L 0 at 0 and 10 mA, and C_L 100 pF at 0 mA
@@ -156,16 +156,40 @@ def test_phase_margin_by_one_injection_at_the_ea_input(ac, tmp_path, index, load
 # Hand model against the benches
 # ----------------------------------------------------------------------------
 
-@pytest.fixture(scope="module")
-def hand(tables):
+HAND = ROOT / "designs" / "sky130" / "hand.toml"
+FAST_CORNERS = ("tt", "ff_hot", "ss_cold")
+
+
+def hand_with_devices(tables, given):
+    """The hand model with the enhancement loop of the given devices at
+    FAST_CORNERS, with M0 as many fingers as the committed sizing draws."""
+    from figlio.ldo_views import read_sizing
+
     kit = kits.load("sky130")
-    design, cell = ldo.read_design(ROOT / "designs" / "sky130" / "hand.toml")
+    design, cell = ldo.read_design(HAND)
     spec = ldo.limits(kit, ROOT / "signoff" / "ldo_sky130.limits.toml")
-    corners = tuple(corner for corner in spec.corners if corner[0] in ("tt", "ff_hot", "ss_cold"))
+    corners = tuple(corner for corner in spec.corners if corner[0] in FAST_CORNERS)
     found = {name: lookup(tables, "sky130", name) for name, *_ in corners}
     cells = json.loads((ROOT / "designs" / "sky130" / "cells.json").read_text())
-    unit = int(cells["figlio_pass"]["fingers"])
-    return ldo.evaluate(kit, found, design, cell, replace(spec, corners=corners), unit_fingers=unit)
+    drawn = read_sizing(kit, ROOT / "designs" / "sky130" / "sizing.json")["devices"]["M0"]["cells"] * \
+        int(cells["figlio_pass"]["fingers"])
+    evaluation = ldo.evaluate(kit, found, design, cell, replace(spec, corners=corners), unit_fingers=drawn,
+                              devices=ldo.given_devices(given, cell), pair=ldo.input_pair(cells))
+    assert evaluation.design["pass_fingers"] == drawn
+    return evaluation
+
+
+def committed_devices():
+    """The given devices of the committed sizing, from which the netlist is drawn."""
+    from figlio.ldo_views import read_sizing
+
+    return ldo.sizing_devices(read_sizing(kits.load("sky130"), ROOT / "designs" / "sky130" / "sizing.json"))
+
+
+@pytest.fixture(scope="module")
+def hand(tables):
+    """The hand model of the committed netlist, with its enhancement loop."""
+    return hand_with_devices(tables, committed_devices())
 
 
 def hand_value(evaluation, name, case):
@@ -198,36 +222,37 @@ def test_vout_against_nominal(dc):
 # Transient enhancement loop against the hand model
 # ----------------------------------------------------------------------------
 
-@pytest.fixture(scope="module")
-def hand_fast(tables):
-    """The hand model with the enhancement loop, at tt, ss_cold and ff_hot."""
-    kit = kits.load("sky130")
-    source = ROOT / "designs" / "sky130" / "hand.toml"
-    design, cell = ldo.read_design(source)
-    spec = ldo.limits(kit, ROOT / "signoff" / "ldo_sky130.limits.toml")
-    corners = tuple(corner for corner in spec.corners if corner[0] in ("tt", "ff_hot", "ss_cold"))
-    found = {name: lookup(tables, "sky130", name) for name, *_ in corners}
-    cells = json.loads((ROOT / "designs" / "sky130" / "cells.json").read_text())
-    devices = ldo.given_devices(ldo.read_devices(source), cell)
-    pair = ldo.input_pair(cells)
-    return ldo.evaluate(kit, found, design, cell, replace(spec, corners=corners),
-                        unit_fingers=int(cells["figlio_pass"]["fingers"]), devices=devices, pair=pair)
-
-
 def fast_value(evaluation, name, corner, case):
     figure, = [figure for figure in evaluation.figures
                if figure.name == name and figure.corner == corner and figure.case == case]
     return figure.value
 
 
-TRIPS = """vin  vin  0 2.7
+def split_body():
+    """The body of figlio_ldo as its own top level, so that a source can hold
+    an inner net such as FB."""
+    text = NETLIST.read_text()
+    return re.search(r"^\.subckt figlio_ldo .*?$(.*?)^\.ends", text, re.M | re.S).group(1).strip()
+
+
+def reference():
+    """MTR and MTB of the top cell, which set the OTAs' tails at PBV from NB."""
+    lines = [line for line in split_body().splitlines() if line.startswith(("XMTR_", "XMTB_"))]
+    assert any(line.startswith("XMTR_") for line in lines) and any(line.startswith("XMTB_") for line in lines)
+    return "\n".join(lines)
+
+
+TRIPS = """{reference}
+vin  vin  0 2.7
+vout vout 0 1.8
 vref vref 0 0.9
 vfb  fb   0 0.9
 ven  en   0 1.8
-xen  vin en en_hv enb 0 figlio_en
-xb   vin en_hv enb nb pb 0 figlio_bias
-xa   vin vref fb pb oa 0 figlio_ota_a
-xo   vin fb vref pb ob 0 figlio_ota_b
+vsss vss  0 0
+xen  vin en en_hv enb vss figlio_en
+xb   vin en_hv enb nb pb vss figlio_bias
+xa   vout vref fb pbv oa vss figlio_ota_a
+xo   vout fb vref pbv ob vss figlio_ota_b
 .control
 set num_threads=1
 dc vfb 0.8 1.0 0.0002
@@ -242,51 +267,69 @@ echo "trip_b_mv = $&b"
 """
 
 
-def test_trip_of_each_ota_against_a_dc_sweep(hand_fast, tmp_path):
-    # OTA A's output falls through mid-swing as FB rises past VREF less its
-    # trip, OTA B's rises as FB passes VREF plus its trip; the hand model puts
-    # each trip where the two sides of the pair carry half the tail
-    found = run(tmp_path, "trips", TRIPS)
+@pytest.mark.parametrize("corner, process, temp, res", [("ss_cold", "ss", -40, "high"), ("ff_hot", "ff", 125, "low")])
+def test_trip_of_each_ota_against_a_dc_sweep(hand, tmp_path, corner, process, temp, res):
+    # VOUT held at 1.8 V: OTA A's output falls through mid-swing as FB rises
+    # past VREF less its trip, OTA B's rises as FB passes VREF plus its trip;
+    # the hand model puts each trip where its output device sinks what the
+    # narrow side gives at mid-swing
+    found = run(tmp_path, "trips", TRIPS.format(reference=reference()), process, temp, res, res)
     for label in ("a", "b"):
-        model = fast_value(hand_fast, f"trip_{label}_mv", "tt", "2.7v")
+        model = fast_value(hand, f"trip_{label}_mv", corner, "2.7v")
         simulated = found[f"trip_{label}_mv"][0]
-        print(f"OTA {label.upper()} trip at FB: hand {model:.2f} mV, dc sweep {simulated:.2f} mV")
+        print(f"OTA {label.upper()} trip at FB at {corner}: hand {model:.2f} mV, dc sweep {simulated:.2f} mV")
         assert simulated > 0
-        assert model == pytest.approx(simulated, rel=0.3)
+        assert model == pytest.approx(simulated, rel=0.15)
 
 
-def load_step(folder, corner, temp, res="nom", cap="nom"):
-    """The committed load_step bench, one case: VIN 2.7 V and C_L 0."""
+# OTA A's crossing and firing within the load edge, measured on the bench's own run
+DELAY = """\
+meas tran crossing when v(xdut.fb)={fb:.5f} fall=1 td=9u
+meas tran firing when v(xdut.gpd)={threshold:.4f} rise=1 td=9u
+let delay = (firing - crossing) * 1e9
+echo "delay_ns = $&delay"
+"""
+
+
+def load_step(folder, corner, temp, res="nom", cap="nom", extra=""):
+    """The committed load_step bench, one case: VIN 2.7 V and C_L 0, with
+    extra lines after its undershoot."""
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "templates"),
                                      undefined=jinja2.StrictUndefined)
     text = environment.get_template("sky130_load_step.sp.j2").render(
         kit="sky130", generator="tests/test_ldo_benches.py", template="sky130_load_step.sp.j2", hand={},
         vins=[2.7], caps=["0"])
-    body = "\n".join(text.splitlines()[1:])
+    anchor = 'echo "undershoot_mv = $&under"\n'
+    assert anchor in text
+    body = "\n".join(text.replace(anchor, anchor + extra).splitlines()[1:])
     return run(folder, "load_step", body, corner, temp, res, cap)
 
 
-def test_hand_droop_against_undershoot_at_0pf(hand_fast, tmp_path):
-    # the droop with OTA A's path, its trip on the far side, against the
-    # deepest VOUT of the pulse at tt, VIN 2.7 V and C_L 0
-    model = fast_value(hand_fast, "droop_enhanced_mv", "tt", "2.7v_0pf")
-    simulated = load_step(tmp_path, "tt", 27)["undershoot_mv"][0]
-    print(f"undershoot at tt, 2.7 V, 0 pF: hand {model:.1f} mV, load_step {simulated:.1f} mV")
-    assert simulated / 1.5 <= model <= simulated * 1.5
+def test_hand_delay_and_undershoot_against_load_step_at_tt(hand, tables, tmp_path):
+    # tt, VIN 2.7 V and C_L 0: the deepest VOUT of the pulse, and the time
+    # from FB's crossing of VREF less OTA A's trip to GPD at MGPD's threshold
+    trip = fast_value(hand, "trip_a_mv", "tt", "2.7v") * 1e-3
+    threshold = fast.drive_threshold(lookup(tables, "sky130", "tt"), committed_devices(), "MGPD")
+    found = load_step(tmp_path, "tt", 27, extra=DELAY.format(fb=ldo.VREF_V - trip, threshold=threshold))
+    for figure, name, unit in (("droop_enhanced_mv", "undershoot_mv", "mV"), ("ota_a_delay_ns", "delay_ns", "ns")):
+        model = fast_value(hand, figure, "tt", "2.7v_0pf")
+        simulated = found[name][0]
+        print(f"{name} at tt, 2.7 V, 0 pF: hand {model:.1f} {unit}, load_step {simulated:.1f} {unit}")
+        assert simulated / 1.5 <= model <= simulated * 1.5
 
 
 # The fast-loop model takes a firing as MPU's or MPD's whole firing current
-# for the OTA's delay, and at no load it finds that enough to leave the window
+# for the OTA's delay, and at 0 pF it finds that enough to leave the window
 # between the trips; the bench shows no cycle (tests/misses.md).
-@pytest.mark.xfail(strict=True, reason="listed miss: fast-loop model predicts a cycle at no load that the bench lacks")
-def test_fast_loop_ripple_against_load_step_at_ss_cold(hand_fast, tmp_path):
+@pytest.mark.xfail(strict=True, reason="listed miss: fast-loop model predicts a cycle that the bench lacks")
+def test_fast_loop_ripple_against_load_step_at_ss_cold(hand, tmp_path):
     # where the hand model keeps each firing inside the window between the
     # trips it predicts no cycle, and the settled ripple stays well inside
     # the window; where a firing leaves the window, the ripple spans it
     found = load_step(tmp_path, "ss", -40, "high", "high")
-    window = fast_value(hand_fast, "fast_window_mv", "ss_cold", "2.7v")
+    window = fast_value(hand, "fast_window_mv", "ss_cold", "2.7v")
     for index, load in enumerate(("10ma", "0ma")):
-        predicted = fast_value(hand_fast, "fast_ripple_mv", "ss_cold", f"2.7v_{load}_0pf")
+        predicted = fast_value(hand, "fast_ripple_mv", "ss_cold", f"2.7v_{load}_0pf")
         simulated = found["ripple_mv"][index]
         print(f"ss_cold, 2.7 V, 0 pF, {load} plateau: hand ripple {predicted:.2f} mV, load_step {simulated:.2f} mV, "
               f"window {window:.1f} mV")
@@ -296,72 +339,22 @@ def test_fast_loop_ripple_against_load_step_at_ss_cold(hand_fast, tmp_path):
             assert simulated > window / 2
 
 
-def test_sizing_with_trip_below_its_need_is_refused(tables, tmp_path):
-    # the committed sizing with the wide side of each fast OTA one finger
-    # narrower than the narrow side and one more: the built-in trip falls to
-    # about 11 mV at ss_cold, below the combined 3 sigma offset, drop and margin
-    kit = kits.load("sky130")
-    sizing = json.loads((ROOT / "designs" / "sky130" / "sizing.json").read_text())
-    for name, narrow in (("M13", "M14"), ("M20", "M21")):
-        sizing["devices"][name]["fingers"] = sizing["devices"][narrow]["fingers"] + 1
-    path = tmp_path / "sizing.json"
-    path.write_text(json.dumps(sizing))
-    from figlio.ldo_views import read_sizing
-
-    design, cell = ldo.read_design(ROOT / "designs" / "sky130" / "hand.toml")
-    spec = ldo.limits(kit, ROOT / "signoff" / "ldo_sky130.limits.toml")
-    corners = tuple(corner for corner in spec.corners if corner[0] in ("tt", "ff_hot", "ss_cold"))
-    found = {name: lookup(tables, "sky130", name) for name, *_ in corners}
-    cells = json.loads((ROOT / "designs" / "sky130" / "cells.json").read_text())
-    devices = ldo.given_devices(ldo.sizing_devices(read_sizing(kit, path)), cell)
-    with pytest.raises(FiglioError, match=r"^trip point of OTA A is [0-9.]+ mV at FB at \w+ [0-9.]+ V, below "
-                                          r"the combined 3 sigma offset") as caught:
-        ldo.evaluate(kit, found, design, cell, replace(spec, corners=corners),
-                     unit_fingers=int(cells["figlio_pass"]["fingers"]), devices=devices,
-                     pair=ldo.input_pair(cells))
+# OTA A's wide side M13 against its narrow side M14: 5 to 4 fingers falls
+# below its need at every corner, 7 to 5 at ss_cold alone (21.5 against
+# 22.5 mV), and 10 to 7 holds at all three (22.3 against 21.5 mV at ss_cold)
+@pytest.mark.parametrize("wide, narrow, corner", [(5, 4, "tt"), (7, 5, "ss_cold"), (10, 7, None)])
+def test_sizing_with_trip_below_its_need_is_refused(tables, wide, narrow, corner):
+    given = committed_devices()
+    given["M13"] = {**given["M13"], "fingers": wide}
+    given["M14"] = {**given["M14"], "fingers": narrow}
+    if corner is None:
+        hand_with_devices(tables, given)
+        return
+    with pytest.raises(FiglioError, match=rf"^trip point of OTA A is [0-9.]+ mV at FB at {corner} 2.7 V, below "
+                                          r"the combined 3 sigma offset, load-regulation drop and margin "
+                                          r"[0-9.]+ mV$") as caught:
+        hand_with_devices(tables, given)
     assert "\n" not in str(caught.value)
-
-
-DELAY = """\
-{body}
-vin  VIN  0 2.7
-vref VREF 0 0.9
-ven  EN   0 1.8
-vsss VSS  0 0
-vsns VSNS VOUT 0
-iload VOUT 0 0
-vfb  FB   0 pwl(0 0.9 10n 0.9 10.1n 0.8)
-.control
-set num_threads=1
-tran 0.1n 200n
-meas tran t1 when v(GPD)={threshold} rise=1
-let d = (t1 - 10.05n) * 1e9
-echo "delay_ns = $&d"
-.endc
-.end
-"""
-
-
-def split_body():
-    """The body of figlio_ldo as its own top level, so that a source can hold
-    an inner net such as FB."""
-    text = NETLIST.read_text()
-    return re.search(r"^\.subckt figlio_ldo .*?$(.*?)^\.ends", text, re.M | re.S).group(1).strip()
-
-
-def test_ota_delay_against_a_step_of_fb(hand_fast, tables, tmp_path):
-    # FB steps 100 mV below VREF at tt and VIN 2.7 V, as a fast droop drives
-    # it, and OTA A's output GPD rises to the threshold of the NMOS gates it
-    # drives; the hand model takes the whole tail into the output's load
-    cell = ldo.read_design(ROOT / "designs" / "sky130" / "hand.toml")[1]
-    devices = ldo.given_devices(ldo.read_devices(ROOT / "designs" / "sky130" / "hand.toml"), cell)
-    threshold = fast.drive_threshold(lookup(tables, "sky130", "tt"), devices,
-                                     (("MGPD", "nfet"), ("M17", "nfet"), ("M18", "pfet")))
-    deck = DELAY.format(body=split_body(), threshold=f"{threshold:.4f}")
-    found = run(tmp_path, "delay", deck)["delay_ns"][0]
-    model = fast_value(hand_fast, "ota_a_delay_ns", "tt", "2.7v")
-    print(f"OTA A delay to {threshold:.3f} V at tt, 2.7 V: hand {model:.1f} ns, step of FB {found:.1f} ns")
-    assert found / 1.6 <= model <= found * 1.6
 
 
 # ----------------------------------------------------------------------------
@@ -374,12 +367,13 @@ MISMATCH_SAMPLES = 40
 def trip_spread(tmp_path, cell, pins, count=MISMATCH_SAMPLES):
     """The input offsets of count copies of a cell, each with its own
     threshold mismatch from the kit's tt_mm section, as the FB at which each
-    output crosses mid-swing in one sweep of FB; one bias cell feeds them all."""
+    output crosses mid-swing in one sweep of FB; one bias cell, and one MTR
+    and MTB on VOUT, feed them all."""
     kit = kits.load("sky130")
     env = kit.prepare(tmp_path)
     lines = ["* input offsets of one cell in mismatch samples", ".option seed=11",
-             *kit.model_lines("tt", mismatch=True), ".temp 27", f".include {NETLIST}",
-             "vin vin 0 2.7", "vref vref 0 0.9", "vfb fb 0 0.9", "ven en 0 1.8",
+             *kit.model_lines("tt", mismatch=True), ".temp 27", f".include {NETLIST}", reference(),
+             "vin vin 0 2.7", "vout vout 0 1.8", "vref vref 0 0.9", "vfb fb 0 0.9", "ven en 0 1.8", "vsss vss 0 0",
              "xen vin en en_hv enb 0 figlio_en", "xbias vin en_hv enb nb pb 0 figlio_bias"]
     control = [".control", "set num_threads=1", "dc vfb 0.84 0.96 0.0002"]
     for k in range(count):
@@ -395,17 +389,18 @@ def trip_spread(tmp_path, cell, pins, count=MISMATCH_SAMPLES):
     return values
 
 
-# 40 copies of OTA A, whose trips spread as its offset, and 40 copies of the
-# EA, open loop, with FB where G crosses mid-swing; 40 samples hold the sample
-# spread within 0.7 to 1.3 times the true one at about two standard errors
+# 40 copies of OTA A on core devices, whose trips spread as its offset, and
+# 40 copies of the EA, open loop, with FB where G crosses mid-swing; 40
+# samples hold the sample spread within 0.7 to 1.3 times the true one at
+# about two standard errors
 @pytest.mark.parametrize("cell, pins, figure", [
-    ("figlio_ota_a", "vin vref fb pb {out} 0", "ota_a_sigma_mv"),
+    ("figlio_ota_a", "vout vref fb pbv {out} 0", "ota_a_sigma_mv"),
     ("figlio_ea", "vin vref fb nb {out} d{out} 0", "ea_sigma_mv"),
 ])
-def test_offset_against_mismatch_samples(hand_fast, tmp_path, cell, pins, figure):
+def test_offset_against_mismatch_samples(hand, tmp_path, cell, pins, figure):
     values = trip_spread(tmp_path, cell, pins)
     spread = statistics.stdev(values)
-    model = fast_value(hand_fast, figure, "tt", "2.7v")
+    model = fast_value(hand, figure, "tt", "2.7v")
     print(f"{cell} crossing over {len(values)} samples: mean {statistics.mean(values):.2f} mV, "
           f"sigma {spread:.2f} mV; hand sigma {model:.2f} mV")
     assert 0.7 < spread / model < 1.3

@@ -23,7 +23,7 @@ NAMES = ["XM0C_1", "XM0_1", "XM1_1", "XM2_1", "XM3_1", "XM4_1", "XM5_1", "XM6_1"
          "XOTAA", "XOTAB", "XM12_1", "XM13_1", "XM14_1", "XM15_1", "XM16_1", "XM17_1", "XM18_1", "XM19_1", "XM20_1",
          "XM21_1", "XM22_1", "XM23_1", "XM24_1", "XM25_1", "XMGPD_1", "XMGPU_1", "XMPU_1", "XMPD_1", "XMB1_1",
          "XMB2_1", "XM17L_1", "XM25L_1", "XMRU_1", "XMRD_1", "XMGPDL_1", "XMGPUL_1", "XMAOFF_1", "XMBOFF_1",
-         "XCF_1", "XCFF_1"]
+         "XCF_1", "XCFF_1", "XMTR_1", "XMTB_1", "XCX_1"]
 
 
 def instances():
@@ -33,6 +33,26 @@ def instances():
 @pytest.mark.parametrize("name", NAMES)
 def test_every_device_in_the_netlist(name):
     assert name in instances()
+
+
+def subcircuit(name):
+    text = NETLIST.read_text()
+    start = text.index(f".subckt {name} ")
+    return text[start:text.index(".ends", start)]
+
+
+@pytest.mark.parametrize("cell, coupled", [("figlio_ota_a", True), ("figlio_ota_b", False)])
+def test_fast_otas_are_core_devices_on_vout(cell, coupled):
+    # tails from VOUT, an lvt pair in the tail's well, a core NMOS mirror;
+    # only OTA A carries the capacitor from VOUT into its diode
+    body = subcircuit(cell)
+    assert body.splitlines()[0] == f".subckt {cell} VOUT INW INN PBV OUT VSS"
+    devices = [line.split() for line in body.splitlines() if line.startswith("XM")]
+    models = {fields[5] for fields in devices}
+    assert models == {"sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__nfet_01v8"}
+    for fields in devices:
+        assert "VIN" not in fields[1:5]
+    assert ("XCX_1 VOUT X " in body) == coupled
 
 
 def test_netlist_names_its_generator_and_ports():

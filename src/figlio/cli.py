@@ -154,12 +154,12 @@ def parser():
     views.add_argument("--kit", required=True)
     views.set_defaults(run=_views)
 
-    gmid = commands.add_parser("gmid", help="gm/ID tables of the HV devices, or a query of one")
+    gmid = commands.add_parser("gmid", help="gm/ID tables of the HV and core devices, or a query of one")
     gmid.add_argument("action", nargs="?", choices=["query"])
     gmid.add_argument("--kit", required=True)
     gmid.add_argument("--corner")
     gmid.add_argument("--jobs", type=int)
-    gmid.add_argument("--device", choices=["nfet", "pfet"])
+    gmid.add_argument("--device")
     for name in ("w", "l", "vgs", "vds", "vsb"):
         gmid.add_argument(f"--{name}", type=_number)
     gmid.set_defaults(run=_gmid)

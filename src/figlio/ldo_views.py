@@ -16,7 +16,11 @@ TEMPLATES = Path(__file__).resolve().parents[2] / "templates"
 
 NFET = "sky130_fd_pr/nfet_g5v0d10v5.sym"
 PFET = "sky130_fd_pr/pfet_g5v0d10v5.sym"
+NCORE = "sky130_fd_pr/nfet_01v8.sym"
+PCORE = "sky130_fd_pr/pfet_01v8.sym"
+PLVT  = "sky130_fd_pr/pfet_01v8_lvt.sym"
 POLY = "sky130_fd_pr/res_high_po.sym"
+XPOLY = "sky130_fd_pr/res_xhigh_po.sym"
 MIM  = "sky130_fd_pr/cap_mim_m3_1.sym"
 
 LDO_PORTS = [("VIN", "inout"), ("VOUT", "inout"), ("VSNS", "in"), ("VREF", "in"), ("EN", "in"), ("VSS", "inout")]
@@ -40,6 +44,9 @@ DEVICES = {
     "MB1": MOS_KEYS, "MB2": MOS_KEYS, "M24": MOS_KEYS, "M25": MOS_KEYS, "M25L": MOS_KEYS, "MRD": MOS_KEYS,
     "MPD": MOS_KEYS, "MGPD": MOS_KEYS, "MGPDL": MOS_KEYS, "MGPU": MOS_KEYS, "MGPUL": MOS_KEYS,
     "MAOFF": MOS_KEYS, "MBOFF": MOS_KEYS, "CF": MOS_KEYS, "CFF": MOS_KEYS,
+    "MTR": MOS_KEYS, "MTB": MOS_KEYS, "CX": MOS_KEYS,
+    "MVS": MOS_KEYS, "MVD": MOS_KEYS, "MVN": MOS_KEYS, "MVIN": MOS_KEYS, "MVIP": MOS_KEYS, "RVD": MOS_KEYS,
+    "RVL": MOS_KEYS, "MGH": MOS_KEYS, "MDA": MOS_KEYS, "MDV": MOS_KEYS, "MVE": MOS_KEYS, "CVB": MOS_KEYS,
     "M0": ("cells",),
     "R1": BODY_KEYS, "R2": BODY_KEYS, "RB": BODY_KEYS, "RC": BODY_KEYS, "CC": ("w_um", "l_um", "units"),
 }
@@ -102,6 +109,15 @@ def _poly(circuit, name, size, p, m, body="VSS"):
                 spiceprefix="X", mult=1)
 
 
+def _xpoly(circuit, name, size, p, m):
+    """An xhigh_po body of several equal segments in series."""
+    count = int(size["fingers"])
+    nets = [p] + [f"{name}_{i + 1}" for i in range(count - 1)] + [m]
+    for i in range(count):
+        circuit.add(f"{name}_{i + 1}", XPOLY, {"P": nets[i], "M": nets[i + 1], "B": "VSS"}, W=size["w_um"],
+                    L=size["l_um"], model="res_xhigh_po", spiceprefix="X", mult=1)
+
+
 def enable_stage(sizes):
     """EN to the VIN domain: a ratioed inverter with a weak long PMOS, so EN
     drives gates only, then a full inverter."""
@@ -111,6 +127,25 @@ def enable_stage(sizes):
     _mos(circuit, PFET, "ME2", sizes["ME2"], "ENB", "EN", "VIN", "VIN")
     _mos(circuit, PFET, "ME3", sizes["ME3"], "EN_HV", "ENB", "VIN", "VIN")
     _mos(circuit, NFET, "ME4", sizes["ME4"], "EN_HV", "ENB", "VSS", "VSS")
+    return circuit
+
+
+def vin_detector(sizes):
+    """VL high while VIN is below one PMOS VSG and an NMOS threshold, VLB its
+    complement. VLB rises slowly into CVB, so that G is let go only once a
+    returning VIN has come up. With EN low, MVS cuts the detector's current
+    and MVE holds VL low."""
+    circuit = Circuit("figlio_vdet", [("VIN", "inout"), ("ENB", "in"), ("VL", "out"), ("VLB", "out"),
+                                      ("VSS", "inout")], about="VIN detector")
+    _mos(circuit, PFET, "MVS", sizes["MVS"], "NS", "ENB", "VIN", "VIN")
+    _mos(circuit, PFET, "MVD", sizes["MVD"], "N2", "N2", "NS", "VIN")
+    _xpoly(circuit, "RVD", sizes["RVD"], "N2", "VSS")
+    _mos(circuit, NFET, "MVN", sizes["MVN"], "VL", "N2", "VSS", "VSS")
+    _xpoly(circuit, "RVL", sizes["RVL"], "NS", "VL")
+    _mos(circuit, NFET, "MVE", sizes["MVE"], "VL", "ENB", "VSS", "VSS")
+    _mos(circuit, NFET, "MVIN", sizes["MVIN"], "VLB", "VL", "VSS", "VSS")
+    _mos(circuit, PFET, "MVIP", sizes["MVIP"], "VLB", "VL", "VIN", "VIN")
+    _mim(circuit, "CVB", sizes["CVB"], "VLB", "VSS")
     return circuit
 
 
@@ -178,19 +213,23 @@ OTA_A = ("M12", "M13", "M14", "M15", "M16")
 OTA_B = ("M19", "M20", "M21", "M22", "M23")
 
 
-def fast_ota(name, names, sizes):
-    """Five-transistor OTA with a PMOS pair. The wide side, on INW, feeds the
-    NMOS diode, so at equal inputs the mirror sinks more than the narrow side
-    gives and OUT idles low; OUT goes high once INN stands below INW by the
-    built-in offset that the width ratio sets."""
+def fast_ota(name, names, sizes, coupled=False):
+    """Five-transistor OTA of core devices on VOUT, with a pfet_01v8_lvt pair
+    in its own well. The wide side, on INW, feeds the NMOS diode, so at equal
+    inputs the mirror sinks more than the narrow side gives and OUT idles low;
+    OUT goes high once INN stands below INW by the built-in offset that the
+    width ratio sets. coupled adds CX from VOUT into the diode node X, which
+    pulls the mirror off as VOUT falls."""
     tail, wide, narrow, diode, out = names
-    circuit = Circuit(name, [("VIN", "inout"), ("INW", "in"), ("INN", "in"), ("PB", "in"), ("OUT", "out"),
+    circuit = Circuit(name, [("VOUT", "inout"), ("INW", "in"), ("INN", "in"), ("PBV", "in"), ("OUT", "out"),
                              ("VSS", "inout")], about="fast OTA")
-    _mos(circuit, PFET, tail, sizes[tail], "T", "PB", "VIN", "VIN")
-    _mos(circuit, PFET, wide, sizes[wide], "X", "INW", "T", "T")
-    _mos(circuit, PFET, narrow, sizes[narrow], "OUT", "INN", "T", "T")
-    _mos(circuit, NFET, diode, sizes[diode], "X", "X", "VSS", "VSS")
-    _mos(circuit, NFET, out, sizes[out], "OUT", "X", "VSS", "VSS")
+    _mos(circuit, PCORE, tail, sizes[tail], "T", "PBV", "VOUT", "VOUT")
+    _mos(circuit, PLVT, wide, sizes[wide], "X", "INW", "T", "T")
+    _mos(circuit, PLVT, narrow, sizes[narrow], "OUT", "INN", "T", "T")
+    _mos(circuit, NCORE, diode, sizes[diode], "X", "X", "VSS", "VSS")
+    _mos(circuit, NCORE, out, sizes[out], "OUT", "X", "VSS", "VSS")
+    if coupled:
+        _mim(circuit, "CX", sizes["CX"], "VOUT", "X")
     return circuit
 
 
@@ -213,8 +252,12 @@ def enhancement(circuit, sizes):
     M25L against M24) lifts PD into the diode MRD, so MPD sinks a mirror of
     M25L's current from VOUT. EN low holds both OTA outputs low through MAOFF
     and MBOFF, which leaves every injector off."""
-    circuit.add("XOTAA", "figlio_ota_a.sym", {"VIN": "VIN", "INW": "VREF", "INN": "FB", "PB": "PB", "OUT": "GPD",
-                                              "VSS": "VSS"})
+    # The fast OTAs run from VOUT, so their tails are part of M0's load. MTR
+    # takes their reference from the bias into the core diode MTB.
+    _mos(circuit, NFET, "MTR", sizes["MTR"], "PBV", "NB", "VSS", "VSS")
+    _mos(circuit, PCORE, "MTB", sizes["MTB"], "PBV", "PBV", "VOUT", "VOUT")
+    circuit.add("XOTAA", "figlio_ota_a.sym", {"VOUT": "VOUT", "INW": "VREF", "INN": "FB", "PBV": "PBV",
+                                              "OUT": "GPD", "VSS": "VSS"})
     _mos(circuit, NFET, "MAOFF", sizes["MAOFF"], "GPD", "ENB", "VSS", "VSS")
     _mos(circuit, NFET, "MGPD", sizes["MGPD"], "G", "GPD", "GL", "VSS")
     _mos(circuit, NFET, "MGPDL", sizes["MGPDL"], "GL", "NB", "VSS", "VSS")
@@ -224,8 +267,8 @@ def enhancement(circuit, sizes):
     _mos(circuit, PFET, "MRU", sizes["MRU"], "PU", "PU", "VIN", "VIN")
     _mos(circuit, PFET, "MPU", sizes["MPU"], "VOUT", "PU", "VIN", "VIN")
 
-    circuit.add("XOTAB", "figlio_ota_b.sym", {"VIN": "VIN", "INW": "FB", "INN": "VREF", "PB": "PB", "OUT": "OB",
-                                              "VSS": "VSS"})
+    circuit.add("XOTAB", "figlio_ota_b.sym", {"VOUT": "VOUT", "INW": "FB", "INN": "VREF", "PBV": "PBV",
+                                              "OUT": "OB", "VSS": "VSS"})
     _mos(circuit, NFET, "MBOFF", sizes["MBOFF"], "OB", "ENB", "VSS", "VSS")
     _mos(circuit, PFET, "MB2", sizes["MB2"], "GPU", "OB", "VIN", "VIN")
     _mos(circuit, NFET, "MB1", sizes["MB1"], "GPU", "OB", "VSS", "VSS")
@@ -264,6 +307,14 @@ def regulator(sizes):
                     MF=1, model="cap_mim_m3_1", spiceprefix="X")
     _poly(circuit, "RC", sizes["RC"], "CR", "VOUT")
     _mos(circuit, PFET, "MPOFF", sizes["MPOFF"], "G", "EN_HV", "VIN", "VIN")
+
+    # While VIN is too low for the core, MGH holds G at VIN, MDA holds OTA A's
+    # output low and MDV discharges VOUT, which G's rise with VIN would
+    # otherwise lift through Cc and CF
+    circuit.add("XVDET", "figlio_vdet.sym", {"VIN": "VIN", "ENB": "ENB", "VL": "VL", "VLB": "VLB", "VSS": "VSS"})
+    _mos(circuit, PFET, "MGH", sizes["MGH"], "G", "VLB", "VIN", "VIN")
+    _mos(circuit, NFET, "MDA", sizes["MDA"], "GPD", "VL", "VSS", "VSS")
+    _mos(circuit, NFET, "MDV", sizes["MDV"], "VOUT", "VL", "VSS", "VSS")
     _mos(circuit, NFET, "MDIS", sizes["MDIS"], "VOUT", "ENB", "VSS", "VSS")
     enhancement(circuit, sizes)
     return circuit
@@ -284,7 +335,8 @@ def drawn_cell(record):
 def circuits(sizing, records):
     sizes = sizing["devices"]
     return [drawn_cell(record) for record in records] + \
-        [enable_stage(sizes), bias_cell(sizes), error_amplifier(sizes), fast_ota("figlio_ota_a", OTA_A, sizes),
+        [enable_stage(sizes), vin_detector(sizes), bias_cell(sizes), error_amplifier(sizes),
+         fast_ota("figlio_ota_a", OTA_A, sizes, coupled=True),
          fast_ota("figlio_ota_b", OTA_B, sizes), regulator(sizes)]
 
 

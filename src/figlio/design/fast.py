@@ -1,16 +1,13 @@
 # ============================================================================
-# design/fast.py   Trip points and fast loop of the transient enhancement loop
+# design/fast.py   Fast OTAs and firing of the enhancement loop
 # ============================================================================
-
-# OTA A (M12 to M16) and OTA B (M19 to M23) compare FB with VREF through a
-# built-in offset that the widths of their input pair set: the wide side
-# feeds the NMOS diode, so each output idles low and rises once the narrow
-# side's input stands below the wide side's by the trip. Sizes come from the
-# devices of the sizing; currents from the bias solved at each corner.
 
 import math
 from dataclasses import dataclass
 
+import numpy as np
+from scipy.interpolate import CubicSpline
+from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
 from figlio import FiglioError
@@ -20,12 +17,40 @@ from figlio.design.ota import non_negative, positive
 OTA_A = ("M12", "M13", "M14", "M15", "M16")
 OTA_B = ("M19", "M20", "M21", "M22", "M23")
 
-# bias point of the pair and its mirror at the trip (V)
-PAIR_VSD_V   = 1.0
-MIRROR_VDS_V = 0.7
+# core devices of the fast OTAs, on VOUT
+TAIL_KIND      = "pfet_01v8"
+PAIR_KIND      = "pfet_01v8_lvt"
+MIRROR_KIND    = "nfet_01v8"
 
-# output of an idle OTA, the mirror's output device in triode (V)
-IDLE_OUTPUT_V = 0.05
+# gates that each OTA's output drives, the first one the firing threshold
+DRIVEN_A = (("MGPD", "nfet"), ("M17", "nfet"), ("M18", "pfet"))
+DRIVEN_B = (("MB1", "nfet"), ("MB2", "pfet"))
+
+# The kit's nfet_01v8 scales its threshold mismatch by the geometry factor of
+# its corner shift, which kit.mismatch_avt leaves out, so the model applies it.
+SCALED_MISMATCH = ("nfet_01v8",)
+
+# bias points (V)
+GATE_VDS_V    = 1.8       # drains of the NMOS gates an OTA drives
+LIMIT_VDS_V   = 0.5       # MGPDL while MGPD pulls G down
+LOWEST_VDS_V  = 0.05      # the tables' lowest VDS
+
+# device curves: VGS grid (V) and the output charge's integration steps
+CURVE_STEP_V  = 0.01
+CURVE_TOP_V   = 1.3
+CHARGE_STEPS  = 16
+
+# input difference of the pair, beyond its trip, over which its split is held (V)
+SPLIT_STEP_V  = 0.005
+SPLIT_SPAN_V  = 0.6
+
+# least gate travel of MGPD's turn-on (V), which keeps the firing continuous
+LEAST_SPAN_V  = 0.01
+
+# The output settles onto a rail over this share of its charge to the
+# threshold, as the device that drives it leaves saturation; a hard stop
+# there would stall the stiff solver of the droop.
+RAIL_LEVEL    = 0.05
 
 SIGMAS        = 3.0
 TRIP_MARGIN_V = 1e-3
@@ -47,6 +72,18 @@ def _device(devices, name):
     return devices[name]
 
 
+def _finger(table, kind, finger_um):
+    """The finger width at which the tables are read: the device's own, or
+    the narrowest one held where the tables lack its own."""
+    held = getattr(table, "kind_widths", {}).get(kind, getattr(table, "widths", ()))
+    if not held:
+        raise FiglioError(f"the gm/ID tables hold no width of {kind}")
+    for width in held:
+        if abs(width - finger_um) <= 1e-6:
+            return width
+    return min(held)
+
+
 # ----------------------------------------------------------------------------
 # Operating points from the tables
 # ----------------------------------------------------------------------------
@@ -61,7 +98,7 @@ class Operating:
     cgd_f:  float
 
 
-def operating(table, kind, name, size, current_a, vds_v):
+def operating(table, kind, name, size, current_a, vds_v, vsb_v=0.0):
     """A device of the sizing (all its fingers) at a drain current (A): the
     gate-source voltage magnitude that carries it, from the table's current
     density, and its small signal."""
@@ -70,17 +107,156 @@ def operating(table, kind, name, size, current_a, vds_v):
     current = positive(f"{name} current", current_a)
 
     def excess(vgs):
-        return table.point(kind, finger, length, vgs, vds_v, 0.0)["id_w_ua_per_um"] * width * 1e-6 - current
+        return table.point(kind, finger, length, vgs, vds_v, vsb_v)["id_w_ua_per_um"] * width * 1e-6 - current
 
-    top = 3.0
+    top = 1.9 if kind in (TAIL_KIND, PAIR_KIND, MIRROR_KIND) else 3.0
     if excess(top) < 0:
         raise FiglioError(f"{name} carries less than {current * 1e6:.4g} uA at VGS {top} V")
     if excess(0.0) > 0:
         raise FiglioError(f"{name} carries more than {current * 1e6:.4g} uA at VGS 0")
     vgs = brentq(excess, 0.0, top, xtol=1e-7)
-    point = table.point(kind, finger, length, vgs, vds_v, 0.0)
+    point = table.point(kind, finger, length, vgs, vds_v, vsb_v)
     return Operating(vgs, point["gm_id"] * current, point["gm_id"], point["vth_v"],
                      point["cgg_ff_per_um"] * width * 1e-15, point["cgd_ff_per_um"] * width * 1e-15)
+
+
+class Curve:
+    """Drain current of all fingers of a device against VGS at one VDS, or
+    as a diode (VDS = VGS) when vds_v is None, body at the source."""
+
+    def __init__(self, table, kind, name, size, vds_v=None, top_v=CURVE_TOP_V):
+        finger, length = positive(f"{name} width", size["w_um"]), positive(f"{name} length", size["l_um"])
+        fingers = _width(name, size) / finger
+        self.name = name
+        grid = np.arange(CURVE_STEP_V, positive("curve top", top_v) + CURVE_STEP_V / 2, CURVE_STEP_V)
+        logs = np.log([positive(f"{name} drain current",
+                                table.raw(kind, finger, length, float(v),
+                                          max(float(v), LOWEST_VDS_V) if vds_v is None else vds_v, 0.0)["id"])
+                       * fingers for v in grid])
+
+        # below threshold the junction leakage floors the drain current
+        flat = np.nonzero(np.diff(logs) <= 0)[0]
+        first = int(flat[-1]) + 1 if flat.size else 0
+        if len(logs) - first < 4:
+            raise FiglioError(f"{name} current does not rise with VGS over the table")
+        self.vgs, self.logs = grid[first:], logs[first:]
+        self._current = CubicSpline(self.vgs, self.logs)
+        self._vgs = CubicSpline(self.logs, self.vgs)
+
+    def current(self, vgs):
+        vgs = np.clip(vgs, self.vgs[0], self.vgs[-1])
+        return np.exp(self._current(vgs))
+
+    def vgs_for(self, current_a):
+        log = math.log(positive(f"{self.name} current", current_a))
+        if not self.logs[0] <= log <= self.logs[-1]:
+            raise FiglioError(f"{self.name} cannot carry {current_a * 1e6:.4g} uA within VGS "
+                              f"{self.vgs[0]:.3g} to {self.vgs[-1]:.3g} V")
+        return float(self._vgs(log))
+
+
+# ----------------------------------------------------------------------------
+# Currents of the fast OTAs
+# ----------------------------------------------------------------------------
+
+def reference_current(devices, nb_a):
+    """Current (A) that MTR takes from the bias's NB branch into MTB."""
+    return positive("NB branch current", nb_a) * _width("MTR", _device(devices, "MTR")) / \
+        _width("MN1", _device(devices, "MN1"))
+
+
+def tail_current(devices, names, nb_a):
+    """Tail current (A) of a fast OTA: its tail mirrors MTB, which carries
+    MTR's share of the NB branch."""
+    return reference_current(devices, nb_a) * _width(names[0], _device(devices, names[0])) / \
+        _width("MTB", _device(devices, "MTB"))
+
+
+def drawn_current(devices, nb_a):
+    """Current (A) that both OTAs and their reference draw from VOUT, and so
+    through M0."""
+    return reference_current(devices, nb_a) + sum(tail_current(devices, names, nb_a) for names in (OTA_A, OTA_B))
+
+
+def mismatch_sigma(kit, kind, size):
+    """Threshold mismatch (V, one sigma) of one device of the sizing."""
+    sigma = kit.mismatch_avt(kind) / math.sqrt(_area(kind, size))
+    if kind in SCALED_MISMATCH:
+        a, b, c = kit.device(kind).vth_factor
+        w, l = size["w_um"], size["l_um"]
+        sigma *= (a * 8 / l + 1 - a) * (b * 7 / w + 1 - b) * (c * 56 / (w * l) + 1 - c)
+    return sigma
+
+
+# ----------------------------------------------------------------------------
+# Balance at the trip
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Balance:
+    """A fast OTA where its output crosses mid-swing, VOUT / 2: the narrow
+    side carries what the mirror's output device sinks."""
+    tail_a:       float
+    wide_a:       float
+    narrow_a:     float
+    trip_v:       float     # narrow side's VSG less the wide side's
+    tail_node_v:  float     # T
+    diode_v:      float     # X
+    vsd_wide_v:   float
+    vsd_narrow_v: float
+    ratio:        float     # output device's current over the diode's at mid-swing
+    gm_wide_s:    float
+    gm_narrow_s:  float
+    gm_mirror_s:  float
+
+
+def _check_pair(devices, names):
+    tail_name, wide, narrow, diode, out = names
+    sw, sn = _device(devices, wide), _device(devices, narrow)
+    if _width(wide, sw) <= _width(narrow, sn) or sw["l_um"] != sn["l_um"] or sw["w_um"] != sn["w_um"]:
+        raise FiglioError(f"{wide} must be wider than {narrow} in more fingers of the same size, so that "
+                          f"the OTA idles low")
+    return sw, sn
+
+
+def balance(table, devices, names, tail_a, vout_v, vref_v):
+    """The fast OTA at its trip, from the tables: the pair on PAIR_KIND with
+    its body on T, the mirror on MIRROR_KIND, and the output device at VDS
+    VOUT / 2 where the diode sits at its own VGS."""
+    tail_name, wide, narrow, diode, out = names
+    sw, sn = _check_pair(devices, names)
+    tail = positive("tail current", tail_a)
+    vout, vref = positive("VOUT", vout_v), positive("VREF", vref_v)
+    middle = vout / 2
+    diode_curve = Curve(table, MIRROR_KIND, diode, _device(devices, diode))
+    out_curve = Curve(table, MIRROR_KIND, out, _device(devices, out), middle)
+
+    def excess(wide_a):
+        return tail - wide_a - float(out_curve.current(diode_curve.vgs_for(wide_a)))
+
+    low, high = tail * 1e-3, tail * (1 - 1e-3)
+    if excess(low) <= 0 or excess(high) >= 0:
+        raise FiglioError(f"{out} cannot balance {narrow} within the tail of {tail * 1e6:.4g} uA")
+    wide_a = brentq(excess, low, high, xtol=tail * 1e-9)
+    narrow_a = tail - wide_a
+    x = diode_curve.vgs_for(wide_a)
+
+    # T stands a wide side's VSG above VREF; its VSD follows T
+    vsg = 0.5
+    for _ in range(3):
+        node = vref + vsg
+        on_wide = operating(table, PAIR_KIND, wide, sw, wide_a, node - x)
+        vsg = on_wide.vgs_v
+    node = vref + vsg
+    on_narrow = operating(table, PAIR_KIND, narrow, sn, narrow_a, node - middle)
+    mirror = operating(table, MIRROR_KIND, diode, _device(devices, diode), wide_a, x)
+    return Balance(tail, wide_a, narrow_a, on_narrow.vgs_v - on_wide.vgs_v, node, x, node - x,
+                   node - middle, narrow_a / wide_a, on_wide.gm_s, on_narrow.gm_s, mirror.gm_s)
+
+
+def built_in_trip(table, devices, names, tail_a, vout_v, vref_v):
+    """Trip (V at the input) that the width ratio builds in."""
+    return balance(table, devices, names, tail_a, vout_v, vref_v).trip_v
 
 
 # ----------------------------------------------------------------------------
@@ -111,51 +287,33 @@ def ea_sigma(kit, table, devices, pair, bias_a):
     area = positive("M1 width", w) * positive("M1 length", l) * positive("M1 fingers", fingers)
     tail = bias_a * _width("M9", _device(devices, "M9")) / _width("M10", _device(devices, "M10"))
     side = {"w_um": w, "l_um": l, "fingers": fingers}
-    gm_id_pair = operating(table, "pfet", "M1", side, tail / 2, PAIR_VSD_V).gm_id
+    gm_id_pair = operating(table, "pfet", "M1", side, tail / 2, 1.0).gm_id
     variance = pair_sigma(kit, "pfet", area, area) ** 2
     ratio = _width("M5", _device(devices, "M5")) / _width("M3", _device(devices, "M3"))
     for a, b, kind, current in (("M3", "M4", "nfet", tail / 2), ("M5", "M6", "nfet", ratio * tail / 2),
                                 ("M7", "M8", "pfet", ratio * tail / 2)):
         sa, sb = _device(devices, a), _device(devices, b)
-        gm_id = operating(table, kind, a, sa, current, MIRROR_VDS_V).gm_id
+        gm_id = operating(table, kind, a, sa, current, 0.7).gm_id
         variance += (pair_sigma(kit, kind, _area(a, sa), _area(b, sb)) * gm_id / gm_id_pair) ** 2
     return math.sqrt(variance)
 
 
-def ota_sigma(kit, table, devices, names, bias_a):
-    """Input-referred offset sigma (V) of a fast OTA at its trip, where both
-    sides carry half the tail."""
+def ota_sigma(kit, found, devices, names):
+    """Input-referred offset sigma (V) of a fast OTA at its balance: the
+    pair's threshold mismatch, and the mirror's times its gm over the
+    pair's, which is that of its two sides in series."""
     tail_name, wide, narrow, diode, out = names
-    tail = tail_current(devices, names, bias_a)
-    gm_id_pair = operating(table, "pfet", narrow, _device(devices, narrow), tail / 2, PAIR_VSD_V).gm_id
-    gm_id_mirror = operating(table, "nfet", diode, _device(devices, diode), tail / 2, MIRROR_VDS_V).gm_id
-    pair = pair_sigma(kit, "pfet", _area(wide, _device(devices, wide)), _area(narrow, _device(devices, narrow)))
-    mirror = pair_sigma(kit, "nfet", _area(diode, _device(devices, diode)), _area(out, _device(devices, out)))
-    return math.hypot(pair, mirror * gm_id_mirror / gm_id_pair)
-
-
-def tail_current(devices, names, bias_a):
-    """Tail current (A) of a fast OTA: its tail mirrors MP1, which carries the bias."""
-    return positive("bias current", bias_a) * _width(names[0], _device(devices, names[0])) / \
-        _width("MP1", _device(devices, "MP1"))
+    pair = math.hypot(mismatch_sigma(kit, PAIR_KIND, _device(devices, wide)),
+                      mismatch_sigma(kit, PAIR_KIND, _device(devices, narrow)))
+    mirror = math.hypot(mismatch_sigma(kit, MIRROR_KIND, _device(devices, diode)),
+                        mismatch_sigma(kit, MIRROR_KIND, _device(devices, out)))
+    gm_pair = 2 * found.gm_wide_s * found.gm_narrow_s / (found.gm_wide_s + found.gm_narrow_s)
+    return math.hypot(pair, mirror * found.gm_mirror_s / gm_pair)
 
 
 # ----------------------------------------------------------------------------
 # Trip points
 # ----------------------------------------------------------------------------
-
-def built_in_trip(table, devices, names, bias_a):
-    """Trip (V at the input) that the width ratio builds in: at the trip the
-    1:1 mirror makes both sides carry half the tail, so it is the narrow
-    side's VSG less the wide side's there."""
-    tail_name, wide, narrow, diode, out = names
-    sw, sn = _device(devices, wide), _device(devices, narrow)
-    if _width(wide, sw) <= _width(narrow, sn) or sw["l_um"] != sn["l_um"]:
-        raise FiglioError(f"{wide} must be wider than {narrow} at the same length, so that the OTA idles low")
-    half = tail_current(devices, names, bias_a) / 2
-    return operating(table, "pfet", narrow, sn, half, PAIR_VSD_V).vgs_v - \
-        operating(table, "pfet", wide, sw, half, PAIR_VSD_V).vgs_v
-
 
 @dataclass(frozen=True)
 class Trip:
@@ -186,6 +344,225 @@ def check_trip(found, name, corner):
 
 
 # ----------------------------------------------------------------------------
+# Output of a fast OTA in the large signal
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Comparator:
+    """A fast OTA's output as the droop drives it. Past the trip the input
+    difference moves the tail from the wide side to the narrow side, and the
+    output charges at what the narrow side gives beyond what the mirror
+    sinks. The diode node X is a state of its own: a coupling capacitor from
+    VOUT into it draws X down with a falling VOUT, which pulls the mirror off."""
+    trip_v:       float
+    tail_a:       float
+    deltas_v:     np.ndarray     # input difference, narrow side's VSG less the wide side's
+    narrow_a:     np.ndarray
+    wide_a:       np.ndarray
+    diode:        Curve
+    ratio:        float          # mirror's output over its diode at the trip
+    coupling_f:   float
+    c_diode_f:    float          # X's own capacitance
+    rest_v:       float          # X at rest
+    idle_v:       float          # output at rest
+    threshold_v:  float          # of the first NMOS it drives
+    charge_c:     float          # from idle to the threshold
+    full_c:       float          # from idle to VOUT
+    balance:      Balance
+
+    def split(self, delta_v):
+        """Narrow and wide side's currents (A) at an input difference."""
+        return (float(np.interp(delta_v, self.deltas_v, self.narrow_a)),
+                float(np.interp(delta_v, self.deltas_v, self.wide_a)))
+
+    def rates(self, delta_v, x_v, level, vout_rate_v_per_s):
+        """Rates of X (V/s) and of the output's level (1/s), its charge above
+        idle over the charge to the threshold, which the output holds at
+        zero from below and at VOUT from above."""
+        narrow, wide = self.split(delta_v)
+        diode = float(self.diode.current(x_v))
+        x_rate = (self.coupling_f * vout_rate_v_per_s + wide - diode) / (self.coupling_f + self.c_diode_f)
+        into = (narrow - self.ratio * diode) / self.charge_c
+        room = level if into < 0 else self.full_c / self.charge_c - level
+        return x_rate, into * min(max(room / RAIL_LEVEL, 0.0), 1.0)
+
+
+def drive_threshold(table, devices, name, kind="nfet"):
+    """Threshold (V) of a gate an OTA drives, at its source on VSS."""
+    size = _device(devices, name)
+    finger = _finger(table, kind, positive(f"{name} width", size["w_um"]))
+    return table.point(kind, finger, positive(f"{name} length", size["l_um"]), 0.0, GATE_VDS_V, 0.0)["vth_v"]
+
+
+def _gate_capacitance(table, devices, name, kind, out_v, vin_v):
+    """Gate capacitance (F) of a driven device with the OTA's output at out_v:
+    an NMOS from the output to its source at VSS, a PMOS from VIN with its
+    drain near VIN."""
+    size = _device(devices, name)
+    finger = _finger(table, kind, positive(f"{name} width", size["w_um"]))
+    if kind.startswith("n"):
+        vgs, vds = out_v, GATE_VDS_V
+    else:
+        vgs, vds = vin_v - out_v, LOWEST_VDS_V
+    point = table.point(kind, finger, positive(f"{name} length", size["l_um"]), max(vgs, 0.0), vds, 0.0)
+    return point["cgg_ff_per_um"] * _width(name, size) * 1e-15
+
+
+def output_charge(table, devices, names, driven, found, vin_v, low_v, high_v):
+    """Charge (C) that takes the OTA's output from low_v to high_v: the gates
+    it drives, the Cgd of the narrow pair device and that of the mirror's
+    output device at the diode's VGS, all from the tables along the swing.
+    Junction capacitance is left out."""
+    tail_name, wide, narrow, diode, out = names
+    sn, so = _device(devices, narrow), _device(devices, out)
+    vsg = operating(table, PAIR_KIND, narrow, sn, found.narrow_a, found.vsd_narrow_v).vgs_v
+    levels = np.linspace(low_v, high_v, CHARGE_STEPS + 1)
+    loads = []
+    for level in levels:
+        load = sum(_gate_capacitance(table, devices, name, kind, float(level), vin_v) for name, kind in driven)
+        load += table.point(PAIR_KIND, sn["w_um"], sn["l_um"], vsg,
+                            max(found.tail_node_v - level, LOWEST_VDS_V), 0.0)["cgd_ff_per_um"] * \
+            _width(narrow, sn) * 1e-15
+        load += table.point(MIRROR_KIND, so["w_um"], so["l_um"], found.diode_v, max(float(level), LOWEST_VDS_V),
+                            0.0)["cgd_ff_per_um"] * _width(out, so) * 1e-15
+        loads.append(load)
+    return float(np.trapezoid(loads, levels))
+
+
+def comparator(table, devices, names, driven, tail_a, vin_v, vout_v, vref_v, coupling_f=0.0):
+    """The fast OTA's output against its input difference, from the pair's
+    split of the tail at the VSDs of the balance, with X's capacitance, the
+    output's idle level, its threshold and the charges to reach them."""
+    tail_name, wide, narrow, diode, out = names
+    sw, sn = _check_pair(devices, names)
+    found = balance(table, devices, names, tail_a, vout_v, vref_v)
+    wide_curve = Curve(table, PAIR_KIND, wide, sw, found.vsd_wide_v)
+    narrow_curve = Curve(table, PAIR_KIND, narrow, sn, found.vsd_narrow_v)
+
+    # the split of the tail at each input difference
+    deltas = np.arange(-SPLIT_SPAN_V / 4, found.trip_v + SPLIT_SPAN_V + SPLIT_STEP_V / 2, SPLIT_STEP_V)
+    narrow_a, wide_a = [], []
+    for delta in deltas:
+        def excess(vsg):
+            return float(wide_curve.current(vsg) + narrow_curve.current(vsg + delta)) - found.tail_a
+        low = max(wide_curve.vgs[0], narrow_curve.vgs[0] - delta)
+        vsg = brentq(excess, low, wide_curve.vgs[-1], xtol=1e-7) if excess(low) < 0 else low
+        narrow_a.append(min(float(narrow_curve.current(vsg + delta)), found.tail_a))
+        wide_a.append(found.tail_a - narrow_a[-1])
+
+    # X carries the gates of the mirror and the wide side's Cgd
+    diode_size, out_size = _device(devices, diode), _device(devices, out)
+    diode_curve = Curve(table, MIRROR_KIND, diode, diode_size)
+    rest_wide = float(np.interp(0.0, deltas, wide_a))
+    rest_narrow = found.tail_a - rest_wide
+    x = diode_curve.vgs_for(rest_wide)
+    c_diode = (operating(table, MIRROR_KIND, diode, diode_size, rest_wide, x).cgg_f +
+               table.point(MIRROR_KIND, out_size["w_um"], out_size["l_um"], x, vout_v / 2, 0.0)["cgg_ff_per_um"] *
+               _width(out, out_size) * 1e-15 +
+               table.point(PAIR_KIND, sw["w_um"], sw["l_um"], found.tail_node_v - vref_v,
+                           found.vsd_wide_v, 0.0)["cgd_ff_per_um"] * _width(wide, sw) * 1e-15)
+
+    # at rest the mirror's output device, in triode, holds the narrow side's current
+    def sinks(vds):
+        return table.raw(MIRROR_KIND, out_size["w_um"], out_size["l_um"], x, vds, 0.0)["id"] * \
+            _width(out, out_size) / out_size["w_um"] - rest_narrow
+
+    idle = LOWEST_VDS_V if sinks(LOWEST_VDS_V) >= 0 else brentq(sinks, LOWEST_VDS_V, vout_v / 2, xtol=1e-5)
+    threshold = drive_threshold(table, devices, driven[0][0], driven[0][1])
+    if threshold <= idle:
+        raise FiglioError(f"the threshold of {driven[0][0]}, {threshold:.3g} V, lies below the idle output "
+                          f"{idle:.3g} V of the OTA that drives it")
+    charge = output_charge(table, devices, names, driven, found, vin_v, idle, threshold)
+    full = charge + output_charge(table, devices, names, driven, found, vin_v, threshold, vout_v)
+    return Comparator(found.trip_v, found.tail_a, deltas, np.array(narrow_a), np.array(wide_a), diode_curve,
+                      found.ratio, non_negative("coupling capacitance", coupling_f), c_diode, x, idle, threshold,
+                      charge, full, found)
+
+
+def ramp_delay(ota, fb_rate_v_per_s, vout_rate_v_per_s=0.0, longest_s=2e-6):
+    """Time (s) from the trip crossing to the threshold of what the OTA
+    drives, while its input difference grows at fb_rate from rest and VOUT
+    moves at vout_rate. A coupling capacitor may start the output rising
+    before the crossing."""
+    rate = positive("FB slope", fb_rate_v_per_s)
+    vout_rate = float(vout_rate_v_per_s)
+    start = -ota.trip_v / rate
+
+    def rates(t, y):
+        delta = min(rate * (t - start), ota.deltas_v[-1])
+        return ota.rates(delta, y[0], y[1], vout_rate)
+
+    def reached(t, y):
+        return y[1] - 1.0
+    reached.terminal, reached.direction = True, 1
+
+    solution = solve_ivp(rates, (start, start + positive("longest delay", longest_s)), [ota.rest_v, 0.0],
+                         method="LSODA", rtol=1e-6, atol=1e-7, events=[reached], max_step=longest_s / 2000)
+    if not solution.success or not len(solution.t_events[0]):
+        raise FiglioError(f"the OTA's output does not reach the threshold of what it drives within "
+                          f"{longest_s * 1e9:g} ns")
+    return float(solution.t_events[0][0])
+
+
+# ----------------------------------------------------------------------------
+# Firing of OTA A's path in the droop
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Firing:
+    """OTA A's path as the large-signal droop takes it: MGPD draws gate_a
+    from G and MPU injects inject_a into VOUT once OTA A's output stands
+    above the threshold of MGPD, in proportion to the charge past it up to
+    span_c, where MGPD alone would carry gate_a."""
+    ota:       Comparator
+    gate_a:    float
+    inject_a:  float
+    span_c:    float
+
+
+def firing(table, devices, ota, gate_a, inject_a, vin_v, vout_v, names=OTA_A, driven=DRIVEN_A):
+    """OTA A's path with the charge of MGPD's turn-on: from its threshold to
+    the VGS at which MGPD carries the limit current, from the table, or to
+    VOUT if it carries less there."""
+    name, kind = driven[0]
+    size = _device(devices, name)
+    finger = _finger(table, kind, positive(f"{name} width", size["w_um"]))
+    length = positive(f"{name} length", size["l_um"])
+    width = _width(name, size)
+
+    def excess(vgs):
+        return table.point(kind, finger, length, vgs, GATE_VDS_V, 0.0)["id_w_ua_per_um"] * width * 1e-6 - gate_a
+
+    top = positive("VOUT", vout_v)
+    if excess(top) < 0:
+        on = top
+    elif excess(ota.threshold_v) >= 0:
+        on = ota.threshold_v
+    else:
+        on = brentq(excess, ota.threshold_v, top, xtol=1e-5)
+    span = output_charge(table, devices, names, driven, ota.balance, vin_v, ota.threshold_v,
+                         max(on, ota.threshold_v + LEAST_SPAN_V))
+    return Firing(ota, positive("MGPD current", gate_a), non_negative("MPU current", inject_a), span)
+
+
+def fb_gates(table, devices, found_a, found_b):
+    """Gate capacitance (F) that the two OTAs put on FB: OTA A's narrow side
+    and OTA B's wide side, each at its balance."""
+    narrow, wide = _device(devices, OTA_A[2]), _device(devices, OTA_B[1])
+    return operating(table, PAIR_KIND, OTA_A[2], narrow, found_a.narrow_a, found_a.vsd_narrow_v).cgg_f + \
+        operating(table, PAIR_KIND, OTA_B[1], wide, found_b.wide_a, found_b.vsd_wide_v).cgg_f
+
+
+def limit_current(table, devices, name, nb_v):
+    """Current (A) of a limit device on NB: MGPDL, whose length is not that of
+    MN1, from the table at NB's VGS."""
+    size = _device(devices, name)
+    finger = _finger(table, "nfet", positive(f"{name} width", size["w_um"]))
+    return table.raw("nfet", finger, positive(f"{name} length", size["l_um"]), positive("NB", nb_v), LIMIT_VDS_V,
+                     0.0)["id"] * _width(name, size) / finger
+
+
+# ----------------------------------------------------------------------------
 # Fast loop
 # ----------------------------------------------------------------------------
 
@@ -198,47 +575,6 @@ class FastLoop:
     excursion_v:   float     # VOUT moved by the imbalance within the delay
     window_v:      float     # between the two trips, at VOUT
     inside:        bool
-
-
-def drive_threshold(table, devices, driven):
-    """Highest threshold (V) of the NMOS gates an OTA drives. They are
-    narrower than any finger the tables hold, so their threshold, like their
-    capacitance per um, is read at the narrowest one."""
-    found = [table.point(kind, min(table.widths), positive(f"{name} length", _device(devices, name)["l_um"]), 0.0,
-                         MIRROR_VDS_V, 0.0)["vth_v"] for name, kind in driven if kind == "nfet"]
-    if not found:
-        raise FiglioError("an OTA must drive at least one NMOS gate")
-    return max(found)
-
-
-def ota_delay(table, devices, names, driven, bias_a):
-    """Time (s) that the OTA's output takes to slew from its idle level to the
-    threshold of the NMOS it drives, at its whole tail current.
-
-    The output carries the gates it drives, the Cgd of the narrow pair device
-    in saturation and the Cgd of the mirror's output device, which sits in
-    triode at the idle output of a few tens of mV and there holds about half
-    its gate's channel charge. Junction capacitance is left out."""
-    tail_name, wide, narrow, diode, out = names
-    tail = tail_current(devices, names, bias_a)
-    load = 0.0
-    for name, kind in driven:
-        size = _device(devices, name)
-        point = table.point(kind, min(table.widths), positive(f"{name} length", size["l_um"]), 0.0, MIRROR_VDS_V,
-                            0.0)
-        load += point["cgg_ff_per_um"] * _width(name, size) * 1e-15
-    threshold = drive_threshold(table, devices, driven)
-    load += operating(table, "pfet", narrow, _device(devices, narrow), tail / 2, PAIR_VSD_V).cgd_f
-    # at idle the wide side carries the larger share of the tail, and the
-    # mirror's output device holds the output near VSS
-    wide_width, narrow_width = _width(wide, _device(devices, wide)), _width(narrow, _device(devices, narrow))
-    share = tail * wide_width / (wide_width + narrow_width)
-    vgs = operating(table, "nfet", diode, _device(devices, diode), share, MIRROR_VDS_V).vgs_v
-    size = _device(devices, out)
-    point = table.point("nfet", positive(f"{out} width", size["w_um"]), positive(f"{out} length", size["l_um"]), vgs,
-                        IDLE_OUTPUT_V, 0.0)
-    load += point["cgd_ff_per_um"] * _width(out, size) * 1e-15
-    return load * positive("threshold", threshold) / tail
 
 
 def fast_loop(delay_s, limit_a, c_gate_f, gm0_s, g_fast_s, inject_a, c_out_f, window_v):

@@ -43,7 +43,7 @@ SPLIT_A = {
     "enable":           2e-6,
     "margin":           2e-6,
 }
-MIRRORED = ("error amplifier", "fast OTAs", "bias", "enable")
+MIRRORED = ("error amplifier", "bias", "enable")
 QUIESCENT_TARGET_A = 54e-6
 
 POINT_KEYS = ("gm_id", "id_w_ua_per_um", "gm_gds", "ft_hz", "cgg_ff_per_um", "cgd_ff_per_um", "vth_v")
@@ -195,12 +195,16 @@ def lowest_sheet(kit, resistor_name, corners):
 # Quiescent current
 # ----------------------------------------------------------------------------
 
-def quiescent(bias_ratio, divider_a, split_a=SPLIT_A):
-    """Current (A) from VIN with no load. Every stage of the split but the
-    divider mirrors the bias, so it draws bias_ratio of its worst-corner share;
-    the divider draws its own current and the margin draws nothing."""
+def quiescent(bias_ratio, divider_a, fast_a=None, split_a=SPLIT_A):
+    """Current (A) from VIN with no load. The stages that mirror the bias
+    from VIN draw bias_ratio of their worst-corner share, the divider draws
+    its own current and the margin draws nothing. The fast OTAs and their
+    tail reference run from VOUT and draw fast_a through M0; where their
+    devices are not given, they draw their share as a mirror of the bias."""
     ratio = non_negative("bias ratio", bias_ratio)
-    return sum(split_a[stage] for stage in MIRRORED) * ratio + non_negative("divider current", divider_a)
+    mirrored = sum(split_a[stage] for stage in MIRRORED) * ratio
+    drawn = split_a["fast OTAs"] * ratio if fast_a is None else non_negative("fast OTA current", fast_a)
+    return mirrored + drawn + non_negative("divider current", divider_a)
 
 
 # ----------------------------------------------------------------------------
@@ -361,28 +365,40 @@ class PassCurve:
 
 @dataclass(frozen=True)
 class LargeDroop:
-    times_s:  np.ndarray
-    droop_v:  np.ndarray     # VOUT below its starting value
-    window_v: float          # at the end of the window
-    peak_v:   float          # deepest over the whole edge
-    early_v:  float = 0.0    # deepest within the window
+    times_s:    np.ndarray
+    droop_v:    np.ndarray     # VOUT below its starting value
+    window_v:   float          # at the end of the window
+    peak_v:     float          # deepest over the whole edge
+    early_v:    float = 0.0    # deepest within the window
+    crossing_s: float = math.nan   # FB first past OTA A's trip
+    firing_s:   float = math.nan   # OTA A's output first at MGPD's threshold
+    firings:    int = 0
+    crossing_fb_rate_v_per_s:   float = math.nan   # FB's fall there
+    crossing_vout_rate_v_per_s: float = math.nan   # VOUT's fall there
+
+    @property
+    def delay_s(self):
+        """OTA A's delay from the trip crossing to MGPD's threshold."""
+        return self.firing_s - self.crossing_s
 
 
 def large_droop(curve, loop, vin_v, vout_v, slew_a, step_a=LOAD_A, edge_s=EDGE_S, window_s=WINDOW_S,
-                points=1001, enhance=None):
+                points=1001, enhance=None, sink_a=0.0):
     """VOUT droop (V) while the load ramps from zero by step_a in edge_s,
     with M0 on its current curve and the EA's output current clipped at
     slew_a, integrated over the edge.
 
-    The EA is linear in FB up to its slew current; FB follows VOUT through the
-    divider, and C_fb is left out. M0's capacitances are those of loop, taken
-    at one operating point. The loop starts at rest with M0 carrying the
-    divider current.
+    The EA is linear in FB up to its slew current. FB is a node of its own
+    with C_ff from VOUT and C_fb to ground, or follows VOUT through the
+    divider where neither is there. M0's capacitances are those of loop,
+    taken at one operating point. The loop starts at rest with M0 carrying
+    the divider current and sink_a, a constant current drawn from VOUT.
 
-    enhance, if given, is OTA A's path as (trip at VOUT, delay, gate current,
-    injected current): once the droop first reaches the trip, and the delay
-    later, MGPD draws the gate current from G and MPU injects into VOUT,
-    until the droop falls back below the trip.
+    enhance, if given, is OTA A's path (fast.Firing): OTA A's diode node and
+    output charge are integrated with the loop from rest. Once the output
+    passes MGPD's threshold, MGPD's gate current and MPU's current switch on
+    in proportion to the output's charge past it, whole from where MGPD
+    alone carries its limit, and off again as the output falls back.
     """
     vin, vout = positive("VIN", vin_v), positive("VOUT", vout_v)
     slew = positive("EA slew current", slew_a)
@@ -390,78 +406,91 @@ def large_droop(curve, loop, vin_v, vout_v, slew_a, step_a=LOAD_A, edge_s=EDGE_S
     if window > edge:
         raise FiglioError(f"droop window {window * 1e9:g} ns outlasts the {edge * 1e9:g} ns edge")
     slope = positive("load step", step_a) / edge
-    r_div = positive("R1", loop.r1_ohm) + positive("R2", loop.r2_ohm)
-    beta = feedback_factor(loop.r1_ohm, loop.r2_ohm)
+    r1, r2 = positive("R1", loop.r1_ohm), positive("R2", loop.r2_ohm)
+    r_div = r1 + r2
+    beta = feedback_factor(r1, r2)
     gm, g_g = positive("EA transconductance", loop.ea_gm_s), 1 / positive("EA output resistance", loop.ea_r_ohm)
     rc, cc = non_negative("Rc", loop.rc_ohm), positive("Cc", loop.cc_f)
     c_gd = non_negative("M0 gate-drain capacitance", loop.pass_c_gd_f)
     c_g = non_negative("EA capacitance at G", loop.ea_c_f) + positive("M0 gate capacitance", loop.pass_c_gate_f) - c_gd
     c_gd += non_negative("C_f", loop.cf_f)
     c_o = positive("C_out", non_negative("C_L", loop.c_load_f) + non_negative("parasitic C_out", loop.c_par_f))
+    c_ff, c_fb = non_negative("C_ff", loop.cff_f), non_negative("capacitance at FB", loop.c_fb_f)
+    sink = non_negative("current drawn from VOUT", sink_a)
     g_rc = 1 / max(rc, 1e-3)
-    if enhance is None:
-        trip, delay, gate_a, inject_a = math.inf, 0.0, 0.0, 0.0
-    else:
-        trip, delay, gate_a, inject_a = enhance
-        trip, delay = positive("trip at VOUT", trip), non_negative("OTA delay", delay)
-        gate_a, inject_a = non_negative("MGPD current", gate_a), non_negative("MPU current", inject_a)
+    ota, gate_a, inject_a, span = None, 0.0, 0.0, 1.0
+    if enhance is not None:
+        ota = enhance.ota
+        gate_a = non_negative("MGPD current", enhance.gate_a)
+        inject_a = non_negative("MPU current", enhance.inject_a)
+        span = positive("charge of MGPD's turn-on", enhance.span_c) / ota.charge_c
 
-    # nodes G, the Cc-Rc joint and VOUT
+    # nodes G, the Cc-Rc joint, VOUT and, with capacitance on it, FB
+    held = c_ff + c_fb > 0
     capacitance = np.array([[c_g + c_gd + cc, -cc, -c_gd],
                             [-cc, cc, 0.0],
                             [-c_gd, 0.0, c_o + c_gd]])
+    if held:
+        capacitance = np.pad(capacitance, ((0, 1), (0, 1)))
+        capacitance[2, 2] += c_ff
+        capacitance[2, 3] = capacitance[3, 2] = -c_ff
+        capacitance[3, 3] = c_ff + c_fb
+    nodes = len(capacitance)
     inverse = np.linalg.inv(capacitance)
-    gate0 = vin - curve.vsg_for(vout / r_div)
+    gate0 = vin - curve.vsg_for(vout / r_div + sink)
+    fb0 = beta * vout
 
-    def currents(on):
-        def rates(t, x):
-            gate, joint, out = x
-            ea = min(max(gm * beta * (out - vout), -slew), slew) - g_g * (gate - gate0) - (gate_a if on else 0.0)
-            into_out = curve.current(vin - gate, vin - out) - out / r_div - slope * min(t, edge) + \
-                (inject_a if on else 0.0)
-            through_rc = (joint - out) * g_rc
-            return inverse @ np.array([ea, -through_rc, into_out + through_rc])
-        return rates
+    def feedback(x):
+        return x[3] if held else beta * x[2]
 
-    def crossing(direction):
-        def event(t, x):
-            return vout - x[2] - trip
-        event.terminal, event.direction = True, direction
-        return event
+    def rates(t, x):
+        gate, joint, out = x[:3]
+        fb = feedback(x)
+        fired = 0.0 if ota is None else min(max((x[nodes + 1] - 1.0) / span, 0.0), 1.0)
+        ea = min(max(gm * (fb - fb0), -slew), slew) - g_g * (gate - gate0) - gate_a * fired
+        into_out = curve.current(vin - gate, vin - out) - sink - slope * min(t, edge) + inject_a * fired
+        through_rc = (joint - out) * g_rc
+        if held:
+            into_out -= (out - fb) / r1
+            node = inverse @ np.array([ea, -through_rc, into_out + through_rc, (out - fb) / r1 - fb / r2])
+        else:
+            node = inverse @ np.array([ea, -through_rc, into_out - out / r_div + through_rc])
+        if ota is None:
+            return node
+        return np.concatenate([node, ota.rates(fb0 - fb, x[nodes], x[nodes + 1], node[2])])
 
+    # OTA A's output rising through MGPD's threshold, and FB first past the trip
+    def rising(t, x):
+        return x[nodes + 1] - 1.0
+    rising.terminal, rising.direction = False, 1
+
+    def crossing(t, x):
+        return fb0 - feedback(x) - ota.trip_v
+    crossing.terminal, crossing.direction = False, 1
+
+    start = [gate0, vout, vout] + ([fb0] if held else [])
+    if ota is not None:
+        start += [ota.rest_v, 0.0]
     times = np.linspace(0.0, edge, int(points))
-    found_t, found_y = [], []
-
-    def run(start, stop, state, on, event=None):
-        inside = times[(times >= start) & (times < stop)]
-        solution = solve_ivp(currents(on), (start, stop), state, method="LSODA", t_eval=inside,
-                             rtol=1e-6, atol=1e-9, max_step=edge / 500, dense_output=True,
-                             events=None if event is None else [event])
-        if not solution.success:
-            raise FiglioError(f"the large-signal droop did not integrate: {solution.message}")
-        end = solution.t_events[0][0] if event is not None and len(solution.t_events[0]) else stop
-        keep = solution.t <= end
-        found_t.extend(solution.t[keep])
-        found_y.extend(solution.y[:, keep].T)
-        return end, solution.sol(end)
-
-    # at rest, then from the crossing through the OTA's delay, then fired
-    # until VOUT is back above the trip, then at rest again
-    t, state = run(0.0, edge, [gate0, vout, vout], False, crossing(1) if enhance is not None else None)
-    if t < edge:
-        fire = min(t + delay, edge)
-        t, state = run(t, fire, state, False)
-        if t < edge:
-            t, state = run(t, edge, state, True, crossing(-1))
-            if t < edge:
-                t, state = run(t, edge, state, False)
-    found_t.append(edge)
-    found_y.append(state)
-    order = np.argsort(found_t, kind="stable")
-    t_all = np.asarray(found_t)[order]
-    sag = vout - np.asarray(found_y)[order][:, 2]
+    solution = solve_ivp(rates, (0.0, edge), start, method="LSODA", t_eval=times, rtol=1e-6, atol=1e-9,
+                         max_step=edge / 500, events=None if ota is None else [rising, crossing])
+    if not solution.success:
+        raise FiglioError(f"the large-signal droop did not integrate: {solution.message}")
+    t_all = np.asarray(solution.t, dtype=float)
+    sag = vout - np.asarray(solution.y, dtype=float)[2]
+    found = {"firings": 0}
+    if ota is not None:
+        fired, crossed = solution.t_events[0], solution.t_events[1]
+        found["firings"] = len(fired)
+        if len(fired):
+            found["firing_s"] = float(fired[0])
+        if len(crossed):
+            slopes = rates(crossed[0], solution.y_events[1][0])
+            found.update(crossing_s=float(crossed[0]),
+                         crossing_fb_rate_v_per_s=-float(slopes[3] if held else beta * slopes[2]),
+                         crossing_vout_rate_v_per_s=-float(slopes[2]))
     return LargeDroop(t_all, sag, float(np.interp(window, t_all, sag)), float(np.max(sag)),
-                      float(np.max(sag[t_all <= window])))
+                      float(np.max(sag[t_all <= window])), **found)
 
 
 # ----------------------------------------------------------------------------
@@ -623,9 +652,10 @@ def read_design(path):
 FIXED_DEVICES = ("ME1", "ME2", "ME3", "ME4", "CS", "MS1", "MS2", "MS3", "MS4", "MF1", "MF2",
                  "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "M11", "MPOFF", "MDIS",
                  "CD", "MDB", "MDC", "MDF", "MDS", "MFN", "MFP", "MFG", "MFQ",
-                 "M12", "M13", "M14", "M15", "M16", "M19", "M20", "M21", "M22", "M23",
+                 "M12", "M13", "M14", "M15", "M16", "M19", "M20", "M21", "M22", "M23", "MTR", "MTB", "CX",
                  "M17", "M17L", "M18", "MRU", "MPU", "MGPD", "MGPDL",
-                 "MB1", "MB2", "M24", "M25", "M25L", "MRD", "MPD", "MGPU", "MGPUL", "MAOFF", "MBOFF")
+                 "MB1", "MB2", "M24", "M25", "M25L", "MRD", "MPD", "MGPU", "MGPUL", "MAOFF", "MBOFF",
+                 "MVS", "MVD", "MVN", "MVIN", "MVIP", "MVE", "RVD", "RVL", "CVB", "MGH", "MDA", "MDV")
 FIXED_KEYS    = ("w_um", "l_um", "fingers")
 POLY_WIDTH_UM = 1.0
 MIM_UNIT_UM   = 30.0      # largest side of one Cc plate
@@ -756,6 +786,13 @@ SENSE = {
     "trip_a_far_vout_mv":     max,
     "trip_b_far_vout_mv":     max,
     "fast_window_mv":         min,
+    "m0_idle_ua":             min,
+    "fast_ota_ua":            max,
+    "ota_a_tail_ua":          min,
+    "ota_b_tail_ua":          min,
+    "ota_a_charge_fc":        max,
+    "ota_b_charge_fc":        max,
+    "ota_a_firings":          max,
     "ota_a_delay_ns":         max,
     "ota_b_delay_ns":         max,
     "mgpd_ua":                max,
@@ -821,7 +858,10 @@ def evaluate(kit, tables, design, cell, bounds, vins=VINS_V, loads_a=LOADS_A, ca
     With devices (the given sizes, as read_devices returns them) and pair
     (finger width, length and fingers a side of M1/M2), the transient
     enhancement loop is evaluated too: the trip of each fast OTA against its
-    need, refused if below it, the fast loop, and the droop with OTA A's path.
+    need, refused if below it at any corner, the droop with OTA A's firing,
+    OTA B's delay at the slope of FB that OTA A meets, and the fast loop.
+    The fast OTAs and their tail reference then draw their current from
+    VOUT, through M0.
     """
     if kit.NAME not in VOUT_V:
         raise FiglioError(f"the hand model knows no VOUT for kit {kit.NAME}")
@@ -882,9 +922,17 @@ def evaluate(kit, tables, design, cell, bounds, vins=VINS_V, loads_a=LOADS_A, ca
                     rc_ohm=design.rc_ohm, c_fb_f=design.fb_c_f, cf_f=design.cf_f, cff_f=design.cff_f)
         for vin in vins:
             vsd, vsg_max = vin - vout, vin - GATE_FLOOR_V
+
+            # bias at this VIN, and M0's current at no load: the divider, and
+            # the fast OTAs with their tail reference, which run from VOUT
+            here = bias_at[name, vin]
+            drawn = None if devices is None else fast.drawn_current(devices, here.mn1_a)
+            idle_a = bleed + (drawn or 0.0)
+            add("m0_idle_ua", idle_a * 1e6, f"{vin:g}v")
+
             points = {}
             for load in loads_a:
-                point = pass_point(table, width, load + bleed, design.pass_finger_um, design.pass_l_um,
+                point = pass_point(table, width, load + idle_a, design.pass_finger_um, design.pass_l_um,
                                    vsd, vsg_max)
                 points[load] = (point.gm_s, point.gds_s, point.c_gate_f, point.c_gd_f)
                 if load == max(loads_a):
@@ -903,10 +951,9 @@ def evaluate(kit, tables, design, cell, bounds, vins=VINS_V, loads_a=LOADS_A, ca
                            else f"{closed.phase_margin_deg:.4g} invalid: {closed.why}")]
 
             # bias and quiescent current at this VIN
-            here = bias_at[name, vin]
             add("bias_ua", here.rb_a * 1e6, f"{vin:g}v")
             add("bias_least_ua", here.rb_a * 1e6, f"{vin:g}v", show=False)
-            add("quiescent_ua", quiescent(here.rb_a / design.bias_a, bleed) * 1e6, f"{vin:g}v")
+            add("quiescent_ua", quiescent(here.rb_a / design.bias_a, bleed, drawn) * 1e6, f"{vin:g}v")
             for stage, share in SPLIT_A.items():
                 if stage in MIRRORED:
                     lines.append((f"current_{stage.replace(' ', '_')}_ua_{vin:g}v", share * here.rb_a / design.bias_a * 1e6))
@@ -914,33 +961,48 @@ def evaluate(kit, tables, design, cell, bounds, vins=VINS_V, loads_a=LOADS_A, ca
             # the transient enhancement loop
             enhance = None
             if devices is not None:
-                enhance = _enhancement(kit, table, devices, pair, design, network, bounds, here.rb_a, width,
-                                       bleed, vsd, vsg_max, caps_f, f"{name} {vin:g} V", add, f"{vin:g}v")
+                add("fast_ota_ua", drawn * 1e6, f"{vin:g}v")
+                enhance = _enhancement(kit, table, devices, pair, design, network, bounds, here, vin, vout, res,
+                                       f"{name} {vin:g} V", add, f"{vin:g}v")
 
-            # droop over the first 200 ns of the 1 us edge
+            # droop over the first 200 ns of the 1 us edge, with the OTAs' gates on FB
             reached = LOAD_A * WINDOW_S / EDGE_S
-            late = pass_point(table, width, reached + bleed, design.pass_finger_um, design.pass_l_um,
+            late = pass_point(table, width, reached + idle_a, design.pass_finger_um, design.pass_l_um,
                               vsd, vsg_max)
             curve = PassCurve(table, width, design.pass_finger_um, design.pass_l_um, vsd, vsg_max)
+            on_fb = 0.0 if enhance is None else enhance.c_fb_f
             for cap in caps_f:
                 tag = f"{vin:g}v_{cap * 1e12:g}pf"
                 loop = replace(base, pass_gm_s=late.gm_s, pass_gds_s=late.gds_s, pass_c_gate_f=late.c_gate_f,
                                pass_c_gd_f=late.c_gd_f, load_a=reached, c_load_f=cap)
                 add("droop_200ns_mv", ramp_droop(loop, LOAD_A, EDGE_S, WINDOW_S).end_v * 1e3, tag)
-                large = large_droop(curve, loop, vin, vout, design.ea_slew_a)
+                loop = replace(loop, c_fb_f=loop.c_fb_f + on_fb)
+                large = large_droop(curve, loop, vin, vout, design.ea_slew_a, sink_a=idle_a - bleed)
                 add("droop_large_200ns_mv", large.window_v * 1e3, tag)
                 add("droop_large_peak_mv", large.peak_v * 1e3, tag)
                 c_gate = design.ea_c_f + late.c_gate_f - late.c_gd_f
-                fast = fast_path(late.gm_s, design.cc_f + design.cf_f + late.c_gd_f, c_gate)
-                closed = droop(exact(loop).unity_hz, fast, design.c_par_f + cap)
+                fast_s = fast_path(late.gm_s, design.cc_f + design.cf_f + late.c_gd_f, c_gate)
+                closed = droop(exact(loop).unity_hz, fast_s, design.c_par_f + cap)
                 add("droop_closed_form_mv", closed.end_v * 1e3, tag)
                 if enhance is not None:
-                    helped = large_droop(curve, loop, vin, vout, design.ea_slew_a, enhance=enhance)
+                    helped = large_droop(curve, loop, vin, vout, design.ea_slew_a, enhance=enhance.firing,
+                                         sink_a=idle_a - bleed)
+                    if not math.isfinite(helped.delay_s):
+                        raise FiglioError(f"OTA A never fires in the droop at {name} {vin:g} V and "
+                                          f"{cap * 1e12:g} pF")
                     add("droop_enhanced_mv", helped.early_v * 1e3, tag)
+                    add("ota_a_delay_ns", helped.delay_s * 1e9, tag)
+                    add("ota_a_firings", helped.firings, tag, show=False)
+                    delay_b = fast.ramp_delay(enhance.ota_b, helped.crossing_fb_rate_v_per_s)
+                    add("ota_b_delay_ns", delay_b * 1e9, tag)
+                    reaction_a = fast.ramp_delay(replace(enhance.firing.ota, coupling_f=0.0),
+                                                 helped.crossing_fb_rate_v_per_s)
+                    _fast_loops(table, design, width, idle_a, vsd, vsg_max, enhance, cap, reaction_a, delay_b,
+                                add, tag)
 
             # injector MPU from the charge the EA leaves in the 1 us edge
             if vin == vin_low:
-                idle = pass_point(table, width, bleed, design.pass_finger_um, design.pass_l_um, vsd, vsg_max)
+                idle = pass_point(table, width, idle_a, design.pass_finger_um, design.pass_l_um, vsd, vsg_max)
                 slew = slew_time(full.vsg_v - idle.vsg_v, design.ea_c_f + full.c_gate_f, design.cc_f,
                                  design.ea_slew_a)
                 unity = min(figure.value for figure in figures
@@ -965,54 +1027,73 @@ def _width(size):
     return size["w_um"] * size["fingers"]
 
 
-def _enhancement(kit, table, devices, pair, design, network, bounds, bias_a, m0_width, bleed, vsd, vsg_max,
-                 caps_f, where, add, tag):
-    """Trips, offsets and fast loop at one corner and VIN; returns OTA A's
-    path for the droop, with the trip on its far side."""
+@dataclass(frozen=True)
+class Enhancement:
+    """The enhancement loop at one corner and VIN, for the droop and the fast loop."""
+    firing:    object      # fast.Firing of OTA A's path
+    ota_b:     object      # fast.Comparator of OTA B
+    c_fb_f:    float       # the OTAs' gates on FB
+    window_v:  float       # between the two trips, at VOUT
+    gpu_a:     float
+    pd_a:      float
+
+
+def _enhancement(kit, table, devices, pair, design, network, bounds, here, vin, vout, res, where, add, tag):
+    """Trips, offsets and firing currents at one corner and VIN, each OTA's
+    trip checked against its need."""
     beta = network.beta
-    ea = fast.ea_sigma(kit, table, devices, pair, bias_a)
+    ea = fast.ea_sigma(kit, table, devices, pair, here.rb_a)
     add("ea_sigma_mv", ea * 1e3, tag)
-    trips = {}
-    for label, names in (("a", fast.OTA_A), ("b", fast.OTA_B)):
-        sigma = fast.ota_sigma(kit, table, devices, names, bias_a)
-        built = fast.built_in_trip(table, devices, names, bias_a)
-        found = fast.trip(built, fast.Offsets(ea, sigma), beta, bounds.load_reg_ohm, LOAD_A)
+    coupling = kit.mim_capacitance(fast._area("CX", devices["CX"]), res)
+    trips, otas = {}, {}
+    for label, names, driven, couple in (("a", fast.OTA_A, fast.DRIVEN_A, coupling),
+                                         ("b", fast.OTA_B, fast.DRIVEN_B, 0.0)):
+        tail = fast.tail_current(devices, names, here.mn1_a)
+        ota = fast.comparator(table, devices, names, driven, tail, vin, vout, VREF_V, couple)
+        sigma = fast.ota_sigma(kit, ota.balance, devices, names)
+        found = fast.trip(ota.trip_v, fast.Offsets(ea, sigma), beta, bounds.load_reg_ohm, LOAD_A)
         fast.check_trip(found, f"OTA {label.upper()}", where)
-        trips[label] = found
+        trips[label], otas[label] = found, ota
+        add(f"ota_{label}_tail_ua", tail * 1e6, tag)
         add(f"ota_{label}_sigma_mv", sigma * 1e3, tag)
-        add(f"trip_{label}_mv", built * 1e3, tag)
-        add(f"trip_{label}_most_mv", built * 1e3, tag, show=False)
+        add(f"trip_{label}_mv", ota.trip_v * 1e3, tag)
+        add(f"trip_{label}_most_mv", ota.trip_v * 1e3, tag, show=False)
         add(f"trip_{label}_needed_mv", found.needed_v * 1e3, tag)
         add(f"trip_{label}_far_vout_mv", found.far_v / beta * 1e3, tag)
+        add(f"ota_{label}_charge_fc", ota.charge_c * 1e15, tag)
     window = (trips["a"].trip_v + trips["b"].trip_v) / beta
     add("fast_window_mv", window * 1e3, tag)
 
-    delay_a = fast.ota_delay(table, devices, fast.OTA_A, (("MGPD", "nfet"), ("M17", "nfet"), ("M18", "pfet")),
-                             bias_a)
-    delay_b = fast.ota_delay(table, devices, fast.OTA_B, (("MB1", "nfet"), ("MB2", "pfet")), bias_a)
-    add("ota_a_delay_ns", delay_a * 1e9, tag)
-    add("ota_b_delay_ns", delay_b * 1e9, tag)
-    per_n = bias_a / _width(devices["MN1"])
-    per_p = bias_a / _width(devices["MP1"])
-    gpd, gpu = per_n * _width(devices["MGPDL"]), per_p * _width(devices["MGPUL"])
+    # firing currents: MGPDL from the table at NB, the rest as width ratios
+    per_n = here.mn1_a / _width(devices["MN1"])
+    per_p = here.rb_a / _width(devices["MP1"])
+    gpd = fast.limit_current(table, devices, "MGPDL", here.n1_v)
+    gpu = per_p * _width(devices["MGPUL"])
     pu = per_n * _width(devices["M17L"]) * _width(devices["MPU"]) / _width(devices["MRU"])
     pd = per_p * _width(devices["M25L"]) * _width(devices["MPD"]) / _width(devices["MRD"])
     for figure, value in (("mgpd_ua", gpd), ("mgpu_ua", gpu), ("mpu_firing_ua", pu), ("mpd_firing_ua", pd)):
         add(figure, value * 1e6, tag)
+    return Enhancement(fast.firing(table, devices, otas["a"], gpd, pu, vin, vout), otas["b"],
+                       fast.fb_gates(table, devices, otas["a"].balance, otas["b"].balance), window, gpu, pd)
 
+
+def _fast_loops(table, design, m0_width, idle_a, vsd, vsg_max, enhance, cap, delay_a, delay_b, add, tag):
+    """One firing of each fast path at no load and at full load, against the
+    window between the trips, each OTA reacting in its delay at the droop's
+    slope of FB."""
     for load in (0.0, LOAD_A):
-        point = pass_point(table, m0_width, load + bleed, design.pass_finger_um, design.pass_l_um, vsd, vsg_max)
+        point = pass_point(table, m0_width, load + idle_a, design.pass_finger_um, design.pass_l_um, vsd, vsg_max)
         c_gate = design.ea_c_f + point.c_gate_f + design.cf_f
         g_fast = point.gm_s * (design.cf_f + point.c_gd_f) / c_gate
-        for cap in caps_f:
-            case = f"{tag}_{load * 1e3:g}ma_{cap * 1e12:g}pf"
-            c_out = cap + design.c_par_f
-            paths = [fast.fast_loop(delay_a, gpd, c_gate, point.gm_s, g_fast, pu, c_out, window),
-                     fast.fast_loop(delay_b, gpu, c_gate, point.gm_s, g_fast, pd, c_out, window)]
-            add("gate_step_mv", max(path.gate_step_v for path in paths) * 1e3, case)
-            add("fast_excursion_mv", max(path.excursion_v for path in paths) * 1e3, case)
-            add("fast_ripple_mv", max(0.0 if path.inside else path.excursion_v for path in paths) * 1e3, case)
-    return trips["a"].far_v / beta, delay_a, gpd, pu
+        case = f"{tag.split('_')[0]}_{load * 1e3:g}ma_{cap * 1e12:g}pf"
+        c_out = cap + design.c_par_f
+        paths = [fast.fast_loop(delay_a, enhance.firing.gate_a, c_gate, point.gm_s, g_fast,
+                                enhance.firing.inject_a, c_out, enhance.window_v),
+                 fast.fast_loop(delay_b, enhance.gpu_a, c_gate, point.gm_s, g_fast, enhance.pd_a, c_out,
+                                enhance.window_v)]
+        add("gate_step_mv", max(path.gate_step_v for path in paths) * 1e3, case)
+        add("fast_excursion_mv", max(path.excursion_v for path in paths) * 1e3, case)
+        add("fast_ripple_mv", max(0.0 if path.inside else path.excursion_v for path in paths) * 1e3, case)
 
 
 def _format(value):

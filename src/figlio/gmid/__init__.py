@@ -1,3 +1,3 @@
 # ============================================================================
-# gmid/__init__.py   gm/ID tables of the high-voltage devices
+# gmid/__init__.py   gm/ID tables of the HV and 1.8 V core devices
 # ============================================================================

@@ -12,12 +12,13 @@ import numpy as np
 from scipy.optimize import brentq
 
 from figlio import FiglioError
-from figlio.gmid.sweep import KINDS, QUANTITIES, table_path
+from figlio.gmid.sweep import QUANTITIES, table_path
 
 # Currents, conductances and cgg are interpolated as logarithms, cgd and vth
 # as they are. Over VSB, VDS and VGS a local cubic through the four nearest
-# nodes is used, and over L a cubic in log L through the four nearest nodes of
-# the query's own model bin, so no value is joined across a bin edge.
+# nodes is used (a quadratic on an axis of three), and over L a cubic in log L
+# through the four nearest nodes of the query's own model bin, so no value is
+# joined across a bin edge.
 LOGARITHMIC = {"id", "gm", "gds", "cgg"}
 FLOOR       = 1e-30
 WIDTH_TOL   = 1e-6
@@ -28,7 +29,9 @@ ANSWERS     = ("gm_id", "id_w_ua_per_um", "gm_gds", "ft_hz", "cgg_ff_per_um", "c
 
 
 def _weights(nodes, x, count=4):
-    """Start index and Lagrange weights of the count nodes nearest to x."""
+    """Start index and Lagrange weights of the count nodes nearest to x, or of
+    every node of a shorter axis."""
+    count = min(count, len(nodes))
     i = int(np.searchsorted(nodes, x, side="right")) - 1
     start = min(max(i - (count - 1) // 2, 0), len(nodes) - count)
     span = nodes[start:start + count]
@@ -66,7 +69,7 @@ class _Width:
 
 class Lookup:
     """One corner's table: quantities per um of width of single-finger devices
-    at each finger width the tables hold."""
+    of each kind at each finger width the tables hold."""
 
     def __init__(self, path):
         path = Path(path)
@@ -83,19 +86,29 @@ class Lookup:
             self.kit    = str(arrays["kit"])
             self.corner = str(arrays["corner"])
             self.temp   = float(arrays["temp"])
-            self.widths = tuple(float(w) for w in arrays["widths"])
-            self.axes   = {"vsb": arrays["vsb"], "vds": arrays["vds"], "vgs": arrays["vgs"]}
+            names       = arrays["kinds"]
+            if names.ndim != 1 or len(names) == 0 or names.dtype.kind != "U":
+                raise FiglioError(f"gm/ID table {path}: kinds is not a list of device names")
+            self.kinds  = tuple(str(kind) for kind in names)
+            self.kind_widths = {kind: tuple(float(w) for w in arrays[f"{kind}_widths"])
+                                for kind in self.kinds}
+            self.axes   = {kind: {axis: arrays[f"{kind}_{axis}"] for axis in ("vsb", "vds", "vgs")}
+                           for kind in self.kinds}
             stored = {(kind, j): (arrays[f"{kind}_w{j}_l"], arrays[f"{kind}_w{j}_bins"],
                                   {q: arrays[f"{kind}_w{j}_{q}"] for q in QUANTITIES})
-                      for kind in KINDS for j in range(len(self.widths))}
+                      for kind in self.kinds for j in range(len(self.kind_widths[kind]))}
         except KeyError as error:
             raise FiglioError(f"gm/ID table {path} has no array {error}") from None
         except (TypeError, ValueError) as error:
             raise FiglioError(f"gm/ID table {path} is garbled: {error}") from None
+        # the sizing takes the finger widths of the HV devices as the widths
+        self.widths = self.kind_widths.get("nfet", ())
 
-        for name, values in self.axes.items():
-            if values.ndim != 1 or len(values) < 4 or not np.all(np.diff(values) > 0):
-                raise FiglioError(f"gm/ID table {path}: axis {name} is not rising with four nodes or more")
+        for kind, axes in self.axes.items():
+            for axis, values in axes.items():
+                if values.ndim != 1 or len(values) < 3 or not np.all(np.diff(values) > 0):
+                    raise FiglioError(f"gm/ID table {path}: axis {kind}_{axis} is not rising with "
+                                      f"three nodes or more")
         self._widths = {}
         for (kind, j), (lengths, bins, raw) in stored.items():
             label = f"{kind}_w{j}"
@@ -104,7 +117,7 @@ class Lookup:
             if bins.ndim != 2 or bins.shape[1] != 2 or len(bins) == 0:
                 raise FiglioError(f"gm/ID table {path}: {label}_bins is not a list of (lmin, lmax)")
             planes = {}
-            shape = (len(lengths), *(len(self.axes[a]) for a in ("vsb", "vds", "vgs")))
+            shape = (len(lengths), *(len(self.axes[kind][a]) for a in ("vsb", "vds", "vgs")))
             for q, values in raw.items():
                 if values.shape != shape:
                     raise FiglioError(f"gm/ID table {path}: {label}_{q} does not fit its axes")
@@ -131,45 +144,48 @@ class Lookup:
     # ------------------------------------------------------------------------
 
     def _width(self, device, w):
-        if device not in KINDS:
-            raise FiglioError(f"device '{device}' is neither {' nor '.join(KINDS)}")
+        if device not in self.kinds:
+            raise FiglioError(f"the gm/ID tables hold no device '{device}' (they hold "
+                              f"{', '.join(self.kinds)})")
         if isinstance(w, bool) or not isinstance(w, (int, float)) or not math.isfinite(w):
             raise FiglioError(f"finger width {w!r} is not a number")
-        for j, held in enumerate(self.widths):
-            if abs(w - held) <= WIDTH_TOL:
+        held = self.kind_widths[device]
+        for j, width in enumerate(held):
+            if abs(w - width) <= WIDTH_TOL:
                 return self._widths[device, j]
         raise FiglioError(f"the gm/ID tables hold no finger width of {w:g} um (they hold "
-                          f"{', '.join(f'{held:g}' for held in self.widths)} um)")
+                          f"{', '.join(f'{width:g}' for width in held)} um) for {device}")
 
-    def _check(self, entry, l, vgs, vds, vsb):
-        ranges = {"vgs": self.axes["vgs"], "vds": self.axes["vds"], "vsb": self.axes["vsb"]}
+    def _check(self, device, entry, l, vgs, vds, vsb):
+        ranges = self.axes[device]
         for name, value in (("l", l), ("vgs", vgs), ("vds", vds), ("vsb", vsb)):
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise FiglioError(f"{name} = {value!r} is not a number")
         for name, value in (("vgs", vgs), ("vds", vds), ("vsb", vsb)):
             low, high = float(ranges[name][0]), float(ranges[name][-1])
             if not low <= value <= high:
-                raise FiglioError(f"{name} = {value} lies outside the table's {low:g} to {high:g}")
+                raise FiglioError(f"{name} = {value} lies outside the table's {low:g} to {high:g} V "
+                                  f"of {device}")
         inside = entry.bin_nodes(l)
         if inside is None:
             raise FiglioError(f"l = {l} lies outside the table's {entry.lengths[0]:g} to "
-                              f"{entry.lengths[-1]:g}")
+                              f"{entry.lengths[-1]:g} um of {device}")
         return inside
 
     def raw(self, device, w, l, vgs, vds, vsb):
         """id (A), gm (S), gds (S), cgg (F), cgd (F) and vth (V) of one finger."""
         entry = self._width(device, w)
-        inside = self._check(entry, l, vgs, vds, vsb)
+        inside = self._check(device, entry, l, vgs, vds, vsb)
         logs = np.log(entry.lengths[inside])
         first, along = _weights(logs, math.log(l))
         rows = inside[first:first + 4]
-        (a, wa), (b, wb), (c, wc) = (_weights(self.axes[name], value) for name, value in
+        (a, wa), (b, wb), (c, wc) = (_weights(self.axes[device][name], value) for name, value in
                                      (("vsb", vsb), ("vds", vds), ("vgs", vgs)))
         weights = along[:, None, None, None] * wa[None, :, None, None] \
             * wb[None, None, :, None] * wc[None, None, None, :]
         values = {}
         for q in QUANTITIES:
-            cube = entry.planes[q][rows[0]:rows[-1] + 1, a:a + 4, b:b + 4, c:c + 4]
+            cube = entry.planes[q][rows[0]:rows[-1] + 1, a:a + len(wa), b:b + len(wb), c:c + len(wc)]
             value = float(np.sum(cube * weights))
             values[q] = math.exp(value) if q in LOGARITHMIC else value
         return values
@@ -195,7 +211,8 @@ class Lookup:
         """The gate-source voltage at which the device runs at a given gm/ID."""
         # gm/ID falls from its subthreshold peak towards strong inversion; below
         # the peak, junction leakage takes over the drain current
-        grid = self.axes["vgs"]
+        self._width(device, w)
+        grid = self.axes[device]["vgs"]
         curve = [self.point(device, w, l, float(v), vds, vsb)["gm_id"] for v in grid]
         low, high = float(grid[int(np.argmax(curve))]), float(grid[-1])
         below = self.point(device, w, l, low, vds, vsb)["gm_id"] - gm_id

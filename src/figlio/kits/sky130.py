@@ -31,11 +31,19 @@ class Device:
 
 # The corner shift of VTH0 reaches each device scaled by its geometry, as in
 # the delvto line of the kit's subcircuit: (a*8/l + 1-a) (b*7/w + 1-b) (c*56/(w*l) + 1-c).
+# The nfet_01v8 subcircuit scales its mismatch term by the same factor, 1.18 at
+# 2/1 um and 2.36 at 1/0.15 um, which mismatch_avt leaves out.
 DEVICES = {
-    "pfet": Device("sky130_fd_pr__pfet_g5v0d10v5", "p", "phv_model", 0.50, 20.0, 0.42,
-                   (0.011, -0.012, 0.0030)),
-    "nfet": Device("sky130_fd_pr__nfet_g5v0d10v5", "n", "nhv_model", 0.50, 20.0, 0.42,
-                   (0.10, 0.045, -0.0007)),
+    "pfet":          Device("sky130_fd_pr__pfet_g5v0d10v5", "p", "phv_model",    0.50, 20.0, 0.42,
+                            (0.011, -0.012, 0.0030)),
+    "nfet":          Device("sky130_fd_pr__nfet_g5v0d10v5", "n", "nhv_model",    0.50, 20.0, 0.42,
+                            (0.10, 0.045, -0.0007)),
+    "nfet_01v8":     Device("sky130_fd_pr__nfet_01v8",      "n", "nshort_model", 0.15, 20.0, 0.42,
+                            (0.008, 0.035, 0.001)),
+    "pfet_01v8":     Device("sky130_fd_pr__pfet_01v8",      "p", "pshort_model", 0.15, 20.0, 0.42,
+                            (0.0230, 0.028, 0.0005)),
+    "pfet_01v8_lvt": Device("sky130_fd_pr__pfet_01v8_lvt",  "p", "plowvt_model", 0.35, 20.0, 0.42,
+                            (0.005, 0.008, 0.0006)),
 }
 
 
@@ -69,6 +77,18 @@ def model_lines(process, res="nom", cap="nom", mismatch=False):
         if value != "nom":
             lines.append(f".include {combined() / 'continuous' / f'parameters_{kind}_{value}.spice'}")
     return lines
+
+
+def continuous_model_lines(process):
+    """The ngspice line that loads one corner of the kit's continuous models
+    alone. They hold every MOSFET of DEVICES, which no legacy discrete model
+    of the whole library redefines."""
+    if process not in PROCESSES:
+        raise FiglioError(f"sky130 has no process corner '{process}'")
+    path = combined() / "continuous" / "sky130.lib.spice"
+    if not path.is_file():
+        raise FiglioError(f"sky130 model library {path} is missing")
+    return [f".lib {path} {process}"]
 
 
 # ----------------------------------------------------------------------------

@@ -9,12 +9,14 @@ figlio_vinpad is the VIN pad with its RC-triggered rail clamp. The tool is the P
 The first two cells of figlio_ldo are built on SKY130. figlio_pass is the pass device M0, and figlio_inpair is the
 PMOS input pair M1/M2 of the error amplifier in a common-centroid pattern. Both are drawn with klayout.db through
 the project's own device primitives, and their hand sizing is described in doc/cells.md. The gm/ID tables of the
-high-voltage devices of SKY130 and SG13G2, the hand model of figlio_ldo and the letter's transient figure of merit
-are described in doc/hand_model.md. The regulation loop and the transient enhancement loop of figlio_ldo on
-SKY130 exist as generated xschem schematics with dc, ac, enable and load_step benches, judged on the schematic at
-nine corners (doc/figlio_ldo.md, sections 6 and 7). The schematic misses enable_time, undershoot, overshoot and,
-until the start latch exists, turn_on_overshoot. Its start latch and layout, its optimiser, figlio_vinpad and the
-SG13G2 cells are not built yet. Every row, cell and fault that is still open is listed in signoff/pending, which CI prints.
+high-voltage devices of SKY130 and SG13G2 and of the 1.8 V core devices of SKY130, the hand model of figlio_ldo and
+the letter's transient figure of merit are described in doc/hand_model.md. The regulation loop and the transient
+enhancement loop of figlio_ldo on SKY130 exist as generated xschem schematics with dc, ac, enable and load_step
+benches, judged on the schematic at nine corners (doc/figlio_ldo.md, sections 6 and 7). The fast OTAs of the
+enhancement loop run from VOUT on the kit's 1.8 V core devices, and a VIN detector holds the cell off while VIN is
+low (section 7.7). The schematic misses enable_time, undershoot, overshoot and vout_peak_load_step. Its start latch
+and layout, its optimiser, figlio_vinpad and the SG13G2 cells are not built yet. Every row, cell and fault that is
+still open is listed in signoff/pending, which CI prints.
 
 ## 2. Commands
 
@@ -30,7 +32,7 @@ The other commands are given below.
 | command | what it does |
 |---|---|
 | `make gmid KIT=sky130` (or sg13g2) | builds the gm/ID tables of all nine corners into build/gmid/KIT/, one ngspice process per corner, and prints the time of each |
-| `figlio gmid query --kit K --corner C --device nfet --w UM --l UM --vgs V --vds V --vsb V` | prints gm_id, id_w_ua_per_um, gm_gds, ft_hz, cgg_ff_per_um, cgd_ff_per_um and vth_v of one bias point of a finger w um wide |
+| `figlio gmid query --kit K --corner C --device nfet --w UM --l UM --vgs V --vds V --vsb V` | prints gm_id, id_w_ua_per_um, gm_gds, ft_hz, cgg_ff_per_um, cgd_ff_per_um and vth_v of one bias point of a finger w um wide; the devices are nfet and pfet (g5v0d10v5), nfet_01v8, pfet_01v8 and pfet_01v8_lvt |
 | `figlio hand --kit K [--corner C] [--write \| --sizing FILE]` | evaluates the hand model of figlio_ldo for designs/KIT/hand.toml at all nine corners, with the trips and fast loop of the enhancement loop, and prints each figure's worst value with its corner, or every figure of corner C; --write writes designs/KIT/sizing.json, every device of figlio_ldo with the hand figures (SKY130 only); --sizing takes the given devices from a sizing file instead, and refuses one whose trip points lie below their need |
 | `make test-primitives` | runs the geometry tests of the primitives alone, as the fault pair_laid_aabb of signoff/cells_sky130.toml does |
 | `figlio fom --letter` | prints the letter's transient figure of merit beside its recomputation |

@@ -1,8 +1,8 @@
 # figlio_ldo capacitor-less LDO regulator
 
-The regulation loop and the transient enhancement loop of figlio_ldo exist on SKY130 as a schematic (sections 6
-and 7). Its start latch, layout and the SG13G2 version are not built yet, and every open row is listed in
-signoff/pending.
+The regulation loop and the transient enhancement loop of figlio_ldo exist on SKY130 as a schematic (sections 6 and
+7), with the fast path of section 7.7. Its start latch, layout and the SG13G2 version are not built yet, and every
+open row is listed in signoff/pending.
 
 ## 1. Design
 
@@ -24,9 +24,10 @@ load, which keeps the output pole high enough for stability. The loop is compens
 G to VOUT. Cc is a MiM capacitor (cap_mim_m3_1 on SKY130, cap_cmim on SG13G2), and Rc places a left-half-plane
 zero.
 
-The transient enhancement loop contains two fast five-transistor OTAs that sense FB against VREF. Each OTA has a
-built-in offset, its trip point, so that all four enhancement devices are off in steady state. The two paths are
-given in the following table.
+The transient enhancement loop contains two fast five-transistor OTAs that sense FB against VREF. They are drawn
+in the kit's 1.8 V core devices and powered from VOUT, so their tails are part of M0's no-load current. Each OTA
+has a built-in offset, its trip point, so that all four enhancement devices are off in steady state. The two paths
+are given in the following table.
 
 | path | senses | drives | acts on |
 |---|---|---|---|
@@ -43,6 +44,9 @@ The bias is a self-biased beta multiplier with a source resistor Rb, after "Inte
 Circuits for High-Performance Voltage Mode DC-DC Boost Converter" (Electronics, 2023), section 2.1. Its start-up
 branch conducts only while the bias is at zero current. Because the bias current scales about as 1/(mu Rb^2) and
 nearly doubles between 27 and 125 C, each current is budgeted at the hot, low-resistance corner.
+
+A VIN-powered detector holds G at VIN, holds the output of OTA A low and discharges VOUT while VIN is below about
+2 V, so that a returning VIN cannot carry VOUT above the 1.95 V that the core devices allow (section 7.7).
 
 EN reaches the core through an input stage that accepts 1.2 V logic at VIN = 3.6 V. A start latch keeps MGPD and
 MPU disarmed while VOUT comes up, and it is cleared when FB first reaches the trip point of OTA A. Turn-on
@@ -75,7 +79,9 @@ The modes are listed below. In each mode each gate is held by a driver.
 | turn-on | rising | The start-up branch fires, the bias settles and the EA slews G down. MGPD and MPU are disarmed by the start latch, while OTA B and MPD are armed. |
 
 A rise of VIN with EN already high, and the return of VIN after a brown-out, are turn-ons as well. They are
-covered by the latch rule of section 5.2.
+covered by the latch rule of section 5.2. While VIN is below about 2 V with EN high, the VIN detector holds G at
+VIN, OTA A's output low and VOUT discharged, as in the off mode, and lets G go about 1 us after VIN has passed its
+threshold.
 
 ## 4. Specification
 
@@ -420,3 +426,102 @@ tests/faults/sky130/, each opening with the words that it is a deliberate test b
 The tt figures of the patched copies are `signoff sim signoff/ldo_sky130.toml load_step --schematic --corner tt`
 and `... dc ...` on copies of the tree of commit 732a84b with each patch applied and `figlio views --kit sky130`
 run. The intact figures are the same command on the unpatched tree.
+
+### 7.7 Fast path on core devices
+
+The fast OTAs were moved from VIN to VOUT and drawn in the kit's 1.8 V core devices, MGPD was made stronger, and
+a VIN detector was added, so that the enhancement loop answers sooner within the same quiescent current and no
+core device sees more than 1.95 V. The parts that changed against section 7.1 are listed below.
+
+| cell | devices | role |
+|---|---|---|
+| figlio_ota_a, figlio_ota_b | M12 and M19 (pfet_01v8, 5 fingers of 1/2 um, source on VOUT), M13/M14 and M20/M21 (pfet_01v8_lvt, 6 and 4 fingers of 4/1 um, body on the tail node), M15/M16 and M22/M23 (nfet_01v8, 1/2 um) | fast OTAs on VOUT |
+| figlio_ota_a | CX (0.5 pF MiM from VOUT into the diode node X) | pulls OTA A's mirror off as VOUT falls |
+| figlio_ldo | MTR (nfet_g5v0d10v5 5/4 um on NB) into MTB (pfet_01v8 diode, 2 fingers of 1/2 um on VOUT) | tail reference PBV of both OTAs |
+| figlio_ldo | MGPD (5/0.5 um) with MGPDL (3 fingers of 5/0.5 um on NB), M17L (8 fingers of 5/4 um) | stronger pull-down of G, INV1 firing at VIN 3.6 V |
+| figlio_vdet | MVS, MVD, RVD, MVN, RVL, MVE, MVIN, MVIP, CVB | VL high and VLB low while VIN is below one PMOS VSG and an NMOS threshold (about 2 V) |
+| figlio_ldo | MGH (G to VIN), MDA (GPD to VSS), MDV (VOUT to VSS), driven by VLB and VL | hold M0 off, OTA A's output low and VOUT discharged while VIN is low |
+
+The OTA tails and MTB's reference flow through M0, so the divider was halved to 7.75 uA at tt and M0's no-load
+current stays about the same. The core devices sit only between VOUT and VSS, their gates see VREF, FB or their own
+nodes, and their outputs drive only the gates of NMOS devices (MGPD, M17, MB1) and of the weak loads M18 and MB2,
+as before. VLB rises into CVB through the long MVIP, so MGH lets G go about 1 us after VIN passes the detector's
+threshold, once a returning VIN has come up. With EN low, MVS cuts the detector's current and MVE holds VL low,
+so the shutdown current is unchanged. The enable bench prints core_stress_v, the largest spread between the nets
+of the core devices at any instant, which bounds the voltage across any of them.
+
+The table below gives the worst value of each row over the nine corners from `signoff run
+signoff/ldo_sky130.toml` on the schematic of this design (spec/table.md), beside the values of section 7.4.
+
+| row | limit | fast path on core devices | corner and case | section 7.4 |
+|---|---|---|---|---|
+| undershoot | 100 mV | 227.1 mV, missed (least 110.0 mV) | fs_hot, 2.7 V, 0 pF | 291.3 mV, missed |
+| overshoot | 100 mV | 256.7 mV, missed (least 105.5 mV) | ss_hot, 2.7 V, 0 pF | 268.7 mV, missed |
+| phase_margin | 45 deg min | 53.82 deg | ff_hot | 50.75 deg |
+| quiescent | 60 uA | 56.13 uA | ff_hot | 59.18 uA |
+| enable_time | 5 us | 8.18 us, missed | ss_cold | 6.23 us, missed |
+| turn_on_overshoot | 100 mV | 49.8 mV | sf_hot | 174.2 mV, missed |
+| vout_peak (own row, enable) | 1.95 V | 1.911 V | sf_cold, brown-out | not built |
+| vout_peak_load_step (own row) | 1.95 V | 2.059 V, missed | ss_hot, release | not built |
+| settled_ripple (own row) | 10 mV | 0.48 mV | ss_hot | 0.88 mV |
+| injectors_off (own row) | 0.3 V | 0.126 V | fs_hot | 0.076 V |
+| load_regulation | 1 mV/mA | 0.382 mV/mA | fs_hot | 0.382 mV/mA |
+| line_regulation | 5 mV/V | 0.551 mV/V | fs_hot | 0.558 mV/V |
+| vout_accuracy | +-18 mV | 4.09 mV | fs_hot | 4.07 mV |
+| en_current (own row) | 500 nA | 72.2 nA | sf_cold | 71.9 nA |
+| shutdown_current (stretch) | 100 nA | 32.8 nA | fs_hot | 32.5 nA |
+
+The largest core_stress_v is 1.911 V (sf_cold, the brown-out at no load and 0 pF), within the 1.95 V of the
+kit's 1.8 V devices. Every EN turn-on and VIN ramp stays within 50 mV of its final value. The enable time
+misses by more than before, because OTA A on VOUT can no longer pull G down while VOUT is low, so each turn-on
+follows the EA's slew alone. A tail M9 of 5 or 6 fingers, in place of 4, gave 6.8 or 5.85 us at ss_cold with 59.7
+or 64.7 uA of quiescent current at ff_hot (signoff sim of enable at ss_cold and dc at ff_hot on copies of this
+tree before the VIN detector was added), so the row waits for the bias with less spread.
+
+The undershoot at 0 pF is bound by the first nanoseconds of the edge. At ss_hot, VIN 2.7 V and 0 pF, VOUT falls
+100 mV within about 8 ns of the edge's start, when the load has reached only 80 uA, and reaches its lowest value
+18.7 ns into the edge, 218 mV low, while OTA A's output passes MGPD's threshold about 15 ns into the edge (an
+ngspice transient with a largest step of 0.2 ns on the netlist of this design before the VIN detector, with
+MGPDL of 10 fingers, outside the repository). Until then VOUT
+is held only by M0, whose gate follows 0.87 of VOUT's fall through CF, so VOUT must fall by about n U_T times
+the logarithm of the load over M0's no-load current before M0 catches the ramp. Doubling and quadrupling the
+divider's current, and with it M0's no-load current, gave 196 and 168 mV in the same run (217.7 mV as built), at
+7.75 and 23 uA more quiescent current. A part whose offsets lie 3 sigma the other way also trips OTA A 113 mV
+below VOUT's target at ff_hot (42.4 mV built-in trip at FB from a dc sweep plus 3 times the combined sigma of
+4.8 mV, times 2), so a level trip cannot hold 100 mV there at any speed. At 100 pF the droop is slower and MGPD's
+strength counts: 3, 5, 7 and 10 fingers of MGPDL give 199, 178, 168 and 160 mV at ss_hot's best case, but from 5
+to 10 fingers the brown-out at no load and 0 pF carried VOUT to 2.01 to 2.12 V at sf_cold, where a transient
+with 10 fingers showed the two paths firing in turn while VIN fell from 3.6 to 1 V, so 3 fingers were kept.
+
+The attempts below continue the numbering of section 7.5. Attempts 12 to 21 were ngspice runs of the load_step
+deck of commit 0565633 on its netlist, with devices added or the fast OTAs replaced by a script outside the
+repository, at tt, ss_hot, ss_cold, ff_cold and ff_hot (attempt 14 at tt, ss_hot and ff_hot only). Attempt 22 was
+one case of that deck with a largest step of 0.2 ns, and attempt 24 an ngspice brown-out deck, on the netlist of
+this design before the VIN detector. Attempts 23 and 25 to 27 were `signoff run` or `signoff sim` on copies of
+this tree with the change named.
+
+| attempt | change | undershoot, 0 / 100 pF | notes |
+|---|---|---|---|
+| 12 | a droop detector: 0.5 pF from VOUT into a PMOS diode on VIN, its current mirrored into GPD, with MGPD 5 um wide and a limit of 20 fingers of 5/4 um | 35 to 158 / 1 to 202 mV | the two paths cycle at 100 pF (up to 205 mV of settled ripple); the narrow mirror device, of another model bin than the diode, fed GPD a standing current |
+| 13 | attempt 12 with the standing current cut (diode of four fingers, mirror of one, 0.5 and 1 pF) | 27 to 205 / 32 to 222 mV | cycles after the release at VIN 3.6 V |
+| 14 | the droop detector's current mirrored into a pull-down of G through a dead zone, or into a switch of its own with a limited current | 0 to 245 / 30 to 273 mV | cycles, or pulls G in steady state, at VIN 3.6 V |
+| 15 | core OTAs on VOUT with an nfet_01v8 pair | 126 to 222 / 101 to 156 mV | the outputs idle at 0.33 V, above the injectors_off bound, and cycle at 0 pF |
+| 16 | core OTAs with a pfet_01v8_lvt pair (the design of this section), MGPDL of 10 fingers of 5/0.5 um, INV1's and INVB's loads biased from PB | 118 to 209 / 98 to 162 mV | cycles after the release at 0 pF, because the current-source load lets GPU come back to VIN only slowly |
+| 17 | attempt 16 with MGPDL of 5 or 20 fingers | 118 to 211 / 98 to 186 mV | cycles as attempt 16 |
+| 18 | attempt 16 with VOUT coupled into OTA A's FB input through 1 pF, FB joined to it through a 300 um poly resistor | 117 to 206 / 86 to 152 mV | cycles as attempt 16 |
+| 19 | attempt 16 with INV1's and INVB's loads on the OTA outputs again | 133 to 213 / 116 to 181 mV | no cycle |
+| 20 | attempt 19 with M17L of 8 fingers | 133 to 213 / 116 to 179 mV | no cycle |
+| 21 | attempt 20 with CX of 0.5 pF into X of OTA A | 121 to 209 / 97 to 153 mV | no cycle; CX kept |
+| 22 | attempt 21 with the divider current doubled or quadrupled, VIN 2.7 V, 0 pF | 196.0 and 168.5 mV at ss_hot against 217.7 mV, 151.3 and 129.0 mV at tt | 7.75 or 23 uA more quiescent current |
+| 23 | attempt 21 (MGPDL of 10 fingers) at nine corners | 99.0 to 212.1 mV | brown-out at no load carries VOUT to 2.57 V, turn_on_overshoot 761 mV |
+| 24 | attempt 23 with a bias-ready pull-up on G (VIN 1 V still biases the cell at ff_cold) | vout_peak 2.32 and 2.54 V | no change: the detector must watch VIN itself |
+| 25 | attempt 23 with the VIN detector holding G at VIN and OTA A's output low | vout_peak 2.13 to 2.24 V at the cold corners | G's rise with VIN lifts VOUT through Cc and CF |
+| 26 | attempt 25 with MDV discharging VOUT, and VLB slowed by CVB | vout_peak 1.98 to 2.11 V at ff_cold and sf_cold | the two paths cycle while VIN falls at 0 pF |
+| 27 | attempt 26 with MGPDL of 3, 5 or 7 fingers | 3 fingers: vout_peak 1.911 V, undershoot 110.0 to 227.1 mV | 3 fingers kept (this section) |
+
+The undershoot therefore stays open in signoff/pending with its best figure of this circuit, 227.1 mV at worst.
+The attempts show two limits of the circuit as built. At 0 pF the row needs an answer within a few ns of the
+edge's start, which no path through an OTA gives, and the droop detectors that answered in time (attempt 12)
+made the two paths cycle, because a firing that the detector starts is not stopped by a level. At every corner a
+level trip that meets its offset budget also fires too far below VOUT's target at the hot corners. The overshoot
+and vout_peak_load_step rows fail on the release, which part B of the fast path redesign addresses.

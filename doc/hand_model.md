@@ -19,10 +19,12 @@ signoff/ldo_KIT.limits.toml.
 
 `figlio gmid --kit KIT --corner all` (`make gmid KIT=...`) writes one ngspice deck per corner from
 templates/gmid_sweep.sp.j2 and runs it in its own folder under build/gmid/KIT/ with `set num_threads=1`, one
-corner a worker. The models load once per corner. Every swept geometry of both devices is a separate
-single-finger instance in the same circuit, behind its own drain and gate ammeters, so that nested DC sweeps
-cover all of them at once. The body voltage is stepped by the control script. The grid is given in the
-following table.
+corner a worker. The models load once per corner. Every swept geometry of the two 5 V devices (nfet and pfet,
+g5v0d10v5) is a separate single-finger instance in one circuit, behind its own drain and gate ammeters, so that
+nested DC sweeps cover all of them at once; the 1.8 V core devices of SKY130 (below) are swept the same way in a
+second circuit with axes of their own (grid CORE in figlio.gmid.sweep: VGS and VDS to 1.95 V, VSB 0, 0.25 and
+0.5 V), which the deck sources after the first. The body voltage is stepped by the control script. The grid of
+the 5 V devices is given in the following table.
 
 | axis | values |
 |---|---|
@@ -56,11 +58,79 @@ added at every VSB, because the overlap charge depends on VGS and VGD alone. Vol
 sweep mirrors the NMOS one. Each table (build/gmid/KIT/CORNER.npz) holds the drain current, gm, gds, cgg, cgd
 and the threshold of every point, by finger width.
 
+The tables of SKY130 also hold the three 1.8 V core devices that the fast OTAs use, given in the following table.
+The kind is the name that the tool and `figlio gmid query --device` take. The model card, shortest L and narrowest
+width of each are taken from the kit's files. tests/test_gmid.py checks them against the kit's model cards and the
+device defaults of its magic set-up, and checks the corner factor of delvto and the mismatch constant A_VT that
+kit.mismatch_avt returns against the kit's model files.
+
+| kind | device | model card | finger widths | shortest L | A_VT |
+|---|---|---|---|---|---|
+| nfet_01v8 | sky130_fd_pr__nfet_01v8 | nshort_model | 1 and 2 um | 0.15 um | 3.356 mV um |
+| pfet_01v8 | sky130_fd_pr__pfet_01v8 | pshort_model | 1 and 2 um | 0.15 um | 5.856 mV um |
+| pfet_01v8_lvt | sky130_fd_pr__pfet_01v8_lvt | plowvt_model | 2 and 4 um | 0.35 um | 10.89 mV um |
+
+The subcircuit of nfet_01v8 scales its mismatch term by the geometry factor of its corner shift, which is 2.36 at
+1/0.15 um, and A_VT leaves that factor out. The lengths of the core devices follow the rule of the grid above from
+the shortest L to 8 um. The bins of nfet_01v8 and pfet_01v8 end at 0.18, 0.25, 0.5, 1, 2, 4 and 8 um at both
+widths, which gives 45 lengths a width. Those of pfet_01v8_lvt end at 0.5, 1, 1.5, 2, 4 and 8 um, which gives 29.
+Below 0.2 um, rounding the lengths to the 5 nm grid stretches a step by up to one grid step, more than the rule
+allows in 1/L. A SKY130 corner holds 238 core instances beside the 150 HV ones.
+
+A core device sees at most 1.95 V, so it has a grid of its own, given in the following table. The HV devices keep
+theirs.
+
+| axis | values |
+|---|---|
+| VGS | 0 to 1.95 V in steps of 50 mV |
+| VDS | 0.05 to 0.5 V in steps of 50 mV, then 0.55 to 1.95 V in steps of 0.1 V |
+| VSB | 0, 0.25 and 0.5 V |
+| VGS of the AC points | 0 to 1.75 V in steps of 0.25 V, and 1.95 V |
+| VDS of the AC points | 0.05 to 0.35 V in steps of 0.1 V, 0.5 to 1.75 V in steps of 0.25 V, and 1.95 V |
+| VSB of the AC points | 0 V for cgg and Cgd, and 0.5 V for Cgd alone |
+
+The AC points lie closer below 0.5 V, where the saturation edge of a low overdrive puts a bump into what the AC run
+shows beyond the operating point. In triode that difference changes with VSB in Cgd and hardly in cgg. Cgd is
+therefore interpolated linearly in VSB between its two sets of AC points, and cgg takes its set at VSB 0 at every
+VSB. The lookup interpolates over the three VSB nodes by a quadratic.
+
+The core devices are swept in a second circuit, which the deck sources after the HV sweeps, so that no sweep
+evaluates the devices of the other group. Both circuits load the kit's continuous models alone
+(libs.tech/combined/continuous/sky130.lib.spice), the sections of the whole library without its legacy discrete
+models, which redefine none of the tabled devices. The whole library takes about 4 s to load (section 4), and a
+second load of it in the same process takes longer than the first. The HV part of the tt and ff_hot tables made so
+is equal, value for value, to the tables of the tree of commit 0565633.
+
+The figures of the core devices below were made on the tree of commit 0565633 with the core devices added.
+`taskset -c 5 env PYTHONPATH=src .venv/bin/python scripts/gmid_benchmark.py --kit sky130 --corner tt` timed one
+model load at 1.1 s and the whole tt table of 388 instances at 42.6 s of ngspice (43.7 s with the reading of its
+raw files), all on one core, within the budget of 60 s. The deck of a corner loads the models twice, once for each
+circuit. The same sweep as one process per swept geometry took 591.0 s, and no value of the two tables differs by
+more than 2e-3 relative plus the simulator's current tolerance (largest difference 1.0e-3).
+`taskset -c 5 env PYTHONPATH=src .venv/bin/python -m figlio gmid --kit sky130 --corner tt --jobs 1` printed 44.0 s
+of ngspice for the tt corner, where the tree of commit 0565633, which sweeps the HV devices alone, printed 29.8 s
+right before. `make gmid KIT=sky130` runs the nine corners on the eight cores of the machine, which another user's
+jobs shared during these runs. In two runs a corner took 42.3 to 47.7 s and 49.6 to 69.1 s, and the whole took
+135.3 and 154.1 s of wall time. Three runs of the tree of commit 0565633 under the same command, in the same hour,
+took 32.8 to 61.8 s a corner and 103.9 to 123.9 s of wall time.
+
+The lookup of the core devices was compared with direct ngspice runs by
+`.venv/bin/python scripts/gmid_accuracy.py --kit sky130 --corner C --device nfet_01v8 --device pfet_01v8 --device pfet_01v8_lvt`,
+which takes the core test points of tests/test_gmid.py. These are each bin edge above the shortest L up to 4 um, on
+it and 10 nm either side, at both widths and at three biases of each device from weak to strong inversion, off the
+grid in VGS, VDS and VSB. The largest errors are given below, against the bounds of section 3.
+
+| corner | points | id | gm | gds | cgg | cgd | vth |
+|---|---|---|---|---|---|---|---|
+| tt | 306 | +0.56 % | +0.78 % | +0.71 % | +0.24 % | -0.57 % | -0.34 mV |
+| ff_hot | 306 | +0.25 % | -0.45 % | +1.14 % | -0.25 % | +0.90 % | -0.42 mV |
+
 ## 3. Lookup
 
-`figlio gmid query --kit K --corner C --device nfet|pfet --w UM --l UM --vgs V --vds V --vsb V` prints gm_id
+`figlio gmid query --kit K --corner C --device KIND --w UM --l UM --vgs V --vds V --vsb V` prints gm_id
 (1/V), id_w_ua_per_um, gm_gds, ft_hz (gm / 2 pi cgg), cgg_ff_per_um, cgd_ff_per_um and vth_v, per um of width of
-a single finger w um wide. A width that the tables do not hold is refused, because the current per um changes
+a single finger w um wide. KIND is nfet or pfet (g5v0d10v5), or on SKY130 one of the core kinds nfet_01v8,
+pfet_01v8 and pfet_01v8_lvt. A width that the tables do not hold is refused, because the current per um changes
 with width on SKY130. Current, conductances and cgg are interpolated as logarithms, cgd and the threshold as they
 are, with a local cubic through the four nearest nodes in VSB, VDS and VGS. Over L a cubic in log L runs through
 the four nearest lengths of the model bin that holds the query, so that no value is joined across a bin edge. A

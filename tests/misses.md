@@ -9,5 +9,5 @@ while each stays visible. A case that starts to pass fails CI until it is taken 
 | tests/test_gmid.py::test_listed_miss[sky130-tt-pfet-5-1.99-1.47-1.73-0.3], [...-pfet-10-...] and [...-pfet-26.5-...] | The lookup's drain current of a sky130 pfet_g5v0d10v5 at L = 1.99 um, VSG 1.47 V, VSD 1.73 V and VSB 0.3 V is 2.3 to 2.4 % below an ngspice operating point at tt (gm, gds, cgg and cgd within 0.2 %). At ff_hot the same points are within 1.1 %. | The kit's bin of this device from 1 to 2 um has impact-ionisation terms (alpha0, beta0) that change sign near 1.9 um, so the drain current, which carries the substrate current, rises and falls by tens of percent within 0.1 um of L once VSD exceeds about 1.5 V. The bin's five lengths (1.005, 1.165, 1.37, 1.64 and 2.0 um) do not follow that bump, and more lengths would take the sweep past its time budget. A design that puts a pfet near L = 2 um at a high VSD takes its current from a simulation. |
 | tests/test_gmid.py::test_listed_miss[sky130-tt-pfet-5-1.98-1.83-2.43-0.75] and [...-pfet-10-...] | The same device at L = 1.98 um, VSG 1.83 V, VSD 2.43 V and VSB 0.75 V reads 9.3 to 9.4 % low in drain current at tt. | The same impact-ionisation bump, larger at the higher VSD. |
 | tests/test_gmid.py::test_listed_miss[sg13g2-tt-pfet-10-7.5-1.07-0.33-0.1] | A sg13_hv_pmos of 10/7.5 um at VSG 1.07 V, VSD 0.33 V and VSB 0.1 V reads cgd 8.5 % high and gds 3.9 % low at tt. | The point lies at the edge of saturation of a long device, where its Cgd halves between VSD 0.30 and 0.35 V, and that edge moves with VSB between the table's VSB nodes of 0 and 0.25 V. Points with 0.3 V or more of VSD beyond the edge are within 1 %. |
-| tests/test_ldo_benches.py::test_phase_margin_by_one_injection_at_the_ea_input[0-0-1e-18] and [4-10m-1e-18] | At tt, VIN 2.7 V and C_L 0 a single voltage injection at the EA's FB input gives 115.04 and 123.22 deg where the ac bench's double injection at VSNS gives 110.68 and 118.37 deg, 4.4 and 4.9 deg apart against the test's 3 deg. At 100 pF and no load the two lie 1.8 deg apart and the case passes. | The input pair figlio_inpair puts about 0.8 pF on FB, which with R1 parallel to R2 makes a pole near 7 MHz. The single injection moves that capacitance to the source's far side, so it leaves the pole out and reads a higher margin, by more where the unity-gain frequency is higher (C_L 0). The point is therefore not free of loading at 0 pF. The bench's double injection keeps the loading. |
-| tests/test_ldo_benches.py::test_fast_loop_ripple_against_load_step_at_ss_cold | At ss_cold, VIN 2.7 V and 0 pF the hand model's fast loop predicts a settled ripple of 91.8 mV on the 0 mA plateau (a firing that leaves the 79.3 mV window between the trips, so the two paths could fire in turn), while load_step shows 0.20 mV. On the 10 mA plateau both give no cycle (0 and 0.08 mV). | The model takes one firing as MPU's or MPD's whole firing current (24 to 38 uA) and MGPD's or MGPU's gate step held for the OTA's whole delay (33 ns at tt, 57 ns at ss_cold), against C_out of 2 pF or M0's fast path at its idle current, which absorbs little. On the bench an excursion just past a trip gives the OTA little overdrive, its output does not reach the gates' threshold, and nothing fires; the model has no overdrive-dependent firing. Since the OTA delay was corrected to carry the mirror's triode capacitance, every corner at no load and 0 pF is predicted to cycle, and none does. |
+| tests/test_ldo_benches.py::test_phase_margin_by_one_injection_at_the_ea_input[0-0-1e-18], [4-10m-1e-18] and [5-0-100p] | At tt and VIN 2.7 V a single voltage injection at the EA's FB input gives 115.25 and 129.11 deg at C_L 0 (0 and 10 mA) where the ac bench's double injection at VSNS gives 105.58 and 117.76 deg, 9.7 and 11.4 deg apart against the test's 3 deg; at 100 pF and no load the two give 64.30 and 60.32 deg, 4.0 deg apart. The 100 pF case passed (1.8 deg apart) while the divider drew 15.5 uA; it fails since the divider was halved to 7.75 uA. | The input pair figlio_inpair puts about 0.8 pF on FB, which with R1 parallel to R2 (about 58 kOhm since the divider draws 7.75 uA) makes a pole near 3.4 MHz. The single injection moves that capacitance to the source's far side, so it leaves the pole out and reads a higher margin, by more where the unity-gain frequency is higher (C_L 0). The bench's double injection keeps the loading. |
+| tests/test_ldo_benches.py::test_fast_loop_ripple_against_load_step_at_ss_cold | At ss_cold, VIN 2.7 V and 0 pF the hand model's fast-loop check predicts a settled ripple of 222.1 mV on the 0 mA plateau (a firing that leaves the 100.3 mV window between the trips, so the two paths could fire in turn), while load_step shows 0.41 mV. On the 10 mA plateau both give no cycle (0 and 0.19 mV). The figures are those of the core OTAs on VOUT. | The check takes one firing as MGPD's limit and MPU's firing current held for OTA A's reaction time at the slope of FB that the droop gives at the trip, against C_out of 2 pF or M0's fast path at its no-load current, which absorbs little. On the bench a plateau excursion just past a trip gives the OTA little overdrive, so its output does not reach MGPD's threshold and nothing fires. The large-signal droop integrates OTA A's output against its overdrive, but the fast-loop check does not take its overdrive from the excursion it judges. |
