@@ -47,6 +47,7 @@ DEVICES = {
     "MTR": MOS_KEYS, "MTB": MOS_KEYS, "CX": MOS_KEYS,
     "MVS": MOS_KEYS, "MVD": MOS_KEYS, "MVN": MOS_KEYS, "MVIN": MOS_KEYS, "MVIP": MOS_KEYS, "RVD": MOS_KEYS,
     "RVL": MOS_KEYS, "MGH": MOS_KEYS, "MDA": MOS_KEYS, "MDV": MOS_KEYS, "MVE": MOS_KEYS, "CVB": MOS_KEYS,
+    "MKP": MOS_KEYS, "MKL": MOS_KEYS, "MKN": MOS_KEYS, "MKW": MOS_KEYS, "MKE": MOS_KEYS,
     "M0": ("cells",),
     "R1": BODY_KEYS, "R2": BODY_KEYS, "RB": BODY_KEYS, "RC": BODY_KEYS, "CC": ("w_um", "l_um", "units"),
 }
@@ -316,6 +317,19 @@ def regulator(sizes):
     _mos(circuit, NFET, "MDA", sizes["MDA"], "GPD", "VL", "VSS", "VSS")
     _mos(circuit, NFET, "MDV", sizes["MDV"], "VOUT", "VL", "VSS", "VSS")
     _mos(circuit, NFET, "MDIS", sizes["MDIS"], "VOUT", "ENB", "VSS", "VSS")
+
+    # Turn-on switch: while VOUT is below MKN's threshold, KON stays high and
+    # MKW, in series with MKE, pulls G towards VOUT. G falls to M0's threshold
+    # many times faster than the EA's slew alone would take it, and the charge
+    # that leaves Cc and CF goes into VOUT instead of dragging it below VSS.
+    # MKP sets KON at VIN while EN is low, MKE keeps the path open then, and
+    # the weak MKL holds KON high after a brown-out; once VOUT passes MKN's
+    # threshold, KON falls and the path is off, with only MKL's current left.
+    _mos(circuit, PFET, "MKP", sizes["MKP"], "KON", "EN_HV", "VIN", "VIN")
+    _mos(circuit, PFET, "MKL", sizes["MKL"], "KON", "PB", "VIN", "VIN")
+    _mos(circuit, NFET, "MKN", sizes["MKN"], "KON", "VOUT", "VSS", "VSS")
+    _mos(circuit, NFET, "MKW", sizes["MKW"], "G", "KON", "KE", "VSS")
+    _mos(circuit, NFET, "MKE", sizes["MKE"], "KE", "EN_HV", "VOUT", "VSS")
     enhancement(circuit, sizes)
     return circuit
 

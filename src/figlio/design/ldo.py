@@ -655,7 +655,8 @@ FIXED_DEVICES = ("ME1", "ME2", "ME3", "ME4", "CS", "MS1", "MS2", "MS3", "MS4", "
                  "M12", "M13", "M14", "M15", "M16", "M19", "M20", "M21", "M22", "M23", "MTR", "MTB", "CX",
                  "M17", "M17L", "M18", "MRU", "MPU", "MGPD", "MGPDL",
                  "MB1", "MB2", "M24", "M25", "M25L", "MRD", "MPD", "MGPU", "MGPUL", "MAOFF", "MBOFF",
-                 "MVS", "MVD", "MVN", "MVIN", "MVIP", "MVE", "RVD", "RVL", "CVB", "MGH", "MDA", "MDV")
+                 "MVS", "MVD", "MVN", "MVIN", "MVIP", "MVE", "RVD", "RVL", "CVB", "MGH", "MDA", "MDV",
+                 "MKP", "MKL", "MKN", "MKW", "MKE")
 FIXED_KEYS    = ("w_um", "l_um", "fingers")
 POLY_WIDTH_UM = 1.0
 MIM_UNIT_UM   = 30.0      # largest side of one Cc plate
