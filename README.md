@@ -14,7 +14,8 @@ the letter's transient figure of merit are described in doc/hand_model.md. The r
 enhancement loop of figlio_ldo on SKY130 exist as generated xschem schematics with dc, ac, enable and load_step
 benches, judged on the schematic at nine corners (doc/figlio_ldo.md, sections 6 and 7). The fast OTAs of the
 enhancement loop run from VOUT on the kit's 1.8 V core devices, and a VIN detector holds the cell off while VIN is
-low (section 7.7). The schematic misses enable_time, undershoot, overshoot and vout_peak_load_step. Its start latch
+low (section 7.7); a turn-on switch takes G down at each turn-on until VOUT passes an NMOS threshold (section
+7.8). The schematic misses undershoot, overshoot and vout_peak_load_step. Its start latch
 and layout, its optimiser, figlio_vinpad and the SG13G2 cells are not built yet. Every row, cell and fault that is
 still open is listed in signoff/pending, which CI prints.
 

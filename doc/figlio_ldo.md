@@ -50,7 +50,10 @@ A VIN-powered detector holds G at VIN, holds the output of OTA A low and dischar
 
 EN reaches the core through an input stage that accepts 1.2 V logic at VIN = 3.6 V. A start latch keeps MGPD and
 MPU disarmed while VOUT comes up, and it is cleared when FB first reaches the trip point of OTA A. Turn-on
-therefore follows the slew rate of the EA (I/Cc), and VOUT cannot be driven towards VIN.
+therefore follows the slew rate of the EA (I/Cc), and VOUT cannot be driven towards VIN. On SKY130 a turn-on
+switch pulls G towards VOUT while VOUT is below an NMOS threshold, which takes G down to M0's threshold many times
+faster than the EA's slew and keeps VOUT from being dragged below VSS (section 7.8); the start latch is not built
+yet.
 
 ## 2. Ports
 
@@ -76,7 +79,7 @@ The modes are listed below. In each mode each gate is held by a driver.
 | regulate | high | The injectors are off, and the EA loop alone sets VOUT. |
 | load step | high | OTA A or OTA B acts within the load edge, and the EA then takes over again. |
 | off | low | The bias is off, G and the gate of MPU are at VIN, and the gate of MPD is at VSS. VOUT is discharged to VSS through an NMOS, and only leakage is drawn from VIN. |
-| turn-on | rising | The start-up branch fires, the bias settles and the EA slews G down. MGPD and MPU are disarmed by the start latch, while OTA B and MPD are armed. |
+| turn-on | rising | The start-up branch fires, the bias settles and the EA slews G down, helped on SKY130 by the turn-on switch until VOUT passes an NMOS threshold (section 7.8). MGPD and MPU are disarmed by the start latch, while OTA B and MPD are armed. |
 
 A rise of VIN with EN already high, and the return of VIN after a brown-out, are turn-ons as well. They are
 covered by the latch rule of section 5.2. While VIN is below about 2 V with EN high, the VIN detector holds G at
@@ -232,8 +235,9 @@ and 6 are `signoff run signoff/ldo_sky130.toml` over the nine corners of the spe
 | 5 | attempt 4 at the nine corners of the specification | 5.93 us (ss_cold) | 96.7 mV | 48.9 deg | 60.02 uA, missed |
 | 6 | attempt 5 with the bias at 2.4 uA and the divider at 18 uA | 6.13 us (ss_cold) | 97.9 mV | 47.0 deg | 56.6 uA |
 
-Attempt 6 is the committed design. A bias with less spread over the corners, or a slew boost of the EA that does
-not raise its small-signal transconductance, would meet the row; neither is built yet.
+Attempt 6 was the design of that time. A bias with less spread over the corners, or a slew boost of the EA that
+does not raise its small-signal transconductance, would meet the row. The turn-on switch of section 7.8 is such a
+boost: it acts only while VOUT is below an NMOS threshold, and it meets the row at all nine corners.
 
 ## 7. Transient enhancement loop on SKY130
 
@@ -451,28 +455,28 @@ so the shutdown current is unchanged. The enable bench prints core_stress_v, the
 of the core devices at any instant, which bounds the voltage across any of them.
 
 The table below gives the worst value of each row over the nine corners from `signoff run
-signoff/ldo_sky130.toml` on the schematic of this design (spec/table.md), beside the values of section 7.4.
+signoff/ldo_sky130.toml` on the schematic of commit 346e966 (spec/table.md), beside the values of section 7.4.
 
 | row | limit | fast path on core devices | corner and case | section 7.4 |
 |---|---|---|---|---|
-| undershoot | 100 mV | 227.1 mV, missed (least 110.0 mV) | fs_hot, 2.7 V, 0 pF | 291.3 mV, missed |
+| undershoot | 100 mV | 227.1 mV, missed (least 108.8 mV) | fs_hot, 2.7 V, 0 pF | 291.3 mV, missed |
 | overshoot | 100 mV | 256.7 mV, missed (least 105.5 mV) | ss_hot, 2.7 V, 0 pF | 268.7 mV, missed |
 | phase_margin | 45 deg min | 53.82 deg | ff_hot | 50.75 deg |
 | quiescent | 60 uA | 56.13 uA | ff_hot | 59.18 uA |
 | enable_time | 5 us | 8.18 us, missed | ss_cold | 6.23 us, missed |
-| turn_on_overshoot | 100 mV | 49.8 mV | sf_hot | 174.2 mV, missed |
-| vout_peak (own row, enable) | 1.95 V | 1.911 V | sf_cold, brown-out | not built |
+| turn_on_overshoot | 100 mV | 54.4 mV | sf_cold | 174.2 mV, missed |
+| vout_peak (own row, enable) | 1.95 V | 1.932 V | sf_cold | not built |
 | vout_peak_load_step (own row) | 1.95 V | 2.059 V, missed | ss_hot, release | not built |
-| settled_ripple (own row) | 10 mV | 0.48 mV | ss_hot | 0.88 mV |
+| settled_ripple (own row) | 10 mV | 0.54 mV | ss_hot | 0.88 mV |
 | injectors_off (own row) | 0.3 V | 0.126 V | fs_hot | 0.076 V |
 | load_regulation | 1 mV/mA | 0.382 mV/mA | fs_hot | 0.382 mV/mA |
 | line_regulation | 5 mV/V | 0.551 mV/V | fs_hot | 0.558 mV/V |
 | vout_accuracy | +-18 mV | 4.09 mV | fs_hot | 4.07 mV |
-| en_current (own row) | 500 nA | 72.2 nA | sf_cold | 71.9 nA |
+| en_current (own row) | 500 nA | 71.9 nA | ss_cold | 71.9 nA |
 | shutdown_current (stretch) | 100 nA | 32.8 nA | fs_hot | 32.5 nA |
 
-The largest core_stress_v is 1.911 V (sf_cold, the brown-out at no load and 0 pF), within the 1.95 V of the
-kit's 1.8 V devices. Every EN turn-on and VIN ramp stays within 50 mV of its final value. The enable time
+The largest core_stress_v is 1.934 V (sf_cold), within the 1.95 V of the kit's 1.8 V devices. Every EN turn-on,
+VIN ramp and brown-out stays within 55 mV of its final value. The enable time
 misses by more than before, because OTA A on VOUT can no longer pull G down while VOUT is low, so each turn-on
 follows the EA's slew alone. A tail M9 of 5 or 6 fingers, in place of 4, gave 6.8 or 5.85 us at ss_cold with 59.7
 or 64.7 uA of quiescent current at ff_hot (signoff sim of enable at ss_cold and dc at ff_hot on copies of this
@@ -525,3 +529,79 @@ edge's start, which no path through an OTA gives, and the droop detectors that a
 made the two paths cycle, because a firing that the detector starts is not stopped by a level. At every corner a
 level trip that meets its offset budget also fires too far below VOUT's target at the hot corners. The overshoot
 and vout_peak_load_step rows fail on the release, which part B of the fast path redesign addresses.
+
+### 7.8 Turn-on switch
+
+With the fast OTAs on VOUT, OTA A no longer pulls G down at turn-on, so each EN turn-on followed the EA's slew
+alone: 8.18 us at ss_cold against the 5 us of enable_time. An ngspice transient of the turn-on at ss_cold, VIN
+2.7 V and 10 mA shows three phases: G falls from VIN to M0's threshold in 2.1 us while VOUT stays near 0 V, VOUT
+then rises at the EA's slew of about 0.35 V/us for 4 us, and OTA A fires only for the last 1.2 us. The first
+phase is the EA's output current, about 6 uA at ss_cold, into the 13.5 pF at G (Cc 8 pF, C_f 4 pF and 1.5 pF of
+M0's gate, 0.81 fF/um over 1800 um from `figlio gmid query` at ss_cold), 0.42 V/us. Meanwhile Cc and C_f carry the same current out of VOUT, which at C_L 0 only the
+divider and the drain junctions hold, so VOUT fell to -468 mV (sf_cold, VIN 3.6 V, 0 pF).
+
+The turn-on switch shortens the first phase and gives that charge a path that does not leave VOUT. It is drawn in
+the top cell, in g5v0d10v5 devices:
+
+| device | size | connection | role |
+|---|---|---|---|
+| MKW | nfet 5/4 um | G to KE, gate KON | pulls G towards VOUT while KON is high |
+| MKE | nfet 5/0.5 um | KE to VOUT, gate EN_HV | keeps the path open while EN is low |
+| MKN | nfet 1/0.5 um | KON to VSS, gate VOUT | pulls KON low once VOUT passes its threshold |
+| MKP | pfet 1/0.5 um | VIN to KON, gate EN_HV | sets KON at VIN while EN is low |
+| MKL | pfet 0.5/4 um | VIN to KON, gate PB | holds KON high after a brown-out or a VIN ramp with EN high |
+
+While EN is low, MKP holds KON at VIN, MPOFF holds G at VIN and MDIS holds VOUT at VSS; MKE is off, so no current
+flows from G to VOUT. When EN rises, MKW (with MKE) pulls G towards VOUT. The current leaving G through MKW enters
+VOUT, while Cc and C_f take the current of G's fall out of VOUT, so VOUT is no longer pulled below VSS. Once M0
+conducts and VOUT passes MKN's threshold (about 0.9 V at ss_cold), MKN pulls KON low and the path is off; the
+EA and OTA A take VOUT the rest of the way, as before. In regulation only MKL's current flows, through MKN.
+After a brown-out with EN high, MDV discharges VOUT, MKL raises KON again, and the switch acts on VIN's return
+after the VIN detector lets G go.
+
+Hand figures at ss_cold, VIN 2.7 V: MKW at V_GS = V_DS = 2.7 V carries 49.5 uA/um, 248 uA for its 5 um
+(`figlio gmid query --kit sky130 --corner ss_cold --device nfet --w 5 --l 4 --vgs 2.7 --vds 2.7 --vsb 0`), about
+40 times the EA's output current. It falls as G nears VOUT; at a mean of about 150 uA the 0.93 V from VIN to M0's
+threshold across 13.5 pF takes 13.5 pF x 0.93 V / 150 uA = 0.08 us. The transient of the design with the switch gives
+0.09 us for that fall (2.1 us without it).
+
+The attempts below continue the numbering of section 7.7. Attempts 28 to 30 were ngspice runs of the eight EN
+turn-ons of the enable bench (VIN 2.7 and 3.6 V, 0 and 10 mA, 0 and 100 pF, first and repeated) at ss_cold with
+the kit's high resistors and capacitors, on the netlist of commit 346e966 with devices added by a script outside
+the repository; attempt 30 also at tt, ss_hot, ff_cold and ff_hot. Attempt 31 is `signoff run
+signoff/ldo_sky130.toml` on the tree of commit 24bac0b.
+
+| attempt | change | enable time, worst at ss_cold | lowest VOUT | notes |
+|---|---|---|---|---|
+| 28 | a sink from G to VSS through an NMOS on KON and a limit on NB of 4 or 8 fingers of 5/4 um, or 2 fingers of 5/0.5 um | 6.85, 6.06 and 4.65 us | -501, -651 and -726 mV | the sink's charge still leaves VOUT through Cc and C_f |
+| 29 | MKW (1/4 um) from G to VOUT through MKE, with MKN, MKP and MKL (0.5/4 um) | 4.55 us | -185 mV | |
+| 30 | MKW of 5/4 um (this section), or of 5/0.5 um with MKL of 0.5/20 um | 4.09 and 4.75 us | -2.0 and -2.0 mV | 5/4 um kept; at most 3.57 us at the four other corners, with at most 1.7 mV of turn-on overshoot |
+| 31 | attempt 30 at the nine corners | 4.10 us (ss_cold) | -12.5 mV (sf_cold) | every other row as in section 7.7 |
+
+A tail M9 of 5 or 6 fingers (6.8 or 5.85 us, section 7.7) would have met neither the row nor the quiescent current.
+The table below gives the worst value of each row over the nine corners from attempt 31 (spec/table.md), beside
+those of section 7.7.
+
+| row | limit | with the turn-on switch | corner | section 7.7 |
+|---|---|---|---|---|
+| enable_time | 5 us | 4.10 us | ss_cold | 8.18 us, missed |
+| vout_lowest (own row) | -300 mV min | -12.5 mV | sf_cold | -468 mV, no row |
+| turn_on_overshoot | 100 mV | 58.4 mV | sf_hot | 54.4 mV |
+| vout_peak (own row, enable) | 1.95 V | 1.911 V | sf_cold | 1.932 V |
+| quiescent | 60 uA | 56.37 uA | ff_hot | 56.13 uA |
+| phase_margin | 45 deg min | 53.81 deg | ff_hot | 53.82 deg |
+| undershoot | 100 mV | 227.2 mV, missed (least 111.0 mV) | fs_hot | 227.1 mV, missed |
+| overshoot | 100 mV | 256.7 mV, missed (least 105.6 mV) | ss_hot | 256.7 mV, missed |
+| vout_peak_load_step (own row) | 1.95 V | 2.059 V, missed | ss_hot | 2.059 V, missed |
+| settled_ripple (own row) | 10 mV | 0.54 mV | ss_hot | 0.54 mV |
+| injectors_off (own row) | 0.3 V | 0.126 V | fs_hot | 0.126 V |
+| load_regulation | 1 mV/mA | 0.382 mV/mA | fs_hot | 0.382 mV/mA |
+| line_regulation | 5 mV/V | 0.551 mV/V | fs_hot | 0.551 mV/V |
+| vout_accuracy | +-18 mV | 4.09 mV | fs_hot | 4.09 mV |
+| en_current (own row) | 500 nA | 71.9 nA | sf_cold | 71.9 nA |
+| shutdown_current (stretch) | 100 nA | 33.2 nA | fs_hot | 32.8 nA |
+
+The largest core_stress_v is 1.911 V (sf_cold). The own row vout_lowest bounds the lowest VOUT of each EN turn-on
+at -300 mV, the usual absolute-maximum rating of a CMOS pin below ground, under which the junctions of VOUT's
+n-diffusions and of the core devices' n-wells to the substrate stay off. The own fault turn_on_switch_removed
+leaves MKW out and must fail that row.
