@@ -386,7 +386,10 @@ sections 7.7 and 7.8, and the open rows are named by their keys in signoff/pendi
    * - R32, load-following MPD
      - MPD's firing current at 0.8 of M0's current made OTA B and INVB chatter.
      - A small share, checked at every turn-on route.
-     - Not built yet: the load-following release is part B of the redesign
+     - MSD, 1/16 of M0 on G, adds a share of M0's current to MPD's firing current only while INV2 fires
+       (0.49 of the load at the release with MPD's mirror of 8). A share of 0.71 gave about the same overshoot
+       and 0.98 a larger one at 0 pF (datasheet, section 7.9, attempts 32 to 35); twenty pulses back to back at
+       ss_hot and ff_cold show no cycle (``bash scripts/pulse_train.sh``). The overshoot stays open
        (``ldo_sky130:spec:overshoot/schematic``).
    * - R33, VREF over resistor bias
      - The resistor-mix bias moved the binding quiescent corner to ff_cold.

@@ -41,7 +41,7 @@ DEVICES = {
     "M12": MOS_KEYS, "M13": MOS_KEYS, "M14": MOS_KEYS, "M15": MOS_KEYS, "M16": MOS_KEYS,
     "M19": MOS_KEYS, "M20": MOS_KEYS, "M21": MOS_KEYS, "M22": MOS_KEYS, "M23": MOS_KEYS,
     "M17": MOS_KEYS, "M17L": MOS_KEYS, "M18": MOS_KEYS, "MRU": MOS_KEYS, "MPU": MOS_KEYS,
-    "MB1": MOS_KEYS, "MB2": MOS_KEYS, "M24": MOS_KEYS, "M25": MOS_KEYS, "M25L": MOS_KEYS, "MRD": MOS_KEYS,
+    "MB1": MOS_KEYS, "MB2": MOS_KEYS, "M24": MOS_KEYS, "M25": MOS_KEYS, "M25L": MOS_KEYS, "MSD": MOS_KEYS, "MSDOFF": MOS_KEYS, "MRD": MOS_KEYS,
     "MPD": MOS_KEYS, "MGPD": MOS_KEYS, "MGPDL": MOS_KEYS, "MGPU": MOS_KEYS, "MGPUL": MOS_KEYS,
     "MAOFF": MOS_KEYS, "MBOFF": MOS_KEYS, "CF": MOS_KEYS, "CFF": MOS_KEYS,
     "MTR": MOS_KEYS, "MTB": MOS_KEYS, "CX": MOS_KEYS,
@@ -278,6 +278,12 @@ def enhancement(circuit, sizes):
     _mos(circuit, NFET, "M24", sizes["M24"], "PD", "GPU", "VSS", "VSS")
     _mos(circuit, PFET, "M25", sizes["M25"], "PD", "GPU", "NP", "VIN")
     _mos(circuit, PFET, "M25L", sizes["M25L"], "NP", "PB", "VIN", "VIN")
+    # MSD, fingers of M0 with their gates on G, adds a share of M0's current to
+    # M25L's, so that MPD's firing current follows the load that M0 carried;
+    # with M25 off, NP stands at VIN and MSD draws nothing; MSDOFF holds NP at
+    # VIN while EN is low, when M25L, M25 and MSD are all off
+    _mos(circuit, PFET, "MSD", sizes["MSD"], "NP", "G", "VIN", "VIN")
+    _mos(circuit, PFET, "MSDOFF", sizes["MSDOFF"], "NP", "EN_HV", "VIN", "VIN")
     _mos(circuit, NFET, "MRD", sizes["MRD"], "PD", "PD", "VSS", "VSS")
     _mos(circuit, NFET, "MPD", sizes["MPD"], "VOUT", "PD", "VSS", "VSS")
 

@@ -654,7 +654,7 @@ FIXED_DEVICES = ("ME1", "ME2", "ME3", "ME4", "CS", "MS1", "MS2", "MS3", "MS4", "
                  "CD", "MDB", "MDC", "MDF", "MDS", "MFN", "MFP", "MFG", "MFQ",
                  "M12", "M13", "M14", "M15", "M16", "M19", "M20", "M21", "M22", "M23", "MTR", "MTB", "CX",
                  "M17", "M17L", "M18", "MRU", "MPU", "MGPD", "MGPDL",
-                 "MB1", "MB2", "M24", "M25", "M25L", "MRD", "MPD", "MGPU", "MGPUL", "MAOFF", "MBOFF",
+                 "MB1", "MB2", "M24", "M25", "M25L", "MSD", "MSDOFF", "MRD", "MPD", "MGPU", "MGPUL", "MAOFF", "MBOFF",
                  "MVS", "MVD", "MVN", "MVIN", "MVIP", "MVE", "RVD", "RVL", "CVB", "MGH", "MDA", "MDV",
                  "MKP", "MKL", "MKN", "MKW", "MKE")
 FIXED_KEYS    = ("w_um", "l_um", "fingers")

@@ -459,7 +459,7 @@ signoff/ldo_sky130.toml` on the schematic of commit 346e966 (spec/table.md), bes
 
 | row | limit | fast path on core devices | corner and case | section 7.4 |
 |---|---|---|---|---|
-| undershoot | 100 mV | 227.1 mV, missed (least 108.8 mV) | fs_hot, 2.7 V, 0 pF | 291.3 mV, missed |
+| undershoot | 100 mV | 227.1 mV, missed (least 108.8 mV) | fs_hot, 2.7 V, 100 pF | 291.3 mV, missed |
 | overshoot | 100 mV | 256.7 mV, missed (least 105.5 mV) | ss_hot, 2.7 V, 0 pF | 268.7 mV, missed |
 | phase_margin | 45 deg min | 53.82 deg | ff_hot | 50.75 deg |
 | quiescent | 60 uA | 56.13 uA | ff_hot | 59.18 uA |
@@ -605,3 +605,61 @@ The largest core_stress_v is 1.911 V (sf_cold). The own row vout_lowest bounds t
 at -300 mV, the usual absolute-maximum rating of a CMOS pin below ground, under which the junctions of VOUT's
 n-diffusions and of the core devices' n-wells to the substrate stay off. The own fault turn_on_switch_removed
 leaves MKW out and must fail that row.
+
+### 7.9 Load-following release
+
+The release of the load pulse is the other half of the fast path redesign. This section covers its first part:
+MPD's firing current follows the load that M0 carried. The bias with less spread, a sense device into the EA's
+tail, the hand model of the release and the paths' asymmetry are not built yet (signoff/pending).
+
+MSD is 11 fingers of M0's own 10/0.5 um pfet_g5v0d10v5 with their gates on G, 1/16 of M0, drawn from VIN into
+NP beside M25L. When INV2 fires, M25 passes M25L's current and MSD's share of M0's current into MRD, and MPD sinks
+8 times that from VOUT. At the release M0 still carries the 10 mA of the load, so MPD's firing current starts
+near 0.49 of it and falls as MGPU and the EA turn M0 off; with M25 off, NP stands at VIN and MSD draws nothing.
+MSDOFF (pfet 1/0.5 um on EN_HV) holds NP at VIN while EN is low. Without it, the dc bench's operating point with
+EN low left NP floating at 3.09 V at ss_cold and VIN 2.7 V, with 31.6 uA from VIN.
+
+The attempts below continue the numbering of section 7.8. Attempts 32 to 34 were ngspice runs of the load_step
+bench on the netlist of commit 5dca12d with MSD added by a script outside the repository, at ss_hot, tt, ff_cold
+and ss_cold (attempt 34 also at ff_hot), with the kit's high or low resistors and capacitors at the slow and fast
+corners. Attempt 35 is `signoff run signoff/ldo_sky130.toml --only spec` on the tree of the commit that adds this
+section.
+
+| attempt | MSD | overshoot, worst | notes |
+|---|---|---|---|
+| 32 | 2 or 4 fingers (1/90, 1/45 of M0) | 246.5 and 235.4 mV (ss_hot, 2.7 V, 0 pF) | 257.1 mV without MSD in the same runs |
+| 33 | 11 fingers (1/16) | 184.7 mV (ss_hot, 2.7 V, 0 pF) | no cycle: settled ripple at most 0.64 mV |
+| 34 | 16 or 22 fingers (1/11, 1/8) | 181.6 mV (ss_hot) and 223.5 mV (ff_hot) | 22 fingers overshoot more at 0 pF, where MPD's sink passes the load |
+| 35 | 11 fingers with MSDOFF, nine corners | 199.9 mV (fs_hot, 3.6 V, 0 pF) | 11 fingers kept; table below |
+
+The table below gives the worst value of each row that changed over the nine corners from attempt 35
+(spec/table.md), beside those of attempt 31 (section 7.8). The rows not listed are within 0.3 % of section 7.8.
+
+| row | limit | with MSD | corner and case | section 7.8 |
+|---|---|---|---|---|
+| overshoot | 100 mV | 199.9 mV, missed (least 76.0 mV) | fs_hot, 3.6 V, 0 pF | 256.7 mV (ss_hot, 2.7 V, 0 pF) |
+| undershoot | 100 mV | 230.9 mV, missed (least 111.7 mV) | fs_hot, 2.7 V, 100 pF | 227.2 mV (fs_hot, 2.7 V, 100 pF) |
+| vout_peak_load_step (own row) | 1.95 V | 2.004 V, missed | fs_hot | 2.059 V |
+| turn_on_overshoot | 100 mV | 79.3 mV | sf_hot | 58.4 mV |
+| phase_margin | 45 deg min | 53.57 deg | ff_hot | 53.81 deg |
+| settled_ripple (own row) | 10 mV | 0.69 mV | ss_hot | 0.54 mV |
+| vout_lowest (own row) | -300 mV min | -11.3 mV | sf_cold | -12.5 mV |
+
+MSD loads G with 6 % more gate capacitance, which costs 3.7 mV of undershoot at fs_hot and 100 pF; the undershoot
+is therefore 3.7 mV worse than part A of the redesign left it. The overshoot at 0 pF stays above 100 mV because
+VOUT rises within the first tens of ns of the release, before OTA B fires, as the undershoot does on the rise
+(section 7.7).
+
+The dc bench prints the ground current at 10 mA, i_ground_ua, what VIN supplies beyond the load, beside the
+quiescent current iq_ua, because the letter's figure of merit takes the quiescent current only. In attempt 35
+(which printed it as i_gnd_ua, a name that ngspice's echo prints without spaces) it is 56.34 uA at ff_hot and VIN 3.6 V against 56.37 uA of quiescent current, and within 0.1 uA of it at every corner:
+no branch of the cell follows the load in steady state, since MSD conducts only while INV2 fires.
+
+`bash scripts/pulse_train.sh` runs 20 pulses of 0-10-0 mA back to back (1 us edges, 3 us plateaus) at VIN 2.7 V
+and 0 pF, followed by 6 us at 0 mA, at ss_hot and ff_cold, outside CI. On the tree of the commit that adds this
+section it printed the figures below; the two paths do not cycle after twenty releases.
+
+| corner | undershoot, first and 20th pulse | overshoot, first and 20th pulse | peak-to-peak VOUT over the last 2 us |
+|---|---|---|---|
+| ss_hot | 223.2 and 221.8 mV | 184.4 and 184.4 mV | 0.67 mV |
+| ff_cold | 135.9 and 135.3 mV | 126.0 and 126.0 mV | 0.006 mV |
