@@ -15,7 +15,8 @@ enhancement loop of figlio_ldo on SKY130 exist as generated xschem schematics wi
 benches, judged on the schematic at nine corners (doc/figlio_ldo.md, sections 6 and 7). The fast OTAs of the
 enhancement loop run from VOUT on the kit's 1.8 V core devices, and a VIN detector holds the cell off while VIN is
 low (section 7.7); a turn-on switch takes G down at each turn-on until VOUT passes an NMOS threshold (section
-7.8). The schematic misses undershoot, overshoot and vout_peak_load_step. Its start latch
+7.8); MPD's firing current follows the load that M0 carried (section 7.9). The schematic misses undershoot,
+overshoot and vout_peak_load_step. Its start latch
 and layout, its optimiser, figlio_vinpad and the SG13G2 cells are not built yet. Every row, cell and fault that is
 still open is listed in signoff/pending, which CI prints.
 

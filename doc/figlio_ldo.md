@@ -604,7 +604,11 @@ those of section 7.7.
 The largest core_stress_v is 1.911 V (sf_cold). The own row vout_lowest bounds the lowest VOUT of each EN turn-on
 at -300 mV, the usual absolute-maximum rating of a CMOS pin below ground, under which the junctions of VOUT's
 n-diffusions and of the core devices' n-wells to the substrate stay off. The own fault turn_on_switch_removed
-leaves MKW out and must fail that row.
+leaves MKW out and must fail that row. A `signoff run signoff/ldo_sky130.toml` on a copy of the tree of commit
+24bac0b, with the fault listed once for vout_lowest and once for enable_time, caught it by both: -467.9 mV at
+sf_cold and 8.18 us at ss_cold, and the clean-clone CI of commit e10e126 caught it by vout_lowest (-462.9 mV at
+sf_cold). There its enable bench at nine corners took 19.5 minutes of CI's two cores and the faults stage 2174 s,
+which with the rest of CI passed the hour, so the fault now runs with `--release` only.
 
 ### 7.9 Load-following release
 
@@ -644,6 +648,8 @@ The table below gives the worst value of each row that changed over the nine cor
 | phase_margin | 45 deg min | 53.57 deg | ff_hot | 53.81 deg |
 | settled_ripple (own row) | 10 mV | 0.69 mV | ss_hot | 0.54 mV |
 | vout_lowest (own row) | -300 mV min | -11.3 mV | sf_cold | -12.5 mV |
+
+The largest core_stress_v is 1.911 V (sf_cold), as in section 7.8.
 
 MSD loads G with 6 % more gate capacitance, which costs 3.7 mV of undershoot at fs_hot and 100 pF; the undershoot
 is therefore 3.7 mV worse than part A of the redesign left it. The overshoot at 0 pF stays above 100 mV because
