@@ -569,7 +569,8 @@ The attempts below continue the numbering of section 7.7. Attempts 28 to 30 were
 turn-ons of the enable bench (VIN 2.7 and 3.6 V, 0 and 10 mA, 0 and 100 pF, first and repeated) at ss_cold with
 the kit's high resistors and capacitors, on the netlist of commit 346e966 with devices added by a script outside
 the repository; attempt 30 also at tt, ss_hot, ff_cold and ff_hot. Attempt 31 is `signoff run
-signoff/ldo_sky130.toml` on the tree of commit 24bac0b.
+signoff/ldo_sky130.toml` on a copy of the netlist and benches of commit 24bac0b, before its configuration gained
+the row vout_lowest; the lowest VOUT is the least vout_lowest_mv that the enable bench printed there.
 
 | attempt | change | enable time, worst at ss_cold | lowest VOUT | notes |
 |---|---|---|---|---|
