@@ -379,10 +379,12 @@ sections 7.7 and 7.8, and the open rows are named by their keys in signoff/pendi
    * - R31, two strong paths cycle
      - MGPD and MGPU both 20 times stronger gave up to 1.2 V of settled ripple at 0 pF.
      - Only MGPD is made strong, with an asymmetry that the hand model shows.
-     - MGPD's limit is 3 fingers of 5/0.5 um, MGPU's is unchanged. settled_ripple (0.54 mV) and injectors_off
-       (0.126 V) are met on the schematic at all nine corners. A stronger MGPD (5 to 10 fingers) cycled while
-       VIN fell at 0 pF (datasheet, section 7.7). The 20-pulse run and the asymmetry belong to part B of the
-       redesign and are not built yet (``ldo_sky130:spec:overshoot/schematic``).
+     - MGPD's limit is 3 fingers of 5/0.5 um, MGPU's is unchanged. settled_ripple (0.61 mV) and injectors_off
+       (0.124 V) are met on the schematic at all nine corners. A stronger MGPD (5 to 10 fingers) cycled while
+       VIN fell at 0 pF (datasheet, section 7.7). Twenty pulses back to back at ss_hot and ff_cold show no
+       cycle (``bash scripts/pulse_train.sh``, datasheet, section 7.10). The hand model's cycle check
+       (cycle_margin_mv) finds cycles that the bench does not show, so it is printed and does not refuse a
+       sizing (tests/misses.md, ``figlio:plan:cycle_refusal``).
    * - R32, load-following MPD
      - MPD's firing current at 0.8 of M0's current made OTA B and INVB chatter.
      - A small share, checked at every turn-on route.
@@ -394,8 +396,12 @@ sections 7.7 and 7.8, and the open rows are named by their keys in signoff/pendi
    * - R33, VREF over resistor bias
      - The resistor-mix bias moved the binding quiescent corner to ff_cold.
      - A mix whose current peaks hot, checked at all nine corners.
-     - Not built yet: the bias with less spread is part B of the redesign. The enable time it was meant to
-       shorten is met without it by the turn-on switch (datasheet, section 7.8): 4.10 us at ss_cold.
+     - VREF over 1022 squares of res_high_po and 56 of res_xhigh_po, forced by a loop with a native follower
+       (datasheet, section 7.10). The hand model puts its largest current at ff_hot and its spread at 1.38,
+       and refuses a mix above its bound of 1.45 (tests/test_bias.py). ngspice applies no temperature term to
+       res_xhigh_po, so in simulation the bias and the quiescent current still peak at ff_cold (57.59 uA,
+       within 60 uA; ``figlio:plan:bias_peak_ff_hot``). tests/test_bias.py compares the committed cell with
+       the hand model at the nine corners within 10 %. The enable time is 3.63 us (ss_hot).
    * - R34, latch clear without OTA A's supply
      - OTA A on VOUT sits low while VOUT is near 0 V, so a clear from "FB above the trip" arms MGPD and MPU too
        early.

@@ -14,7 +14,7 @@ ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 # gm/ID tables that the session builds, each in its own process
-BUILT = (("sky130", "tt"), ("sky130", "ff_hot"), ("sky130", "ss_cold"), ("sg13g2", "tt"))
+BUILT = (("sky130", "tt"), ("sky130", "ff_hot"), ("sky130", "ss_cold"), ("sky130", "ss_hot"), ("sg13g2", "tt"))
 
 # the tests import the tree they stand in, never an installed copy
 sys.path.insert(0, str(ROOT / "src"))

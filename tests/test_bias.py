@@ -373,3 +373,189 @@ def test_model_current_within_tolerance_of_ngspice(simulated):
               for (tag, branch), (model, simulation) in currents.items()
               if simulation <= 0 or abs(model / simulation - 1) > TOLERANCE]
     assert not misses, f"{kit_name}: " + "; ".join(misses)
+
+
+# ----------------------------------------------------------------------------
+# VREF over a resistor mix
+# ----------------------------------------------------------------------------
+
+REFERENCE_ENTRIES = {"nfet_finger_um": 5.0, "nfet_l_um": 4.0, "nfet_fingers": 2, "pfet_finger_um": 5.0,
+                     "pfet_l_um": 4.0, "pfet_fingers": 2, "second_resistor": "xpoly", "second_share": 0.25,
+                     "spread_max": 1.45}
+REFERENCE = bias.read_reference(REFERENCE_ENTRIES)
+
+
+class MixKit:
+    """Two bodies: poly by passive corner with +1e-3/K, xpoly by passive
+    corner with -4e-3/K, both from 27 C."""
+    PASSIVES = ("nom", "low", "high")
+    SHEETS   = {"poly": {"nom": 300.0, "low": 250.0, "high": 350.0},
+                "xpoly": {"nom": 2000.0, "low": 1700.0, "high": 2300.0}}
+    TC1      = {"poly": 1e-3, "xpoly": -4e-3}
+
+    def sheet_resistance(self, name, corner, temp):
+        if name not in self.SHEETS:
+            raise FiglioError(f"no resistor {name}")
+        return self.SHEETS[name][corner] * (1 + self.TC1[name] * (temp - 27.0))
+
+
+def mix_ohm_per_nominal(corner, temp, share=0.25):
+    """Hand figure: the mix's resistance per ohm of it at nom and 27 C."""
+    return ((1 - share) * MixKit.SHEETS["poly"][corner] / 300.0 * (1 + 1e-3 * (temp - 27))
+            + share * MixKit.SHEETS["xpoly"][corner] / 2000.0 * (1 - 4e-3 * (temp - 27)))
+
+
+def test_reference_puts_its_greatest_current_at_the_target():
+    corners = [("ss_cold", "ss", -40.0, "high"), ("ff_hot", "ff", 125.0, "low")]
+    spread = bias.reference_size(MixKit(), "poly", TARGET_A, REFERENCE, TABLES, corners, (3.6,))
+
+    # ff_hot: 0.75 x 250/300 x 1.098 + 0.25 x 0.85 x 0.608 = 0.8154 per nominal ohm
+    assert mix_ohm_per_nominal("low", 125.0) == pytest.approx(0.81540, rel=1e-4)
+    nominal = 0.9 / TARGET_A / mix_ohm_per_nominal("low", 125.0)
+    assert spread.worst.corner == "ff_hot"
+    assert spread.worst.point.rb_a == pytest.approx(TARGET_A, rel=1e-9)
+    assert spread.squares == pytest.approx(0.75 * nominal / 300.0, rel=1e-9)
+    assert spread.second_squares == pytest.approx(0.25 * nominal / 2000.0, rel=1e-9)
+
+    # ss_cold: 0.75 x 350/300 x 0.933 + 0.25 x 1.15 x 1.268 = 1.1811, so 1.4485 times less current
+    assert spread.least.corner == "ss_cold"
+    assert spread.spread == pytest.approx(mix_ohm_per_nominal("high", -40.0) / mix_ohm_per_nominal("low", 125.0),
+                                          rel=1e-9)
+    assert spread.spread == pytest.approx(1.4485, rel=1e-3)
+
+
+@pytest.mark.parametrize("corners, vins", ORDERS)
+def test_reference_worst_and_least_in_any_order(corners, vins):
+    spread = bias.reference_size(MixKit(), "poly", TARGET_A, REFERENCE, TABLES, corners, vins)
+    assert len(spread.cases) == 4
+    assert spread.worst.corner == "ff_hot" and spread.least.corner == "ss_cold"
+    # VIN does not move the forced current; a tie goes to the higher VIN
+    assert spread.worst.point.vin_v == 3.6 and spread.least.point.vin_v == 2.7
+
+
+@pytest.mark.parametrize("bound, kept", [(1.449, True), (1.448, False)])
+def test_reference_spread_just_past_its_bound_is_refused(bound, kept):
+    cell = bias.read_reference(dict(REFERENCE_ENTRIES, spread_max=bound))
+    if kept:
+        assert bias.reference_size(MixKit(), "poly", TARGET_A, cell, TABLES, CORNERS, (3.6,)).spread < bound
+    else:
+        with pytest.raises(FiglioError) as refused:
+            bias.reference_size(MixKit(), "poly", TARGET_A, cell, TABLES, CORNERS, (3.6,))
+        message = str(refused.value)
+        assert "\n" not in message
+        assert message == ("bias of 75 % poly and 25 % xpoly spreads 1.448 times from ss_cold to ff_hot, "
+                           "above its bound of 1.448")
+
+
+def test_reference_of_poly_alone_spreads_more_than_the_mix():
+    # poly alone: (350 x 0.933) / (250 x 1.098) = 1.190; the mix cancels part of the temperature term
+    alone = bias.read_reference(dict(REFERENCE_ENTRIES, second_share=0.0))
+    spread = bias.reference_size(MixKit(), "poly", TARGET_A, alone, TABLES, CORNERS, (3.6,))
+    assert spread.spread == pytest.approx(350 * 0.933 / (250 * 1.098), rel=1e-3)
+    assert spread.least.corner == "ss_cold"
+
+
+def test_reference_diodes_carry_the_forced_current():
+    point = bias.reference_point(SquareLaw(), REFERENCE, 360e3, 3.6, 0.9)
+    assert point.rb_a == pytest.approx(2.5e-6, rel=1e-12)
+    # square law: VGS = VTH + sqrt(2 I L / (KP W n)) with 2 fingers of 5/4 um
+    assert point.n1_v == pytest.approx(0.7 + math.sqrt(2 * 2.5e-6 * 4 / (100e-6 * 10)), abs=2e-4)
+    assert 3.6 - point.p1_v == pytest.approx(0.8 + math.sqrt(2 * 2.5e-6 * 4 / (40e-6 * 10)), abs=2e-4)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("second_share", 1.0, "reference.second_share must lie from 0 up to 1"),
+    ("second_share", -0.1, "reference.second_share must lie from 0 up to 1"),
+    ("spread_max", 0.9, "reference.spread_max must be 1 or more"),
+    ("second_resistor", "", "reference.second_resistor is not a resistor name"),
+    ("nfet_fingers", 1.5, "reference.nfet_fingers must be a whole number"),
+    ("pfet_l_um", "four", "reference.pfet_l_um is not a number"),
+    ("spread_max", float("nan"), "reference.spread_max is not finite"),
+])
+def test_garbled_reference_is_refused(key, value, message):
+    with pytest.raises(FiglioError, match=re.escape(message)):
+        bias.read_reference(dict(REFERENCE_ENTRIES, **{key: value}))
+
+
+def test_reference_missing_or_unknown_key_is_refused():
+    entries = dict(REFERENCE_ENTRIES)
+    del entries["spread_max"]
+    with pytest.raises(FiglioError, match=r"reference lacks reference\.spread_max$"):
+        bias.read_reference(entries)
+    with pytest.raises(FiglioError, match=r"reference has unknown reference\.k$"):
+        bias.read_reference(dict(REFERENCE_ENTRIES, k=4))
+
+
+def test_reference_with_an_unknown_body_is_refused():
+    cell = bias.read_reference(dict(REFERENCE_ENTRIES, second_resistor="nopoly"))
+    with pytest.raises(FiglioError, match="no resistor nopoly"):
+        bias.reference_size(MixKit(), "poly", TARGET_A, cell, TABLES, CORNERS, (3.6,))
+
+
+def test_design_with_both_bias_cells_is_refused(tmp_path):
+    text = (ROOT / "designs" / "sky130" / "hand.toml").read_text()
+    (tmp_path / "hand.toml").write_text(text + "\n[bias]\n" + "\n".join(f"{k} = {v}" for k, v in ENTRIES.items()))
+    with pytest.raises(FiglioError, match="both bias and reference"):
+        ldo.read_design(tmp_path / "hand.toml")
+
+
+# the committed bias cell of figlio_ldo at three corners, its current read
+# by a 0 V source spliced between MFS, at the mix's foot, and VSS
+REFERENCE_CORNERS   = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf_cold", "sf_hot", "fs_cold", "fs_hot")
+REFERENCE_TOLERANCE = 0.10
+
+# ngspice drops the card's temperature terms of res_xhigh_po's body, whose
+# resistance is an expression of its own voltage, while the hand figure keeps
+# them; at 125 C the hand current stands about 9 % above ngspice for that reason.
+
+
+def probe_cell(netlist_text):
+    """figlio_bias of the committed netlist as figlio_bias_probe, whose MFS
+    has its source on the extra port RZ instead of VSS."""
+    found = re.search(r"^\.subckt figlio_bias (.*?)^\.ends", netlist_text, re.M | re.S)
+    if not found:
+        pytest.fail("the committed netlist holds no figlio_bias")
+    text = found.group(0).replace(".subckt figlio_bias VIN EN_HV ENB VREF NB PB VSS",
+                                  ".subckt figlio_bias_probe VIN EN_HV ENB VREF NB PB VSS RZ")
+    spliced, count = re.subn(r"^(XMFS_1 RL EN_HV) VSS ", r"\1 RZ ", text, flags=re.M)
+    if count != 1 or "figlio_bias_probe" not in spliced:
+        pytest.fail(f"MFS of the committed figlio_bias does not stand once between RL and VSS ({count})")
+    return spliced
+
+
+def test_committed_reference_against_ngspice(kit, tmp_path):
+    from figlio import ldo_views
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    sizing = ldo_views.read_sizing(kit, ROOT / "designs" / "sky130" / "sizing.json")["devices"]
+    cell = probe_cell((ROOT / "designs" / "sky130" / "figlio_ldo.spice").read_text())
+    corners = {c[0]: c for c in ldo.limits(kit, ROOT / "signoff" / "ldo_sky130.limits.toml").corners}
+    squares = {name: sizing[name]["l_um"] / sizing[name]["w_um"] * sizing[name]["fingers"]
+               for name in ("RBH", "RBX")}
+
+    runs = {}
+    for name in REFERENCE_CORNERS:
+        _, process, temp, res = corners[name]
+        folder = tmp_path / name
+        folder.mkdir()
+        deck = [f"* figlio_bias at {name}", *kit.model_lines(process, res, res), f".temp {temp:g}", cell,
+                "vin vin 0 2.7", "ven en_hv 0 2.7", "venb enb 0 0", "vref vref 0 0.9", "vrz rz 0 0",
+                "xb vin en_hv enb vref nb pb 0 rz figlio_bias_probe",
+                ".control", "set num_threads=1", "op", "let ir = i(vrz)", 'echo "bias_a = $&ir"', ".endc", ".end"]
+        (folder / "bias.sp").write_text("\n".join(deck) + "\n")
+        runs[name] = subprocess.Popen(["ngspice", "-b", "bias.sp"], cwd=folder, stdout=subprocess.PIPE,
+                                      stderr=subprocess.PIPE, text=True)
+
+    misses = []
+    for name, run in runs.items():
+        out, err = run.communicate(timeout=300)
+        values = re.findall(r"^bias_a = ([-+0-9.eE]+)$", out, re.M)
+        assert run.returncode == 0 and len(values) == 1, out[-3000:] + err[-3000:]
+        _, _, temp, res = corners[name]
+        hand = 0.9 / (squares["RBH"] * kit.sheet_resistance("high_po", res, temp)
+                      + squares["RBX"] * kit.sheet_resistance("xhigh_po", res, temp))
+        simulated = float(values[0])
+        print(f"{name}: hand {hand * 1e6:.4g} uA, ngspice {simulated * 1e6:.4g} uA, ratio {hand / simulated:.4f}")
+        if simulated <= 0 or abs(hand / simulated - 1) > REFERENCE_TOLERANCE:
+            misses.append(f"{name}: hand {hand * 1e6:.4g} uA, ngspice {simulated * 1e6:.4g} uA")
+    assert not misses, "; ".join(misses)

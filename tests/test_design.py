@@ -12,7 +12,7 @@ from conftest import CASES, ROOT, lookup
 from test_fast import Table as CoreTable, devices as core_devices
 from figlio import FiglioError
 from figlio.design import fast as fast_ota
-from figlio.design import ldo
+from figlio.design import bias, ldo
 from figlio.design.loop import (Case, Loop, Response, cases, exact, poles, ramp_droop, transfer, two_pole,
                                 worst_case, zeros)
 from figlio.design.ota import five_transistor_ota, offset_sigma, symmetrical_ota
@@ -705,11 +705,11 @@ def test_bad_limits_file_is_refused(kit, case, message):
 HAND = ROOT / "designs" / "sky130" / "hand.toml"
 
 
-@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
-def test_committed_designs_are_read(name):
+@pytest.mark.parametrize("name, kind", [("sky130", bias.ReferenceCell), ("sg13g2", bias.BiasCell)])
+def test_committed_designs_are_read(name, kind):
     design, cell = ldo.read_design(ROOT / "designs" / name / "hand.toml")
     assert design.pass_finger_um == 10.0
-    assert cell.k >= 2
+    assert isinstance(cell, kind)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -719,8 +719,9 @@ def test_committed_designs_are_read(name):
     ("rc_ohm           = 20e3", "rc_ohm = -1.0", "rc_ohm must not be negative"),
     ("cc_f             = 8e-12", "cc_f = 5e-12\ncolour = 1", "unknown colour"),
     ('divider_resistor = "high_po"', "divider_resistor = 3", "not a resistor name"),
-    ("[bias]", "[biasing]", "missing bias, unknown biasing"),
-    ("k              = 4", "k              = 1.5", "k must be a whole number"),
+    ("[reference]", "[referencing]", "missing bias or reference, unknown referencing"),
+    ("second_share    = 0.25", "second_share    = 1.5", "second_share must lie from 0 up to 1"),
+    ("nfet_fingers    = 2", "nfet_fingers    = 1.5", "nfet_fingers must be a whole number"),
     ("cc_f             = 8e-12", "cc_f = = 5", "garbled"),
 ])
 def test_bad_design_file_is_refused(tmp_path, old, new, message):

@@ -8,6 +8,7 @@ from scipy.optimize import brentq
 
 from figlio import FiglioError, kits
 from figlio.design import fast
+from figlio.design.loop import Loop
 
 KIT = kits.load("sky130")
 
@@ -204,6 +205,16 @@ def test_delay_falls_as_fb_falls_faster():
     assert fast.ramp_delay(ota, 20e6) < fast.ramp_delay(ota, 2e6)
 
 
+def test_slow_crossing_is_refused_or_never_fires():
+    # FB creeping past the trip at 1 mV/us leaves the output short of the
+    # threshold after 2 us
+    ota = comparator()
+    with pytest.raises(FiglioError, match="does not reach the threshold of what it drives within 2000 ns"):
+        fast.ramp_delay(ota, 1e3)
+    assert fast.ramp_delay(ota, 1e3, never=True) == math.inf
+    assert fast.ramp_delay(ota, 20e6, never=True) == fast.ramp_delay(ota, 20e6)
+
+
 def test_coupling_capacitor_shortens_the_delay_while_vout_falls():
     still = fast.ramp_delay(comparator(0.5e-12), 5e6, 0.0)
     falling = fast.ramp_delay(comparator(0.5e-12), 5e6, -10e6)
@@ -283,3 +294,148 @@ def test_fast_loop_takes_the_smaller_bound_in_either_order():
 def test_fast_loop_refuses_garbled_input(args):
     with pytest.raises(FiglioError):
         fast.fast_loop(*args)
+
+
+# ----------------------------------------------------------------------------
+# Release of the load
+# ----------------------------------------------------------------------------
+
+class Flat:
+    """M0 that carries the same current at any VSG and VSD."""
+
+    def __init__(self, current_a):
+        self.current_a = current_a
+
+    def current(self, vsg, vsd):
+        return self.current_a
+
+    def vsg_for(self, current_a):
+        return 1.0
+
+
+def network(c_par_f=10e-12, c_load_f=0.0):
+    # a divider of 2 Tohm, no C_f, C_ff or Cgd, and Cc behind 1 Pohm: VOUT
+    # sees C_out alone and FB half of it
+    return Loop(ea_gm_s=1e-12, ea_r_ohm=1e15, ea_c_f=0.0, pass_c_gate_f=1e-12, r1_ohm=1e12, r2_ohm=1e12,
+                c_par_f=c_par_f, cc_f=1e-15, rc_ohm=1e15, c_load_f=c_load_f)
+
+
+def flat_release(follow=0.5, loop=None, trip_v=25e-3, rates=None):
+    # 160 uA falls at 10 uA/ns over 16 ns; MPD fires 100 uA plus follow of M0's 160 uA
+    def reaction(rate):
+        if rates is not None:
+            rates.append(rate)
+        return 5e-9
+    return fast.release(Flat(160e-6 + 1.8 / 2e12), loop or network(), 2.7, 1.8, 1e-15, 160e-6, 16e-9, trip_v,
+                        reaction, 0.0, 100e-6, follow, after_s=1e-9)
+
+
+def test_release_peaks_where_mpd_fires_on_a_flat_m0():
+    # VOUT = S t^2 / 2 C with S = 10 uA/ns and C = 10 pF: FB (half of it)
+    # reaches 25 mV at 10 ns, rising at 5 mV/ns; MPD fires 5 ns later at
+    # 112.5 mV and sinks 100 + 80 uA, more than the 150 uA of excess then
+    rates = []
+    found = flat_release(rates=rates)
+    assert found.crossing_s == pytest.approx(10e-9, rel=1e-3)
+    assert rates[0] == pytest.approx(5e6, rel=1e-3)
+    assert found.firing_s == pytest.approx(15e-9, rel=1e-3)
+    assert found.sink_a == pytest.approx(180e-6, rel=1e-6)
+    assert found.peak_v == pytest.approx(112.5e-3, rel=0.01)
+    assert found.peak_s == pytest.approx(15e-9, rel=0.01)
+    assert found.firings == 1
+
+
+def test_release_whose_crossing_never_fires_keeps_rising():
+    # OTA B too slow to fire: no firing, and VOUT rises through the whole
+    # 16 ns edge and the 1 ns after it, S t^2 / 2 C = 144.5 mV at 17 ns
+    found = fast.release(Flat(160e-6 + 1.8 / 2e12), network(), 2.7, 1.8, 1e-15, 160e-6, 16e-9, 25e-3,
+                         lambda rate: math.inf, 0.0, 100e-6, 0.5, after_s=1e-9)
+    assert found.firings == 0
+    assert math.isnan(found.firing_s) and found.crossing_s == pytest.approx(10e-9, rel=1e-3)
+    assert found.peak_s == pytest.approx(17e-9, rel=0.01)
+    assert found.peak_v == pytest.approx(10e-6 / 1e-9 * 17e-9 ** 2 / 2 / 10e-12 - 10e-6 / 1e-9 * 1e-9 ** 2 / 2 / 10e-12,
+                                         rel=0.02)
+
+
+def test_release_without_msd_sinks_the_mirror_alone_and_keeps_rising():
+    found = flat_release(follow=0.0)
+    assert found.sink_a == pytest.approx(100e-6, rel=1e-6)
+    assert found.peak_v > 112.5e-3 * 1.1
+    assert found.peak_s == pytest.approx(17e-9, rel=0.01)
+
+
+def test_release_share_of_m0_that_would_latch_is_refused():
+    with pytest.raises(FiglioError, match="latch"):
+        flat_release(follow=1.0)
+
+
+@pytest.mark.parametrize("loop, trip_v, follow", [
+    (network(c_par_f=-1e-12), 25e-3, 0.5),
+    (network(c_par_f=0.0), 25e-3, 0.5),
+    (network(), float("nan"), 0.5),
+    (network(), -25e-3, 0.5),
+    (network(), 25e-3, -0.5),
+])
+def test_release_refuses_garbled_input(loop, trip_v, follow):
+    with pytest.raises(FiglioError):
+        flat_release(follow, loop, trip_v)
+
+
+def test_follow_share_is_msd_over_m0_times_mpd_over_mrd():
+    found = {"MSD": {"w_um": 10.0, "l_um": 0.5, "fingers": 11}, "MPD": {"w_um": 5.0, "l_um": 0.5, "fingers": 8},
+             "MRD": {"w_um": 5.0, "l_um": 0.5, "fingers": 1}}
+    assert fast.follow_share(found, 1800.0) == pytest.approx(110 / 1800 * 8)
+    with pytest.raises(FiglioError):
+        fast.follow_share(found, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Cycling of the two fast paths
+# ----------------------------------------------------------------------------
+
+def test_down_firing_carries_msds_share_against_m0s_remaining_fast_path():
+    # MGPU moves G by 20 mV, half of M0's 1 mS answer remains: 10 uA, plus
+    # 40 uA and half of M0's 100 uA: 100 uA, over 10 pF for 20 ns or over
+    # half the 1 mS fast path, 200 mV either way
+    found = fast.cycle(20e-9, 20e-9, 5e-6, 5e-6, 5e-12, 1e-3, 1e-3, 80e-6, 40e-6, 0.5, 100e-6, 10e-12, 0.15)
+    assert found.down.inject_a == pytest.approx(90e-6)
+    assert found.down.imbalance_a == pytest.approx(100e-6)
+    assert found.down.excursion_v == pytest.approx(0.2)
+    assert found.past_a_v == pytest.approx(0.05)
+    assert found.up.excursion_v == pytest.approx(0.1)
+    assert found.past_b_v == pytest.approx(-0.05)
+
+
+def test_paths_just_past_each_others_trips_are_refused_and_just_inside_pass():
+    # both firings move VOUT by 100 mV
+    args = (20e-9, 20e-9, 5e-6, 5e-6, 5e-12, 1e-3, 1e-3, 80e-6, 80e-6, 0.0, 100e-6, 10e-12)
+    inside = fast.cycle(*args, 0.1 + 1e-6)
+    assert not inside.cycles
+    fast.check_cycle(inside, "tt 3.6 V, 0 mA, 0 pF")
+    past = fast.cycle(*args, 0.1 - 1e-6)
+    assert past.cycles
+    with pytest.raises(FiglioError, match=r"MPD and MGPU at tt 3.6 V, 0 mA, 0 pF carry VOUT .* past OTA A's "
+                                          r"trip.*: the fast paths cycle") as caught:
+        fast.check_cycle(past, "tt 3.6 V, 0 mA, 0 pF")
+    assert "\n" not in str(caught.value)
+
+
+@pytest.mark.parametrize("inject_a, firing_a", [(80e-6, 40e-6), (40e-6, 80e-6)])
+def test_one_path_past_the_other_trip_alone_is_no_cycle(inject_a, firing_a):
+    # one firing moves VOUT by 100 mV, the other by 60 mV, in either order
+    found = fast.cycle(20e-9, 20e-9, 5e-6, 5e-6, 5e-12, 1e-3, 1e-3, inject_a, firing_a, 0.0, 100e-6, 10e-12,
+                       0.075)
+    assert sorted((found.past_a_v, found.past_b_v)) == pytest.approx([-0.015, 0.025])
+    assert not found.cycles
+
+
+@pytest.mark.parametrize("follow, pass_a, c_out_f", [
+    (-0.1, 100e-6, 10e-12),
+    (1.0, 100e-6, 10e-12),
+    (0.5, float("nan"), 10e-12),
+    (0.5, -100e-6, 10e-12),
+    (0.5, 100e-6, 0.0),
+])
+def test_cycle_refuses_garbled_input(follow, pass_a, c_out_f):
+    with pytest.raises(FiglioError):
+        fast.cycle(20e-9, 20e-9, 5e-6, 5e-6, 5e-12, 1e-3, 1e-3, 80e-6, 40e-6, follow, pass_a, c_out_f, 0.15)

@@ -77,10 +77,10 @@ STARTING_POINT = (ROOT / "designs" / "sky130" / "hand.toml").read_text()
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("k              = 4", "kk             = 4", "bias lacks bias.k"),
-    ("[bias]", "bias = 2.0\n[unused]", "missing bias, unknown unused"),
-    ("nfet_l_um      = 4.0", "nfet_l_um      = -4.0", "bias.nfet_l_um must be positive"),
-    ("pfet_fingers   = 2", "pfet_fingers   = 0", "bias.pfet_fingers must be positive"),
+    ("second_share    = 0.25", "second_sharex   = 0.25", "reference lacks reference.second_share"),
+    ("[reference]", "reference = 2.0\n[unused]", "missing bias or reference, unknown unused"),
+    ("nfet_l_um       = 4.0", "nfet_l_um       = -4.0", "reference.nfet_l_um must be positive"),
+    ("pfet_fingers    = 2", "pfet_fingers    = 0", "reference.pfet_fingers must be positive"),
     ("pass_finger_um   = 10.0\n", "", "missing pass_finger_um"),
     ("bias_a           = 2.4e-6", "bias_a           = 2.4e-6\nbias_m = 1.0", "unknown bias_m"),
 ])

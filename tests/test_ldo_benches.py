@@ -157,7 +157,7 @@ def test_phase_margin_by_one_injection_at_the_ea_input(ac, tmp_path, index, load
 # ----------------------------------------------------------------------------
 
 HAND = ROOT / "designs" / "sky130" / "hand.toml"
-FAST_CORNERS = ("tt", "ff_hot", "ss_cold")
+FAST_CORNERS = ("tt", "ff_hot", "ss_cold", "ss_hot")
 
 
 def hand_with_devices(tables, given):
@@ -250,7 +250,7 @@ vfb  fb   0 0.9
 ven  en   0 1.8
 vsss vss  0 0
 xen  vin en en_hv enb vss figlio_en
-xb   vin en_hv enb nb pb vss figlio_bias
+xb   vin en_hv enb vref nb pb vss figlio_bias
 xa   vout vref fb pbv oa vss figlio_ota_a
 xo   vout fb vref pbv ob vss figlio_ota_b
 .control
@@ -318,6 +318,28 @@ def test_hand_delay_and_undershoot_against_load_step_at_tt(hand, tables, tmp_pat
         assert simulated / 1.5 <= model <= simulated * 1.5
 
 
+def test_hand_release_against_load_step_at_ss_hot(hand, tmp_path):
+    # ss_hot, VIN 2.7 V and C_L 0, the case of the hand model's highest
+    # release: VOUT's rise over its settled value after the pulse's fall
+    found = load_step(tmp_path, "ss", 125, "high", "high")
+    model = fast_value(hand, "overshoot_release_mv", "ss_hot", "2.7v_0pf")
+    simulated = found["overshoot_mv"][0]
+    print(f"release at ss_hot, 2.7 V, 0 pF: hand {model:.1f} mV, load_step {simulated:.1f} mV")
+    assert simulated / 1.5 <= model <= simulated * 1.5
+
+
+# The cycle check takes M0's small-signal transconductance at no load, which
+# underrates its answer to a large step of G, and finds cycles that
+# load_step and the 20-pulse train do not show (tests/misses.md).
+@pytest.mark.xfail(strict=True, reason="listed miss: cycle check finds cycles that the bench lacks")
+def test_committed_paths_keep_a_cycle_margin(hand):
+    margins = [figure for figure in hand.figures if figure.name == "cycle_margin_mv"]
+    assert len(margins) == 2 * 2 * 2 * len(FAST_CORNERS)
+    least = min(margins, key=lambda figure: (figure.value, figure.corner, figure.case))
+    print(f"least cycle margin {least.value:.1f} mV at {least.corner} {least.case}")
+    assert least.value >= 0
+
+
 # The fast-loop model takes a firing as MPU's or MPD's whole firing current
 # for the OTA's delay, and at 0 pF it finds that enough to leave the window
 # between the trips; the bench shows no cycle (tests/misses.md).
@@ -374,7 +396,7 @@ def trip_spread(tmp_path, cell, pins, count=MISMATCH_SAMPLES):
     lines = ["* input offsets of one cell in mismatch samples", ".option seed=11",
              *kit.model_lines("tt", mismatch=True), ".temp 27", f".include {NETLIST}", reference(),
              "vin vin 0 2.7", "vout vout 0 1.8", "vref vref 0 0.9", "vfb fb 0 0.9", "ven en 0 1.8", "vsss vss 0 0",
-             "xen vin en en_hv enb 0 figlio_en", "xbias vin en_hv enb nb pb 0 figlio_bias"]
+             "xen vin en en_hv enb 0 figlio_en", "xbias vin en_hv enb vref nb pb 0 figlio_bias"]
     control = [".control", "set num_threads=1", "dc vfb 0.84 0.96 0.0002"]
     for k in range(count):
         lines.append(f"x{k} {pins.format(out=f'o{k}')} {cell}")

@@ -17,13 +17,14 @@ SIZING  = ROOT / "designs" / "sky130" / "sizing.json"
 
 # the letter's devices and the cell's own, as instance names in the netlist
 NAMES = ["XM0C_1", "XM0_1", "XM1_1", "XM2_1", "XM3_1", "XM4_1", "XM5_1", "XM6_1", "XM7_1", "XM8_1", "XM9_1", "XM10_1",
-         "XM11_1", "XR1", "XR2", "XRC", "XCC_1", "XRB", "XMN1_1", "XMN2_1", "XMP1_1", "XMP2_1", "XCS_1", "XMS1_1",
+         "XM11_1", "XR1", "XR2", "XRC", "XCC_1", "XRBH_1", "XRBX_1", "XMN1_1", "XMP1_1", "XMP2_1", "XCS_1", "XMS1_1",
          "XMS2_1", "XMS3_1", "XMS4_1", "XMF1_1", "XMF2_1", "XME1_1", "XME2_1", "XME3_1", "XME4_1", "XMPOFF_1",
          "XMDIS_1", "XCD_1", "XMDB_1", "XMDC_1", "XMDF_1", "XMDS_1", "XMFN_1", "XMFP_1", "XMFG_1", "XMFQ_1",
          "XOTAA", "XOTAB", "XM12_1", "XM13_1", "XM14_1", "XM15_1", "XM16_1", "XM17_1", "XM18_1", "XM19_1", "XM20_1",
          "XM21_1", "XM22_1", "XM23_1", "XM24_1", "XM25_1", "XMGPD_1", "XMGPU_1", "XMPU_1", "XMPD_1", "XMB1_1",
          "XMB2_1", "XM17L_1", "XM25L_1", "XMRU_1", "XMRD_1", "XMGPDL_1", "XMGPUL_1", "XMAOFF_1", "XMBOFF_1",
-         "XCF_1", "XCFF_1", "XMTR_1", "XMTB_1", "XCX_1"]
+         "XCF_1", "XCFF_1", "XMTR_1", "XMTB_1", "XCX_1", "XMFS_1", "XMNF_1", "XMAT_1", "XMA1_1", "XMA2_1",
+         "XMA3_1", "XMA4_1", "XMAO_1", "XCA_1"]
 
 
 def instances():

@@ -19,6 +19,7 @@ PFET = "sky130_fd_pr/pfet_g5v0d10v5.sym"
 NCORE = "sky130_fd_pr/nfet_01v8.sym"
 PCORE = "sky130_fd_pr/pfet_01v8.sym"
 PLVT  = "sky130_fd_pr/pfet_01v8_lvt.sym"
+NNAT  = "sky130_fd_pr/nfet_05v0_nvt.sym"
 POLY = "sky130_fd_pr/res_high_po.sym"
 XPOLY = "sky130_fd_pr/res_xhigh_po.sym"
 MIM  = "sky130_fd_pr/cap_mim_m3_1.sym"
@@ -30,7 +31,9 @@ MOS_KEYS  = ("w_um", "l_um", "fingers")
 BODY_KEYS = ("w_um", "l_um")
 DEVICES = {
     "ME1": MOS_KEYS, "ME2": MOS_KEYS, "ME3": MOS_KEYS, "ME4": MOS_KEYS,
-    "MN1": MOS_KEYS, "MN2": MOS_KEYS, "MP1": MOS_KEYS, "MP2": MOS_KEYS,
+    "MN1": MOS_KEYS, "MP1": MOS_KEYS, "MP2": MOS_KEYS,
+    "MFS": MOS_KEYS, "MNF": MOS_KEYS, "MAT": MOS_KEYS, "MA1": MOS_KEYS, "MA2": MOS_KEYS, "MA3": MOS_KEYS,
+    "MA4": MOS_KEYS, "MAO": MOS_KEYS, "CA": MOS_KEYS, "RBH": MOS_KEYS, "RBX": MOS_KEYS,
     "MS1": MOS_KEYS, "MS2": MOS_KEYS, "MS3": MOS_KEYS, "MS4": MOS_KEYS, "MF1": MOS_KEYS, "MF2": MOS_KEYS,
     "CS": MOS_KEYS,
     "M3": MOS_KEYS, "M4": MOS_KEYS, "M5": MOS_KEYS, "M6": MOS_KEYS, "M7": MOS_KEYS, "M8": MOS_KEYS,
@@ -49,7 +52,7 @@ DEVICES = {
     "RVL": MOS_KEYS, "MGH": MOS_KEYS, "MDA": MOS_KEYS, "MDV": MOS_KEYS, "MVE": MOS_KEYS, "CVB": MOS_KEYS,
     "MKP": MOS_KEYS, "MKL": MOS_KEYS, "MKN": MOS_KEYS, "MKW": MOS_KEYS, "MKE": MOS_KEYS,
     "M0": ("cells",),
-    "R1": BODY_KEYS, "R2": BODY_KEYS, "RB": BODY_KEYS, "RC": BODY_KEYS, "CC": ("w_um", "l_um", "units"),
+    "R1": BODY_KEYS, "R2": BODY_KEYS, "RC": BODY_KEYS, "CC": ("w_um", "l_um", "units"),
 }
 
 
@@ -110,13 +113,17 @@ def _poly(circuit, name, size, p, m, body="VSS"):
                 spiceprefix="X", mult=1)
 
 
-def _xpoly(circuit, name, size, p, m):
-    """An xhigh_po body of several equal segments in series."""
+def _segments(circuit, symbol, name, size, p, m):
+    """A poly body of several equal segments in series."""
     count = int(size["fingers"])
     nets = [p] + [f"{name}_{i + 1}" for i in range(count - 1)] + [m]
     for i in range(count):
-        circuit.add(f"{name}_{i + 1}", XPOLY, {"P": nets[i], "M": nets[i + 1], "B": "VSS"}, W=size["w_um"],
-                    L=size["l_um"], model="res_xhigh_po", spiceprefix="X", mult=1)
+        circuit.add(f"{name}_{i + 1}", symbol, {"P": nets[i], "M": nets[i + 1], "B": "VSS"}, W=size["w_um"],
+                    L=size["l_um"], model=Path(symbol).stem, spiceprefix="X", mult=1)
+
+
+def _xpoly(circuit, name, size, p, m):
+    _segments(circuit, XPOLY, name, size, p, m)
 
 
 def enable_stage(sizes):
@@ -151,17 +158,36 @@ def vin_detector(sizes):
 
 
 def bias_cell(sizes):
-    """Beta multiplier with Rb, its start-up branch and power-down switches."""
-    circuit = Circuit("figlio_bias", [("VIN", "inout"), ("EN_HV", "in"), ("ENB", "in"), ("NB", "out"),
-                                      ("PB", "out"), ("VSS", "inout")], about="beta-multiplier bias")
-    _mos(circuit, NFET, "MN1", sizes["MN1"], "NB", "NB", "VSS", "VSS")
-    _mos(circuit, NFET, "MN2", sizes["MN2"], "PB", "NB", "NR", "VSS")
+    """VREF forced across RBH and RBX in series by the loop MA1 to MA4 and
+    the native follower MNF; MP1 carries VREF / (RBH + RBX) and MP2 copies it
+    into MN1. The start-up branch and the power-down switches come after."""
+    circuit = Circuit("figlio_bias", [("VIN", "inout"), ("EN_HV", "in"), ("ENB", "in"), ("VREF", "in"),
+                                      ("NB", "out"), ("PB", "out"), ("VSS", "inout")], about="VREF over R bias")
     _mos(circuit, PFET, "MP1", sizes["MP1"], "PB", "PB", "VIN", "VIN")
     _mos(circuit, PFET, "MP2", sizes["MP2"], "NB", "PB", "VIN", "VIN")
-    _poly(circuit, "RB", sizes["RB"], "NR", "VSS")
+    _mos(circuit, NFET, "MN1", sizes["MN1"], "NB", "NB", "VSS", "VSS")
+    _mos(circuit, NNAT, "MNF", sizes["MNF"], "PB", "A", "VR", "VSS")
+    _segments(circuit, POLY, "RBH", sizes["RBH"], "VR", "RM")
+    _segments(circuit, XPOLY, "RBX", sizes["RBX"], "RM", "RL")
+
+    # MFS opens the mix while EN is low, because MNF, being native, still
+    # conducts some 100 nA at VGS 0 V and 125 C. Drawn between PB and MNF it
+    # let ngspice's gmin stepping settle on a false state with PB below VSS
+    # (ss_hot, VIN 2.7 V, 10 mA), so it sits at the foot of the mix.
+    _mos(circuit, NFET, "MFS", sizes["MFS"], "RL", "EN_HV", "VSS", "VSS")
+
+    # The pair sits in its own well, and MNF is native, so that A stays well
+    # below the pair's common source at -40 C and VIN 2.7 V.
+    _mos(circuit, PFET, "MAT", sizes["MAT"], "T", "PB", "VIN", "VIN")
+    _mos(circuit, PFET, "MA1", sizes["MA1"], "AX", "VREF", "T", "T")
+    _mos(circuit, PFET, "MA2", sizes["MA2"], "A", "VR", "T", "T")
+    _mos(circuit, NFET, "MA3", sizes["MA3"], "AX", "AX", "VSS", "VSS")
+    _mos(circuit, NFET, "MA4", sizes["MA4"], "A", "AX", "VSS", "VSS")
+    _mim(circuit, "CA", sizes["CA"], "A", "VSS")
 
     # Start-up: EN_HV rising, by EN or with VIN, kicks X up through CS, and MS1
-    # then draws current through MP1 and MN1. Once the bias runs, MS2 holds X low.
+    # then draws current through MP1 and MN1, which opens the loop's tail MAT.
+    # Once the bias runs, MS2 holds X low.
     for i in range(int(sizes["CS"]["fingers"])):
         circuit.add(f"CS_{i + 1}", MIM, {"c0": "EN_HV", "c1": "X"}, W=sizes["CS"]["w_um"], L=sizes["CS"]["l_um"],
                     MF=1, model="cap_mim_m3_1", spiceprefix="X")
@@ -173,6 +199,7 @@ def bias_cell(sizes):
     _mos(circuit, NFET, "MS4", sizes["MS4"], "X", "ENB", "VSS", "VSS")
     _mos(circuit, NFET, "MF1", sizes["MF1"], "NB", "ENB", "VSS", "VSS")
     _mos(circuit, PFET, "MF2", sizes["MF2"], "PB", "EN_HV", "VIN", "VIN")
+    _mos(circuit, NFET, "MAO", sizes["MAO"], "A", "ENB", "VSS", "VSS")
     return circuit
 
 
@@ -298,8 +325,8 @@ def regulator(sizes):
     and the transient enhancement loop."""
     circuit = Circuit("figlio_ldo", LDO_PORTS, about="regulator")
     circuit.add("XEN", "figlio_en.sym", {"VIN": "VIN", "EN": "EN", "EN_HV": "EN_HV", "ENB": "ENB", "VSS": "VSS"})
-    circuit.add("XBIAS", "figlio_bias.sym", {"VIN": "VIN", "EN_HV": "EN_HV", "ENB": "ENB", "NB": "NB", "PB": "PB",
-                                             "VSS": "VSS"})
+    circuit.add("XBIAS", "figlio_bias.sym", {"VIN": "VIN", "EN_HV": "EN_HV", "ENB": "ENB", "VREF": "VREF",
+                                             "NB": "NB", "PB": "PB", "VSS": "VSS"})
     circuit.add("XEA", "figlio_ea.sym", {"VIN": "VIN", "VREF": "VREF", "FB": "FB", "NB": "NB", "G": "G",
                                          "D": "D", "VSS": "VSS"})
 

@@ -339,3 +339,153 @@ def size(kit, resistor_name, target_a, cell, tables, corners, vins_v=VIN_V):
         x_next = x - f / slope
     raise FiglioError(f"Rb of {resistor_name} for {target * 1e6:.4g} uA did not settle in "
                       f"{SIZING_STEPS} steps" + (f" ({refusal})" if refusal else ""))
+
+
+# ----------------------------------------------------------------------------
+# VREF over a resistor mix
+# ----------------------------------------------------------------------------
+
+# The reference cell forces VREF across two poly bodies in series through a
+# loop, and the current VREF / (R1 + R2) flows in the diodes MP1 and MN1, from
+# which every stage mirrors. The loop's own offset is left out: its pair sees
+# VREF at both gates.
+
+REFERENCE_KEYS    = ("nfet_finger_um", "nfet_l_um", "nfet_fingers", "pfet_finger_um", "pfet_l_um",
+                     "pfet_fingers", "second_resistor", "second_share", "spread_max")
+REFERENCE_NOMINAL = 27.0      # C, at which second_share holds
+DIODE_STEPS       = 60
+
+
+@dataclass(frozen=True)
+class ReferenceCell:
+    nfet_finger_um:  float    # MN1, the diode on NB
+    nfet_l_um:       float
+    nfet_fingers:    int
+    pfet_finger_um:  float    # MP1, the diode on PB, and MP2
+    pfet_l_um:       float
+    pfet_fingers:    int
+    second_resistor: str      # body in series with the design's bias_resistor
+    second_share:    float    # of the mix's resistance at the first passive corner and 27 C
+    spread_max:      float    # most over least current, at every corner and VIN
+
+
+def read_reference(entries, where="reference"):
+    """The cell's sizes and mix from the [reference] table of a design file."""
+    if not isinstance(entries, dict):
+        raise FiglioError(f"{where} must be a table of sizes, not {entries!r}")
+    missing = [key for key in REFERENCE_KEYS if key not in entries]
+    unknown = sorted(key for key in entries if key not in REFERENCE_KEYS)
+    if missing:
+        raise FiglioError(f"{where} lacks {', '.join(f'{where}.{key}' for key in missing)}")
+    if unknown:
+        raise FiglioError(f"{where} has unknown {', '.join(f'{where}.{key}' for key in unknown)}")
+
+    sizes = {key: positive(f"{where}.{key}", entries[key]) for key in CELL_LENGTHS}
+    sizes.update({key: _count(f"{where}.{key}", entries[key]) for key in ("nfet_fingers", "pfet_fingers")})
+    second = entries["second_resistor"]
+    if not isinstance(second, str) or not second:
+        raise FiglioError(f"{where}.second_resistor is not a resistor name: {second!r}")
+    share = number(f"{where}.second_share", entries["second_share"])
+    if not 0 <= share < 1:
+        raise FiglioError(f"{where}.second_share must lie from 0 up to 1, not {share:g}")
+    spread = number(f"{where}.spread_max", entries["spread_max"])
+    if spread < 1:
+        raise FiglioError(f"{where}.spread_max must be 1 or more, not {spread:g}")
+    return ReferenceCell(second_resistor=second, second_share=share, spread_max=spread, **sizes)
+
+
+@dataclass(frozen=True)
+class ReferencePoint:
+    vin_v:  float
+    rb_ohm: float             # the whole mix
+    rb_a:   float             # in the mix, MP1 and MP2
+    mn1_a:  float
+    n1_v:   float             # NB, MN1's VGS at its current
+    p1_v:   float             # PB
+
+
+@dataclass(frozen=True)
+class ReferenceSpread:
+    resistor:        str
+    second_resistor: str
+    squares:         float    # of resistor
+    second_squares:  float
+    cases:           tuple    # BiasCase of each corner and VIN
+    worst:           BiasCase
+    least:           BiasCase
+    spread:          float
+
+
+def _diode_voltage(table, kind, finger_um, l_um, fingers, current_a, vin_v):
+    """VGS at which a diode of fingers fingers carries current_a, by bisection
+    on the table from its lowest VDS up to VIN."""
+    def excess(v):
+        raw = table.raw(kind, finger_um, l_um, v, v, 0.0)
+        if not isinstance(raw, dict) or "id" not in raw:
+            raise FiglioError(f"gm/ID table raw figures of {kind} lack id: {raw!r}")
+        return math.log(fingers * positive(f"drain current of {kind}", raw["id"]) / current_a)
+
+    low, high = VDS_FLOOR_V, vin_v - VDS_FLOOR_V
+    if excess(low) >= 0:
+        raise FiglioError(f"a {kind} diode already carries {current_a * 1e6:.4g} uA at {low:g} V")
+    if excess(high) <= 0:
+        raise FiglioError(f"a {kind} diode carries less than {current_a * 1e6:.4g} uA at {high:g} V")
+    return brentq(excess, low, high, xtol=1e-4, maxiter=DIODE_STEPS)
+
+
+def reference_point(table, cell, mix_ohm, vin_v, vref_v):
+    """The reference at one corner's table: VREF over the mix, and the diode
+    voltages of MN1 and MP1 at that current."""
+    current = positive("VREF", vref_v) / positive("resistor mix", mix_ohm)
+    vin = positive("VIN", vin_v)
+    if not callable(getattr(table, "raw", None)):
+        raise FiglioError("gm/ID table has no method raw")
+    n1 = _diode_voltage(table, "nfet", cell.nfet_finger_um, cell.nfet_l_um, cell.nfet_fingers, current, vin)
+    vsg = _diode_voltage(table, "pfet", cell.pfet_finger_um, cell.pfet_l_um, cell.pfet_fingers, current, vin)
+    return ReferencePoint(vin, mix_ohm, current, current, n1, vin - vsg)
+
+
+def reference_size(kit, resistor_name, target_a, cell, tables, corners, vins_v=VIN_V, vref_v=0.9):
+    """The mix of resistor_name and cell.second_resistor whose greatest
+    current over every corner and VIN is target_a (A), in the share the cell
+    gives; refused when the mix spreads the current more than the cell's
+    bound over the corners."""
+    target = positive("bias target", target_a)
+    vref = positive("VREF", vref_v)
+    if not isinstance(cell, ReferenceCell):
+        raise FiglioError(f"reference cell must be a ReferenceCell, not {cell!r}")
+    corners = checked_corners(corners)
+    vins = [positive("VIN", vin) for vin in vins_v]
+    if not vins:
+        raise FiglioError("no VIN given")
+    for name, *_ in corners:
+        if name not in tables:
+            raise FiglioError(f"no gm/ID table for corner {name}")
+
+    # resistance of each body per ohm of the mix at nominal, then at each corner
+    nominal = kit.PASSIVES[0]
+    first = (1 - cell.second_share) / kit.sheet_resistance(resistor_name, nominal, REFERENCE_NOMINAL)
+    second = cell.second_share / kit.sheet_resistance(cell.second_resistor, nominal, REFERENCE_NOMINAL)
+    per_ohm = {name: first * kit.sheet_resistance(resistor_name, res, temp)
+               + second * kit.sheet_resistance(cell.second_resistor, res, temp)
+               for name, _, temp, res in corners}
+
+    # the least mix sets the greatest current
+    scale = vref / target / min(per_ohm.values())
+    cases = []
+    for name, process, temp, res in corners:
+        for vin in vins:
+            try:
+                point = reference_point(tables[name], cell, scale * per_ohm[name], vin, vref)
+            except FiglioError as error:
+                raise FiglioError(f"reference at corner {name} and VIN {vin:g} V: {error}") from None
+            cases.append(BiasCase(name, process, temp, res, point))
+    worst = max(cases, key=_order)
+    least = min(cases, key=_order)
+    spread = worst.point.rb_a / least.point.rb_a
+    if spread > cell.spread_max:
+        raise FiglioError(f"bias of {(1 - cell.second_share) * 100:.3g} % {resistor_name} and "
+                          f"{cell.second_share * 100:.3g} % {cell.second_resistor} spreads {spread:.3f} times "
+                          f"from {least.corner} to {worst.corner}, above its bound of {cell.spread_max:g}")
+    return ReferenceSpread(resistor_name, cell.second_resistor, scale * first, scale * second, tuple(cases),
+                           worst, least, spread)

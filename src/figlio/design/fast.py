@@ -479,11 +479,12 @@ def comparator(table, devices, names, driven, tail_a, vin_v, vout_v, vref_v, cou
                       charge, full, found)
 
 
-def ramp_delay(ota, fb_rate_v_per_s, vout_rate_v_per_s=0.0, longest_s=2e-6):
+def ramp_delay(ota, fb_rate_v_per_s, vout_rate_v_per_s=0.0, longest_s=2e-6, never=False):
     """Time (s) from the trip crossing to the threshold of what the OTA
     drives, while its input difference grows at fb_rate from rest and VOUT
     moves at vout_rate. A coupling capacitor may start the output rising
-    before the crossing."""
+    before the crossing. An output that stays short of the threshold for
+    longest_s is refused, or, with never, gives an infinite delay."""
     rate = positive("FB slope", fb_rate_v_per_s)
     vout_rate = float(vout_rate_v_per_s)
     start = -ota.trip_v / rate
@@ -498,6 +499,8 @@ def ramp_delay(ota, fb_rate_v_per_s, vout_rate_v_per_s=0.0, longest_s=2e-6):
 
     solution = solve_ivp(rates, (start, start + positive("longest delay", longest_s)), [ota.rest_v, 0.0],
                          method="LSODA", rtol=1e-6, atol=1e-7, events=[reached], max_step=longest_s / 2000)
+    if solution.success and not len(solution.t_events[0]) and never:
+        return math.inf
     if not solution.success or not len(solution.t_events[0]):
         raise FiglioError(f"the OTA's output does not reach the threshold of what it drives within "
                           f"{longest_s * 1e9:g} ns")
@@ -591,3 +594,210 @@ def fast_loop(delay_s, limit_a, c_gate_f, gm0_s, g_fast_s, inject_a, c_out_f, wi
     excursion = imbalance * min(delay / positive("C_out", c_out_f), 1 / positive("fast-path conductance", g_fast_s))
     window = positive("window", window_v)
     return FastLoop(delay, step, inject_a, imbalance, excursion, window, excursion < window)
+
+
+# ----------------------------------------------------------------------------
+# Release of the load
+# ----------------------------------------------------------------------------
+
+# most segments of the release between OTA B's trip crossings, and the
+# step past the trip that ends one, so that the next starts off the trip
+RELEASE_SEGMENTS = 400
+CROSSING_V       = 1e-6
+
+
+def follow_share(devices, m0_width_um):
+    """Share of M0's current that MPD sinks while INV2 fires through MSD:
+    MSD's width over M0's, times MPD's over MRD's."""
+    return _width("MSD", _device(devices, "MSD")) / positive("M0 width", m0_width_um) * \
+        _width("MPD", _device(devices, "MPD")) / _width("MRD", _device(devices, "MRD"))
+
+
+@dataclass(frozen=True)
+class Release:
+    """VOUT over the release of the load, times from the start of its edge."""
+    times_s:       np.ndarray
+    rise_v:        np.ndarray     # VOUT above its value at full load
+    peak_v:        float
+    peak_s:        float
+    crossing_s:    float          # FB first past OTA B's trip
+    firing_s:      float          # MGPU and MPD first on
+    delay_s:       float          # OTA B's delay there
+    pass_a:        float          # M0's current at the firing
+    sink_a:        float          # MPD's current at the firing
+    firings:       int
+
+
+def _delay(reaction, rate):
+    """OTA B's delay at FB's slope; infinite where its output never reaches
+    the threshold, for a crossing too slow to fire it."""
+    delay = reaction(positive("FB slope at OTA B's trip", rate))
+    return delay if delay == math.inf else positive("OTA B delay", delay)
+
+
+def release(curve, loop, vin_v, vout_v, slew_a, step_a, edge_s, trip_v, reaction, gate_a, firing_a,
+            follow=0.0, sink_a=0.0, after_s=None, points=2001):
+    """VOUT while the load falls from step_a to nothing in edge_s, with M0 on
+    its current curve (curve.current(vsg, vsd), curve.vsg_for(current)), the
+    network of loop and the EA's output current clipped at slew_a, as
+    ldo.large_droop takes the rise; sink_a is drawn from VOUT throughout.
+
+    M0 still carries the load as it leaves, and the excess charges C_out.
+    Once FB stands trip_v above its start, OTA B fires after reaction(rate),
+    its delay at the rate (V/s) at which FB crossed. MGPU then lifts G with
+    gate_a, and MPD sinks firing_a plus follow times M0's present current,
+    which falls as M0 turns off. Both hold on for the delay once FB falls
+    back below the trip, and fire again after the delay if it rises past it
+    once more after that."""
+    vin, vout = positive("VIN", vin_v), positive("VOUT", vout_v)
+    slew = positive("EA slew current", slew_a)
+    step, edge = positive("load step", step_a), positive("edge time", edge_s)
+    after = edge if after_s is None else positive("time after the edge", after_s)
+    trip = positive("OTA B trip", trip_v)
+    gate = non_negative("MGPU current", gate_a)
+    firing = non_negative("MPD firing current", firing_a)
+    share = non_negative("MSD share", follow)
+    sink = non_negative("current drawn from VOUT", sink_a)
+    if share >= 1:
+        raise FiglioError(f"MPD sinks {share:.3g} of M0's current through MSD, so the two latch as G falls")
+    slope = step / edge
+
+    r1, r2 = positive("R1", loop.r1_ohm), positive("R2", loop.r2_ohm)
+    beta = r2 / (r1 + r2)
+    gm, g_g = positive("EA transconductance", loop.ea_gm_s), 1 / positive("EA output resistance", loop.ea_r_ohm)
+    cc, g_rc = positive("Cc", loop.cc_f), 1 / max(non_negative("Rc", loop.rc_ohm), 1e-3)
+    c_gd = non_negative("M0 gate-drain capacitance", loop.pass_c_gd_f)
+    c_g = non_negative("EA capacitance at G", loop.ea_c_f) + positive("M0 gate capacitance", loop.pass_c_gate_f) - c_gd
+    c_gd += non_negative("C_f", loop.cf_f)
+    c_o = positive("C_out", non_negative("C_L", loop.c_load_f) + non_negative("parasitic C_out", loop.c_par_f))
+    c_ff, c_fb = non_negative("C_ff", loop.cff_f), non_negative("capacitance at FB", loop.c_fb_f)
+
+    # nodes G, the Cc-Rc joint, VOUT and, with capacitance on it, FB
+    held = c_ff + c_fb > 0
+    capacitance = np.array([[c_g + c_gd + cc, -cc, -c_gd],
+                            [-cc, cc, 0.0],
+                            [-c_gd, 0.0, c_o + c_gd]])
+    if held:
+        capacitance = np.pad(capacitance, ((0, 1), (0, 1)))
+        capacitance[2, 2] += c_ff
+        capacitance[2, 3] = capacitance[3, 2] = -c_ff
+        capacitance[3, 3] = c_ff + c_fb
+    inverse = np.linalg.inv(capacitance)
+    start_a = step + vout / (r1 + r2) + sink
+    gate0 = vin - curve.vsg_for(start_a)
+    fb0 = beta * vout
+
+    def feedback(x):
+        return x[3] if held else beta * x[2]
+
+    def rates(t, x, fired):
+        g, joint, out = x[:3]
+        fb = feedback(x)
+        pass_a = curve.current(vin - g, vin - out)
+        lift = gate if fired else 0.0
+        drawn = firing + share * pass_a if fired else 0.0
+        ea = min(max(gm * (fb - fb0), -slew), slew) - g_g * (g - gate0) + lift
+        into_out = pass_a - sink - max(step - slope * t, 0.0) - drawn
+        through_rc = (joint - out) * g_rc
+        if held:
+            into_out -= (out - fb) / r1
+            return inverse @ np.array([ea, -through_rc, into_out + through_rc, (out - fb) / r1 - fb / r2])
+        return inverse @ np.array([ea, -through_rc, into_out - out / (r1 + r2) + through_rc])
+
+    def past(t, x, fired):
+        return feedback(x) - fb0 - trip
+
+    # Segments between the trip crossings. The OTA's output takes about its
+    # delay to fall back through the threshold once FB is below the trip, so
+    # the paths hold on for the delay at FB's falling slope, and stay on if
+    # FB rises past the trip again meanwhile.
+    end = edge + after
+    x = np.array([gate0, vout, vout] + ([fb0] if held else []))
+    t, state, wake = 0.0, "idle", math.inf
+    times, rises = [0.0], [0.0]
+    found = {"crossing_s": math.nan, "firing_s": math.nan, "delay_s": math.nan, "pass_a": math.nan,
+             "sink_a": math.nan}
+    firings, segments = 0, 0
+    while t < end:
+        segments += 1
+        if segments > RELEASE_SEGMENTS:
+            raise FiglioError(f"OTA B crossed its trip more than {RELEASE_SEGMENTS} times in the release")
+        fired = state in ("fired", "holding")
+
+        direction = 1 if state in ("idle", "holding") else -1
+
+        def crossed(s, y, fired=fired, direction=direction):
+            return past(s, y, fired) - direction * CROSSING_V
+        crossed.terminal, crossed.direction = True, direction
+        solution = solve_ivp(rates, (t, min(wake, end)), x, args=(fired,), method="LSODA", rtol=1e-6,
+                             atol=1e-9, max_step=edge / 500, events=[crossed], dense_output=True)
+        if not solution.success:
+            raise FiglioError(f"the release did not integrate: {solution.message}")
+        grid = np.linspace(t, solution.t[-1], max(int(points * (solution.t[-1] - t) / end), 2))
+        times += list(grid[1:])
+        rises += list(solution.sol(grid[1:])[2] - vout)
+        t, x = float(solution.t[-1]), solution.y[:, -1]
+        rate = float(rates(t, x, fired)[3]) if held else beta * float(rates(t, x, fired)[2])
+        if solution.t_events[0].size and state == "idle":
+            delay = _delay(reaction, rate)
+            if math.isnan(found["crossing_s"]):
+                found.update(crossing_s=t, delay_s=delay)
+            state, wake = "waiting", t + delay
+        elif solution.t_events[0].size and state == "fired":
+            state, wake = "holding", t + _delay(reaction, -rate)
+        elif solution.t_events[0].size and state == "waiting":
+            state, wake = "idle", math.inf
+        elif solution.t_events[0].size:
+            state, wake = "fired", math.inf
+        elif state == "waiting" and t >= wake:
+            pass_a = curve.current(vin - x[0], vin - x[2])
+            if math.isnan(found["firing_s"]):
+                found.update(firing_s=t, pass_a=pass_a, sink_a=firing + share * pass_a)
+            state, wake, firings = "fired", math.inf, firings + 1
+        elif state == "holding" and t >= wake:
+            state, wake = "idle", math.inf
+
+    times, rises = np.array(times), np.array(rises)
+    top = int(np.argmax(rises))
+    return Release(times, rises, float(rises[top]), float(times[top]), firings=firings, **found)
+
+
+# ----------------------------------------------------------------------------
+# Cycling of the two fast paths
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Cycle:
+    """One firing of each path at one load. A firing that carries VOUT past
+    the other path's trip fires that path; the paths cycle where each
+    firing does so."""
+    up:        FastLoop     # MGPD and MPU, from OTA A's trip
+    down:      FastLoop     # MGPU and MPD, from OTA B's trip
+    past_b_v:  float        # VOUT beyond OTA B's trip after the up firing, negative short of it
+    past_a_v:  float        # VOUT beyond OTA A's trip after the down firing
+    cycles:    bool
+
+
+def cycle(delay_a_s, delay_b_s, gate_a_a, gate_b_a, c_gate_f, gm0_s, g_fast_s, inject_a, firing_a, follow,
+          pass_a, c_out_f, window_v):
+    """Both paths at one load, M0 carrying pass_a. MPD sinks firing_a plus
+    follow of M0's current, so a fall of G that raises M0's current raises
+    MPD's by follow of it, and M0 answers the down firing with 1 - follow of
+    its fast path and of its response to MGPU's gate step."""
+    share = non_negative("MSD share", follow)
+    if share >= 1:
+        raise FiglioError(f"MPD sinks {share:.3g} of M0's current through MSD, so the two latch as G falls")
+    up = fast_loop(delay_a_s, gate_a_a, c_gate_f, gm0_s, g_fast_s, inject_a, c_out_f, window_v)
+    drawn = non_negative("MPD firing current", firing_a) + share * non_negative("M0 current", pass_a)
+    down = fast_loop(delay_b_s, gate_b_a, c_gate_f, positive("M0 transconductance", gm0_s) * (1 - share),
+                     positive("fast-path conductance", g_fast_s) * (1 - share), drawn, c_out_f, window_v)
+    past_b, past_a = up.excursion_v - up.window_v, down.excursion_v - down.window_v
+    return Cycle(up, down, past_b, past_a, past_a > 0 and past_b > 0)
+
+
+def check_cycle(found, where):
+    """Refuse, in one line, a sizing whose two fast paths cycle."""
+    if found.cycles:
+        raise FiglioError(f"MPD and MGPU at {where} carry VOUT {found.past_a_v * 1e3:.3g} mV past OTA A's "
+                          f"trip, and MPU and MGPD {found.past_b_v * 1e3:.3g} mV past OTA B's: the fast paths "
+                          f"cycle")

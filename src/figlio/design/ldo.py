@@ -615,16 +615,20 @@ ZERO_KEYS = ("rc_ohm", "ea_c_f", "fb_c_f", "c_par_f", "fast_swing_v", "cf_f", "c
 
 
 def read_design(path):
-    """A hand-model design file: the Design and the beta multiplier's sizes
-    from its [bias] table. A missing, unknown or garbled value is refused."""
+    """A hand-model design file: the Design and the bias cell, a beta
+    multiplier from its [bias] table or VREF over a resistor mix from its
+    [reference] table. A missing, unknown or garbled value is refused."""
     entries = read_toml(path, "hand-model design")
     cell = entries.pop("bias", None)
+    reference = entries.pop("reference", None)
     entries.pop("devices", None)
     fields = [field.name for field in dataclasses.fields(Design)]
     missing = [name for name in fields if name not in entries]
     extra = sorted(set(entries) - set(fields))
-    if not isinstance(cell, dict):
-        missing.append("bias")
+    if cell is not None and reference is not None:
+        raise FiglioError(f"hand-model design {path}: both bias and reference, where one bias cell is drawn")
+    if not isinstance(cell, dict) and not isinstance(reference, dict):
+        missing.append("bias or reference")
     if missing or extra:
         raise FiglioError(f"hand-model design {path}: missing {', '.join(missing) or 'nothing'}, "
                           f"unknown {', '.join(extra) or 'nothing'}")
@@ -642,7 +646,7 @@ def read_design(path):
         except FiglioError as error:
             raise FiglioError(f"hand-model design {path}: {error}") from None
     try:
-        sizes = bias.read_cell(cell)
+        sizes = bias.read_cell(cell) if reference is None else bias.read_reference(reference)
     except FiglioError as error:
         raise FiglioError(f"hand-model design {path}: {error}") from None
     return Design(**values), sizes
@@ -650,6 +654,7 @@ def read_design(path):
 
 # devices of the circuit that the hand model does not size
 FIXED_DEVICES = ("ME1", "ME2", "ME3", "ME4", "CS", "MS1", "MS2", "MS3", "MS4", "MF1", "MF2",
+                 "MFS", "MNF", "MAT", "MA1", "MA2", "MA3", "MA4", "MAO", "CA",
                  "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "M11", "MPOFF", "MDIS",
                  "CD", "MDB", "MDC", "MDF", "MDS", "MFN", "MFP", "MFG", "MFQ",
                  "M12", "M13", "M14", "M15", "M16", "M19", "M20", "M21", "M22", "M23", "MTR", "MTB", "CX",
@@ -660,6 +665,7 @@ FIXED_DEVICES = ("ME1", "ME2", "ME3", "ME4", "CS", "MS1", "MS2", "MS3", "MS4", "
 FIXED_KEYS    = ("w_um", "l_um", "fingers")
 POLY_WIDTH_UM = 1.0
 MIM_UNIT_UM   = 30.0      # largest side of one Cc plate
+SEGMENT_SQUARES = 100.0   # longest segment of a bias body
 
 
 def holds_devices(path):
@@ -725,8 +731,15 @@ def device_sizing(kit, design, cell, devices, evaluation, unit_fingers):
     sizes["M0"] = {"cells": int(round(shared["pass_width_um"] / design.pass_finger_um / unit_fingers))}
     sheet = kit.sheet_resistance(design.divider_resistor, kit.PASSIVES[0], 27.0)
     for name, squares in (("R1", shared["divider_squares_r1"]), ("R2", shared["divider_squares_r2"]),
-                          ("RB", shared["bias_rb_squares"]), ("RC", design.rc_ohm / sheet)):
+                          ("RC", design.rc_ohm / sheet)):
         sizes[name] = {"w_um": POLY_WIDTH_UM, "l_um": round(squares * POLY_WIDTH_UM, 2)}
+    if isinstance(cell, bias.ReferenceCell):
+        for name, squares in (("RBH", shared["bias_rb_squares"]), ("RBX", shared["bias_second_squares"])):
+            segments = math.ceil(squares / SEGMENT_SQUARES - 1e-9)
+            sizes[name] = {"w_um": POLY_WIDTH_UM, "l_um": round(squares / segments * POLY_WIDTH_UM, 2),
+                           "fingers": segments}
+    else:
+        sizes["RB"] = {"w_um": POLY_WIDTH_UM, "l_um": round(shared["bias_rb_squares"] * POLY_WIDTH_UM, 2)}
     for name, capacitance, key in (("CC", design.cc_f, "units"), ("CF", design.cf_f, "fingers"),
                                    ("CFF", design.cff_f, "fingers")):
         area = positive(f"{name} capacitance", capacitance) / kit.mim_capacitance(1.0)
@@ -736,7 +749,8 @@ def device_sizing(kit, design, cell, devices, evaluation, unit_fingers):
     nfet = {"w_um": cell.nfet_finger_um, "l_um": cell.nfet_l_um}
     pfet = {"w_um": cell.pfet_finger_um, "l_um": cell.pfet_l_um}
     sizes["MN1"] = {**nfet, "fingers": cell.nfet_fingers}
-    sizes["MN2"] = {**nfet, "fingers": cell.k * cell.nfet_fingers}
+    if isinstance(cell, bias.BiasCell):
+        sizes["MN2"] = {**nfet, "fingers": cell.k * cell.nfet_fingers}
     sizes["MP1"] = {**pfet, "fingers": cell.pfet_fingers}
     sizes["MP2"] = {**pfet, "fingers": cell.pfet_fingers}
     return sizes
@@ -804,6 +818,11 @@ SENSE = {
     "fast_excursion_mv":      max,
     "fast_ripple_mv":         max,
     "droop_enhanced_mv":      max,
+    "overshoot_release_mv":   max,
+    "release_peak_ns":        max,
+    "mpd_release_ua":         max,
+    "mpd_following_ua":       max,
+    "cycle_margin_mv":        min,
 }
 
 
@@ -878,7 +897,12 @@ def evaluate(kit, tables, design, cell, bounds, vins=VINS_V, loads_a=LOADS_A, ca
     _, sheet = lowest_sheet(kit, design.divider_resistor, corners)
     network = divider(vout, design.divider_a, sheet)
     squares = network.squares_r1 + network.squares_r2
-    rb = bias.size(kit, design.bias_resistor, design.bias_a, cell, tables, corners, vins)
+    if isinstance(cell, bias.ReferenceCell):
+        rb = bias.reference_size(kit, design.bias_resistor, design.bias_a, cell, tables, corners, vins, VREF_V)
+        second = {"bias_second_squares": rb.second_squares}
+    else:
+        rb = bias.size(kit, design.bias_resistor, design.bias_a, cell, tables, corners, vins)
+        second = {}
     bias_at = {(case.corner, case.point.vin_v): case.point for case in rb.cases}
     trip = trip_point(design.fast_sigma_v, design.ea_sigma_v, network.beta, bounds.load_reg_ohm,
                       budget_v=TRIP_BUDGET_V[kit.NAME], undershoot_v=bounds.undershoot_v,
@@ -890,7 +914,10 @@ def evaluate(kit, tables, design, cell, bounds, vins=VINS_V, loads_a=LOADS_A, ca
         "divider_squares_r1":       network.squares_r1,
         "divider_squares_r2":       network.squares_r2,
         "bias_rb_squares":          rb.squares,
+        **second,
         "bias_spread":              rb.spread,
+        "bias_worst_at":            rb.worst.corner,
+        "bias_least_at":            rb.least.corner,
         "trip_mv":                  trip.trip_v * 1e3,
         "trip_sigma_mv":            trip.sigma_v * 1e3,
         "trip_drop_mv":             trip.drop_v * 1e3,
@@ -964,7 +991,7 @@ def evaluate(kit, tables, design, cell, bounds, vins=VINS_V, loads_a=LOADS_A, ca
             if devices is not None:
                 add("fast_ota_ua", drawn * 1e6, f"{vin:g}v")
                 enhance = _enhancement(kit, table, devices, pair, design, network, bounds, here, vin, vout, res,
-                                       f"{name} {vin:g} V", add, f"{vin:g}v")
+                                       width, f"{name} {vin:g} V", add, f"{vin:g}v")
 
             # droop over the first 200 ns of the 1 us edge, with the OTAs' gates on FB
             reached = LOAD_A * WINDOW_S / EDGE_S
@@ -999,7 +1026,17 @@ def evaluate(kit, tables, design, cell, bounds, vins=VINS_V, loads_a=LOADS_A, ca
                     reaction_a = fast.ramp_delay(replace(enhance.firing.ota, coupling_f=0.0),
                                                  helped.crossing_fb_rate_v_per_s)
                     _fast_loops(table, design, width, idle_a, vsd, vsg_max, enhance, cap, reaction_a, delay_b,
-                                add, tag)
+                                add, tag, f"{name} {vin:g} V")
+
+                    # release of the load, with OTA B's delay at the slope of FB it meets
+                    freed = fast.release(curve, loop, vin, vout, design.ea_slew_a, LOAD_A, EDGE_S,
+                                         enhance.ota_b.trip_v, lambda rate: fast.ramp_delay(enhance.ota_b, rate, never=True),
+                                         enhance.gpu_a, enhance.pd_a, enhance.follow, sink_a=idle_a - bleed)
+                    add("overshoot_release_mv", freed.peak_v * 1e3, tag)
+                    add("release_peak_ns", freed.peak_s * 1e9, tag)
+                    add("release_crossing_ns", freed.crossing_s * 1e9, tag)
+                    add("release_firing_ns", freed.firing_s * 1e9, tag)
+                    add("mpd_release_ua", freed.sink_a * 1e6, tag)
 
             # injector MPU from the charge the EA leaves in the 1 us edge
             if vin == vin_low:
@@ -1037,9 +1074,11 @@ class Enhancement:
     window_v:  float       # between the two trips, at VOUT
     gpu_a:     float
     pd_a:      float
+    follow:    float       # MSD's share of M0's current in MPD's
 
 
-def _enhancement(kit, table, devices, pair, design, network, bounds, here, vin, vout, res, where, add, tag):
+def _enhancement(kit, table, devices, pair, design, network, bounds, here, vin, vout, res, m0_width, where, add,
+                 tag):
     """Trips, offsets and firing currents at one corner and VIN, each OTA's
     trip checked against its need."""
     beta = network.beta
@@ -1074,14 +1113,19 @@ def _enhancement(kit, table, devices, pair, design, network, bounds, here, vin, 
     pd = per_p * _width(devices["M25L"]) * _width(devices["MPD"]) / _width(devices["MRD"])
     for figure, value in (("mgpd_ua", gpd), ("mgpu_ua", gpu), ("mpu_firing_ua", pu), ("mpd_firing_ua", pd)):
         add(figure, value * 1e6, tag)
+    follow = fast.follow_share(devices, m0_width)
+    add("mpd_follow_share", follow, tag, show=False)
     return Enhancement(fast.firing(table, devices, otas["a"], gpd, pu, vin, vout), otas["b"],
-                       fast.fb_gates(table, devices, otas["a"].balance, otas["b"].balance), window, gpu, pd)
+                       fast.fb_gates(table, devices, otas["a"].balance, otas["b"].balance), window, gpu, pd, follow)
 
 
-def _fast_loops(table, design, m0_width, idle_a, vsd, vsg_max, enhance, cap, delay_a, delay_b, add, tag):
+def _fast_loops(table, design, m0_width, idle_a, vsd, vsg_max, enhance, cap, delay_a, delay_b, add, tag, where):
     """One firing of each fast path at no load and at full load, against the
     window between the trips, each OTA reacting in its delay at the droop's
-    slope of FB."""
+    slope of FB; MPD's firing current follows M0's through MSD. The cycle
+    margin is negative where each path carries VOUT past the other's trip.
+    It is printed, not enforced: with M0's small-signal gm at no load the
+    check finds cycles that load_step does not show."""
     for load in (0.0, LOAD_A):
         point = pass_point(table, m0_width, load + idle_a, design.pass_finger_um, design.pass_l_um, vsd, vsg_max)
         c_gate = design.ea_c_f + point.c_gate_f + design.cf_f
@@ -1095,6 +1139,11 @@ def _fast_loops(table, design, m0_width, idle_a, vsd, vsg_max, enhance, cap, del
         add("gate_step_mv", max(path.gate_step_v for path in paths) * 1e3, case)
         add("fast_excursion_mv", max(path.excursion_v for path in paths) * 1e3, case)
         add("fast_ripple_mv", max(0.0 if path.inside else path.excursion_v for path in paths) * 1e3, case)
+        turns = fast.cycle(delay_a, delay_b, enhance.firing.gate_a, enhance.gpu_a, c_gate, point.gm_s, g_fast,
+                           enhance.firing.inject_a, enhance.pd_a, enhance.follow, point.current_a, c_out,
+                           enhance.window_v)
+        add("mpd_following_ua", turns.down.inject_a * 1e6, case)
+        add("cycle_margin_mv", -min(turns.past_a_v, turns.past_b_v) * 1e3, case)
 
 
 def _format(value):

@@ -40,10 +40,12 @@ of any PMOS with its source on VIN is driven by a stage that swings to VIN. The 
 M0 is computed from the charge needed during the 1 us load edge; on SKY130 the drawn MPU and MPD are limited to a
 firing current instead (section 7.1).
 
-The bias is a self-biased beta multiplier with a source resistor Rb, after "Integrated 0.35-um CMOS Control
-Circuits for High-Performance Voltage Mode DC-DC Boost Converter" (Electronics, 2023), section 2.1. Its start-up
-branch conducts only while the bias is at zero current. Because the bias current scales about as 1/(mu Rb^2) and
-nearly doubles between 27 and 125 C, each current is budgeted at the hot, low-resistance corner.
+On SKY130 the bias forces VREF across a series mix of res_high_po and res_xhigh_po, a quarter of the resistance
+in res_xhigh_po, through a loop of a PMOS pair and a native NMOS follower, and every stage mirrors the current
+VREF/R (section 7.10). The start-up branch of the earlier beta multiplier, after "Integrated 0.35-um CMOS Control
+Circuits for High-Performance Voltage Mode DC-DC Boost Converter" (Electronics, 2023), section 2.1, is kept: it
+conducts only while the bias is at zero current. On SG13G2 the hand model still takes that beta multiplier with a
+source resistor Rb, whose current scales about as 1/(mu Rb^2) and nearly doubles between 27 and 125 C.
 
 A VIN-powered detector holds G at VIN, holds the output of OTA A low and discharges VOUT while VIN is below about
 2 V, so that a returning VIN cannot carry VOUT above the 1.95 V that the core devices allow (section 7.7).
@@ -151,13 +153,14 @@ The regulation loop is drawn as generated xschem views. `figlio hand --kit sky13
 for designs/sky130/hand.toml and writes designs/sky130/sizing.json, which holds every device and the hand figures it
 predicts. `figlio views --kit sky130` (`make views`) renders xschem/sky130/*.sch and *.sym from that file, and
 xschem writes designs/sky130/figlio_ldo.spice from the schematics, which signoff reads. Every transistor is a
-g5v0d10v5 device drawn one instance a finger. The cells are listed below.
+g5v0d10v5 device drawn one instance a finger, except the core devices of the fast OTAs (section 7.7) and the
+native follower MNF of the bias (section 7.10). The cells are listed below.
 
 | cell | devices | role |
 |---|---|---|
 | figlio_ldo | M0 (5 figlio_pass cells, 180 fingers of 10/0.5 um), R1, R2, Cc (5 MiM plates, 8 pF), Rc, MPOFF, MDIS, MDS | pass device, divider, compensation, power-down, VOUT discharge, VIN-rise sink |
 | figlio_ea | M1/M2 (figlio_inpair), M3 to M11, CD, MDB, MDC, MDF, MFN, MFP, MFG, MFQ | symmetrical OTA with B = 3, and the VIN-rise feed-forward |
-| figlio_bias | MN1, MN2 (K = 4), MP1, MP2, Rb, CS, MS1 to MS4, MF1, MF2 | beta multiplier, start-up, power-down |
+| figlio_bias | MP1, MP2, MN1, MNF (nfet_05v0_nvt), MAT, MA1 to MA4, CA, RBH (res_high_po), RBX (res_xhigh_po), MFS, MAO, CS, MS1 to MS4, MF1, MF2 | VREF over a resistor mix, start-up, power-down |
 | figlio_en | ME1 to ME4 | EN input stage, a ratioed inverter and a full inverter on VIN |
 
 M9 is the tail of the pair and mirrors M10, which M11 feeds from the bias line NB. The EA's output mirrors M6 and
@@ -670,3 +673,105 @@ section it printed the figures below; the two paths do not cycle after twenty re
 |---|---|---|---|
 | ss_hot | 223.2 and 221.8 mV | 184.4 and 184.4 mV | 0.67 mV |
 | ff_cold | 135.9 and 135.3 mV | 126.0 and 126.0 mV | 0.006 mV |
+
+### 7.10 Bias with less spread, INVB and the hand model of the release
+
+The bias of figlio_ldo on SKY130 no longer sets its current by a beta multiplier. The loop MA1 to MA4 (a PMOS
+pair in its own well with an NMOS mirror, tail MAT on PB) forces VR to VREF through the native follower MNF
+(nfet_05v0_nvt, 5/2 um), and the current VREF/R of the mix flows through MNF into the diode MP1 on PB, which
+MP2 copies into MN1 on NB. RBH is 11 segments of res_high_po, 1 um wide and 1022 squares in all, and RBX is 56
+squares of res_xhigh_po, a quarter of the mix at the nominal corner and 27 C. MNF is native because A must stand
+one VGS above VR below the pair's common source: a nfet_g5v0d10v5 of 10/2 um at 2.4 uA with its source at 0.9 V
+needs 1.26 V at ss_cold, the pair itself only 1.30 V, while MNF needs 0.43 V. CA (10/10 um MiM) holds the loop's
+output A. The start-up branch of the beta multiplier (CS, MS1 to MS4) is kept: its kick from EN_HV draws current
+through MP1 and MN1, which opens MAT. MAO holds A low while EN is low, and MFS, at the foot of the mix, opens it,
+because MNF still conducts some 100 nA at VGS 0 V and 125 C. Drawn between PB and MNF, MFS let the dc bench's
+operating point at ss_hot, VIN 2.7 V and 10 mA settle on a false state with PB and VR below VSS and VOUT 172 mV
+high, under the kit's ngspice initialisation (ngbehavior hsa) that signoff uses; at the foot of the mix it
+does not.
+
+The hand model takes the current as VREF over the mix at each corner from the sheet resistances and temperature
+terms of the two bodies (`figlio hand --kit sky130`). A quarter of res_xhigh_po, whose card has a temperature
+coefficient of -2.5e-3/K against +0.5e-3/K of res_high_po, puts the largest current at ff_hot (2.4 uA, the
+design's bias_a) and the least at ss_cold, 1.38 times apart. The beta multiplier that it replaces spread 2.37 times
+in the same model. [reference] in designs/sky130/hand.toml bounds the spread at 1.45, and a mix that spreads
+more is refused with one line (tests/test_bias.py). ngspice applies no temperature coefficient to the body of
+res_xhigh_po, whose resistance is an expression of its own voltage (tests/misses.md), so the simulated current
+peaks at ff_cold instead. The table below gives the current of the committed cell, read by a 0 V source at the
+foot of the mix, from `pytest tests/test_bias.py -k committed_reference -s` on the tree of the commit that adds
+this section. The hand figure stands within 10 % of ngspice at every corner, and 8 to 9 % high at 125 C for the
+reason above.
+
+| corner | hand model | ngspice | hand over ngspice |
+|---|---|---|---|
+| tt | 2.036 uA | 1.978 uA | 1.029 |
+| ss_cold | 1.739 uA | 1.786 uA | 0.974 |
+| ss_hot | 1.806 uA | 1.671 uA | 1.081 |
+| ff_cold | 2.342 uA | 2.353 uA | 0.995 |
+| ff_hot | 2.400 uA | 2.201 uA | 1.090 |
+| sf_cold, fs_cold | 1.990 uA | 2.022 uA | 0.984 |
+| sf_hot, fs_hot | 2.052 uA | 1.891 uA | 1.085 |
+
+In ngspice the bias spreads 1.41 times, from ss_hot to ff_cold. The slow corners gain most: at ss_cold the bias
+is 0.76 of its largest value against 0.42 before, and the enable time falls from 4.10 us (ss_cold) to 3.63 us
+(ss_hot). The quiescent current now peaks at ff_cold, where the bias and the divider are both largest, at 57.59 uA
+against 56.37 uA at ff_hot before; the ground current at 10 mA is within 0.04 uA of it at every corner (57.57 uA
+at ff_cold, VIN 3.6 V).
+
+OTA B's output rises only to the common source of its pair, 1.0 to 1.3 V, so the ratioed inverter INVB, a
+1/0.5 um MB1 against the weak MB2, left GPU between 0.5 and 1.2 V for hundreds of ns after OTA B fired: M24 stayed
+half on against M25, and MSD passed 2 to 3 % of M0's current into MRD rather than 1/16. MB1 is now four fingers.
+The attempts below continue the numbering of section 7.9. Attempts 37 to 42 are ngspice runs of the benches of
+attempt 36 (signoff's decks, with the kit's initialisation) with the change made in the netlist by a script
+outside the repository, at ff_hot and ss_hot (ac), fs_hot and ss_hot (load_step) and ff_cold (dc). Attempts 36
+and 40 are `signoff run signoff/ldo_sky130.toml --only spec` at the nine corners.
+
+| attempt | change | overshoot, fs_hot and ss_hot | notes |
+|---|---|---|---|
+| 36 | the VREF/R bias, nine corners | 198.4 and 188.7 mV | undershoot 232.6 mV, quiescent 57.59 uA (ff_cold), enable 3.63 us, PM 53.32 deg |
+| 37 | a sense PMOS on G into the EA's tail M9, 2/0.5 um (1/900 of M0) | 228.2 and 170.5 mV | the EA slews faster at ss_hot, but overshoots more at fs_hot and 3.6 V |
+| 38 | the same, 5/0.5 um (1/360) | 220.1 and 173.5 mV | PM 53.13 deg |
+| 39 | MB1 of 2 fingers | 163.9 and 188.5 mV | |
+| 40 | MB1 of 4 fingers, nine corners | 150.6 and 188.1 mV | kept; table below |
+| 41 | MB1 of 8 fingers | 152.2 and 187.5 mV | no further gain |
+| 42 | attempt 40 with the sense PMOS of attempt 37 | 156.3 and 171.3 mV | the dc operating point at ff_cold, VIN 2.7 V and no load settles at 570.8 uA from VIN; not kept |
+
+At ss_hot, VIN 2.7 V and 0 pF, OTA B's output passes 0.7 V 342 ns into the 1 us release, GPU falls through 1.5 V
+62 ns later and PD passes MRD's threshold 91 ns after that, yet VOUT rises until the load has gone, 1009 ns into
+the edge: MGPU's limit of about five bias currents and the EA's slew cannot turn M0 off as fast as the load falls.
+The EA's tail sense of the plan helps there (attempt 37) but overshoots more at fs_hot, so it is not built, and the
+overshoot row stays open at 188.1 mV. The table below gives the worst value of each row that changed over the nine
+corners from attempt 40, beside those of attempt 35 (section 7.9). The rows not listed are within 0.5 % of
+section 7.9.
+
+| row | limit | attempt 40 | corner and case | section 7.9 |
+|---|---|---|---|---|
+| overshoot | 100 mV | 188.1 mV, missed (least 67.5 mV) | ss_hot, 3.6 V, 0 pF | 199.9 mV (fs_hot) |
+| undershoot | 100 mV | 232.6 mV, missed (least 89.8 mV) | fs_hot, 2.7 V, 100 pF | 230.9 mV |
+| vout_peak_load_step (own row) | 1.95 V | 1.991 V, missed | ss_hot | 2.004 V (fs_hot) |
+| enable_time | 5 us | 3.63 us | ss_hot | 4.10 us (ss_cold) |
+| turn_on_overshoot | 100 mV | 87.7 mV | sf_cold | 79.3 mV (sf_hot) |
+| quiescent | 60 uA | 57.59 uA | ff_cold, 3.6 V | 56.37 uA (ff_hot) |
+| phase_margin | 45 deg min | 53.32 deg | ff_hot | 53.57 deg |
+| vout_peak (own row) | 1.95 V | 1.916 V | ff_cold | 1.911 V (sf_cold) |
+| settled_ripple (own row) | 10 mV | 0.61 mV | ss_hot | 0.69 mV |
+| vout_lowest (own row) | -300 mV min | -13.5 mV | sf_cold | -11.3 mV |
+
+The hand model now carries the release (`fast.release`): the load falls over its 1 us edge on the network of the
+large-signal droop, OTA B fires its delay after FB crosses its trip, at the slope there, and MGPU and MPD then
+act, MPD with M25L's mirrored current plus MSD's share of M0's present current, held on for OTA B's delay after
+FB falls back below the trip. It prints overshoot_release_mv with the time of the peak, and ranks ss_hot, VIN
+2.7 V and 0 pF worst at 232 mV, where load_step gives 186.7 mV (1.24 times; tests/test_ldo_benches.py compares
+them within 1.5). The fast-loop check gains the load-following share and judges one firing of each path against
+the other's trip (cycle_margin_mv). With M0's small-signal transconductance at no load it finds cycles, the
+least margin -140 mV (sf_cold, VIN 2.7 V, 10 mA, 100 pF), that neither load_step (settled ripple at most
+0.61 mV) nor the train of 20 pulses shows, so figlio hand prints the margin and does not refuse on it; the
+refusal itself (`fast.check_cycle`) is tested on its own, and the committed design's margin is a listed miss.
+
+`bash scripts/pulse_train.sh` on the tree of the commit that adds this section printed the figures below; the two
+paths still do not cycle after twenty releases.
+
+| corner | undershoot, first and 20th pulse | overshoot, first and 20th pulse | peak-to-peak VOUT over the last 2 us |
+|---|---|---|---|
+| ss_hot | 221.3 and 219.5 mV | 186.8 and 186.8 mV | 0.62 mV |
+| ff_cold | 114.1 and 114.1 mV | 105.6 and 105.6 mV | 0.002 mV |

@@ -195,7 +195,7 @@ tests/test_design.py and tests/test_bias.py.
 |---|---|
 | ota | symmetrical OTA (gain, GBW, output pole, slew rate), five-transistor fast OTA, input offset from A_VT |
 | loop | loop gain broken at VSNS as a ratio of polynomials from the nodal equations at G and VOUT, with Cc in series with Rc, M0's Cgd as a branch from G to VOUT, its other gate capacitance to VIN, the pole at FB and a current-sink load; poles and zeros as the roots of those polynomials; unity-gain frequency and phase margin on a frequency grid; the two-pole closed form as an explanation; the closed loop's output impedance and the droop integrated from it |
-| bias | the beta multiplier (MN1, MN2 with Rb in its source, MP1 and MP2 on VIN) solved from the tables at each corner and VIN, with MN2's body effect and the drain voltage of each device, and Rb sized on the corner and VIN of most current |
+| bias | on SKY130, VREF over the series mix of two poly bodies at each corner from their sheet resistances and temperature terms, the mix sized on the corner of most current and refused where its spread over the corners passes the design's bound, with MN1's and MP1's diode voltages from the tables; on SG13G2, the beta multiplier (MN1, MN2 with Rb in its source, MP1 and MP2 on VIN) solved from the tables at each corner and VIN, with MN2's body effect and the drain voltage of each device, and Rb sized on the corner and VIN of most current |
 | ldo | one design at every corner: M0 in whole fingers, the divider R1/R2, the quiescent current, the trip points of the fast OTAs, the droop in the first 200 ns of the 1 us edge (linear, closed form and large-signal, the last also with OTA A's path), and the injector ratios M0:MPU and M0:MPD from the charge missing in the edge |
 | fast | the offsets of the EA and of each fast OTA from the kit's A_VT and the tables, each OTA's built-in trip from its pair's ratio, the trip each needs, the OTA's delay, and one firing of a fast path against the window between the trips (doc/figlio_ldo.md, section 7.2) |
 
@@ -219,8 +219,9 @@ with VIN 2.7 V, for M0 as the hand model sizes it at tt alone (208 fingers of 10
 runs M0 as one kit instance a finger, the EA as a transconductance of 50 uS with 20 MOhm and 0.2 pF, Cc 5 pF and Rc
 8 kOhm, R1 and R2 of 45 kOhm with 0.1 pF at FB, and 2 pF at VOUT. The loop is broken at VSNS by Middlebrook's
 double injection, a voltage and a current, each in its own AC run. The droop runs take the load from zero to 10 mA
-in 1 us. tests/test_bias.py runs the beta multiplier with the sizes of designs/KIT/hand.toml and an ideal Rb of the
-model's value at each corner.
+in 1 us. tests/test_bias.py runs the beta multiplier with the sizes of tests/cases/bias_KIT.toml and an ideal Rb of
+the model's value at each corner, and the committed VREF/R bias cell of figlio_ldo on SKY130 at the nine corners
+(doc/figlio_ldo.md, section 7.10).
 
 | figure | case | model | ngspice | bound |
 |---|---|---|---|---|
