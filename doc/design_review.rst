@@ -379,7 +379,8 @@ sections 7.7 and 7.8, and the open rows are named by their keys in signoff/pendi
    * - R31, two strong paths cycle
      - MGPD and MGPU both 20 times stronger gave up to 1.2 V of settled ripple at 0 pF.
      - Only MGPD is made strong, with an asymmetry that the hand model shows.
-     - MGPD's limit is 3 fingers of 5/0.5 um, MGPU's is unchanged. settled_ripple (0.61 mV) and injectors_off
+     - MGPD's limit is 3 fingers of 5/0.5 um; MGPU's limit is doubled to 8 fingers on PB, about 9.6 uA at ff_hot,
+       beyond which VOUT rings at 100 pF (datasheet, section 7.10). settled_ripple (0.38 mV) and injectors_off
        (0.124 V) are met on the schematic at all nine corners. A stronger MGPD (5 to 10 fingers) cycled while
        VIN fell at 0 pF (datasheet, section 7.7). Twenty pulses back to back at ss_hot and ff_cold show no
        cycle (``bash scripts/pulse_train.sh``, datasheet, section 7.10). The hand model's cycle check

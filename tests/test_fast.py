@@ -259,11 +259,16 @@ def test_threshold_below_the_idle_output_is_refused():
 # Fast loop
 # ----------------------------------------------------------------------------
 
+# M0's answer at a transconductance of 1 mS
+def linear(step):
+    return 1e-3 * step
+
+
 def test_fast_loop_excursion_by_capacitance_and_by_fast_path():
     # 20 ns delay, 5 uA into 5 pF moves G by 20 mV; 1 mS times that is 20 uA,
     # plus 80 uA injected: 100 uA, over 10 pF for 20 ns is 200 mV, or 100 mV
     # through a 1 mS fast path, the smaller
-    found = fast.fast_loop(20e-9, 5e-6, 5e-12, 1e-3, 1e-3, 80e-6, 10e-12, 0.15)
+    found = fast.fast_loop(20e-9, 5e-6, 5e-12, linear, 1e-3, 80e-6, 10e-12, 0.15)
     assert found.gate_step_v == pytest.approx(20e-3)
     assert found.imbalance_a == pytest.approx(100e-6)
     assert found.excursion_v == pytest.approx(0.1)
@@ -271,25 +276,27 @@ def test_fast_loop_excursion_by_capacitance_and_by_fast_path():
 
 
 def test_fast_loop_just_past_the_window_is_outside():
-    found = fast.fast_loop(20e-9, 5e-6, 5e-12, 1e-3, 1e-3, 80e-6, 10e-12, 0.1 - 1e-6)
+    found = fast.fast_loop(20e-9, 5e-6, 5e-12, linear, 1e-3, 80e-6, 10e-12, 0.1 - 1e-6)
     assert not found.inside
-    found = fast.fast_loop(20e-9, 5e-6, 5e-12, 1e-3, 1e-3, 80e-6, 10e-12, 0.1 + 1e-6)
+    found = fast.fast_loop(20e-9, 5e-6, 5e-12, linear, 1e-3, 80e-6, 10e-12, 0.1 + 1e-6)
     assert found.inside
 
 
 def test_fast_loop_takes_the_smaller_bound_in_either_order():
     # C_out bound below the fast-path bound, then the reverse
-    by_cap = fast.fast_loop(20e-9, 0.0, 5e-12, 1e-3, 1e-4, 100e-6, 40e-12, 1.0)
+    by_cap = fast.fast_loop(20e-9, 0.0, 5e-12, linear, 1e-4, 100e-6, 40e-12, 1.0)
     assert by_cap.excursion_v == pytest.approx(100e-6 * 20e-9 / 40e-12)
-    by_path = fast.fast_loop(20e-9, 0.0, 5e-12, 1e-3, 1e-2, 100e-6, 40e-12, 1.0)
+    by_path = fast.fast_loop(20e-9, 0.0, 5e-12, linear, 1e-2, 100e-6, 40e-12, 1.0)
     assert by_path.excursion_v == pytest.approx(100e-6 / 1e-2)
 
 
 @pytest.mark.parametrize("args", [
-    (0.0, 5e-6, 5e-12, 1e-3, 1e-3, 80e-6, 10e-12, 0.1),
-    (20e-9, -5e-6, 5e-12, 1e-3, 1e-3, 80e-6, 10e-12, 0.1),
-    (20e-9, 5e-6, 5e-12, 1e-3, 1e-3, 80e-6, 0.0, 0.1),
-    (20e-9, 5e-6, 5e-12, 1e-3, 1e-3, 80e-6, 10e-12, float("nan")),
+    (0.0, 5e-6, 5e-12, linear, 1e-3, 80e-6, 10e-12, 0.1),
+    (20e-9, -5e-6, 5e-12, linear, 1e-3, 80e-6, 10e-12, 0.1),
+    (20e-9, 5e-6, 5e-12, linear, 1e-3, 80e-6, 0.0, 0.1),
+    (20e-9, 5e-6, 5e-12, linear, 1e-3, 80e-6, 10e-12, float("nan")),
+    (20e-9, 5e-6, 5e-12, lambda step: -1e-6, 1e-3, 80e-6, 10e-12, 0.1),
+    (20e-9, 5e-6, 5e-12, lambda step: float("nan"), 1e-3, 80e-6, 10e-12, 0.1),
 ])
 def test_fast_loop_refuses_garbled_input(args):
     with pytest.raises(FiglioError):
@@ -393,26 +400,90 @@ def test_follow_share_is_msd_over_m0_times_mpd_over_mrd():
 # Cycling of the two fast paths
 # ----------------------------------------------------------------------------
 
-def test_down_firing_carries_msds_share_against_m0s_remaining_fast_path():
-    # MGPU moves G by 20 mV, half of M0's 1 mS answer remains: 10 uA, plus
-    # 40 uA and half of M0's 100 uA: 100 uA, over 10 pF for 20 ns or over
-    # half the 1 mS fast path, 200 mV either way
-    found = fast.cycle(20e-9, 20e-9, 5e-6, 5e-6, 5e-12, 1e-3, 1e-3, 80e-6, 40e-6, 0.5, 100e-6, 10e-12, 0.15)
-    assert found.down.inject_a == pytest.approx(90e-6)
-    assert found.down.imbalance_a == pytest.approx(100e-6)
-    assert found.down.excursion_v == pytest.approx(0.2)
-    assert found.past_a_v == pytest.approx(0.05)
-    assert found.up.excursion_v == pytest.approx(0.1)
-    assert found.past_b_v == pytest.approx(-0.05)
+class Exponential:
+    """M0 in weak inversion: 1 uA at VSG 1 V, an e-fold per SLOPE_V, at any VSD."""
+
+    def current(self, vsg, vsd):
+        return 1e-6 * math.exp((vsg - 1.0) / SLOPE_V)
+
+    def vsg_for(self, current_a):
+        return 1.0 + SLOPE_V * math.log(current_a / 1e-6)
+
+
+def test_answers_of_m0_rise_and_fall_along_its_curve():
+    # a 40 mV step, one e-fold, from 10 uA: up to 27.18 uA as G falls, down
+    # to 3.68 uA as it rises, where gm alone would give 10 uA either way
+    rise, fall = fast.answers(Exponential(), 10e-6, 0.9)
+    assert rise(0.04) == pytest.approx(10e-6 * (math.e - 1), rel=1e-9)
+    assert fall(0.04) == pytest.approx(10e-6 * (1 - 1 / math.e), rel=1e-9)
+    assert rise(0.0) == pytest.approx(0.0, abs=1e-15) and fall(0.0) == pytest.approx(0.0, abs=1e-15)
+
+
+def cycle(follow=0.5, most_a=1e-3, pass_a=10e-6, inject_a=80e-6, firing_a=40e-6, g_fast_s=1e-3, window_v=0.15,
+          curve=None, vsd_v=0.9, c_out_f=10e-12):
+    # 20 ns of 10 uA into 5 pF moves G by 40 mV, one e-fold of Exponential
+    return fast.cycle(20e-9, 20e-9, 10e-6, 10e-6, 5e-12, curve or Exponential(), vsd_v, g_fast_s, inject_a,
+                      firing_a, follow, most_a, pass_a, c_out_f, window_v)
+
+
+def test_cycle_takes_m0s_answer_from_its_curve_in_both_senses():
+    # up: 17.18 uA from M0 plus 80 uA, 97.18 uA through the 1 mS fast path
+    # (below 20 ns over 10 pF); down: MPD sinks 40 uA plus half of the
+    # 3.68 uA M0 is left with, and M0 falls by 6.32 uA: 48.16 uA, through
+    # half the fast path, 96.3 mV
+    found = cycle(window_v=0.09)
+    up = 10e-6 * (math.e - 1) + 80e-6
+    assert found.up.gate_step_v == pytest.approx(0.04)
+    assert found.up.imbalance_a == pytest.approx(up, rel=1e-6)
+    assert found.up.excursion_v == pytest.approx(up / 1e-3, rel=1e-6)
+    down = 40e-6 + 0.5 * 10e-6 / math.e + 10e-6 * (1 - 1 / math.e)
+    assert found.down.inject_a == pytest.approx(45e-6, rel=1e-9)
+    assert found.down.imbalance_a == pytest.approx(down, rel=1e-6)
+    assert found.down.excursion_v == pytest.approx(min(down * 20e-9 / 10e-12, down / 0.5e-3), rel=1e-6)
+    assert found.past_b_v == pytest.approx(up / 1e-3 - 0.09, rel=1e-6)
+    assert found.past_a_v == pytest.approx(down / 0.5e-3 - 0.09, rel=1e-6)
+    assert found.cycles
+
+
+def test_mpd_at_the_bound_of_m25_no_longer_follows_m0():
+    # 1 mA in M0: MPD would sink 540 uA, M25 lets through 200 uA, held while
+    # M0 falls to 368 uA; M0's 632 uA fall counts in full, against the whole
+    # 1 mS fast path
+    found = cycle(most_a=200e-6, pass_a=1e-3, window_v=1.0)
+    down = 200e-6 + 1e-3 * (1 - 1 / math.e)
+    assert found.down.inject_a == pytest.approx(200e-6)
+    assert found.down.imbalance_a == pytest.approx(down, rel=1e-6)
+    assert found.down.excursion_v == pytest.approx(down / 1e-3, rel=1e-6)
+
+
+def test_mpd_leaves_the_bound_of_m25_as_m0_falls_below_it():
+    # at 400 uA the bound holds at the start (540 uA), not at the end
+    # (40 + 184 uA), so the imbalance ends at 224 uA plus M0's 632 uA fall
+    found = cycle(most_a=400e-6, pass_a=1e-3, window_v=1.0)
+    down = 40e-6 + 0.5 * 1e-3 / math.e + 1e-3 * (1 - 1 / math.e)
+    assert found.down.inject_a == pytest.approx(400e-6)
+    assert found.down.imbalance_a == pytest.approx(down, rel=1e-6)
+    assert found.down.excursion_v == pytest.approx(down / 1e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("most_a", [600e-6, 2e-3])
+def test_mpd_below_the_bound_follows_m0_whatever_the_bound(most_a):
+    found = cycle(most_a=most_a, pass_a=1e-3, window_v=1.0)
+    down = 40e-6 + 0.5 * 1e-3 / math.e + 1e-3 * (1 - 1 / math.e)
+    assert found.down.inject_a == pytest.approx(540e-6)
+    assert found.down.imbalance_a == pytest.approx(down, rel=1e-6)
+    assert found.down.excursion_v == pytest.approx(down / 0.5e-3, rel=1e-6)
 
 
 def test_paths_just_past_each_others_trips_are_refused_and_just_inside_pass():
-    # both firings move VOUT by 100 mV
-    args = (20e-9, 20e-9, 5e-6, 5e-6, 5e-12, 1e-3, 1e-3, 80e-6, 80e-6, 0.0, 100e-6, 10e-12)
-    inside = fast.cycle(*args, 0.1 + 1e-6)
+    # both firings move VOUT by 100 mV over C_out: M0 answers nothing on a
+    # flat curve, and its fast path is 1 nS
+    flat = Flat(100e-6)
+    args = dict(follow=0.0, inject_a=50e-6, firing_a=50e-6, g_fast_s=1e-9, curve=flat, c_out_f=10e-12)
+    inside = cycle(window_v=0.1 + 1e-6, **args)
     assert not inside.cycles
     fast.check_cycle(inside, "tt 3.6 V, 0 mA, 0 pF")
-    past = fast.cycle(*args, 0.1 - 1e-6)
+    past = cycle(window_v=0.1 - 1e-6, **args)
     assert past.cycles
     with pytest.raises(FiglioError, match=r"MPD and MGPU at tt 3.6 V, 0 mA, 0 pF carry VOUT .* past OTA A's "
                                           r"trip.*: the fast paths cycle") as caught:
@@ -420,22 +491,37 @@ def test_paths_just_past_each_others_trips_are_refused_and_just_inside_pass():
     assert "\n" not in str(caught.value)
 
 
-@pytest.mark.parametrize("inject_a, firing_a", [(80e-6, 40e-6), (40e-6, 80e-6)])
+@pytest.mark.parametrize("inject_a, firing_a", [(50e-6, 30e-6), (30e-6, 50e-6)])
 def test_one_path_past_the_other_trip_alone_is_no_cycle(inject_a, firing_a):
     # one firing moves VOUT by 100 mV, the other by 60 mV, in either order
-    found = fast.cycle(20e-9, 20e-9, 5e-6, 5e-6, 5e-12, 1e-3, 1e-3, inject_a, firing_a, 0.0, 100e-6, 10e-12,
-                       0.075)
+    found = cycle(follow=0.0, inject_a=inject_a, firing_a=firing_a, g_fast_s=1e-9, curve=Flat(100e-6),
+                  window_v=0.075)
     assert sorted((found.past_a_v, found.past_b_v)) == pytest.approx([-0.015, 0.025])
     assert not found.cycles
 
 
-@pytest.mark.parametrize("follow, pass_a, c_out_f", [
-    (-0.1, 100e-6, 10e-12),
-    (1.0, 100e-6, 10e-12),
-    (0.5, float("nan"), 10e-12),
-    (0.5, -100e-6, 10e-12),
-    (0.5, 100e-6, 0.0),
+@pytest.mark.parametrize("changes", [
+    dict(follow=-0.1),
+    dict(follow=1.0),
+    dict(pass_a=float("nan")),
+    dict(pass_a=-100e-6),
+    dict(c_out_f=0.0),
+    dict(most_a=0.0),
+    dict(most_a=float("nan")),
+    dict(vsd_v=-0.9),
+    dict(firing_a=-40e-6),
 ])
-def test_cycle_refuses_garbled_input(follow, pass_a, c_out_f):
+def test_cycle_refuses_garbled_input(changes):
     with pytest.raises(FiglioError):
-        fast.cycle(20e-9, 20e-9, 5e-6, 5e-6, 5e-12, 1e-3, 1e-3, 80e-6, 40e-6, follow, pass_a, c_out_f, 0.15)
+        cycle(**changes)
+
+
+def test_switch_passes_its_table_current_at_vin():
+    # M25 of one 1 um finger, read at the tables' narrowest 5 um: 10 nA
+    # exp(0.2 / SLOPE_V) / 0.5 per um at VSG 0.7 V
+    found = {"M25": {"w_um": 1.0, "l_um": 0.5, "fingers": 1}}
+    assert fast.switch_current(Table(), found, "M25", 0.7) == pytest.approx(0.02e-6 * math.exp(5), rel=1e-9)
+    with pytest.raises(FiglioError):
+        fast.switch_current(Table(), found, "M25", 0.0)
+    with pytest.raises(FiglioError):
+        fast.switch_current(Table(), found, "MPD", 0.7)

@@ -328,9 +328,9 @@ def test_hand_release_against_load_step_at_ss_hot(hand, tmp_path):
     assert simulated / 1.5 <= model <= simulated * 1.5
 
 
-# The cycle check takes M0's small-signal transconductance at no load, which
-# underrates its answer to a large step of G, and finds cycles that
-# load_step and the 20-pulse train do not show (tests/misses.md).
+# At no load and 0 pF the cycle check finds that MPD's firing current, held
+# for OTA B's delay, carries VOUT past OTA A's trip, and MPU's past OTA B's,
+# cycles that load_step and the 20-pulse train do not show (tests/misses.md).
 @pytest.mark.xfail(strict=True, reason="listed miss: cycle check finds cycles that the bench lacks")
 def test_committed_paths_keep_a_cycle_margin(hand):
     margins = [figure for figure in hand.figures if figure.name == "cycle_margin_mv"]

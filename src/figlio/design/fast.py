@@ -565,6 +565,16 @@ def limit_current(table, devices, name, nb_v):
                      0.0)["id"] * _width(name, size) / finger
 
 
+def switch_current(table, devices, name, vin_v):
+    """Most current (A) that a PMOS switch such as M25 passes once its gate is
+    at VSS: from the table at VSG and VSD of VIN, body at the source."""
+    size = _device(devices, name)
+    finger = _finger(table, "pfet", positive(f"{name} width", size["w_um"]))
+    vin = positive("VIN", vin_v)
+    return table.raw("pfet", finger, positive(f"{name} length", size["l_um"]), vin, vin, 0.0)["id"] * \
+        _width(name, size) / finger
+
+
 # ----------------------------------------------------------------------------
 # Fast loop
 # ----------------------------------------------------------------------------
@@ -580,20 +590,33 @@ class FastLoop:
     inside:        bool
 
 
-def fast_loop(delay_s, limit_a, c_gate_f, gm0_s, g_fast_s, inject_a, c_out_f, window_v):
+def fast_loop(delay_s, limit_a, c_gate_f, answer, g_fast_s, inject_a, c_out_f, window_v):
     """One firing of a fast path, judged against the window between the trips.
 
     Within the OTA's delay, MGPD or MGPU (limited to limit_a) moves G by
-    limit_a delay / c_gate_f, which changes M0's current by gm0 times that,
-    and MPU or MPD injects inject_a. The imbalance moves VOUT by at most
-    imbalance delay / C_out, or by imbalance / g_fast once M0's fast path
-    (its gm times the share of a VOUT step that reaches G) takes it up."""
+    limit_a delay / c_gate_f, M0 answers that step with answer(step), the
+    change of its current (A) in the firing's sense, and MPU or MPD injects
+    inject_a. The imbalance moves VOUT by at most imbalance delay / C_out,
+    or by imbalance / g_fast once M0's fast path (its gm times the share of
+    a VOUT step that reaches G) takes it up."""
     delay = positive("OTA delay", delay_s)
     step = non_negative("gate current limit", limit_a) * delay / positive("gate capacitance", c_gate_f)
-    imbalance = non_negative("M0 transconductance", gm0_s) * step + non_negative("injector current", inject_a)
+    imbalance = non_negative("M0's answer to the gate step", answer(step)) + \
+        non_negative("injector current", inject_a)
     excursion = imbalance * min(delay / positive("C_out", c_out_f), 1 / positive("fast-path conductance", g_fast_s))
     window = positive("window", window_v)
     return FastLoop(delay, step, inject_a, imbalance, excursion, window, excursion < window)
+
+
+def answers(curve, pass_a, vsd_v):
+    """M0's answers (A) to a step of G from where it carries pass_a, read
+    from its curve (curve.current(vsg, vsd), curve.vsg_for(current)): the
+    rise of its current as G falls by the step, and the fall as G rises."""
+    vsd = positive("M0 VSD", vsd_v)
+    vsg = curve.vsg_for(positive("M0 current", pass_a))
+    start = curve.current(vsg, vsd)
+    return (lambda step: curve.current(vsg + step, vsd) - start,
+            lambda step: start - curve.current(vsg - step, vsd))
 
 
 # ----------------------------------------------------------------------------
@@ -778,19 +801,35 @@ class Cycle:
     cycles:    bool
 
 
-def cycle(delay_a_s, delay_b_s, gate_a_a, gate_b_a, c_gate_f, gm0_s, g_fast_s, inject_a, firing_a, follow,
-          pass_a, c_out_f, window_v):
-    """Both paths at one load, M0 carrying pass_a. MPD sinks firing_a plus
-    follow of M0's current, so a fall of G that raises M0's current raises
-    MPD's by follow of it, and M0 answers the down firing with 1 - follow of
-    its fast path and of its response to MGPU's gate step."""
+def cycle(delay_a_s, delay_b_s, gate_a_a, gate_b_a, c_gate_f, curve, vsd_v, g_fast_s, inject_a, firing_a,
+          follow, most_a, pass_a, c_out_f, window_v):
+    """Both paths at one load, M0 carrying pass_a at vsd_v on its curve
+    (curve.current(vsg, vsd), curve.vsg_for(current)).
+
+    M0 answers each gate step from its curve rather than its gm: at no load
+    it runs in weak inversion, where a fall of G of 50 to 100 mV raises its
+    current several times what gm gives and a rise cannot take away more
+    than it carries. MPD sinks firing_a plus follow of M0's current, which
+    MSD reads from the same G, up to most_a, what M25 passes times MPD's
+    mirror ratio. Below that bound MPD sinks follow of what M0 still
+    carries at the end of the down firing, and M0's fall and its fast path
+    count for 1 - follow; at the bound MPD no longer follows M0."""
     share = non_negative("MSD share", follow)
     if share >= 1:
         raise FiglioError(f"MPD sinks {share:.3g} of M0's current through MSD, so the two latch as G falls")
-    up = fast_loop(delay_a_s, gate_a_a, c_gate_f, gm0_s, g_fast_s, inject_a, c_out_f, window_v)
-    drawn = non_negative("MPD firing current", firing_a) + share * non_negative("M0 current", pass_a)
-    down = fast_loop(delay_b_s, gate_b_a, c_gate_f, positive("M0 transconductance", gm0_s) * (1 - share),
-                     positive("fast-path conductance", g_fast_s) * (1 - share), drawn, c_out_f, window_v)
+    firing, most = non_negative("MPD firing current", firing_a), positive("MPD's most current", most_a)
+    rise, fall = answers(curve, pass_a, vsd_v)
+    up = fast_loop(delay_a_s, gate_a_a, c_gate_f, rise, g_fast_s, inject_a, c_out_f, window_v)
+
+    def sink(current):
+        return min(firing + share * current, most)
+
+    start = non_negative("M0 current", pass_a)
+    drawn = sink(start)
+    follows = firing + share * start < most
+    down = fast_loop(delay_b_s, gate_b_a, c_gate_f, lambda step: fall(step) - drawn + sink(start - fall(step)),
+                     positive("fast-path conductance", g_fast_s) * (1 - share if follows else 1.0), drawn, c_out_f,
+                     window_v)
     past_b, past_a = up.excursion_v - up.window_v, down.excursion_v - down.window_v
     return Cycle(up, down, past_b, past_a, past_a > 0 and past_b > 0)
 

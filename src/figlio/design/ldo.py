@@ -1025,8 +1025,8 @@ def evaluate(kit, tables, design, cell, bounds, vins=VINS_V, loads_a=LOADS_A, ca
                     add("ota_b_delay_ns", delay_b * 1e9, tag)
                     reaction_a = fast.ramp_delay(replace(enhance.firing.ota, coupling_f=0.0),
                                                  helped.crossing_fb_rate_v_per_s)
-                    _fast_loops(table, design, width, idle_a, vsd, vsg_max, enhance, cap, reaction_a, delay_b,
-                                add, tag, f"{name} {vin:g} V")
+                    _fast_loops(table, design, curve, width, idle_a, vsd, vsg_max, enhance, cap, reaction_a,
+                                delay_b, add, tag)
 
                     # release of the load, with OTA B's delay at the slope of FB it meets
                     freed = fast.release(curve, loop, vin, vout, design.ea_slew_a, LOAD_A, EDGE_S,
@@ -1075,6 +1075,7 @@ class Enhancement:
     gpu_a:     float
     pd_a:      float
     follow:    float       # MSD's share of M0's current in MPD's
+    pd_most_a: float       # MPD's current with M25 passing its most
 
 
 def _enhancement(kit, table, devices, pair, design, network, bounds, here, vin, vout, res, m0_width, where, add,
@@ -1115,33 +1116,41 @@ def _enhancement(kit, table, devices, pair, design, network, bounds, here, vin, 
         add(figure, value * 1e6, tag)
     follow = fast.follow_share(devices, m0_width)
     add("mpd_follow_share", follow, tag, show=False)
+    most = fast.switch_current(table, devices, "M25", vin) * _width(devices["MPD"]) / _width(devices["MRD"])
+    add("mpd_most_ua", most * 1e6, tag)
     return Enhancement(fast.firing(table, devices, otas["a"], gpd, pu, vin, vout), otas["b"],
-                       fast.fb_gates(table, devices, otas["a"].balance, otas["b"].balance), window, gpu, pd, follow)
+                       fast.fb_gates(table, devices, otas["a"].balance, otas["b"].balance), window, gpu, pd, follow,
+                       most)
 
 
-def _fast_loops(table, design, m0_width, idle_a, vsd, vsg_max, enhance, cap, delay_a, delay_b, add, tag, where):
+def _fast_loops(table, design, curve, m0_width, idle_a, vsd, vsg_max, enhance, cap, delay_a, delay_b, add, tag):
     """One firing of each fast path at no load and at full load, against the
     window between the trips, each OTA reacting in its delay at the droop's
-    slope of FB; MPD's firing current follows M0's through MSD. The cycle
-    margin is negative where each path carries VOUT past the other's trip.
-    It is printed, not enforced: with M0's small-signal gm at no load the
-    check finds cycles that load_step does not show."""
+    slope of FB, M0 answering at its gm. The cycle check takes M0's answers
+    from its curve, and MPD's firing current following M0's through MSD up
+    to what M25 passes; its margin is negative where each path carries VOUT
+    past the other's trip. It is printed, not enforced: at no load and 0 pF
+    the check finds cycles that load_step does not show."""
     for load in (0.0, LOAD_A):
         point = pass_point(table, m0_width, load + idle_a, design.pass_finger_um, design.pass_l_um, vsd, vsg_max)
         c_gate = design.ea_c_f + point.c_gate_f + design.cf_f
         g_fast = point.gm_s * (design.cf_f + point.c_gd_f) / c_gate
         case = f"{tag.split('_')[0]}_{load * 1e3:g}ma_{cap * 1e12:g}pf"
         c_out = cap + design.c_par_f
-        paths = [fast.fast_loop(delay_a, enhance.firing.gate_a, c_gate, point.gm_s, g_fast,
-                                enhance.firing.inject_a, c_out, enhance.window_v),
-                 fast.fast_loop(delay_b, enhance.gpu_a, c_gate, point.gm_s, g_fast, enhance.pd_a, c_out,
+
+        def linear(step, gm=point.gm_s):
+            return gm * step
+
+        paths = [fast.fast_loop(delay_a, enhance.firing.gate_a, c_gate, linear, g_fast, enhance.firing.inject_a,
+                                c_out, enhance.window_v),
+                 fast.fast_loop(delay_b, enhance.gpu_a, c_gate, linear, g_fast, enhance.pd_a, c_out,
                                 enhance.window_v)]
         add("gate_step_mv", max(path.gate_step_v for path in paths) * 1e3, case)
         add("fast_excursion_mv", max(path.excursion_v for path in paths) * 1e3, case)
         add("fast_ripple_mv", max(0.0 if path.inside else path.excursion_v for path in paths) * 1e3, case)
-        turns = fast.cycle(delay_a, delay_b, enhance.firing.gate_a, enhance.gpu_a, c_gate, point.gm_s, g_fast,
-                           enhance.firing.inject_a, enhance.pd_a, enhance.follow, point.current_a, c_out,
-                           enhance.window_v)
+        turns = fast.cycle(delay_a, delay_b, enhance.firing.gate_a, enhance.gpu_a, c_gate, curve, vsd, g_fast,
+                           enhance.firing.inject_a, enhance.pd_a, enhance.follow, enhance.pd_most_a,
+                           point.current_a, c_out, enhance.window_v)
         add("mpd_following_ua", turns.down.inject_a * 1e6, case)
         add("cycle_margin_mv", -min(turns.past_a_v, turns.past_b_v) * 1e3, case)
 

@@ -263,7 +263,8 @@ and the output idles low; it rises once the narrow side's input stands below the
 the ratio of 6 to 4 fingers builds in. OTA A's output GPD drives MGPD and INV1 directly. INV1, INVB and INV2 are
 powered from VIN, so every PMOS on VIN that must be held off (MPU, MGPU, and M25 of INV2) has a gate that swings to
 VIN. M18 and MB2, the weak loads of the ratioed inverters INV1 and INVB, take an OTA's output on their gates, as
-the plan's INVB does; they conduct a little even when it is high, and their NMOS outweighs them once it fires. MGPD and MGPU draw at most four fingers' share of the bias current (MGPDL on NB, MGPUL on PB). MPU
+the plan's INVB does; they conduct a little even when it is high, and their NMOS outweighs them once it fires. MGPD draws at most MGPDL's current on NB (section 7.7) and MGPU at most eight fingers' share of the bias current
+(MGPUL on PB, section 7.10). MPU
 and MPD are not switches at full gate drive: when INV1 fires, M17 pulls PU into the diode MRU with M17L's current,
 and MPU carries 8 times that; INV2 does the same for MPD through M25L and MRD. The firing currents are 24 uA at tt
 and 38 uA at ff_hot. With EN low, MAOFF and MBOFF hold both OTA outputs low, which leaves PU at VIN, PD at VSS and
@@ -737,41 +738,58 @@ and 40 are `signoff run signoff/ldo_sky130.toml --only spec` at the nine corners
 | 42 | attempt 40 with the sense PMOS of attempt 37 | 156.3 and 171.3 mV | the dc operating point at ff_cold, VIN 2.7 V and no load settles at 570.8 uA from VIN; not kept |
 
 At ss_hot, VIN 2.7 V and 0 pF, OTA B's output passes 0.7 V 342 ns into the 1 us release, GPU falls through 1.5 V
-62 ns later and PD passes MRD's threshold 91 ns after that, yet VOUT rises until the load has gone, 1009 ns into
-the edge: MGPU's limit of about five bias currents and the EA's slew cannot turn M0 off as fast as the load falls.
-The EA's tail sense of the plan helps there (attempt 37) but overshoots more at fs_hot, so it is not built, and the
-overshoot row stays open at 188.1 mV. The table below gives the worst value of each row that changed over the nine
-corners from attempt 40, beside those of attempt 35 (section 7.9). The rows not listed are within 0.5 % of
-section 7.9.
+62 ns later and PD passes MRD's threshold 91 ns after that, yet with attempt 40 VOUT rises until the load has gone,
+1009 ns into the edge: MGPU's limit of four fingers on PB, about 4.8 uA at ff_hot, and the EA's slew cannot turn M0
+off as fast as the load falls. The EA's tail sense of the plan helps there (attempt 37) but overshoots more at
+fs_hot, so it is not built. Attempts 43 to 46 raise MGPU's limit instead, with the same runs as attempts 37 to 42
+(attempt 46 also at tt and ff_cold, and at the cold corners and sf_hot and ff_hot from the netlist of attempt 45).
 
-| row | limit | attempt 40 | corner and case | section 7.9 |
+| attempt | MGPUL | overshoot, worst of the corners run | notes |
+|---|---|---|---|
+| 43 | 16 fingers | 173.7 mV (fs_hot) | 130.4 mV at ss_hot; a stronger MGPU overshoots at fs_hot and tt |
+| 44 | 6 fingers | 156.0 mV (sf_cold, 100 pF) | 154.0 mV at ss_hot |
+| 45 | 8 fingers, nine corners | 155.6 mV (sf_cold, 2.7 V, 100 pF) | kept; table below |
+| 46 | 10 or 12 fingers | 174.3 and 180.6 mV (sf_cold, 100 pF) | 142.6 mV at ss_hot with 10 |
+
+With twice MGPU's limit the release at 0 pF is over within the edge at the hot corners, and the worst case moves to
+100 pF at sf_cold, where a stronger MGPU turns M0 off further than the load needs and VOUT's recovery rings; more
+fingers raise it there. The table below gives the worst value of each row that changed over the nine corners from
+attempt 45, beside those of attempt 35 (section 7.9). The rows not listed are within 0.5 % of section 7.9.
+
+| row | limit | attempt 45 | corner and case | section 7.9 |
 |---|---|---|---|---|
-| overshoot | 100 mV | 188.1 mV, missed (least 67.5 mV) | ss_hot, 3.6 V, 0 pF | 199.9 mV (fs_hot) |
-| undershoot | 100 mV | 232.6 mV, missed (least 89.8 mV) | fs_hot, 2.7 V, 100 pF | 230.9 mV |
-| vout_peak_load_step (own row) | 1.95 V | 1.991 V, missed | ss_hot | 2.004 V (fs_hot) |
-| enable_time | 5 us | 3.63 us | ss_hot | 4.10 us (ss_cold) |
-| turn_on_overshoot | 100 mV | 87.7 mV | sf_cold | 79.3 mV (sf_hot) |
+| overshoot | 100 mV | 155.6 mV, missed (least 71.9 mV) | sf_cold, 2.7 V, 100 pF | 199.9 mV (fs_hot, 3.6 V, 0 pF) |
+| undershoot | 100 mV | 232.7 mV, missed (least 89.8 mV) | fs_hot, 2.7 V, 100 pF | 230.9 mV |
+| vout_peak_load_step (own row) | 1.95 V | 1.957 V, missed | sf_cold | 2.004 V (fs_hot) |
+| enable_time | 5 us | 3.65 us | ss_hot | 4.10 us (ss_cold) |
+| turn_on_overshoot | 100 mV | 77.8 mV | sf_cold | 79.3 mV (sf_hot) |
 | quiescent | 60 uA | 57.59 uA | ff_cold, 3.6 V | 56.37 uA (ff_hot) |
 | phase_margin | 45 deg min | 53.32 deg | ff_hot | 53.57 deg |
-| vout_peak (own row) | 1.95 V | 1.916 V | ff_cold | 1.911 V (sf_cold) |
-| settled_ripple (own row) | 10 mV | 0.61 mV | ss_hot | 0.69 mV |
-| vout_lowest (own row) | -300 mV min | -13.5 mV | sf_cold | -11.3 mV |
+| vout_peak (own row) | 1.95 V | 1.912 V | ff_cold | 1.911 V (sf_cold) |
+| settled_ripple (own row) | 10 mV | 0.38 mV | ss_hot | 0.69 mV |
+| vout_lowest (own row) | -300 mV min | -24.9 mV | ss_cold | -11.3 mV (sf_cold) |
+
+Attempt 40 at the nine corners gave 188.1 mV of overshoot (ss_hot, 3.6 V, 0 pF), 1.991 V of vout_peak_load_step
+and 3.63 us of enable time, with the other rows as in the table.
 
 The hand model now carries the release (`fast.release`): the load falls over its 1 us edge on the network of the
 large-signal droop, OTA B fires its delay after FB crosses its trip, at the slope there, and MGPU and MPD then
 act, MPD with M25L's mirrored current plus MSD's share of M0's present current, held on for OTA B's delay after
 FB falls back below the trip. It prints overshoot_release_mv with the time of the peak, and ranks ss_hot, VIN
-2.7 V and 0 pF worst at 232 mV, where load_step gives 186.7 mV (1.24 times; tests/test_ldo_benches.py compares
-them within 1.5). The fast-loop check gains the load-following share and judges one firing of each path against
-the other's trip (cycle_margin_mv). With M0's small-signal transconductance at no load it finds cycles, the
-least margin -140 mV (sf_cold, VIN 2.7 V, 10 mA, 100 pF), that neither load_step (settled ripple at most
-0.61 mV) nor the train of 20 pulses shows, so figlio hand prints the margin and does not refuse on it; the
+2.7 V and 0 pF worst at 204.7 mV, where load_step gives 143.0 mV (1.43 times; tests/test_ldo_benches.py compares
+them within 1.5). It has no term for the ring at 100 pF that sets the bench's worst case. The fast-loop check
+gains the load-following share, bounded by what M25 passes, takes M0's answer to each gate step from its current
+curve and judges one firing of each path against the other's trip (cycle_margin_mv). At no load and 0 pF it still
+finds cycles, the least margin -124.9 mV (fs_cold, VIN 3.6 V), that neither load_step (settled ripple at most
+0.38 mV) nor the train of 20 pulses shows, so figlio hand prints the margin and does not refuse on it; the
 refusal itself (`fast.check_cycle`) is tested on its own, and the committed design's margin is a listed miss.
 
-`bash scripts/pulse_train.sh` on the tree of the commit that adds this section printed the figures below; the two
-paths still do not cycle after twenty releases.
+`bash scripts/pulse_train.sh` on the tree of the commit that raises MGPU's limit to eight fingers printed the
+figures below; the two paths still do not cycle after twenty releases. On the tree of the commit that adds this
+section (MGPUL of four) it gave 186.8 mV of overshoot at ss_hot and 105.6 mV at ff_cold, with 0.62 and 0.002 mV
+of ripple.
 
 | corner | undershoot, first and 20th pulse | overshoot, first and 20th pulse | peak-to-peak VOUT over the last 2 us |
 |---|---|---|---|
-| ss_hot | 221.3 and 219.5 mV | 186.8 and 186.8 mV | 0.62 mV |
-| ff_cold | 114.1 and 114.1 mV | 105.6 and 105.6 mV | 0.002 mV |
+| ss_hot | 221.3 and 220.4 mV | 143.2 and 143.2 mV | 0.35 mV |
+| ff_cold | 114.1 and 112.4 mV | 106.7 and 106.7 mV | 0.004 mV |

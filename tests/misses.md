@@ -10,5 +10,5 @@ while each stays visible. A case that starts to pass fails CI until it is taken 
 | tests/test_gmid.py::test_listed_miss[sky130-tt-pfet-5-1.98-1.83-2.43-0.75] and [...-pfet-10-...] | The same device at L = 1.98 um, VSG 1.83 V, VSD 2.43 V and VSB 0.75 V reads 9.3 to 9.4 % low in drain current at tt. | The same impact-ionisation bump, larger at the higher VSD. |
 | tests/test_gmid.py::test_listed_miss[sg13g2-tt-pfet-10-7.5-1.07-0.33-0.1] | A sg13_hv_pmos of 10/7.5 um at VSG 1.07 V, VSD 0.33 V and VSB 0.1 V reads cgd 8.5 % high and gds 3.9 % low at tt. | The point lies at the edge of saturation of a long device, where its Cgd halves between VSD 0.30 and 0.35 V, and that edge moves with VSB between the table's VSB nodes of 0 and 0.25 V. Points with 0.3 V or more of VSD beyond the edge are within 1 %. |
 | tests/test_ldo_benches.py::test_phase_margin_by_one_injection_at_the_ea_input[0-0-1e-18], [4-10m-1e-18] and [5-0-100p] | At tt and VIN 2.7 V a single voltage injection at the EA's FB input gives 115.25 and 129.11 deg at C_L 0 (0 and 10 mA) where the ac bench's double injection at VSNS gives 105.58 and 117.76 deg, 9.7 and 11.4 deg apart against the test's 3 deg; at 100 pF and no load the two give 64.30 and 60.32 deg, 4.0 deg apart. The 100 pF case passed (1.8 deg apart) while the divider drew 15.5 uA; it fails since the divider was halved to 7.75 uA. | The input pair figlio_inpair puts about 0.8 pF on FB, which with R1 parallel to R2 (about 58 kOhm since the divider draws 7.75 uA) makes a pole near 3.4 MHz. The single injection moves that capacitance to the source's far side, so it leaves the pole out and reads a higher margin, by more where the unity-gain frequency is higher (C_L 0). The bench's double injection keeps the loading. |
-| tests/test_ldo_benches.py::test_fast_loop_ripple_against_load_step_at_ss_cold | At ss_cold, VIN 2.7 V and 0 pF the hand model's fast-loop check predicts a settled ripple of 222.1 mV on the 0 mA plateau (a firing that leaves the 100.3 mV window between the trips, so the two paths could fire in turn), while load_step shows 0.41 mV. On the 10 mA plateau both give no cycle (0 and 0.19 mV). The figures are those of the core OTAs on VOUT. | The check takes one firing as MGPD's limit and MPU's firing current held for OTA A's reaction time at the slope of FB that the droop gives at the trip, against C_out of 2 pF or M0's fast path at its no-load current, which absorbs little. On the bench a plateau excursion just past a trip gives the OTA little overdrive, so its output does not reach MGPD's threshold and nothing fires. The large-signal droop integrates OTA A's output against its overdrive, but the fast-loop check does not take its overdrive from the excursion it judges. |
-| tests/test_ldo_benches.py::test_committed_paths_keep_a_cycle_margin | The hand model's cycle check of the committed design gives a least cycle_margin_mv of -99.6 mV (ss_cold, VIN 3.6 V, no load, 0 pF) at the test's four corners and -140.1 mV (sf_cold, VIN 2.7 V, 10 mA, 100 pF) at all nine, so it finds that each fast path's firing carries VOUT past the other's trip, while load_step settles within 0.61 mV at every corner and `bash scripts/pulse_train.sh` shows no cycle after 20 pulses at ss_hot and ff_cold. | The check judges one firing of each path against C_out or M0's fast path at M0's small-signal transconductance. At no load M0 carries some 13 uA, and its answer to a step of G of 50 to 100 mV is exponential, several times what gm gives, so the check overrates the excursion; at 10 mA and 100 pF it holds MPD's load-following share at M0's full current for the whole delay, while on the bench INVB leaves M25 only partly on. figlio hand therefore prints the margin and does not refuse a sizing on it; fast.check_cycle, which refuses with one line, is tested on its own. |
+| tests/test_ldo_benches.py::test_fast_loop_ripple_against_load_step_at_ss_cold | At ss_cold, VIN 2.7 V and 0 pF the hand model's fast-loop check predicts a settled ripple of 305.9 mV on the 0 mA plateau (a firing that leaves the 98.7 mV window between the trips, so the two paths could fire in turn), while load_step shows 0.05 mV. On the 10 mA plateau both give no cycle (0 and 0.04 mV). The figures are those of the VREF/R bias, MB1 of four fingers and MGPUL of eight. | The check takes one firing as MGPD's limit and MPU's firing current held for OTA A's reaction time at the slope of FB that the droop gives at the trip, against C_out of 2 pF or M0's fast path at its no-load current, which absorbs little. On the bench a plateau excursion just past a trip gives the OTA little overdrive, so its output does not reach MGPD's threshold and nothing fires. The large-signal droop integrates OTA A's output against its overdrive, but the fast-loop check does not take its overdrive from the excursion it judges. |
+| tests/test_ldo_benches.py::test_committed_paths_keep_a_cycle_margin | The hand model's cycle check of the committed design gives a least cycle_margin_mv of -103.8 mV (ss_cold, VIN 3.6 V, no load, 0 pF) at the test's four corners and -124.9 mV (fs_cold, VIN 3.6 V, no load, 0 pF) at all nine (`figlio hand --kit sky130`, MGPUL of eight fingers); with MGPUL of four, every corner but fs_hot was negative at no load and 0 pF and every case at 10 mA or 100 pF kept 40.7 mV or more. load_step settles within 0.38 mV at every corner and `bash scripts/pulse_train.sh` shows no cycle after 20 pulses at ss_hot and ff_cold. | The check takes M0's answer to each gate step from its current curve and bounds MPD's load-following current by what M25 (1/0.5 um) passes, which holds the 10 mA cases. At no load and 0 pF the down firing alone, MPD's 33 to 45 uA held for OTA B's delay of 8.3 to 11.5 ns into the 2 pF of C_out against M0's fast path at 11 to 15 uA, moves VOUT 168 to 219 mV, past windows of 99 to 169 mV, and the up firing further. As in the ripple row above, a plateau excursion just past a trip gives the OTA little overdrive on the bench, so its output does not reach the threshold and nothing fires; the check does not take the OTA's delay from the excursion it judges. figlio hand therefore prints the margin and does not refuse a sizing on it; fast.check_cycle, which refuses with one line, is tested on its own. |
