@@ -11,6 +11,7 @@ from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
 from figlio import FiglioError
+from figlio.design.loop import Network
 from figlio.design.ota import non_negative, positive
 
 # letter's names: tail, wide input, narrow input, diode, output
@@ -673,7 +674,6 @@ def release(curve, loop, vin_v, vout_v, slew_a, step_a, edge_s, trip_v, reaction
     back below the trip, and fire again after the delay if it rises past it
     once more after that."""
     vin, vout = positive("VIN", vin_v), positive("VOUT", vout_v)
-    slew = positive("EA slew current", slew_a)
     step, edge = positive("load step", step_a), positive("edge time", edge_s)
     after = edge if after_s is None else positive("time after the edge", after_s)
     trip = positive("OTA B trip", trip_v)
@@ -684,48 +684,16 @@ def release(curve, loop, vin_v, vout_v, slew_a, step_a, edge_s, trip_v, reaction
     if share >= 1:
         raise FiglioError(f"MPD sinks {share:.3g} of M0's current through MSD, so the two latch as G falls")
     slope = step / edge
-
-    r1, r2 = positive("R1", loop.r1_ohm), positive("R2", loop.r2_ohm)
-    beta = r2 / (r1 + r2)
-    gm, g_g = positive("EA transconductance", loop.ea_gm_s), 1 / positive("EA output resistance", loop.ea_r_ohm)
-    cc, g_rc = positive("Cc", loop.cc_f), 1 / max(non_negative("Rc", loop.rc_ohm), 1e-3)
-    c_gd = non_negative("M0 gate-drain capacitance", loop.pass_c_gd_f)
-    c_g = non_negative("EA capacitance at G", loop.ea_c_f) + positive("M0 gate capacitance", loop.pass_c_gate_f) - c_gd
-    c_gd += non_negative("C_f", loop.cf_f)
-    c_o = positive("C_out", non_negative("C_L", loop.c_load_f) + non_negative("parasitic C_out", loop.c_par_f))
-    c_ff, c_fb = non_negative("C_ff", loop.cff_f), non_negative("capacitance at FB", loop.c_fb_f)
-
-    # nodes G, the Cc-Rc joint, VOUT and, with capacitance on it, FB
-    held = c_ff + c_fb > 0
-    capacitance = np.array([[c_g + c_gd + cc, -cc, -c_gd],
-                            [-cc, cc, 0.0],
-                            [-c_gd, 0.0, c_o + c_gd]])
-    if held:
-        capacitance = np.pad(capacitance, ((0, 1), (0, 1)))
-        capacitance[2, 2] += c_ff
-        capacitance[2, 3] = capacitance[3, 2] = -c_ff
-        capacitance[3, 3] = c_ff + c_fb
-    inverse = np.linalg.inv(capacitance)
-    start_a = step + vout / (r1 + r2) + sink
-    gate0 = vin - curve.vsg_for(start_a)
-    fb0 = beta * vout
-
-    def feedback(x):
-        return x[3] if held else beta * x[2]
+    network = Network(loop, slew_a)
+    gate0 = vin - curve.vsg_for(step + vout / (network.r1 + network.r2) + sink)
+    fb0 = network.beta * vout
+    feedback = network.feedback
 
     def rates(t, x, fired):
-        g, joint, out = x[:3]
-        fb = feedback(x)
-        pass_a = curve.current(vin - g, vin - out)
+        pass_a = curve.current(vin - x[0], vin - x[2])
         lift = gate if fired else 0.0
         drawn = firing + share * pass_a if fired else 0.0
-        ea = min(max(gm * (fb - fb0), -slew), slew) - g_g * (g - gate0) + lift
-        into_out = pass_a - sink - max(step - slope * t, 0.0) - drawn
-        through_rc = (joint - out) * g_rc
-        if held:
-            into_out -= (out - fb) / r1
-            return inverse @ np.array([ea, -through_rc, into_out + through_rc, (out - fb) / r1 - fb / r2])
-        return inverse @ np.array([ea, -through_rc, into_out - out / (r1 + r2) + through_rc])
+        return network.rates(x, network.ea(x, gate0, fb0) + lift, pass_a - sink - max(step - slope * t, 0.0) - drawn)
 
     def past(t, x, fired):
         return feedback(x) - fb0 - trip
@@ -735,7 +703,7 @@ def release(curve, loop, vin_v, vout_v, slew_a, step_a, edge_s, trip_v, reaction
     # the paths hold on for the delay at FB's falling slope, and stay on if
     # FB rises past the trip again meanwhile.
     end = edge + after
-    x = np.array([gate0, vout, vout] + ([fb0] if held else []))
+    x = np.array(network.start(gate0, vout))
     t, state, wake = 0.0, "idle", math.inf
     times, rises = [0.0], [0.0]
     found = {"crossing_s": math.nan, "firing_s": math.nan, "delay_s": math.nan, "pass_a": math.nan,
@@ -760,7 +728,7 @@ def release(curve, loop, vin_v, vout_v, slew_a, step_a, edge_s, trip_v, reaction
         times += list(grid[1:])
         rises += list(solution.sol(grid[1:])[2] - vout)
         t, x = float(solution.t[-1]), solution.y[:, -1]
-        rate = float(rates(t, x, fired)[3]) if held else beta * float(rates(t, x, fired)[2])
+        rate = float(network.fb_rate(rates(t, x, fired)))
         if solution.t_events[0].size and state == "idle":
             delay = _delay(reaction, rate)
             if math.isnan(found["crossing_s"]):

@@ -14,7 +14,7 @@ from scipy.optimize import brentq
 from figlio import FiglioError, read_toml
 from figlio.design.cells import read_spec
 from figlio.design import bias, fast
-from figlio.design.loop import Loop, cases, exact, feedback_factor, format_roots, ramp_droop
+from figlio.design.loop import Loop, Network, cases, exact, feedback_factor, format_roots, ramp_droop
 from figlio.design.ota import checked_corners, non_negative, number, positive
 
 VREF_V            = 0.9
@@ -401,23 +401,12 @@ def large_droop(curve, loop, vin_v, vout_v, slew_a, step_a=LOAD_A, edge_s=EDGE_S
     alone carries its limit, and off again as the output falls back.
     """
     vin, vout = positive("VIN", vin_v), positive("VOUT", vout_v)
-    slew = positive("EA slew current", slew_a)
     edge, window = positive("edge time", edge_s), positive("droop window", window_s)
     if window > edge:
         raise FiglioError(f"droop window {window * 1e9:g} ns outlasts the {edge * 1e9:g} ns edge")
     slope = positive("load step", step_a) / edge
-    r1, r2 = positive("R1", loop.r1_ohm), positive("R2", loop.r2_ohm)
-    r_div = r1 + r2
-    beta = feedback_factor(r1, r2)
-    gm, g_g = positive("EA transconductance", loop.ea_gm_s), 1 / positive("EA output resistance", loop.ea_r_ohm)
-    rc, cc = non_negative("Rc", loop.rc_ohm), positive("Cc", loop.cc_f)
-    c_gd = non_negative("M0 gate-drain capacitance", loop.pass_c_gd_f)
-    c_g = non_negative("EA capacitance at G", loop.ea_c_f) + positive("M0 gate capacitance", loop.pass_c_gate_f) - c_gd
-    c_gd += non_negative("C_f", loop.cf_f)
-    c_o = positive("C_out", non_negative("C_L", loop.c_load_f) + non_negative("parasitic C_out", loop.c_par_f))
-    c_ff, c_fb = non_negative("C_ff", loop.cff_f), non_negative("capacitance at FB", loop.c_fb_f)
+    network = Network(loop, slew_a)
     sink = non_negative("current drawn from VOUT", sink_a)
-    g_rc = 1 / max(rc, 1e-3)
     ota, gate_a, inject_a, span = None, 0.0, 0.0, 1.0
     if enhance is not None:
         ota = enhance.ota
@@ -425,39 +414,19 @@ def large_droop(curve, loop, vin_v, vout_v, slew_a, step_a=LOAD_A, edge_s=EDGE_S
         inject_a = non_negative("MPU current", enhance.inject_a)
         span = positive("charge of MGPD's turn-on", enhance.span_c) / ota.charge_c
 
-    # nodes G, the Cc-Rc joint, VOUT and, with capacitance on it, FB
-    held = c_ff + c_fb > 0
-    capacitance = np.array([[c_g + c_gd + cc, -cc, -c_gd],
-                            [-cc, cc, 0.0],
-                            [-c_gd, 0.0, c_o + c_gd]])
-    if held:
-        capacitance = np.pad(capacitance, ((0, 1), (0, 1)))
-        capacitance[2, 2] += c_ff
-        capacitance[2, 3] = capacitance[3, 2] = -c_ff
-        capacitance[3, 3] = c_ff + c_fb
-    nodes = len(capacitance)
-    inverse = np.linalg.inv(capacitance)
-    gate0 = vin - curve.vsg_for(vout / r_div + sink)
-    fb0 = beta * vout
-
-    def feedback(x):
-        return x[3] if held else beta * x[2]
+    nodes = network.nodes
+    gate0 = vin - curve.vsg_for(vout / (network.r1 + network.r2) + sink)
+    fb0 = network.beta * vout
+    feedback = network.feedback
 
     def rates(t, x):
-        gate, joint, out = x[:3]
-        fb = feedback(x)
+        gate, _, out = x[:3]
         fired = 0.0 if ota is None else min(max((x[nodes + 1] - 1.0) / span, 0.0), 1.0)
-        ea = min(max(gm * (fb - fb0), -slew), slew) - g_g * (gate - gate0) - gate_a * fired
         into_out = curve.current(vin - gate, vin - out) - sink - slope * min(t, edge) + inject_a * fired
-        through_rc = (joint - out) * g_rc
-        if held:
-            into_out -= (out - fb) / r1
-            node = inverse @ np.array([ea, -through_rc, into_out + through_rc, (out - fb) / r1 - fb / r2])
-        else:
-            node = inverse @ np.array([ea, -through_rc, into_out - out / r_div + through_rc])
+        node = network.rates(x, network.ea(x, gate0, fb0) - gate_a * fired, into_out)
         if ota is None:
             return node
-        return np.concatenate([node, ota.rates(fb0 - fb, x[nodes], x[nodes + 1], node[2])])
+        return np.concatenate([node, ota.rates(fb0 - feedback(x), x[nodes], x[nodes + 1], node[2])])
 
     # OTA A's output rising through MGPD's threshold, and FB first past the trip
     def rising(t, x):
@@ -468,7 +437,7 @@ def large_droop(curve, loop, vin_v, vout_v, slew_a, step_a=LOAD_A, edge_s=EDGE_S
         return fb0 - feedback(x) - ota.trip_v
     crossing.terminal, crossing.direction = False, 1
 
-    start = [gate0, vout, vout] + ([fb0] if held else [])
+    start = network.start(gate0, vout)
     if ota is not None:
         start += [ota.rest_v, 0.0]
     times = np.linspace(0.0, edge, int(points))
@@ -487,7 +456,7 @@ def large_droop(curve, loop, vin_v, vout_v, slew_a, step_a=LOAD_A, edge_s=EDGE_S
         if len(crossed):
             slopes = rates(crossed[0], solution.y_events[1][0])
             found.update(crossing_s=float(crossed[0]),
-                         crossing_fb_rate_v_per_s=-float(slopes[3] if held else beta * slopes[2]),
+                         crossing_fb_rate_v_per_s=-float(network.fb_rate(slopes)),
                          crossing_vout_rate_v_per_s=-float(slopes[2]))
     return LargeDroop(t_all, sag, float(np.interp(window, t_all, sag)), float(np.max(sag)),
                       float(np.max(sag[t_all <= window])), **found)
@@ -1029,9 +998,12 @@ def evaluate(kit, tables, design, cell, bounds, vins=VINS_V, loads_a=LOADS_A, ca
                                 delay_b, add, tag)
 
                     # release of the load, with OTA B's delay at the slope of FB it meets
+                    def reaction_b(rate, ota=enhance.ota_b):
+                        return fast.ramp_delay(ota, rate, never=True)
+
                     freed = fast.release(curve, loop, vin, vout, design.ea_slew_a, LOAD_A, EDGE_S,
-                                         enhance.ota_b.trip_v, lambda rate: fast.ramp_delay(enhance.ota_b, rate, never=True),
-                                         enhance.gpu_a, enhance.pd_a, enhance.follow, sink_a=idle_a - bleed)
+                                         enhance.ota_b.trip_v, reaction_b, enhance.gpu_a, enhance.pd_a,
+                                         enhance.follow, sink_a=idle_a - bleed)
                     add("overshoot_release_mv", freed.peak_v * 1e3, tag)
                     add("release_peak_ns", freed.peak_s * 1e9, tag)
                     add("release_crossing_ns", freed.crossing_s * 1e9, tag)

@@ -351,6 +351,71 @@ def ramp_droop(loop, step_a, edge_s, window_s, points=2001):
 
 
 # ----------------------------------------------------------------------------
+# Large-signal network
+# ----------------------------------------------------------------------------
+
+class Network:
+    """The nodes G, the Cc-Rc joint, VOUT and, where C_ff or C_fb is there,
+    FB, with the capacitances of loop, for a large-signal integration. The
+    EA is linear in FB up to its slew current; M0 and what else drives G or
+    VOUT are the caller's, as currents into those nodes."""
+
+    def __init__(self, loop, slew_a):
+        self.slew = positive("EA slew current", slew_a)
+        self.r1, self.r2 = positive("R1", loop.r1_ohm), positive("R2", loop.r2_ohm)
+        self.beta = feedback_factor(self.r1, self.r2)
+        self.gm = positive("EA transconductance", loop.ea_gm_s)
+        self.g_g = 1 / positive("EA output resistance", loop.ea_r_ohm)
+        self.g_rc = 1 / max(non_negative("Rc", loop.rc_ohm), 1e-3)
+        cc = positive("Cc", loop.cc_f)
+        c_gd = non_negative("M0 gate-drain capacitance", loop.pass_c_gd_f)
+        c_g = non_negative("EA capacitance at G", loop.ea_c_f) + positive("M0 gate capacitance",
+                                                                         loop.pass_c_gate_f) - c_gd
+        c_gd += non_negative("C_f", loop.cf_f)
+        c_o = positive("C_out", non_negative("C_L", loop.c_load_f) + non_negative("parasitic C_out", loop.c_par_f))
+        c_ff, c_fb = non_negative("C_ff", loop.cff_f), non_negative("capacitance at FB", loop.c_fb_f)
+
+        self.held = c_ff + c_fb > 0
+        capacitance = np.array([[c_g + c_gd + cc, -cc, -c_gd],
+                                [-cc, cc, 0.0],
+                                [-c_gd, 0.0, c_o + c_gd]])
+        if self.held:
+            capacitance = np.pad(capacitance, ((0, 1), (0, 1)))
+            capacitance[2, 2] += c_ff
+            capacitance[2, 3] = capacitance[3, 2] = -c_ff
+            capacitance[3, 3] = c_ff + c_fb
+        self.nodes = len(capacitance)
+        self.inverse = np.linalg.inv(capacitance)
+
+    def start(self, gate_v, vout_v):
+        """The nodes at rest: G, the joint and VOUT, and FB where it is held."""
+        return [gate_v, vout_v, vout_v] + ([self.beta * vout_v] if self.held else [])
+
+    def feedback(self, x):
+        return x[3] if self.held else self.beta * x[2]
+
+    def ea(self, x, gate0_v, fb0_v):
+        """The EA's current into G from its rest at gate0_v and FB at fb0_v."""
+        return min(max(self.gm * (self.feedback(x) - fb0_v), -self.slew), self.slew) - self.g_g * (x[0] - gate0_v)
+
+    def rates(self, x, into_gate_a, into_out_a):
+        """Node voltages' rates with into_gate_a into G and into_out_a into
+        VOUT besides the divider and Rc."""
+        _, joint, out = x[:3]
+        fb = self.feedback(x)
+        through_rc = (joint - out) * self.g_rc
+        if self.held:
+            into_out_a -= (out - fb) / self.r1
+            return self.inverse @ np.array([into_gate_a, -through_rc, into_out_a + through_rc,
+                                            (out - fb) / self.r1 - fb / self.r2])
+        return self.inverse @ np.array([into_gate_a, -through_rc,
+                                        into_out_a - out / (self.r1 + self.r2) + through_rc])
+
+    def fb_rate(self, rates):
+        return rates[3] if self.held else self.beta * rates[2]
+
+
+# ----------------------------------------------------------------------------
 # Load and capacitance cases
 # ----------------------------------------------------------------------------
 
