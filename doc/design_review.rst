@@ -402,7 +402,9 @@ sections 7.7 and 7.8, and the open rows are named by their keys in signoff/pendi
        and refuses a mix above its bound of 1.45 (tests/test_bias.py). ngspice applies no temperature term to
        res_xhigh_po, so in simulation the bias and the quiescent current still peak at ff_cold (57.59 uA,
        within 60 uA; ``figlio:plan:bias_peak_ff_hot``). tests/test_bias.py compares the committed cell with
-       the hand model at the nine corners within 10 %. The enable time is 3.63 us (ss_hot).
+       the hand model at the nine corners within 10 %. The enable time is 3.63 us (ss_hot). The start-up
+       pull-up MS3 now sits on ENB, eight 0.5/20 um fingers in series, so a zero-current bias is no operating
+       point (56.74 uA at ff_cold; datasheet, section 7.11).
    * - R34, latch clear without OTA A's supply
      - OTA A on VOUT sits low while VOUT is near 0 V, so a clear from "FB above the trip" arms MGPD and MPU too
        early.

@@ -559,3 +559,68 @@ def test_committed_reference_against_ngspice(kit, tmp_path):
         if simulated <= 0 or abs(hand / simulated - 1) > REFERENCE_TOLERANCE:
             misses.append(f"{name}: hand {hand * 1e6:.4g} uA, ngspice {simulated * 1e6:.4g} uA")
     assert not misses, "; ".join(misses)
+
+
+# The start-up pull-up MS3 must lift X whenever the bias sits at zero current
+# with EN high, and lose to MS2 once the bias runs. A transient begun at the
+# zero state (PB at VIN; NB, X, A and VR at VSS) with EN held high, so without
+# the kick of CS, must therefore end in the working state at every corner and
+# at both VIN, with X near VSS. An MS3 that outdraws MS2 (one finger of
+# 0.5/20 um, tried before the eight in series) leaves X near 2 V at VIN 3.6 V
+# and fails here at seven corners. The cell with MS3 mirroring PB, as at
+# commit 4f8a2bb, also leaves this zero state, so the test does not show the
+# zero state that the ac bench of the whole cell settled on at sf_cold.
+STARTUP_VINS   = (2.7, 3.6)
+STARTUP_X_MAX_V = 0.2
+STARTUP_SHARE  = 0.7     # least bias current against VREF over the mix, hand figure
+STARTUP_TIME_S = 100e-6
+
+
+def zero_state_runs(kit, cell_text, folder_root, corners):
+    runs = {}
+    for name in REFERENCE_CORNERS:
+        _, process, temp, res = corners[name]
+        for vin in STARTUP_VINS:
+            folder = folder_root / f"{name}_{vin:g}"
+            folder.mkdir()
+            deck = [f"* figlio_bias at {name} from its zero state", *kit.model_lines(process, res, res),
+                    f".temp {temp:g}", cell_text, f"vin vin 0 {vin:g}", f"ven en_hv 0 {vin:g}", "venb enb 0 0",
+                    "vref vref 0 0.9", "vrz rz 0 0", "xb vin en_hv enb vref nb pb 0 rz figlio_bias_probe",
+                    f".ic v(pb)={vin:g} v(nb)=0 v(xb.x)=0 v(xb.a)=0 v(xb.vr)=0",
+                    ".control", "set num_threads=1", f"tran 10n {STARTUP_TIME_S:g} uic",
+                    f"meas tran ir find i(vrz) at={STARTUP_TIME_S:g}", f"meas tran vx find v(xb.x) at={STARTUP_TIME_S:g}",
+                    'echo "bias_a = $&ir"', 'echo "x_v = $&vx"', ".endc", ".end"]
+            (folder / "bias.sp").write_text("\n".join(deck) + "\n")
+            runs[name, vin] = subprocess.Popen(["ngspice", "-b", "bias.sp"], cwd=folder, stdout=subprocess.PIPE,
+                                               stderr=subprocess.PIPE, text=True)
+    return runs
+
+
+def zero_state_misses(kit, runs, corners, squares):
+    misses = []
+    for (name, vin), run in runs.items():
+        out, err = run.communicate(timeout=300)
+        current = re.findall(r"^bias_a = ([-+0-9.eE]+)$", out, re.M)
+        x = re.findall(r"^x_v = ([-+0-9.eE]+)$", out, re.M)
+        assert run.returncode == 0 and len(current) == 1 and len(x) == 1, out[-3000:] + err[-3000:]
+        _, _, temp, res = corners[name]
+        hand = 0.9 / (squares["RBH"] * kit.sheet_resistance("high_po", res, temp)
+                      + squares["RBX"] * kit.sheet_resistance("xhigh_po", res, temp))
+        simulated, x_v = float(current[0]), float(x[0])
+        print(f"{name}, {vin:g} V: bias {simulated * 1e6:.4g} uA (hand {hand * 1e6:.4g} uA), X {x_v * 1e3:.1f} mV")
+        if not simulated >= STARTUP_SHARE * hand or not x_v <= STARTUP_X_MAX_V:
+            misses.append(f"{name} at {vin:g} V: bias {simulated * 1e6:.4g} uA, X {x_v:.3g} V")
+    return misses
+
+
+def test_committed_bias_leaves_its_zero_state(kit, tmp_path):
+    from figlio import ldo_views
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    sizing = ldo_views.read_sizing(kit, ROOT / "designs" / "sky130" / "sizing.json")["devices"]
+    cell = probe_cell((ROOT / "designs" / "sky130" / "figlio_ldo.spice").read_text())
+    corners = {c[0]: c for c in ldo.limits(kit, ROOT / "signoff" / "ldo_sky130.limits.toml").corners}
+    squares = {name: sizing[name]["l_um"] / sizing[name]["w_um"] * sizing[name]["fingers"]
+               for name in ("RBH", "RBX")}
+    misses = zero_state_misses(kit, zero_state_runs(kit, cell, tmp_path, corners), corners, squares)
+    assert not misses, "; ".join(misses)

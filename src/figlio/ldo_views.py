@@ -108,6 +108,15 @@ def _mos(circuit, symbol, name, size, d, g, s, b):
                     W=size["w_um"], nf=1, mult=1, model=model, spiceprefix="X")
 
 
+def _series(circuit, symbol, name, size, d, g, s, b):
+    """A device of several fingers in series from s to d, one instance a finger."""
+    count = int(size["fingers"])
+    nets = [s] + [f"{name}_{i + 1}" for i in range(count - 1)] + [d]
+    for i in range(count):
+        circuit.add(f"{name}_{i + 1}", symbol, {"D": nets[i + 1], "G": g, "S": nets[i], "B": b}, L=size["l_um"],
+                    W=size["w_um"], nf=1, mult=1, model=Path(symbol).stem, spiceprefix="X")
+
+
 def _poly(circuit, name, size, p, m, body="VSS"):
     circuit.add(name, POLY, {"P": p, "M": m, "B": body}, W=size["w_um"], L=size["l_um"], model="res_high_po",
                 spiceprefix="X", mult=1)
@@ -187,13 +196,16 @@ def bias_cell(sizes):
 
     # Start-up: EN_HV rising, by EN or with VIN, kicks X up through CS, and MS1
     # then draws current through MP1 and MN1, which opens the loop's tail MAT.
-    # Once the bias runs, MS2 holds X low.
-    for i in range(int(sizes["CS"]["fingers"])):
-        circuit.add(f"CS_{i + 1}", MIM, {"c0": "EN_HV", "c1": "X"}, W=sizes["CS"]["w_um"], L=sizes["CS"]["l_um"],
-                    MF=1, model="cap_mim_m3_1", spiceprefix="X")
+    # Once the bias runs, MS2 holds X low against the weak MS3, which lifts X
+    # whenever the bias sits at zero current with EN high, so that the cell
+    # also starts without an edge (a dc operating point found the zero state
+    # at sf_cold while MS3 mirrored PB). MS3's fingers are in series: one
+    # finger of 0.5/20 um outdrew MS2 at VIN 3.6 V at the cold corners and tt,
+    # lifting X to about 2 V and the quiescent current by 11 uA at ff_cold.
+    _mim(circuit, "CS", sizes["CS"], "EN_HV", "X")
     _mos(circuit, NFET, "MS1", sizes["MS1"], "PB", "X", "NB", "VSS")
     _mos(circuit, NFET, "MS2", sizes["MS2"], "X", "NB", "VSS", "VSS")
-    _mos(circuit, PFET, "MS3", sizes["MS3"], "X", "PB", "VIN", "VIN")
+    _series(circuit, PFET, "MS3", sizes["MS3"], "X", "ENB", "VIN", "VIN")
 
     # power-down
     _mos(circuit, NFET, "MS4", sizes["MS4"], "X", "ENB", "VSS", "VSS")
@@ -223,9 +235,7 @@ def error_amplifier(sizes):
     # falling far below VSS when VIN drops. MFN copies it, MFQ takes a standing
     # share, and MFP/MFG pass only the excess into G, so G follows a rising VIN
     # without the EA slewing it through Cc. D leaves the cell for the sink MDS.
-    for i in range(int(sizes["CD"]["fingers"])):
-        circuit.add(f"CD_{i + 1}", MIM, {"c0": "VIN", "c1": "D"}, W=sizes["CD"]["w_um"], L=sizes["CD"]["l_um"],
-                    MF=1, model="cap_mim_m3_1", spiceprefix="X")
+    _mim(circuit, "CD", sizes["CD"], "VIN", "D")
     _mos(circuit, PFET, "MDB", sizes["MDB"], "D", "PT", "VIN", "VIN")
     _mos(circuit, NFET, "MDC", sizes["MDC"], "D", "D", "VSS", "VSS")
     _mos(circuit, NFET, "MDF", sizes["MDF"], "VIN", "NB", "D", "VSS")

@@ -793,3 +793,46 @@ of ripple.
 |---|---|---|---|
 | ss_hot | 221.3 and 220.4 mV | 143.2 and 143.2 mV | 0.35 mV |
 | ff_cold | 114.1 and 112.4 mV | 106.7 and 106.7 mV | 0.004 mV |
+
+### 7.11 Start-up without an edge
+
+The clean-clone CI of the commit that raises MGPU's limit to eight fingers found the ac bench's operating point at
+sf_cold, VIN 2.7 V and no load in a state with the bias at zero current: VOUT at 1.717 V, 0.96 uA from VIN and the
+psr_100k stretch figure at -0.20 dB. The start-up pull-up MS3 then mirrored PB, so it switched off together with
+the bias, and nothing lifted X unless CS kicked it on an edge of EN_HV. MS3's gate is now ENB: while EN is high
+MS3 lifts X whenever MS2, which mirrors NB, carries no current, so a zero-current bias is no operating point.
+
+One finger of 0.5/20 um outdrew MS2 at VIN 3.6 V at tt and at the cold corners: X stood near 2 V, MS1 fed PB, and
+the quiescent current at ff_cold, 3.6 V rose to 66.61 uA (`signoff run signoff/ldo_sky130.toml --only spec` on
+the working tree). Four fingers in series left X at 24 mV and 57.13 uA, eight at 10 mV. MS3 is eight fingers of
+0.5/20 um in series. tests/test_bias.py starts the committed bias cell from its zero state (PB at VIN, NB, X,
+A and VR at VSS, EN held high, so CS gives no kick) at the nine corners and both VIN, and asks for the bias
+current within 0.7 of the hand figure and X below 0.2 V after 100 us; the single finger fails it at seven
+corners. The cell with MS3 on PB also passes that test, so it does not reproduce the state that the whole cell
+settled on in the ac bench.
+
+The turn-on overshoot on the VIN routes is sensitive to the start-up branch. The brown-out and the VIN ramp at
+no load and 0 pF were run at the nine corners with MS3 as one 5/4 um finger on PB, and with 4, 8 and 16 fingers of
+0.5/20 um in series on ENB (signoff's enable decks of this tree, with the EN-edge cases left out and the netlist
+changed by a script outside the repository). The worst case moved between 70.8 mV (on PB), 114.0 mV (4), 90.2 mV
+(8) and 88.0 mV (16), each at sf_cold, and at ff_cold the brown-out gave 57.6, 78.0, 10.5 and 59.4 mV. MS3 barely
+moves the bias during those runs (NB within 1 %), but OTA A sees FB far below its trip while VOUT comes up and
+fires MGPD and MPU, so the end of the rise depends on when they fire (design review R3). The start latch of the
+plan, which disarms both until FB reaches OTA A's trip, is not built yet. In the whole enable bench the same
+case gives 98.03 mV, within the 100 mV row by 2 %.
+
+Rows at the nine corners with eight fingers of MS3, from `signoff run signoff/ldo_sky130.toml --only spec` on the
+tree of the commit that adds this section, beside attempt 45 (section 7.10). Rows not listed are within 0.5 % of
+attempt 45.
+
+| row | limit | eight fingers of MS3 | corner and case | attempt 45 |
+|---|---|---|---|---|
+| turn_on_overshoot | 100 mV | 98.03 mV | sf_cold, brown-out, no load, 0 pF | 77.8 mV (sf_cold) |
+| quiescent | 60 uA | 56.74 uA | ff_cold, 3.6 V | 57.59 uA |
+| vout_peak (own row) | 1.95 V | 1.928 V | ff_cold | 1.912 V |
+| vout_lowest (own row) | -300 mV min | -10.3 mV | sf_cold | -24.9 mV (ss_cold) |
+| settled_ripple (own row) | 10 mV | 0.37 mV | ss_hot | 0.38 mV |
+| overshoot | 100 mV | 155.67 mV, missed (least 71.8 mV) | sf_cold, 2.7 V, 100 pF | 155.6 mV |
+| undershoot | 100 mV | 232.62 mV, missed (least 89.8 mV) | fs_hot, 2.7 V, 100 pF | 232.7 mV |
+| psr_100k (stretch) | -40 dB | -11.73 dB, missed | ss_hot | -11.5 dB (ss_cold) |
+| shutdown_current (stretch) | 100 nA | 33.42 nA | fs_hot | 32.5 nA |
