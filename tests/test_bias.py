@@ -523,7 +523,23 @@ def probe_cell(netlist_text):
     return spliced
 
 
+# The operating point starts from VR at VREF, where the loop holds it: without
+# that guess ngspice's operating point at sf_cold lands on a state with the mix's
+# nodes near -1184 V and 1.555 mA through MFS (tests/misses.md, the case below).
+REFERENCE_GUESS = (".nodeset v(xb.vr)=0.9",)
+
+
 def test_committed_reference_against_ngspice(kit, tmp_path):
+    committed_reference_against_ngspice(kit, tmp_path, REFERENCE_CORNERS, REFERENCE_GUESS)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: ngspice's operating point of the committed bias at sf_cold "
+                                       "without a guess is a state with the mix's nodes near -1184 V")
+def test_committed_reference_without_a_guess_at_sf_cold(kit, tmp_path):
+    committed_reference_against_ngspice(kit, tmp_path, ("sf_cold",), ())
+
+
+def committed_reference_against_ngspice(kit, tmp_path, names, guess):
     from figlio import ldo_views
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
@@ -534,13 +550,13 @@ def test_committed_reference_against_ngspice(kit, tmp_path):
                for name in ("RBH", "RBX")}
 
     runs = {}
-    for name in REFERENCE_CORNERS:
+    for name in names:
         _, process, temp, res = corners[name]
         folder = tmp_path / name
         folder.mkdir()
         deck = [f"* figlio_bias at {name}", *kit.model_lines(process, res, res), f".temp {temp:g}", cell,
                 "vin vin 0 2.7", "ven en_hv 0 2.7", "venb enb 0 0", "vref vref 0 0.9", "vrz rz 0 0",
-                "xb vin en_hv enb vref nb pb 0 rz figlio_bias_probe",
+                "xb vin en_hv enb vref nb pb 0 rz figlio_bias_probe", *guess,
                 ".control", "set num_threads=1", "op", "let ir = i(vrz)", 'echo "bias_a = $&ir"', ".endc", ".end"]
         (folder / "bias.sp").write_text("\n".join(deck) + "\n")
         runs[name] = subprocess.Popen(["ngspice", "-b", "bias.sp"], cwd=folder, stdout=subprocess.PIPE,
