@@ -60,8 +60,10 @@ The only sign-off run cited is ``make views KIT=sky130 && signoff run signoff/ce
        turn_on_overshoot judges each turn-on.
      - The turn_on_overshoot row is in the locked specification, and the enable bench judges first and
        repeated turn-on at both C_L. With the enhancement loop armed and no latch yet, the row misses on the
-       schematic (174 mV at ff_cold), as R3 predicts (``ldo_sky130:spec:turn_on_overshoot/schematic``). The
-       latch is not built yet; it also carries the rule of ``figlio:review:latch_power_up`` in section 2.
+       schematic (174 mV at ff_cold), as R3 predicts. The start latch figlio_latch now holds OTA A's output
+       low through MLG while it is set, and the row is met on the schematic at 2.5 mV (ff_hot), from 98.0 mV
+       before the latch (datasheet, section 7.12). The fault latch_stuck_set and the pulse after the VIN
+       routes are not built yet (``figlio:review:latch_power_up``).
    * - R4, CI budget of 60 minutes
      - With one ngspice process for each corner and operating point, ldo_sky130 and its faults needed about
        430 processes and 18 minutes of model loading alone, and the first plan budgeted 90 minutes in all.
@@ -260,7 +262,12 @@ table below. R13 to R16 are the four cases of section 2.
        edge-triggered clear can be lost while the detector still holds the latch set.
      - The clear is a level, FB above the trip while the bias is ready, honoured once both set conditions
        end. load_step also pulses after a VIN ramp with EN high and after a brown-out.
-     - Not built yet (``figlio:review:latch_level_clear``).
+     - The clear is a level: a VIN-powered comparator on FB against VREF, with its tail on PB, drives a
+       reset in series with a device on NB, so an unbiased cell cannot clear the latch; its output is held
+       low while EN or VIN is low, and 1 pF on the latch node makes a clear take about 1 us, so a glitch at
+       the bias's start does not clear it (datasheet, section 7.12). The set (EN low, or the detector's VLB
+       low) wins over the reset. load_step does not yet pulse after the VIN routes
+       (``figlio:review:latch_level_clear``).
    * - R19, fast paths without a budget of their own
      - At 0 pF and ss_cold, 20 uA of imbalance crosses the 71 mV window between the trips within one OTA
        delay, and the two paths can fire in turn below every limit.
@@ -409,10 +416,11 @@ sections 7.7 and 7.8, and the open rows are named by their keys in signoff/pendi
      - OTA A on VOUT sits low while VOUT is near 0 V, so a clear from "FB above the trip" arms MGPD and MPU too
        early.
      - The clear also needs VOUT good, read by a VIN-powered detector.
-     - The start latch is not built yet (``figlio:review:latch_level_clear``). Without it OTA A on VOUT cannot
-       fire while VOUT is low, and every EN turn-on and VIN ramp stays within 50 mV of its final value on the
-       schematic (turn_on_overshoot, 58.4 mV at sf_hot). The turn-on switch of the datasheet's section 7.8
-       acts only while VOUT is below an NMOS threshold, so it arms neither MGPD nor MPU.
+     - The latch's comparator runs from VIN, not from VOUT, so it reads FB while VOUT is low, and the clear
+       needs the bias (its tail on PB and the reset on NB). `bash scripts/latch_routes.sh` at ss_cold and
+       ff_hot shows the latch clearing with FB within 1.2 mV of VREF on the EN edge, the VIN ramp and the
+       brown-out, with MGPD's gate below 9 mV and MPU's source-gate voltage below 0.12 V while it is set
+       (datasheet, section 7.12).
    * - R35, level trip too late at 0 pF
      - VOUT passes 100 mV about 23 ns into the edge, while a level trip behind the 2:1 divider fires later, and
        a fast pfet_01v8_lvt pair has a large offset.

@@ -51,6 +51,9 @@ DEVICES = {
     "MVS": MOS_KEYS, "MVD": MOS_KEYS, "MVN": MOS_KEYS, "MVIN": MOS_KEYS, "MVIP": MOS_KEYS, "RVD": MOS_KEYS,
     "RVL": MOS_KEYS, "MGH": MOS_KEYS, "MDA": MOS_KEYS, "MDV": MOS_KEYS, "MVE": MOS_KEYS, "CVB": MOS_KEYS,
     "MKP": MOS_KEYS, "MKL": MOS_KEYS, "MKN": MOS_KEYS, "MKW": MOS_KEYS, "MKE": MOS_KEYS,
+    "MLT": MOS_KEYS, "MLA": MOS_KEYS, "MLB": MOS_KEYS, "MLC": MOS_KEYS, "MLD": MOS_KEYS, "MLO": MOS_KEYS, "MLL": MOS_KEYS, "MLS": MOS_KEYS,
+    "MLR": MOS_KEYS, "MLE": MOS_KEYS, "MLV": MOS_KEYS, "MLIP": MOS_KEYS, "MLIN": MOS_KEYS, "MLKP": MOS_KEYS,
+    "MLKN": MOS_KEYS, "CL": MOS_KEYS, "MLG": MOS_KEYS,
     "M0": ("cells",),
     "R1": BODY_KEYS, "R2": BODY_KEYS, "RC": BODY_KEYS, "CC": ("w_um", "l_um", "units"),
 }
@@ -163,6 +166,54 @@ def vin_detector(sizes):
     _mos(circuit, NFET, "MVIN", sizes["MVIN"], "VLB", "VL", "VSS", "VSS")
     _mos(circuit, PFET, "MVIP", sizes["MVIP"], "VLB", "VL", "VIN", "VIN")
     _mim(circuit, "CVB", sizes["CVB"], "VLB", "VSS")
+    return circuit
+
+
+def start_latch(sizes):
+    """The start latch: LS is set (high, at VIN) while EN is low or VIN is
+    below the core's working voltage, and cleared by a level, FB above the
+    comparator's threshold while the bias runs, as soon as both set
+    conditions have ended."""
+    circuit = Circuit("figlio_latch", [("VIN", "inout"), ("FB", "in"), ("VREF", "in"), ("PB", "in"), ("NB", "in"),
+                                       ("EN_HV", "in"), ("ENB", "in"), ("VL", "in"), ("VLB", "in"), ("LS", "out"),
+                                       ("VSS", "inout")],
+                      about="start latch")
+    # comparator: MLA on VREF is 3/2 of MLB on FB, so LA rises once FB stands
+    # within 17 to 24 mV of VREF (a dc sweep at the nine corners), inside OTA
+    # A's least trip of 24.7 mV; its tail is on PB, so it is off with the bias
+    _mos(circuit, PFET, "MLT", sizes["MLT"], "LT", "PB", "VIN", "VIN")
+    _mos(circuit, PFET, "MLA", sizes["MLA"], "LA", "VREF", "LT", "LT")
+    _mos(circuit, PFET, "MLB", sizes["MLB"], "LC", "FB", "LT", "LT")
+    _mos(circuit, NFET, "MLC", sizes["MLC"], "LC", "LC", "VSS", "VSS")
+    _mos(circuit, NFET, "MLD", sizes["MLD"], "LA", "LC", "VSS", "VSS")
+    # LA is held low while EN or VIN is low, so that it starts low with the
+    # bias, before the pair can read FB (an LA left high from the off state
+    # cleared the latch within 0.4 us of EN's edge)
+    _mos(circuit, NFET, "MLO", sizes["MLO"], "LA", "ENB", "VSS", "VSS")
+    _mos(circuit, NFET, "MLL", sizes["MLL"], "LA", "VL", "VSS", "VSS")
+
+    # set, which wins over the reset: MLE while EN is low, MLV while the VIN
+    # detector sees VIN low
+    _mos(circuit, PFET, "MLE", sizes["MLE"], "LS", "EN_HV", "VIN", "VIN")
+    _mos(circuit, PFET, "MLV", sizes["MLV"], "LS", "VLB", "VIN", "VIN")
+
+    # reset: MLS on LA in series with MLR on NB, a current of the bias, so
+    # an unbiased comparator, whatever LA it leaves, cannot clear the latch
+    _mos(circuit, NFET, "MLS", sizes["MLS"], "LS", "LA", "LR", "VSS")
+    _mos(circuit, NFET, "MLR", sizes["MLR"], "LR", "NB", "VSS", "VSS")
+
+    # the state: MLIP and MLIN drive LSB, and the weak keepers hold LS
+    _mos(circuit, PFET, "MLIP", sizes["MLIP"], "LSB", "LS", "VIN", "VIN")
+    _mos(circuit, NFET, "MLIN", sizes["MLIN"], "LSB", "LS", "VSS", "VSS")
+    _series(circuit, PFET, "MLKP", sizes["MLKP"], "LS", "LSB", "VIN", "VIN")
+    _mos(circuit, NFET, "MLKN", sizes["MLKN"], "LS", "LSB", "VSS", "VSS")
+
+    # CL: the reset's current of the bias takes about 1 us to pull LS through
+    # VIN / 2, so a glitch of LA does not clear the latch (without it, LA's
+    # rise as the tail started before the mirror did cleared the latch at
+    # once on EN's edge at sf_hot, VIN 3.6 V, and OTA A's firing overshot
+    # VOUT by 80.9 mV)
+    _mim(circuit, "CL", sizes["CL"], "LS", "VSS")
     return circuit
 
 
@@ -361,6 +412,13 @@ def regulator(sizes):
     _mos(circuit, NFET, "MDV", sizes["MDV"], "VOUT", "VL", "VSS", "VSS")
     _mos(circuit, NFET, "MDIS", sizes["MDIS"], "VOUT", "ENB", "VSS", "VSS")
 
+    # The start latch disarms MGPD and MPU while VOUT comes up: MLG holds OTA
+    # A's output low while LS is high; OTA B and MPD stay armed
+    circuit.add("XLATCH", "figlio_latch.sym", {"VIN": "VIN", "FB": "FB", "VREF": "VREF", "PB": "PB", "NB": "NB",
+                                               "EN_HV": "EN_HV", "ENB": "ENB", "VL": "VL", "VLB": "VLB", "LS": "LS",
+                                               "VSS": "VSS"})
+    _mos(circuit, NFET, "MLG", sizes["MLG"], "GPD", "LS", "VSS", "VSS")
+
     # Turn-on switch: while VOUT is below MKN's threshold, KON stays high and
     # MKW, in series with MKE, pulls G towards VOUT. G falls to M0's threshold
     # many times faster than the EA's slew alone would take it, and the charge
@@ -392,7 +450,7 @@ def drawn_cell(record):
 def circuits(sizing, records):
     sizes = sizing["devices"]
     return [drawn_cell(record) for record in records] + \
-        [enable_stage(sizes), vin_detector(sizes), bias_cell(sizes), error_amplifier(sizes),
+        [enable_stage(sizes), vin_detector(sizes), start_latch(sizes), bias_cell(sizes), error_amplifier(sizes),
          fast_ota("figlio_ota_a", OTA_A, sizes, coupled=True),
          fast_ota("figlio_ota_b", OTA_B, sizes), regulator(sizes)]
 

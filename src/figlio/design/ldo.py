@@ -13,7 +13,7 @@ from scipy.optimize import brentq
 
 from figlio import FiglioError, read_toml
 from figlio.design.cells import read_spec
-from figlio.design import bias, fast
+from figlio.design import bias, fast, vdet
 from figlio.design.loop import Loop, Network, cases, exact, feedback_factor, format_roots, ramp_droop
 from figlio.design.ota import checked_corners, non_negative, number, positive
 
@@ -630,8 +630,12 @@ FIXED_DEVICES = ("ME1", "ME2", "ME3", "ME4", "CS", "MS1", "MS2", "MS3", "MS4", "
                  "M17", "M17L", "M18", "MRU", "MPU", "MGPD", "MGPDL",
                  "MB1", "MB2", "M24", "M25", "M25L", "MSD", "MSDOFF", "MRD", "MPD", "MGPU", "MGPUL", "MAOFF", "MBOFF",
                  "MVS", "MVD", "MVN", "MVIN", "MVIP", "MVE", "RVD", "RVL", "CVB", "MGH", "MDA", "MDV",
-                 "MKP", "MKL", "MKN", "MKW", "MKE")
+                 "MKP", "MKL", "MKN", "MKW", "MKE",
+                 "MLT", "MLA", "MLB", "MLC", "MLD", "MLO", "MLL", "MLS", "MLR", "MLE", "MLV", "MLIP", "MLIN", "MLKP", "MLKN", "CL",
+                 "MLG")
 FIXED_KEYS    = ("w_um", "l_um", "fingers")
+DETECTOR      = ("MVD", "MVN", "RVD", "RVL")
+DETECTOR_RESISTOR = "xhigh_po"   # RVD and RVL, drawn by ldo_views as res_xhigh_po
 POLY_WIDTH_UM = 1.0
 MIM_UNIT_UM   = 30.0      # largest side of one Cc plate
 SEGMENT_SQUARES = 100.0   # longest segment of a bias body
@@ -792,6 +796,8 @@ SENSE = {
     "mpd_release_ua":         max,
     "mpd_following_ua":       max,
     "cycle_margin_mv":        min,
+    "vdet_threshold_v":       max,
+    "vdet_threshold_least_v": min,
 }
 
 
@@ -913,6 +919,14 @@ def evaluate(kit, tables, design, cell, bounds, vins=VINS_V, loads_a=LOADS_A, ca
         bleed = vout / (r1 + r2)
         lines += [("divider_r1_kohm", r1 * 1e-3), ("divider_r2_kohm", r2 * 1e-3)]
         add("divider_ua", bleed * 1e6)
+
+        # the VIN detector's threshold, which must stay below the least VIN
+        # at the slowest corner and above the VIN at which the bias and the
+        # EA can hold FB
+        if devices is not None and all(name in devices for name in DETECTOR):
+            release_v = vdet.threshold(table, devices, kit.sheet_resistance(DETECTOR_RESISTOR, res, temp))
+            add("vdet_threshold_v", release_v)
+            add("vdet_threshold_least_v", release_v, show=False)
 
         base = Loop(ea_gm_s=design.ea_gm_s, ea_r_ohm=design.ea_r_ohm, ea_c_f=design.ea_c_f,
                     pass_c_gate_f=0.0, r1_ohm=r1, r2_ohm=r2, c_par_f=design.c_par_f, cc_f=design.cc_f,

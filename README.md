@@ -16,8 +16,8 @@ benches, judged on the schematic at nine corners (doc/figlio_ldo.md, sections 6 
 enhancement loop run from VOUT on the kit's 1.8 V core devices, and a VIN detector holds the cell off while VIN is
 low (section 7.7); a turn-on switch takes G down at each turn-on until VOUT passes an NMOS threshold (section
 7.8); MPD's firing current follows the load that M0 carried (section 7.9). The schematic misses undershoot,
-overshoot and vout_peak_load_step. Its start latch
-and layout, its optimiser, figlio_vinpad and the SG13G2 cells are not built yet. Every row, cell and fault that is
+overshoot and vout_peak_load_step. A start latch keeps MGPD and MPU disarmed on every route of turn-on (section
+7.12). Its layout, its optimiser, figlio_vinpad and the SG13G2 cells are not built yet. Every row, cell and fault that is
 still open is listed in signoff/pending, which CI prints.
 
 ## 2. Commands
@@ -40,6 +40,8 @@ The other commands are given below.
 | `figlio fom --letter` | prints the letter's transient figure of merit beside its recomputation |
 | `PYTHONPATH=src .venv/bin/python scripts/gmid_benchmark.py --kit sky130` | compares one sweep process per corner with one per swept length, prints the ratio of their times and the time of one model load |
 | `bash scripts/pulse_train.sh` | runs 20 load pulses back to back on figlio_ldo at 0 pF, ss_hot and ff_cold, and prints the first and last undershoot and overshoot and the ripple after them |
+| `bash scripts/latch_routes.sh` | runs figlio_ldo's turn-on by an EN edge, a VIN ramp and a brown-out at ss_cold and ff_hot, and prints when the start latch clears and the gates of MGPD and MPU while it is set |
+| `bash scripts/vdet_threshold.sh` | ramps VIN slowly up and down with EN high at tt, ss_cold and ff_hot, and prints the VIN detector's threshold both ways |
 | `bash scripts/loop_alone_pulse.sh` | runs the regulation loop of figlio_ldo alone through a 0-10-0 mA pulse at tt, 0 and 100 pF, and prints its undershoot and overshoot |
 | `.venv/bin/python scripts/gmid_accuracy.py --kit K --corner C` | prints the largest lookup errors against direct ngspice runs at the test points of tests/test_gmid.py, from the tables of `make gmid` |
 

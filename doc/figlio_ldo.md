@@ -1,8 +1,8 @@
 # figlio_ldo capacitor-less LDO regulator
 
 The regulation loop and the transient enhancement loop of figlio_ldo exist on SKY130 as a schematic (sections 6 and
-7), with the fast path of section 7.7. Its start latch, layout and the SG13G2 version are not built yet, and every
-open row is listed in signoff/pending.
+7), with the fast path of section 7.7 and the start latch of section 7.12. Its layout and the SG13G2 version are
+not built yet, and every open row is listed in signoff/pending.
 
 ## 1. Design
 
@@ -51,11 +51,11 @@ A VIN-powered detector holds G at VIN, holds the output of OTA A low and dischar
 2 V, so that a returning VIN cannot carry VOUT above the 1.95 V that the core devices allow (section 7.7).
 
 EN reaches the core through an input stage that accepts 1.2 V logic at VIN = 3.6 V. A start latch keeps MGPD and
-MPU disarmed while VOUT comes up, and it is cleared when FB first reaches the trip point of OTA A. Turn-on
+MPU disarmed while VOUT comes up, and it is cleared once FB stands above a threshold inside the trip point of
+OTA A while the bias runs (section 7.12). Turn-on
 therefore follows the slew rate of the EA (I/Cc), and VOUT cannot be driven towards VIN. On SKY130 a turn-on
 switch pulls G towards VOUT while VOUT is below an NMOS threshold, which takes G down to M0's threshold many times
-faster than the EA's slew and keeps VOUT from being dragged below VSS (section 7.8); the start latch is not built
-yet.
+faster than the EA's slew and keeps VOUT from being dragged below VSS (section 7.8).
 
 ## 2. Ports
 
@@ -836,3 +836,87 @@ attempt 45.
 | undershoot | 100 mV | 232.62 mV, missed (least 89.8 mV) | fs_hot, 2.7 V, 100 pF | 232.7 mV |
 | psr_100k (stretch) | -40 dB | -11.73 dB, missed | ss_hot | -11.5 dB (ss_cold) |
 | shutdown_current (stretch) | 100 nA | 33.42 nA | fs_hot | 32.5 nA |
+
+### 7.12 Start latch
+
+The start latch figlio_latch keeps MGPD and MPU disarmed while VOUT comes up (design review R3, R18 and R34). Its
+state LS, at VIN while set, drives MLG (1/0.5 um), which holds OTA A's output GPD low, so MGPD stays off and INV1
+holds MPU's gate at VIN; OTA B and MPD stay armed.
+
+| part | devices | function |
+|---|---|---|
+| set | MLE (PMOS on EN_HV), MLV (PMOS on the detector's VLB), 1/0.5 um each | LS to VIN while EN is low or VIN is below the detector's threshold; wins over the reset |
+| comparator | MLT (1/4 um on PB), MLA (VREF, 3 fingers of 5/2 um), MLB (FB, 2 fingers), MLC and MLD (5/4 um mirror), MLO and MLL (LA low while EN or VIN is low) | LA rises once FB stands within 17 to 24 mV of VREF, inside OTA A's least trip of 24.7 mV; off with the bias |
+| reset | MLS (1/0.5 um on LA) in series with MLR (2 fingers of 5/4 um on NB) | a current of the bias pulls LS low, so an unbiased cell cannot clear the latch |
+| state | MLIP and MLIN (inverter to LSB), MLKP (8 fingers of 0.5/20 um in series) and MLKN (0.5/20 um), CL (1 pF MiM on LS) | weak keepers hold LS; CL makes a clear take about 1 us |
+
+The clear is a level, FB above the comparator's threshold while the bias runs, and it is honoured as soon as both
+set conditions have ended. Two faults of the first build showed in the runs below. With LA left floating while
+EN was low, the latch cleared within 0.4 us of EN's edge; MLO and MLL now hold LA low. With LA held low but no
+CL, LA rose for a moment as the comparator's tail started before its mirror did, and the latch cleared at once on
+EN's edge at sf_hot, VIN 3.6 V and 0 pF, where OTA A then fired and VOUT overshot by 80.9 mV in signoff's enable
+bench; with CL the same case peaks at the settled VOUT.
+
+The comparator's threshold, where LA passes 1 V, comes from a dc sweep of FB on figlio_latch with figlio_en and
+figlio_bias at the nine corners and VIN 2.7 and 3.6 V (a deck outside the repository, on the tree of the commit
+that adds this section, with VR set near VREF by a .nodeset, since the bias alone otherwise settles on the
+state of tests/misses.md at ff_cold, 3.6 V): 17.5 to 17.9 mV below VREF at the cold corners, 19.8 mV at tt and
+22.4 to 23.6 mV at the hot corners, within 0.2 mV between the two VIN. At fs_hot and 3.6 V the sweep, run after
+the one at 2.7 V, gave 238.8 mV; operating points of their own at FB 0.875 and 0.880 V put LA at 0.82 and 1.37 V
+there, in line with the others. With MLA of four fingers the threshold was 30.2 to 41.7 mV, past OTA A's trip.
+
+`bash scripts/latch_routes.sh` on the tree of the commit that adds this section printed the table below, at no
+load and C_L 0. The latch clears once FB has settled, MGPD's gate GPD stays below 9 mV and MPU's source-gate
+voltage below 0.12 V while the latch is set, and the latch ends cleared on every route.
+
+| corner | route | LS clears at | FB below VREF then | GPD while set, most | VIN - PU while set, most | LS at the end | VOUT after the route's start, most |
+|---|---|---|---|---|---|---|---|
+| ss_cold | EN edge at 2.01 us, VIN 2.7 V | 5.995 us | 0.72 mV | 6.6 mV | 0.9 mV | 11 uV | 1.8011 V |
+| ff_hot | EN edge at 2.01 us, VIN 2.7 V | 4.717 us | 1.14 mV | 8.7 mV | 7.1 mV | 3 uV | 1.8036 V |
+| ss_cold | VIN 0 to 3.6 V in 5 us, EN high | 9.138 us | 0.06 mV | 3.6 mV | 36.9 mV | 16 uV | 1.8011 V |
+| ff_hot | VIN 0 to 3.6 V in 5 us, EN high | 7.578 us | -0.30 mV | 7.1 mV | 52.1 mV | 5 uV | 1.8040 V |
+| ss_cold | brown-out to 1 V from 5 to 12 us, EN high | 16.728 us | 0.05 mV | 3.6 mV | 117.4 mV | 12 uV | 1.8011 V |
+| ff_hot | brown-out to 1 V from 5 to 12 us, EN high | 15.608 us | -0.30 mV | 7.1 mV | 16.3 mV | 5 uV | 1.8040 V |
+
+The VIN detector's threshold, from `bash scripts/vdet_threshold.sh` (VIN ramped from 0 to 3.6 V in 200 us and
+back with EN high), beside the hand model (`figlio hand --kit sky130`, figlio.design.vdet: MVD's diode voltage
+at the current of RVD, plus the gate at which MVN outdraws RVL at VL = VIN / 2). tests/test_vdet.py compares the
+two at tt and ss_cold within 3 %, with the hand figure at the sheet resistance of 27 C, because ngspice applies
+no temperature term to res_xhigh_po (tests/misses.md). The rise and the fall differ by 8 to 12 mV, the lag of a
+ramp of 18 mV/us; the detector has no hysteresis of its own.
+
+| corner | VIN rising | VIN falling | hand model (card's temperature term) |
+|---|---|---|---|
+| tt | 1.768 V | 1.758 V | 1.795 V |
+| ss_cold | 2.064 V | 2.052 V | 2.067 V |
+| ff_hot | 1.351 V | 1.344 V | 1.428 V |
+
+Over the nine corners the hand model gives 1.428 V (ff_hot) to 2.067 V (ss_cold), below the least VIN of 2.7 V at
+the slowest corner. At the hot corners the detector lets go below the VIN at which the bias and the EA can hold
+FB, about 1.9 V; the latch then stays set by its level clear, because the comparator needs the bias and FB, so
+the turn-on still waits for FB. The plan asks for a threshold above that voltage at every corner, which this
+detector, a PMOS diode and an NMOS threshold spreading 0.64 V over the corners, does not give
+(figlio:plan:vdet_threshold).
+
+Rows at the nine corners with the latch, from `signoff run signoff/ldo_sky130.toml --only spec` on the tree of the
+commit that adds this section, beside section 7.11. Rows not listed are within 0.5 % of section 7.11.
+
+| row | limit | with the latch | corner and case | section 7.11 |
+|---|---|---|---|---|
+| turn_on_overshoot | 100 mV | 2.52 mV | ff_hot | 98.03 mV (sf_cold, brown-out) |
+| enable_time | 5 us | 4.46 us | ss_hot | 3.66 us |
+| quiescent | 60 uA | 57.14 uA | ff_cold, 3.6 V | 56.74 uA |
+| vout_lowest (own row) | -300 mV min | -8.95 mV | sf_cold | -10.3 mV |
+| settled_ripple (own row) | 10 mV | 0.42 mV | ss_hot | 0.37 mV |
+| undershoot | 100 mV | 233.71 mV, missed (least 91.3 mV) | fs_hot, 2.7 V, 100 pF | 232.62 mV |
+| overshoot | 100 mV | 156.61 mV, missed (least 72.5 mV) | sf_cold, 2.7 V, 100 pF | 155.67 mV |
+| shutdown_current (stretch) | 100 nA | 33.59 nA | fs_hot | 33.42 nA |
+
+The enable time grows by 0.8 us because MGPD and MPU no longer speed the EN turn-on: VOUT now rises at the EA's
+slew and the turn-on switch's pull alone. MLG's drain adds to GPD's load, and the undershoot grows by 1.1 mV.
+load_step does not yet pulse after a VIN ramp or a brown-out. The fault latch_stuck_set
+(tests/faults/sky130/latch_stuck_set.patch) cuts the latch's reset, so the latch stays set after the turn-on that
+begins each load_step case. `signoff sim signoff/ldo_sky130.toml load_step --schematic --corner C` on a patched
+copy of this tree gave 180.6 to 209.6 mV of undershoot at tt, against 125.2 to 156.5 mV intact, and 250.4 to
+289.1 mV at fs_hot, against 223.7 to 233.7 mV. With the undershoot row missed at every corner the fault cannot
+turn it from passing to failing, so it runs with --release only and stays listed in signoff/pending.

@@ -235,6 +235,7 @@ the model's value at each corner, and the committed VREF/R bias cell of figlio_l
 | deepest droop in the edge, kit's M0 | 0 pF | 223.5 mV | 202.1 mV | 20 % |
 | bias current in Rb, SKY130 | tt, ss_cold and ff_hot at 3.6 V, tt at 2.7 V | 0.9875 to 0.9915 of ngspice | reference | 15 % |
 | bias current in Rb, SG13G2 | tt at 3.6 and 2.7 V | 1.0061 and 1.0070 of ngspice | reference | 15 % |
+| VIN detector's threshold, SKY130 | tt and ss_cold, sheet of 27 C | 1.7947 and 2.0841 V | 1.7635 and 2.0589 V | 3 % |
 
 A linear
 droop of 66 mV against 170 mV on the kit's M0 shows why the large-signal figure is the one that the injector must
@@ -243,6 +244,11 @@ be sized against.
 The resistor terms come from the kit files through the kit modules. They are compared with ngspice at the slow
 corner, at the fast corner and 125 C, and at -40 C (tests/test_passives.py). For xhigh_po on SKY130 ngspice applies
 no temperature coefficient, which is listed in tests/misses.md.
+
+The VIN detector's threshold (figlio.design.vdet, printed by `figlio hand` as vdet_threshold_v) is the VIN at
+which MVN, whose gate is MVD's diode current times RVD, sinks what RVL brings from VIN at VL = VIN / 2, with MVD's
+diode voltage and MVN's current from the tables; tests/test_vdet.py compares it with a dc sweep of the committed
+figlio_vdet (doc/figlio_ldo.md, section 7.12).
 
 ## 6. Starting point
 
