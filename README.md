@@ -41,6 +41,7 @@ The other commands are given below.
 | `PYTHONPATH=src .venv/bin/python scripts/gmid_benchmark.py --kit sky130` | compares one sweep process per corner with one per swept length, prints the ratio of their times and the time of one model load |
 | `bash scripts/pulse_train.sh` | runs 20 load pulses back to back on figlio_ldo at 0 pF, ss_hot and ff_cold, and prints the first and last undershoot and overshoot and the ripple after them |
 | `bash scripts/latch_routes.sh` | runs figlio_ldo's turn-on by an EN edge, a VIN ramp and a brown-out at ss_cold and ff_hot, and prints when the start latch clears and the gates of MGPD and MPU while it is set |
+| `bash scripts/route_pulse.sh` | runs load_step's 0-10-0 mA pulse on figlio_ldo after an EN edge, a VIN ramp and a brown-out at ss_cold, tt and ff_hot, and prints the latch at the pulse, its undershoot and overshoot, and OTA A's output during its rise |
 | `bash scripts/vdet_threshold.sh` | ramps VIN slowly up and down with EN high at tt, ss_cold and ff_hot, and prints the VIN detector's threshold both ways |
 | `bash scripts/loop_alone_pulse.sh` | runs the regulation loop of figlio_ldo alone through a 0-10-0 mA pulse at tt, 0 and 100 pF, and prints its undershoot and overshoot |
 | `.venv/bin/python scripts/gmid_accuracy.py --kit K --corner C` | prints the largest lookup errors against direct ngspice runs at the test points of tests/test_gmid.py, from the tables of `make gmid` |

@@ -914,7 +914,18 @@ commit that adds this section, beside section 7.11. Rows not listed are within 0
 
 The enable time grows by 0.8 us because MGPD and MPU no longer speed the EN turn-on: VOUT now rises at the EA's
 slew and the turn-on switch's pull alone. MLG's drain adds to GPD's load, and the undershoot grows by 1.1 mV.
-load_step does not yet pulse after a VIN ramp or a brown-out. The fault latch_stuck_set
+load_step does not yet pulse after a VIN ramp or a brown-out; each case added there also runs in the four
+faults that rerun load_step, past CI's hour. `bash scripts/route_pulse.sh` on the tree of the commit that adds
+this script runs the same 0-10-0 mA pulse 10 us after each route at VIN 3.6 V and 0 pF, outside CI:
+
+| corner | LS at the pulse | undershoot, EN edge / VIN ramp / brown-out | overshoot, all three routes | GPD during the rise, most |
+|---|---|---|---|---|
+| ss_cold | 29 to 32 uV | 129.66 / 129.65 / 129.65 mV | 95.82 mV | 1.533 V |
+| tt | 7 to 9 uV | 156.13 / 156.13 / 156.12 mV | 107.11 mV | 1.329 V |
+| ff_hot | 5 to 6 uV | 195.14 / 195.14 / 195.14 mV | 141.58 mV | 1.075 V |
+
+On every route the latch has cleared before the pulse and OTA A drives MGPD's gate past 1 V, and the pulse gives
+the same undershoot and overshoot within 0.01 mV as after the EN edge. The fault latch_stuck_set
 (tests/faults/sky130/latch_stuck_set.patch) cuts the latch's reset, so the latch stays set after the turn-on that
 begins each load_step case. `signoff sim signoff/ldo_sky130.toml load_step --schematic --corner C` on a patched
 copy of this tree gave 180.6 to 209.6 mV of undershoot at tt, against 125.2 to 156.5 mV intact, and 250.4 to
