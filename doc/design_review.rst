@@ -218,8 +218,8 @@ requirements in the datasheet of figlio_ldo, section 5.
      - The load_step testbench starts with EN low, raises EN, lets VOUT settle and then applies the
        0-10-0 mA pulse.
      - The load_step bench of SKY130 starts with EN low, raises EN at 0.5 us, takes VOUT's settled value
-       at 9 us and then applies the pulse (doc/figlio_ldo.md, section 7.3). The pulses after a VIN ramp and
-       after a brown-out wait for the start latch (``figlio:review:latch_level_clear``).
+       at 9 us and then applies the pulse (doc/figlio_ldo.md, section 7.3). At VIN 3.6 V and 0 pF it also
+       pulses 10 us after a VIN ramp with EN high and after a brown-out (section 7.12).
    * - Nominal VOUT
      - The binding rows judge changes of VOUT or its distance from its settled or final value, and none
        checks VOUT against 1.8 V or 1.2 V. An R1/R2 ratio of 0.89 gives 1.70 V on SKY130 while all rows
@@ -266,8 +266,8 @@ table below. R13 to R16 are the four cases of section 2.
        reset in series with a device on NB, so an unbiased cell cannot clear the latch; its output is held
        low while EN or VIN is low, and 1 pF on the latch node makes a clear take about 1 us, so a glitch at
        the bias's start does not clear it (datasheet, section 7.12). The set (EN low, or the detector's VLB
-       low) wins over the reset. load_step does not yet pulse after the VIN routes
-       (``figlio:review:latch_level_clear``).
+       low) wins over the reset. load_step pulses after the VIN ramp and the brown-out at VIN 3.6 V and
+       0 pF, with the undershoot of the EN-edge case within 0.1 mV at every corner.
    * - R19, fast paths without a budget of their own
      - At 0 pF and ss_cold, 20 uA of imbalance crosses the 71 mV window between the trips within one OTA
        delay, and the two paths can fire in turn below every limit.

@@ -330,7 +330,9 @@ The second simulations of these figures are in tests/test_ldo_benches.py.
 
 load_step (templates/sky130_load_step.sp.j2) holds EN low, raises it at 0.5 us, takes VOUT's settled 0 mA value at
 9 us, then draws 0 to 10 mA in 1 us, 10 mA for 6 us, back to 0 in 1 us and 0 mA for 6 us, from an ideal current
-sink, at VIN 2.7 and 3.6 V and C_L 0 and 100 pF, with a largest time step of 5 ns. undershoot_mv is the deepest VOUT
+sink, at VIN 2.7 and 3.6 V and C_L 0 and 100 pF, with a largest time step of 5 ns. At VIN 3.6 V and C_L 0 it also
+applies the same pulse 10 us after a VIN ramp from 0 to 3.6 V in 5 us with EN high, and 10 us after a brown-out of
+VIN to 1 V from 5 to 12 us with EN high (section 7.12). undershoot_mv is the deepest VOUT
 below its settled value over the whole pulse and overshoot_mv the highest above it. For each plateau it prints
 ripple_mv, the peak-to-peak VOUT over the last 2 us, and gate_drive_v, the largest of v(GPD), v(PD), VIN - v(PU) and
 VIN - v(GPU) at the plateau's end. The own rows settled_ripple (at most 10 mV) and injectors_off (at most 0.3 V,
@@ -914,9 +916,12 @@ commit that adds this section, beside section 7.11. Rows not listed are within 0
 
 The enable time grows by 0.8 us because MGPD and MPU no longer speed the EN turn-on: VOUT now rises at the EA's
 slew and the turn-on switch's pull alone. MLG's drain adds to GPD's load, and the undershoot grows by 1.1 mV.
-load_step does not yet pulse after a VIN ramp or a brown-out; each case added there also runs in the four
-faults that rerun load_step, past CI's hour. `bash scripts/route_pulse.sh` on the tree of the commit that adds
-this script runs the same 0-10-0 mA pulse 10 us after each route at VIN 3.6 V and 0 pF, outside CI:
+load_step now also pulses after a VIN ramp and after a brown-out with EN high, at VIN 3.6 V and C_L 0 (section
+7.3). In `signoff run signoff/ldo_sky130.toml --only spec` on the tree of the commit that adds those cases, both
+gave the undershoot and overshoot of the EN-edge case at VIN 3.6 V and 0 pF within 0.1 mV at every corner, and no
+row's worst value changed (undershoot 233.70 mV at fs_hot, overshoot 156.58 mV at sf_cold, settled ripple
+0.42 mV, vout_peak_load_step 1.9577 V). `bash scripts/route_pulse.sh` on the tree of commit 87df401 runs the same
+0-10-0 mA pulse 10 us after each route, outside CI, and prints the latch and OTA A's output as well:
 
 | corner | LS at the pulse | undershoot, EN edge / VIN ramp / brown-out | overshoot, all three routes | GPD during the rise, most |
 |---|---|---|---|---|
@@ -931,3 +936,8 @@ begins each load_step case. `signoff sim signoff/ldo_sky130.toml load_step --sch
 copy of this tree gave 180.6 to 209.6 mV of undershoot at tt, against 125.2 to 156.5 mV intact, and 250.4 to
 289.1 mV at fs_hot, against 223.7 to 233.7 mV. With the undershoot row missed at every corner the fault cannot
 turn it from passing to failing, so it runs with --release only and stays listed in signoff/pending.
+
+`bash scripts/pulse_train.sh` on the tree of commit 87df401 printed,
+for the first and the 20th pulse, 223.9 and 222.9 mV of undershoot and 141.6 mV of overshoot at ss_hot, with
+0.36 mV of ripple after the train, and 112.5 mV, 109.5 mV and 0.002 mV at ff_cold: with the latch the two paths
+still do not cycle after twenty releases.
