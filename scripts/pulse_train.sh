@@ -12,32 +12,10 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$(pwd)
-kit=${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
-corner_lib() {   # process, res/cap (high or low)
-    cat <<LIB
-.param MC_MM_SWITCH=0
-.param MC_PR_SWITCH=0
-.param corner_factor=1
-.param process_mc_factor=1
-.param mismatch_factor=1
-.include $kit/continuous/parameters_fet_$1.spice
-.include $kit/continuous/parameters_res_$2.spice
-.include $kit/continuous/parameters_cap_$2.spice
-.include $kit/continuous/models_global.spice
-.include $kit/continuous/models_fet.spice
-.include $kit/continuous/models_bjt.spice
-.include $kit/continuous/models_diodes.spice
-.include $kit/continuous/models_resistors.spice
-.include $kit/continuous/models_capacitors.spice
-.include $kit/corners/$1.spice
-.include $kit/corners/$1/specialized_cells.spice
-.include $kit/rescap/res_$2__cap_$2.spice
-.include $kit/rescap/res_$2__cap_$2__lin.spice
-LIB
-}
+source "$root/scripts/corner_lib.sh"
 
 # the pulse train: first edge at 10 us, period 8 us (1 + 3 + 1 + 3)
 pwl="0 0"

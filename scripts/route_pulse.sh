@@ -14,32 +14,10 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$(pwd)
-kit=${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
-corner_lib() {   # process, res/cap (high or low)
-    cat <<LIB
-.param MC_MM_SWITCH=0
-.param MC_PR_SWITCH=0
-.param corner_factor=1
-.param process_mc_factor=1
-.param mismatch_factor=1
-.include $kit/continuous/parameters_fet_$1.spice
-.include $kit/continuous/parameters_res_$2.spice
-.include $kit/continuous/parameters_cap_$2.spice
-.include $kit/continuous/models_global.spice
-.include $kit/continuous/models_fet.spice
-.include $kit/continuous/models_bjt.spice
-.include $kit/continuous/models_diodes.spice
-.include $kit/continuous/models_resistors.spice
-.include $kit/continuous/models_capacitors.spice
-.include $kit/corners/$1.spice
-.include $kit/corners/$1/specialized_cells.spice
-.include $kit/rescap/res_$2__cap_$2.spice
-.include $kit/rescap/res_$2__cap_$2__lin.spice
-LIB
-}
+source "$root/scripts/corner_lib.sh"
 
 # route: name, VIN's pwl, EN's pwl, the route's end (us)
 routes=(
@@ -56,11 +34,7 @@ for spec in ss_cold:ss:high:-40 tt:tt:nom:27 ff_hot:ff:low:125; do
         rise=$((stop + 10)); high=$((rise + 1)); fall=$((high + 6)); low=$((fall + 1)); end=$((low + 6))
         folder="$work/$name/$rname"
         mkdir -p "$folder"
-        if [ "$rc" = nom ]; then
-            corner_lib "$process" high | sed 's/parameters_res_high/parameters_res_nom/; s/parameters_cap_high/parameters_cap_nom/; s/res_high__cap_high/res_typical__cap_typical/' > "$folder/corner.lib"
-        else
-            corner_lib "$process" "$rc" > "$folder/corner.lib"
-        fi
+        corner_lib "$process" "$rc" > "$folder/corner.lib"
         cat > "$folder/route.sp" <<DECK
 * figlio_ldo, load pulse after route $rname at $name, C_L 0
 .include $folder/corner.lib

@@ -509,6 +509,26 @@ REFERENCE_TOLERANCE = 0.10
 # them; at 125 C the hand current stands about 9 % above ngspice for that reason.
 
 
+def committed_bias(kit):
+    """The committed figlio_bias as a probe cell, the specification's corners
+    and the squares of RBH and RBX of the committed sizing."""
+    from figlio import ldo_views
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    sizing = ldo_views.read_sizing(kit, ROOT / "designs" / "sky130" / "sizing.json")["devices"]
+    cell = probe_cell((ROOT / "designs" / "sky130" / "figlio_ldo.spice").read_text())
+    corners = {c[0]: c for c in ldo.limits(kit, ROOT / "signoff" / "ldo_sky130.limits.toml").corners}
+    squares = {name: sizing[name]["l_um"] / sizing[name]["w_um"] * sizing[name]["fingers"]
+               for name in ("RBH", "RBX")}
+    return cell, corners, squares
+
+
+def hand_bias_a(kit, squares, res, temp):
+    """VREF over the mix at a passive corner and temperature."""
+    return 0.9 / (squares["RBH"] * kit.sheet_resistance("high_po", res, temp)
+                  + squares["RBX"] * kit.sheet_resistance("xhigh_po", res, temp))
+
+
 def probe_cell(netlist_text):
     """figlio_bias of the committed netlist as figlio_bias_probe, whose MFS
     has its source on the extra port RZ instead of VSS."""
@@ -525,7 +545,7 @@ def probe_cell(netlist_text):
 
 # The operating point starts from VR at VREF, where the loop holds it: without
 # that guess ngspice's operating point at sf_cold lands on a state with the mix's
-# nodes near -1184 V and 1.555 mA through MFS (tests/misses.md, the case below).
+# nodes down to -1184 V and 1.555 mA through MFS (tests/misses.md, the case below).
 REFERENCE_GUESS = (".nodeset v(xb.vr)=0.9",)
 
 
@@ -533,21 +553,14 @@ def test_committed_reference_against_ngspice(kit, tmp_path):
     committed_reference_against_ngspice(kit, tmp_path, REFERENCE_CORNERS, REFERENCE_GUESS)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: ngspice's operating point of the committed bias at sf_cold "
-                                       "without a guess is a state with the mix's nodes near -1184 V")
+@pytest.mark.xfail(strict=True, reason="listed miss: without a guess, ngspice's operating point of the committed "
+                                       "bias at sf_cold has the mix's nodes down to -1184 V and 1.555 mA")
 def test_committed_reference_without_a_guess_at_sf_cold(kit, tmp_path):
     committed_reference_against_ngspice(kit, tmp_path, ("sf_cold",), ())
 
 
 def committed_reference_against_ngspice(kit, tmp_path, names, guess):
-    from figlio import ldo_views
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    sizing = ldo_views.read_sizing(kit, ROOT / "designs" / "sky130" / "sizing.json")["devices"]
-    cell = probe_cell((ROOT / "designs" / "sky130" / "figlio_ldo.spice").read_text())
-    corners = {c[0]: c for c in ldo.limits(kit, ROOT / "signoff" / "ldo_sky130.limits.toml").corners}
-    squares = {name: sizing[name]["l_um"] / sizing[name]["w_um"] * sizing[name]["fingers"]
-               for name in ("RBH", "RBX")}
+    cell, corners, squares = committed_bias(kit)
 
     runs = {}
     for name in names:
@@ -568,8 +581,7 @@ def committed_reference_against_ngspice(kit, tmp_path, names, guess):
         values = re.findall(r"^bias_a = ([-+0-9.eE]+)$", out, re.M)
         assert run.returncode == 0 and len(values) == 1, out[-3000:] + err[-3000:]
         _, _, temp, res = corners[name]
-        hand = 0.9 / (squares["RBH"] * kit.sheet_resistance("high_po", res, temp)
-                      + squares["RBX"] * kit.sheet_resistance("xhigh_po", res, temp))
+        hand = hand_bias_a(kit, squares, res, temp)
         simulated = float(values[0])
         print(f"{name}: hand {hand * 1e6:.4g} uA, ngspice {simulated * 1e6:.4g} uA, ratio {hand / simulated:.4f}")
         if simulated <= 0 or abs(hand / simulated - 1) > REFERENCE_TOLERANCE:
@@ -620,8 +632,7 @@ def zero_state_misses(kit, runs, corners, squares):
         x = re.findall(r"^x_v = ([-+0-9.eE]+)$", out, re.M)
         assert run.returncode == 0 and len(current) == 1 and len(x) == 1, out[-3000:] + err[-3000:]
         _, _, temp, res = corners[name]
-        hand = 0.9 / (squares["RBH"] * kit.sheet_resistance("high_po", res, temp)
-                      + squares["RBX"] * kit.sheet_resistance("xhigh_po", res, temp))
+        hand = hand_bias_a(kit, squares, res, temp)
         simulated, x_v = float(current[0]), float(x[0])
         print(f"{name}, {vin:g} V: bias {simulated * 1e6:.4g} uA (hand {hand * 1e6:.4g} uA), X {x_v * 1e3:.1f} mV")
         if not simulated >= STARTUP_SHARE * hand or not x_v <= STARTUP_X_MAX_V:
@@ -630,13 +641,6 @@ def zero_state_misses(kit, runs, corners, squares):
 
 
 def test_committed_bias_leaves_its_zero_state(kit, tmp_path):
-    from figlio import ldo_views
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    sizing = ldo_views.read_sizing(kit, ROOT / "designs" / "sky130" / "sizing.json")["devices"]
-    cell = probe_cell((ROOT / "designs" / "sky130" / "figlio_ldo.spice").read_text())
-    corners = {c[0]: c for c in ldo.limits(kit, ROOT / "signoff" / "ldo_sky130.limits.toml").corners}
-    squares = {name: sizing[name]["l_um"] / sizing[name]["w_um"] * sizing[name]["fingers"]
-               for name in ("RBH", "RBX")}
+    cell, corners, squares = committed_bias(kit)
     misses = zero_state_misses(kit, zero_state_runs(kit, cell, tmp_path, corners), corners, squares)
     assert not misses, "; ".join(misses)
