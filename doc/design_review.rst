@@ -62,8 +62,9 @@ The only sign-off run cited is ``make views KIT=sky130 && signoff run signoff/ce
        repeated turn-on at both C_L. With the enhancement loop armed and no latch yet, the row misses on the
        schematic (174 mV at ff_cold), as R3 predicts. The start latch figlio_latch now holds OTA A's output
        low through MLG while it is set, and the row is met on the schematic at 2.5 mV (ff_hot), from 98.0 mV
-       before the latch (datasheet, section 7.12). The fault latch_stuck_set and the pulse after the VIN
-       routes are not built yet (``figlio:review:latch_power_up``).
+       before the latch (datasheet, section 7.12). The fault latch_stuck_set is built but runs with
+       --release only, because the undershoot row it must fail is missed with and without it; load_step
+       pulses after the VIN ramp and the brown-out as well (``figlio:review:latch_power_up``).
    * - R4, CI budget of 60 minutes
      - With one ngspice process for each corner and operating point, ldo_sky130 and its faults needed about
        430 processes and 18 minutes of model loading alone, and the first plan budgeted 90 minutes in all.
@@ -73,8 +74,11 @@ The only sign-off run cited is ``make views KIT=sky130 && signoff run signoff/ce
        within the 60 minutes, and .ci/run prints the time of each stage.
      - Partly covered. .ci/run prints the time of each stage. On a clean clone of commit 752cbe8 with an
        empty HOME, ``CI=true taskset -c 0,1 bash .ci/run`` passed in 74 s (install 19 s, make test 12 s,
-       signoff 43 s). The four decks of figlio_ldo are not built yet and are held by the
-       ``ldo_sky130:spec`` rows, so this time does not yet include them.
+       signoff 43 s), before figlio_ldo's decks existed. With the dc, ac, enable and load_step benches of
+       figlio_ldo at nine corners and its faults, the clean clone of commit bd7f56d passed the same run on
+       two cores in 2738 s (install 17 s, make test 532 s, signoff 1888 s of which ldo_sky130's rows 823 s
+       and its faults 1052 s, gm/ID tables 193 and 108 s). The mismatch bench adds 40 runs of about 6.4 s
+       of one core each at tt.
    * - R5, single-RC pad clamp
      - At ff_hot, holding the clamp on through the 150 ns decay of the discharge needs an RC of about
        1.3 us, while the 0 to 3.6 V ramp in 5 us leaves the clamp quiet only with an RC below about 0.3 us.
@@ -132,8 +136,10 @@ The only sign-off run cited is ``make views KIT=sky130 && signoff run signoff/ce
        built. Its offset sigma is 2.6 to 2.7 mV, but its trip, derived from the EA's and its own offset,
        lies at 19.8 to 33.4 mV at FB, above the 10 mV budget, and OTA A fires 7 to 12 ns after crossing it
        (hand model). The undershoot at 0 pF misses (doc/figlio_ldo.md, section 7.5,
-       ``ldo_sky130:spec:undershoot/schematic``); the mismatch bench is not built yet
-       (``ldo_sky130:spec:quiescent_mismatch``, ``figlio:review:trip_point_budget``).
+       ``ldo_sky130:spec:undershoot/schematic``). The mismatch bench (benches/sky130/mismatch.sp, 40
+       fixed-seed samples at tt) finds OTA A firing 30.0 to 87.0 mV below VOUT at 3 sigma about the mean,
+       and at fs_hot without mismatch 122.3 mV (doc/figlio_ldo.md, section 7.13,
+       ``figlio:plan:trip_at_hot_corners``).
    * - R10, make views wrote no GDS
      - On a clean clone, and in the guard_ring_deleted fault whose build step is make views, no GDS was
        written and a file was needed that only signoff writes.
@@ -200,7 +206,10 @@ requirements in the datasheet of figlio_ldo, section 5.
        5 mV of drop (1 mV/mA at 10 mA, at FB) plus 1 mV, and it refuses a sizing whose built-in trip falls
        below that (tests/test_ldo_benches.py). The built-in trip is 19.8 mV at ss_cold against 17.1 mV
        needed, and a dc sweep of FB at tt gives 25.2 mV against the model's 25.1 mV (doc/figlio_ldo.md,
-       section 7.2). The mismatch run at 10 mA is not built yet (``figlio:review:trip_point_budget``).
+       section 7.2). The mismatch bench runs each of 40 fixed-seed samples at tt and VIN 3.6 V at a steady
+       10 mA, and the own row injectors_off_mismatch of signoff/ldo_sky130.toml holds the gate drive of
+       MGPD, MPU, MGPU and MPD within the 0.3 V of injectors_off in every sample: 0.087 to 0.201 V on the
+       schematic (doc/figlio_ldo.md, section 7.13).
    * - Latch at power-up
      - The start latch is set only on the rising edge of EN. When VIN rises with EN already high, or comes
        back after a brown-out, that edge can come before the latch has a supply, and the latch can then wake
@@ -210,7 +219,9 @@ requirements in the datasheet of figlio_ldo, section 5.
      - The enable bench holds both cases, judged by turn_on_overshoot on the schematic of the regulation
        loop. They miss without the enhancement loop and the latch, because the EA cannot slew G as fast as
        VIN rises (doc/figlio_ldo.md, section 6, ``ldo_sky130:spec:turn_on_overshoot/schematic``). The latch
-       itself is not built yet (``figlio:review:latch_power_up``).
+       figlio_latch is set while EN is low and while the VIN detector sees VIN low, and it clears on every
+       route at ss_cold and ff_hot (doc/figlio_ldo.md, section 7.12); its fault latch_stuck_set cannot be
+       caught while the undershoot row is missed (``figlio:review:latch_power_up``).
    * - Load step after turn-on
      - The load_step bench starts from a settled operating point, which does not pass through a real
        turn-on. A latch that stays set after turn-on and keeps MGPD and MPU disarmed can therefore pass
@@ -288,7 +299,13 @@ table below. R13 to R16 are the four cases of section 2.
        3 sigma by an own row, and the hand droop takes the far side.
      - The hand droop with OTA A's path takes the trip 3 sigma on its far side (at VOUT, 86.3 mV at worst),
        and lies within 1.5 times the simulated undershoot at tt and 0 pF (tests/test_ldo_benches.py). The
-       mismatch bench's trip distances are not built yet (``figlio:review:trip_far_side``).
+       mismatch bench holds VOUT at its 10 mA value, ramps VSNS alone and takes each sample's distance from
+       VOUT at no load to the point where each OTA's output crosses half of VOUT; the own rows
+       trip_a_mismatch and trip_b_mismatch hold 3 sigma about the mean of 40 samples at tt between the
+       10 mV of load-regulation drop and the 100 mV of the undershoot and overshoot rows: 30.0 to 87.0 mV
+       and 24.8 to 91.9 mV on the schematic. The specification runs its samples at tt only; at fs_hot OTA A
+       fires 122.3 mV below VOUT without mismatch, a listed miss (``figlio:plan:trip_at_hot_corners``,
+       doc/figlio_ldo.md, section 7.13).
    * - R21, optimiser margins against model error
      - A candidate on its active bound, with a hand figure 1.5 times low, fails signoff sim, and every later
        candidate sits on the same misjudged bound.
@@ -443,5 +460,6 @@ sections 7.7 and 7.8, and the open rows are named by their keys in signoff/pendi
      - Driving VSNS open-loop at 10 mA moves VOUT to VIN or to 0 V, where the VOUT-powered OTAs are measured at
        the wrong supply.
      - Hold VOUT with a source at the sample's closed-loop value and drive VSNS apart.
-     - Not built yet: the mismatch bench (``ldo_sky130:spec:quiescent_mismatch``,
-       ``figlio:review:trip_far_side``).
+     - The mismatch bench joins VOUT to a source at the sample's 10 mA value through 1 mOhm and ramps VSNS
+       apart through a source between VSNS and VOUT, so each OTA is measured on its closed-loop supply
+       (doc/figlio_ldo.md, section 7.13; rows trip_a_mismatch and trip_b_mismatch).

@@ -426,3 +426,42 @@ def test_offset_against_mismatch_samples(hand, tmp_path, cell, pins, figure):
     print(f"{cell} crossing over {len(values)} samples: mean {statistics.mean(values):.2f} mV, "
           f"sigma {spread:.2f} mV; hand sigma {model:.2f} mV")
     assert 0.7 < spread / model < 1.3
+
+
+# ----------------------------------------------------------------------------
+# OTA A's firing point at the corner where its built-in trip is largest
+# ----------------------------------------------------------------------------
+
+# The mismatch bench's open-loop search, with no mismatch, at fs_hot, where the
+# hand model puts OTA A's built-in trip furthest below VREF. The specification
+# runs its mismatch samples at tt only, so the rows trip_a_mismatch and
+# trip_b_mismatch do not see this corner.
+@pytest.mark.xfail(strict=True, reason="listed miss (tests/misses.md): at fs_hot OTA A fires about 122 mV below "
+                                       "VOUT at no load with no mismatch, past the 100 mV of the undershoot row")
+def test_trip_a_within_the_undershoot_budget_at_fs_hot(tmp_path):
+    found = run(tmp_path, "mismatch", bench("mismatch"), "fs", 125)
+    print(f"OTA A fires {found['trip_a_mv'][0]:.1f} mV, OTA B {found['trip_b_mv'][0]:.1f} mV from VOUT at fs_hot")
+    assert 10.0 < found["trip_a_mv"][0] < 100.0
+
+
+# The mismatch bench prints nothing and exits non-zero when its operating
+# point holds no working bias, as one fs_hot sample's did (VR at -1.28 V, PB
+# below VSS); here a source on PB puts it below VSS. The same deck without it
+# prints its figures.
+@pytest.mark.parametrize("forced", ["", "vbad xdut.pb 0 -0.5\n"])
+def test_mismatch_bench_refuses_an_operating_point_without_a_working_bias(tmp_path, forced):
+    kit = kits.load("sky130")
+    env = kit.prepare(tmp_path)
+    body = bench("mismatch").replace(".control\n", forced + ".control\n", 1)
+    deck = ["* mismatch of figlio_ldo at tt", *kit.model_lines("tt"), ".temp 27", f".include {NETLIST}", body]
+    (tmp_path / "mismatch.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "mismatch.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env=dict(os.environ, **env), timeout=600)
+    printed = re.findall(r"^(\w+) = [-+0-9.eE]+$", result.stdout, re.M)
+    if forced:
+        assert result.returncode != 0
+        assert "the operating point holds no working bias (VR" in result.stdout
+        assert not {"iq_ua", "trip_a_mv", "trip_b_mv"} & set(printed)
+    else:
+        assert result.returncode == 0, result.stdout[-2000:]
+        assert {"iq_ua", "vout_error_mv", "gate_drive_v", "trip_a_mv", "trip_b_mv"} <= set(printed)

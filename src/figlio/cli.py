@@ -121,6 +121,19 @@ def _hand(args):
 def _fom(args):
     from figlio.fom import LETTER, LETTER_FOM_FS, fom_fs
 
+    if args.run_folder is not None:
+        from figlio.fom import design_fom
+        from pathlib import Path
+
+        if args.kit is None:
+            raise FiglioError("fom --run needs --kit")
+        kit = kits.load(args.kit)
+        for entry in design_fom(args.run_folder, Path("benches") / kit.NAME / "load_step.sp",
+                                Path("designs") / kit.NAME / "figlio_ldo.spice", kit, args.corner):
+            print(f"{args.corner} C_L {entry['cload_pf']:g} pF: c_tot_pf = {entry['c_tot_pf']:.2f}, "
+                  f"dv_mv = {entry['dv_mv']:.1f}, iq_ua = {entry['iq_ua']:.2f}, fom_fs = {entry['fom_fs']:.4g}")
+        print(f"letter_fom_fs = {LETTER_FOM_FS:g}")
+        return
     if args.letter:
         value = fom_fs(**LETTER)
         print(f"letter_fom_fs = {LETTER_FOM_FS:g}")
@@ -179,6 +192,9 @@ def parser():
     fom.add_argument("--iload-ma", type=_number)
     fom.add_argument("--k", type=_number, default=1.0)
     fom.add_argument("--letter", action="store_true")
+    fom.add_argument("--run", dest="run_folder", help="a signoff run folder, build/signoff/NAME: the design's figure at --corner")
+    fom.add_argument("--kit")
+    fom.add_argument("--corner", default="tt")
     fom.set_defaults(run=_fom)
 
     layout = commands.add_parser("layout", help="layouts only, from the committed sizing")

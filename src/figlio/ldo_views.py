@@ -498,7 +498,7 @@ def benches(kit, sizing):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
     written = []
-    for name in ("dc", "ac", "enable", "load_step"):
+    for name in ("dc", "ac", "enable", "load_step", "mismatch"):
         template = f"{kit.NAME}_{name}.sp.j2"
         if not (TEMPLATES / template).is_file():
             continue

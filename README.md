@@ -38,10 +38,13 @@ The other commands are given below.
 | `figlio hand --kit K [--corner C] [--write \| --sizing FILE]` | evaluates the hand model of figlio_ldo for designs/KIT/hand.toml at all nine corners, with the trips and fast loop of the enhancement loop, and prints each figure's worst value with its corner, or every figure of corner C; --write writes designs/KIT/sizing.json, every device of figlio_ldo with the hand figures (SKY130 only); --sizing takes the given devices from a sizing file instead, and refuses one whose trip points lie below their need |
 | `make test-primitives` | runs the geometry tests of the primitives alone, as the fault pair_laid_aabb of signoff/cells_sky130.toml does |
 | `figlio fom --letter` | prints the letter's transient figure of merit beside its recomputation |
+| `figlio fom --run build/signoff/ldo_sky130 --kit sky130` | prints the design's transient figure of merit at tt for each C_L from a signoff run's load_step and dc logs, beside the letter's |
 | `PYTHONPATH=src .venv/bin/python scripts/gmid_benchmark.py --kit sky130` | compares one sweep process per corner with one per swept length, prints the ratio of their times and the time of one model load |
 | `bash scripts/pulse_train.sh` | runs 20 load pulses back to back on figlio_ldo at 0 pF, ss_hot and ff_cold, and prints the first and last undershoot and overshoot and the ripple after them |
 | `bash scripts/latch_routes.sh` | runs figlio_ldo's turn-on by an EN edge, a VIN ramp and a brown-out at ss_cold and ff_hot, and prints when the start latch clears and the gates of MGPD and MPU while it is set |
 | `bash scripts/route_pulse.sh` | runs load_step's 0-10-0 mA pulse on figlio_ldo after an EN edge, a VIN ramp and a brown-out at ss_cold, tt and ff_hot, and prints the latch at the pulse, its undershoot and overshoot, and OTA A's output during its rise |
+| `bash scripts/duty_cycle.sh` | switches figlio_ldo on five times in a row at off times of 0.5, 2, 20 and 200 us, each turn-on followed by load_step's pulse, at tt and ss_cold, VIN 2.7 V, 0 and 100 pF, and prints each turn-on's overshoot and the pulse's undershoot and overshoot |
+| `bash scripts/crossing.sh` | the crossing run: signoff sim of every bench of figlio_ldo at ss devices with low passives and ff devices with high passives, at -40 and 125 C (scripts/ldo_sky130_crossing.toml) |
 | `bash scripts/vdet_threshold.sh` | ramps VIN slowly up and down with EN high at tt, ss_cold and ff_hot, and prints the VIN detector's threshold both ways |
 | `bash scripts/loop_alone_pulse.sh` | runs the regulation loop of figlio_ldo alone through a 0-10-0 mA pulse at tt, 0 and 100 pF, and prints its undershoot and overshoot |
 | `.venv/bin/python scripts/gmid_accuracy.py --kit K --corner C` | prints the largest lookup errors against direct ngspice runs at the test points of tests/test_gmid.py, from the tables of `make gmid` |

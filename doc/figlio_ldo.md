@@ -941,3 +941,150 @@ turn it from passing to failing, so it runs with --release only and stays listed
 for the first and the 20th pulse, 223.9 and 222.9 mV of undershoot and 141.6 mV of overshoot at ss_hot, with
 0.36 mV of ripple after the train, and 112.5 mV, 109.5 mV and 0.002 mV at ff_cold: with the latch the two paths
 still do not cycle after twenty releases.
+
+### 7.13 Mismatch bench
+
+The mismatch bench (templates/sky130_mismatch.sp.j2, rendered to benches/sky130/mismatch.sp by `figlio views
+--kit sky130`) runs once for each of signoff's 40 fixed-seed mismatch samples at tt and VIN 3.6 V (design review
+R13 and R20). A run keeps its sample across every analysis, so all its figures are of one part:
+
+- an operating point at no load: iq_ua (the row quiescent_mismatch) and vout_error_mv (the stretch row
+  vout_offset);
+- an operating point at a steady 10 mA: gate_drive_v, the largest of v(GPD), v(PD), VIN - v(PU) and VIN - v(GPU),
+  as load_step prints it, judged by the own row injectors_off_mismatch to the 0.3 V of injectors_off;
+- the loop opened at 10 mA: VSNS is tied to VOUT through a 0 V source, and a 1 mOhm resistor then joins VOUT to a
+  source at VOUT's 10 mA value, so that the source on VSNS moves FB while OTA A's and OTA B's supply stays where
+  it was. VSNS is ramped 0.12 V down and then up in 24 us each (5 mV/us, 0.25 mV in an OTA delay of 50 ns),
+  and trip_a_mv and trip_b_mv are the distances from VOUT at no load, the level from which undershoot and
+  overshoot are measured, at which GPD and OB cross half of VOUT, the mid-swing at which the hand model and
+  tests/test_ldo_benches.py take each OTA's trip. The own rows trip_a_mismatch and trip_b_mismatch hold 3
+  sigma about the mean of the 40 samples between 10 mV, the drop that the load_regulation limit allows at
+  10 mA, and 100 mV, the undershoot and overshoot limits. A sample that does not fire within the ramp gives no
+  value, and the row fails.
+
+A dc sweep of VSNS for the same search needed gmin stepping at every point once the EA's output had railed (7 min
+51 s for one run), so the search is a slow transient (6.4 s of one core a run, over the 40 samples at tt). The start latch is bistable in an operating
+point, and the bench starts it cleared (.nodeset of LS at 0 V) with VR at VREF. At fs_hot one sample's operating
+point still landed on a non-physical state, VR at -1.28 V and PB below VSS with 3.67 mA from VIN (sample 32 of
+40, in ngspice's hs a compatibility mode as signoff runs it; without that mode the same deck found the working
+state). The bench therefore prints no figure and exits non-zero when VR stands more than 50 mV from VREF or PB
+below VSS (tests/test_ldo_benches.py plants PB at -0.5 V), so such a sample fails its rows rather than passing or
+missing them with a current that no part draws.
+
+`signoff run signoff/ldo_sky130.toml --only spec` on the tree of the commit that adds this section gives, at tt on
+the schematic:
+
+| row | limit | 40 samples | worst sample or bound |
+|---|---|---|---|
+| quiescent_mismatch | 60 uA | 45.42 to 50.71 uA, sigma 1.29 uA | 50.71 uA (sample 11) |
+| injectors_off_mismatch (own row) | 0.3 V | 0.087 to 0.201 V, sigma 0.023 V | 0.201 V (sample 31) |
+| trip_a_mismatch (own row) | 10 to 100 mV, 3 sigma | 36.7 to 80.7 mV, sigma 9.5 mV | 30.0 to 87.0 mV |
+| trip_b_mismatch (own row) | 10 to 100 mV, 3 sigma | 31.6 to 86.1 mV, sigma 11.2 mV | 24.8 to 91.9 mV |
+| vout_offset (stretch) | -18 to 18 mV, 3 sigma | -7.54 to 11.49 mV, sigma 3.94 mV | -10.0 to 13.6 mV |
+
+Without mismatch the same bench gives trip_a_mv 59.8 mV and trip_b_mv 56.3 mV at tt (`signoff sim
+signoff/ldo_sky130.toml mismatch --schematic --corner tt --samples 0`). OTA A's sigma of 9.5 mV at VOUT is 4.75 mV
+at FB, against the hand model's 2.24 mV for the EA and 4.87 mV for OTA A at their worst corners
+(`figlio hand --kit sky130`, ea_sigma_mv and ota_a_sigma_mv; tests/test_ldo_benches.py compares each with 40
+samples of the cell alone at tt).
+
+The specification runs its samples at tt only. At fs_hot the bench without mismatch finds OTA A firing 122.3 mV
+below VOUT (OTA B 84.9 mV above), and 39 samples there (`signoff sim signoff/ldo_sky130.toml mismatch --schematic
+--corner fs_hot --samples 40` on a copy with the ramp widened to 0.3 V, before the bias check above) gave 90.2 to
+149.7 mV, 121.3 mV mean and 13.6 mV sigma, and OTA B 61.5 to 113.7 mV. At fs_hot OTA A's output on the 1.8 V core
+devices tops out at 0.95 V: GPD passes 0.2, 0.5 and 0.7 V with VSNS 29.5, 49.2 and 61.3 mV below VOUT, and half
+of VOUT only at 122 mV, while the built-in trip of the 6:4 pair grows to 58.8 mV at FB in the hand model. That is
+a listed miss (tests/misses.md) and figlio:plan:trip_at_hot_corners in signoff/pending, and it bounds the
+undershoot at fs_hot from below whatever the speed of the path.
+
+Three more attempts at the undershoot, after the start latch had lifted the brown-out limit on MGPD's strength
+(section 7.7), continue the numbering of sections 7.5 to 7.10. Each is `signoff sim signoff/ldo_sky130.toml
+load_step --schematic --corner C` on a copy of this tree with the netlist or the sizing changed by a script
+outside the repository; none was kept.
+
+| attempt | change | undershoot | overshoot | notes |
+|---|---|---|---|---|
+| 47 | MGPDL of 12 fingers in place of 3 | 192.8 to 218.8 mV at fs_hot (223.7 to 233.7 built) | 83.2 to 142.8 mV at fs_hot | MGPD's source stays within 50 mV of VSS, so MGPDL no longer limits; GPD peaks at 1.01 V and OTA A's slew and MGPD's own drive do |
+| 48 | divider taps for the OTAs (R1 and R2 split 13.9 and 13.0 um from FB), pairs of 5:5 in place of 6:4 | not run | not run | trip without mismatch 71.1 mV at tt, 67.7 mV at ss_cold, 87.5 mV at ff_hot and 108.7 mV at fs_hot: the taps take out the pair's ratio but not the output's swing at fs_hot |
+| 49 | two core inverters on VOUT (1/0.5 um NMOS, 1/0.5 and 2/0.5 um PMOS) from GPD to MGPD's gate, MGPDL of 3 or 20 fingers | 3: 204.9 to 214.0 mV at fs_hot, 119.1 to 154.6 mV at tt; 20: 133.5 to 196.4 mV and 97.1 to 135.8 mV | 3: 83.1 to 136.7 mV at fs_hot; 20: 134.4 to 247.3 mV at fs_hot and 232.9 to 420.2 mV at tt, vout_peak_load_step 2.22 V | a full-swing MGPD pulls G past M0's need, and the release overshoots |
+
+Attempt 49 shows the trade of the circuit: a pull-down of G strong enough to follow the 100 pF droop within
+its 45 ns leaves G too low when the edge ends, and the overshoot row and the 1.95 V of the core devices fail
+before the undershoot is met.
+
+### 7.14 Figure of merit
+
+`figlio fom --run build/signoff/ldo_sky130 --kit sky130` computes the letter's transient figure of merit, K C_TOT
+dV I_Q / I_LOAD^2, from a signoff run folder at tt (figlio.fom.design_fom). dV is the largest sum of undershoot and
+overshoot of one load_step case at each C_L, read from the run's load_step log in the order of the cases of
+benches/sky130/load_step.sp, which the tool reads from the deck's alter lines; I_Q is the largest iq_ua of the dc
+log at tt (VIN 2.7 and 3.6 V); I_LOAD is 10 mA and K is 1 for the 1 us edges. C_TOT is C_L plus the plate
+capacitance of every MiM capacitor of figlio_ldo's hierarchy in designs/sky130/figlio_ldo.spice at the kit's
+2 fF/um2 without its edge term: Cc, CF, CFF, CX, CD, CS, CA, CVB and CL, 19.14 pF. tests/test_fom.py checks the
+figure of a small run folder and netlist by hand, the committed plates against their sizes, and refuses a missing
+or garbled log, deck or netlist with one line.
+
+On the run of section 7.13 (`signoff run signoff/ldo_sky130.toml --only spec` on the tree of the commit that adds
+this section):
+
+| C_L | C_TOT | dV at tt | I_Q at tt | FOM | the letter |
+|---|---|---|---|---|---|
+| 0 pF | 19.14 pF | 268.8 mV (VIN 2.7 V) | 48.08 uA | 2475 fs | 12.19 fs |
+| 100 pF | 119.14 pF | 208.0 mV | 48.08 uA | 11920 fs | |
+
+By hand at 0 pF: 19.14 pF x 268.8 mV x 48.08 uA / (10 mA)^2 = 2.474 ps. The letter's figure takes 100 mA through
+5 pF with 243.8 uA; its I_LOAD^2 alone makes it 100 times smaller at the same capacitance, swing and current.
+
+### 7.15 Runs outside CI: duty cycling and the crossing run
+
+`bash scripts/duty_cycle.sh` (on the tree of the commit that adds this section, 18.5 minutes on two cores) switches
+figlio_ldo on five times in a row at each off time: EN high, load_step's 0-10-0 mA pulse 8.5 us later, EN low 1
+us after the pulse, then EN low for the off time, at VIN 2.7 V. Per turn-on it prints the highest VOUT between EN's
+edge and the pulse above VOUT at the pulse's start, that VOUT, and the pulse's undershoot and overshoot as
+load_step takes them. Over the five turn-ons of each run:
+
+| corner | off time | C_L | turn-on overshoot, most | VOUT at the pulse | undershoot | overshoot |
+|---|---|---|---|---|---|---|
+| tt | 0.5, 2, 20, 200 us | 0 | 0.002 mV | 1.8016 V | 156.80 to 156.82 mV | 110.06 mV |
+| tt | 0.5, 2, 20, 200 us | 100 pF | 0.463 mV | 1.8016 V | 126.52 to 127.26 mV | 81.14 mV |
+| ss_cold | 0.5, 2, 20, 200 us | 0 | 0.002 mV | 1.8011 V | 130.46 to 130.47 mV | 93.44 to 93.45 mV |
+| ss_cold | 0.5, 2, 20, 200 us | 100 pF | 0 mV | 1.8011 V | 117.06 to 117.07 mV | 73.90 mV |
+
+Every turn-on settles to the same VOUT within 0.1 mV before its pulse, whatever VOUT was left at by the off time.
+Against load_step's EN-edge cases at VIN 2.7 V in the run of section 7.13 (tt: 156.50 and 126.51 mV of undershoot,
+112.30 and 81.47 mV of overshoot at 0 and 100 pF; ss_cold: 130.22, 116.24, 99.17 and 73.80 mV), the undershoot
+is within 0.82 mV and the overshoot at 100 pF within 0.33 mV; at 0 pF the overshoot reads 2.2 mV (tt) and 5.7 mV
+(ss_cold) lower, a peak of tens of ns sampled at a largest step of 5 ns in a longer run. The misses are those
+of the undershoot and overshoot rows, no new one.
+
+`bash scripts/crossing.sh` (the same tree, 15 minutes on one core) runs every bench of the specification with
+`signoff sim scripts/ldo_sky130_crossing.toml BENCH --schematic --corner C` at four corners where devices and
+passives move apart: ss devices with the kit's low resistors and capacitors, and ff devices with the high ones,
+each at -40 and 125 C. The specification's own corners already hold slow and cold (ss_cold) and fast and hot at
+VIN 2.7 V (ff_hot, every bench steps VIN). signoff's worst value of each row there:
+
+| row | ss_lowrc_cold | ss_lowrc_hot | ff_highrc_cold | ff_highrc_hot |
+|---|---|---|---|---|
+| load_regulation | 0.1153 mV/mA | 0.2903 mV/mA | 0.122 mV/mA | 0.3487 mV/mA |
+| line_regulation | 0.1017 mV/V | 0.2435 mV/V | 0.1133 mV/V | 0.4816 mV/V |
+| vout_accuracy | 1.175 mV | 3.1 mV | 1.279 mV | 3.837 mV |
+| quiescent | 57.45 uA | 54.25 uA | 43.09 uA | 40.64 uA |
+| phase_margin | 59.32 deg | 53.03 deg | 65.05 deg | 60.39 deg |
+| enable_time | 2.118 us | 2.681 us | 3.555 us | 4.651 us |
+| turn_on_overshoot | 0.4834 mV | 2.692 mV | 0.278 mV | 0.7716 mV |
+| en_current | 71.5 nA | 70.4 nA | 71.74 nA | 68.75 nA |
+| vout_peak | 1.92 V | 1.867 V | 1.841 V | 1.804 V |
+| vout_lowest | -6.778 mV | -1.979 mV | -2.833 mV | -1.581 mV |
+| undershoot | 117.5 mV, missed | 199.6 mV, missed | 128.4 mV, missed | 215.1 mV, missed |
+| overshoot | 136.1 mV, missed | 129.2 mV, missed | 99.45 mV | 140.9 mV, missed |
+| settled_ripple | 0.003602 mV | 0.06659 mV | 0.05202 mV | 0.4413 mV |
+| injectors_off | 0.1103 V | 0.1289 V | 0.09642 V | 0.1104 V |
+| vout_peak_load_step | 1.937 V | 1.932 V | 1.901 V | 1.944 V |
+| psr_100k (stretch) | -19.56 dB, missed | -15.79 dB, missed | -15.68 dB, missed | -11.67 dB, missed |
+| shutdown_current (stretch) | 0.002587 nA | 6.511 nA | 0.003595 nA | 31.05 nA |
+
+The crossed corners miss only the rows that the specification's corners miss. The quiescent current is highest
+with ss devices and low resistors at -40 C, 57.45 uA, 0.3 uA above the specification's worst (57.14 uA at ff_cold),
+because the bias current VREF/R rises with the low resistors; the enable time is longest with ff devices and high
+resistors at 125 C, 4.65 us, 0.19 us above the specification's worst (4.46 us at ss_hot), with the bias current at
+its least. The mismatch rows were not run at these corners.
