@@ -147,6 +147,15 @@ def _fom(args):
     print(f"fom_fs = {value:.4g}")
 
 
+def _mcplot(args):
+    from figlio.mcplot import svg
+    from figlio.netlist import write
+
+    text = svg(args.values, f"figlio mcplot --values {args.values} --out {args.out}")
+    write(args.out, text)
+    print(f"wrote {args.out}")
+
+
 def _number(text):
     try:
         return float(text)
@@ -196,6 +205,11 @@ def parser():
     fom.add_argument("--kit")
     fom.add_argument("--corner", default="tt")
     fom.set_defaults(run=_fom)
+
+    mcplot = commands.add_parser("mcplot", help="histograms of the mismatch samples of a signoff run, as SVG")
+    mcplot.add_argument("--values", required=True, help="signoff's values.csv, spec/values.csv")
+    mcplot.add_argument("--out", required=True)
+    mcplot.set_defaults(run=_mcplot)
 
     layout = commands.add_parser("layout", help="layouts only, from the committed sizing")
     layout.add_argument("--kit", required=True)

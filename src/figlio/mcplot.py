@@ -1,0 +1,106 @@
+# ============================================================================
+# mcplot.py   Spread of the mismatch samples, drawn from signoff's values
+# ============================================================================
+"""Histograms of the per-sample values that signoff leaves in spec/values.csv
+for its mismatch rows, as a small SVG for a datasheet. Only rows that judge
+every sample carry each sample's value (a row with a statistic keeps its two
+bounds alone), so the rows drawn are quiescent_mismatch and
+vout_accuracy_mismatch."""
+
+import csv
+import math
+import re
+from pathlib import Path
+from xml.sax.saxutils import escape
+
+from figlio import FiglioError
+
+ROWS = (("quiescent_mismatch", "IQ", "uA"), ("vout_accuracy_mismatch", "VOUT - 1.8 V", "mV"))
+SAMPLES = 40
+BINS = 10
+SAMPLE = re.compile(r"^\S+ sample (\d+)$")
+
+WIDTH, HEIGHT = 370, 180          # one panel, px
+LEFT, BOTTOM, TOP = 40, 40, 20
+
+
+def sample_values(path, row, samples=SAMPLES):
+    """The value of each mismatch sample of one row of a values.csv, by sample
+    number. A missing file, row or sample, a repeated sample or a value that
+    is not a number fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise FiglioError(f"mcplot: no values file {path}")
+    found = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+            raise FiglioError(f"mcplot: {path} is not signoff's values.csv (row, where, value, unit)")
+        for record in reader:
+            if record["row"] != row:
+                continue
+            match = SAMPLE.match(record["where"] or "")
+            if not match:
+                raise FiglioError(f"mcplot: {path}: {row} at {record['where']!r} is not one sample")
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise FiglioError(f"mcplot: {path}: {row} {record['where']}: not a number: {record['value']!r}") \
+                    from None
+            if not math.isfinite(value):
+                raise FiglioError(f"mcplot: {path}: {row} {record['where']}: not a number: {record['value']!r}")
+            number = int(match.group(1))
+            if number in found:
+                raise FiglioError(f"mcplot: {path}: {row} has sample {number} twice")
+            found[number] = value
+    missing = [n for n in range(1, samples + 1) if n not in found]
+    if missing:
+        raise FiglioError(f"mcplot: {path}: {row} lacks {len(missing)} of {samples} samples (first {missing[0]})")
+    extra = sorted(set(found) - set(range(1, samples + 1)))
+    if extra:
+        raise FiglioError(f"mcplot: {path}: {row} has sample {extra[0]} past {samples}")
+    return [found[n] for n in range(1, samples + 1)]
+
+
+def histogram(values, bins=BINS):
+    """Counts of values in bins equal in width from the least to the greatest."""
+    low, high = min(values), max(values)
+    if high == low:
+        return low, high, [len(values)] + [0] * (bins - 1)
+    counts = [0] * bins
+    for value in values:
+        counts[min(int((value - low) / (high - low) * bins), bins - 1)] += 1
+    return low, high, counts
+
+
+def _panel(x0, title, unit, values):
+    low, high, counts = histogram(values)
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
+    plot_w, plot_h = WIDTH - LEFT - 10, HEIGHT - BOTTOM - TOP
+    bar_w = plot_w / len(counts)
+    peak = max(counts)
+    parts = [f'<text x="{x0 + LEFT}" y="14" font-size="11">{title} ({unit}): mean {mean:.2f}, '
+             f'sigma {sigma:.2f}, {len(values)} samples</text>']
+    for k, count in enumerate(counts):
+        h = plot_h * count / peak
+        parts.append(f'<rect x="{x0 + LEFT + k * bar_w:.1f}" y="{TOP + plot_h - h:.1f}" width="{bar_w - 1:.1f}" '
+                     f'height="{h:.1f}" fill="#4a6fa5"><title>{count}</title></rect>')
+    base = TOP + plot_h
+    parts.append(f'<line x1="{x0 + LEFT}" y1="{base}" x2="{x0 + LEFT + plot_w}" y2="{base}" stroke="black"/>')
+    parts.append(f'<text x="{x0 + LEFT}" y="{base + 14}" font-size="10">{low:.2f}</text>')
+    parts.append(f'<text x="{x0 + LEFT + plot_w}" y="{base + 14}" font-size="10" text-anchor="end">{high:.2f}</text>')
+    parts.append(f'<text x="{x0 + 4}" y="{TOP + 10}" font-size="10">{peak}</text>')
+    return parts
+
+
+def svg(values_path, generator):
+    """The SVG text of one panel for each row of ROWS."""
+    panels = []
+    for index, (row, title, unit) in enumerate(ROWS):
+        panels += _panel(index * WIDTH, title, unit, sample_values(values_path, row))
+    # the first line names the generator in a desc element, since an XML
+    # comment may not hold the "--" of its options
+    return "\n".join([f'<svg xmlns="http://www.w3.org/2000/svg" width="{WIDTH * len(ROWS)}" height="{HEIGHT}" '
+                      f'font-family="sans-serif"><desc>generated by {escape(generator)}</desc>',
+                      *panels, "</svg>", ""])
