@@ -10,7 +10,7 @@ PACKAGES = numpy scipy jinja2 klayout matplotlib pytest
 PY := $(or $(wildcard $(VENV)/bin/python),$(PYTHON_EXE),python3)
 RUN := PYTHONPATH=src $(PY) -m figlio
 
-.PHONY: ldo venv gmid cells views layout test test-primitives signoff clean
+.PHONY: ldo venv gmid cells views layout size test test-primitives signoff clean
 
 ldo: venv gmid views signoff
 
@@ -32,6 +32,10 @@ views:
 
 layout:
 	$(RUN) layout --kit $(KIT)
+
+# reads spec/values.csv of the latest signoff run or sim for its ratios
+size:
+	$(RUN) size --kit $(KIT)
 
 test:
 	PYTHONPATH=src $(PY) -m pytest -q tests

@@ -166,8 +166,13 @@ The only sign-off run cited is ``make views KIT=sky130 && signoff run signoff/ce
        ``signoff sim CONFIG BENCH --schematic --corner C`` at tt and at the two corners that the hand model
        ranks worst, and reads spec/values.csv. sizing.json is written only when all binding rows hold
        there. The batch runner of the project serves the gm/ID sweeps only.
-     - The gm/ID sweeps use the project's batch runner (figlio.gmid.runner) and nothing else. The optimiser
-       is not built yet (``figlio:plan:optimiser``). The hand sizing of the first cells
+     - The gm/ID sweeps use the project's batch runner (figlio.gmid.runner) and nothing else. ``figlio
+       size`` (figlio.design.size) renders its best candidate in a copy of the project with ``figlio views``,
+       runs ``signoff sim signoff/ldo_sky130.toml BENCH --schematic --corner C`` of each binding row's bench at
+       tt and the two corners where the hand model puts the row worst, and reads signoff's row lines and
+       exit; it replaces sizing.json and the views only when every row of those runs is met. On the
+       committed specification no candidate holds the 20 % margin, so no sizing has been replaced
+       (``figlio:plan:optimiser``; doc/figlio_ldo.md, section 7.16). The hand sizing of the first cells
        (``make cells KIT=sky130``) runs no simulation and judges no row, and its cells are judged by
        signoff/cells_sky130.toml alone.
    * - R12, sizing pass and full run in one issue
@@ -310,7 +315,11 @@ table below. R13 to R16 are the four cases of section 2.
      - A candidate on its active bound, with a hand figure 1.5 times low, fails signoff sim, and every later
        candidate sits on the same misjudged bound.
      - Each hand figure is scaled by its hand-to-simulation ratio, renewed after every signoff sim.
-     - Not built yet (``figlio:review:space_mapping``, ``figlio:plan:optimiser``).
+     - ``figlio size`` takes each binding row's ratio afresh on every run, signoff's worst value of the row
+       in spec/values.csv over the committed sizing's hand figure: 1.110 (phase margin), 1.151
+       (undershoot), 0.765 (overshoot) and 1.574 (quiescent current) from the run of doc/release1.md,
+       section 1; every signoff run or sim rewrites spec/values.csv. tests/test_size.py checks the ratios and
+       the worst values in both orders (doc/figlio_ldo.md, section 7.16).
    * - R22, EN above VIN
      - EN held at 1.8 V during a VIN ramp or a brown-out sits above VIN, and an EN stage with a junction to
        VIN back-powers the core.

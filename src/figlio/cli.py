@@ -147,6 +147,12 @@ def _fom(args):
     print(f"fom_fs = {value:.4g}")
 
 
+def _size(args):
+    from figlio.design.size import run
+
+    run(kits.load(args.kit), args.budget, args.seed, args.values, check_best=args.check_best)
+
+
 def _mcplot(args):
     from figlio.mcplot import svg
     from figlio.netlist import write
@@ -205,6 +211,15 @@ def parser():
     fom.add_argument("--kit")
     fom.add_argument("--corner", default="tt")
     fom.set_defaults(run=_fom)
+
+    size = commands.add_parser("size", help="optimise figlio_ldo's sizing over the hand model, checked by signoff sim")
+    size.add_argument("--kit", required=True)
+    size.add_argument("--budget", type=int, default=40, help="hand-model evaluations, by count")
+    size.add_argument("--seed", type=int, default=1)
+    size.add_argument("--values", default="spec/values.csv", help="signoff's figures, for the hand-to-simulation ratios")
+    size.add_argument("--check-best", action="store_true",
+                      help="run signoff sim on the best candidate even when it is infeasible; nothing is replaced")
+    size.set_defaults(run=_size)
 
     mcplot = commands.add_parser("mcplot", help="histograms of the mismatch samples of a signoff run, as SVG")
     mcplot.add_argument("--values", required=True, help="signoff's values.csv, spec/values.csv")

@@ -19,7 +19,8 @@ low (section 7.7); a turn-on switch takes G down at each turn-on until VOUT pass
 overshoot and vout_peak_load_step. A start latch keeps MGPD and MPU disarmed on every route of turn-on (section
 7.12). A mismatch bench judges 40 fixed-seed samples at tt (section 7.13), `figlio fom --run` gives the design's
 figure of merit (section 7.14), and two runs outside CI switch it on repeatedly and move its devices and passives
-apart (section 7.15); doc/release1.md gathers them. Its layout, its optimiser, figlio_vinpad and the SG13G2 cells
+apart (section 7.15); doc/release1.md gathers them. `figlio size` searches its design values over the hand
+model and finds no sizing with the 20 % margin it asks (section 7.16). Its layout, figlio_vinpad and the SG13G2 cells
 are not built yet. Every row, cell and fault that is
 still open is listed in signoff/pending, which CI prints.
 
@@ -46,6 +47,7 @@ The other commands are given below.
 | `bash scripts/pulse_train.sh` | runs 20 load pulses back to back on figlio_ldo at 0 pF, ss_hot and ff_cold, and prints the first and last undershoot and overshoot and the ripple after them |
 | `bash scripts/latch_routes.sh` | runs figlio_ldo's turn-on by an EN edge, a VIN ramp and a brown-out at ss_cold and ff_hot, and prints when the start latch clears and the gates of MGPD and MPU while it is set |
 | `bash scripts/route_pulse.sh` | runs load_step's 0-10-0 mA pulse on figlio_ldo after an EN edge, a VIN ramp and a brown-out at ss_cold, tt and ff_hot, and prints the latch at the pulse, its undershoot and overshoot, and OTA A's output during its rise |
+| `make size KIT=sky130` (`figlio size --kit sky130 [--budget N] [--seed S] [--values spec/values.csv] [--check-best]`) | optimises figlio_ldo's design values over the hand model, each binding row scaled by its hand-to-simulation ratio from signoff's spec/values.csv, and replaces the committed sizing only when signoff sim meets every binding row of its best candidate |
 | `figlio mcplot --values build/signoff/ldo_sky130/spec/values.csv --out doc/release1_mismatch.svg` | draws the spread of the quiescent current and VOUT over the 40 mismatch samples of a signoff run as an SVG |
 | `bash scripts/duty_cycle.sh` | switches figlio_ldo on five times in a row at off times of 0.5, 2, 20 and 200 us, each turn-on followed by load_step's pulse, at tt and ss_cold, VIN 2.7 V, 0 and 100 pF, and prints each turn-on's overshoot and the pulse's undershoot and overshoot |
 | `bash scripts/crossing.sh` | the crossing run: signoff sim of every bench of figlio_ldo at ss devices with low passives and ff devices with high passives, at -40 and 125 C (scripts/ldo_sky130_crossing.toml) |

@@ -1088,3 +1088,68 @@ with ss devices and low resistors at -40 C, 57.45 uA, 0.3 uA above the specifica
 because the bias current VREF/R rises with the low resistors; the enable time is longest with ff devices and high
 resistors at 125 C, 4.65 us, 0.19 us above the specification's worst (4.46 us at ss_hot), with the bias current at
 its least. The mismatch rows were not run at these corners.
+
+### 7.16 Optimiser
+
+`figlio size --kit sky130` (`make size KIT=sky130`, figlio.design.size) searches four design values of
+designs/sky130/hand.toml, the divider current divider_a (4 to 16 uA), Cc (4 to 12 pF), CF (1 to 8 pF) and CFF (0.5
+to 4 pF), with scipy's differential evolution (seed 1 unless --seed, Latin hypercube start with the committed
+values as its first member, no polishing) and stops after --budget evaluations of the hand model at the nine
+corners (40 unless given). Each candidate's binding rows are the hand model's worst figures scaled by their
+hand-to-simulation ratios (design review R21): signoff's worst value of the row in spec/values.csv, which every
+signoff run or sim rewrites, over the committed sizing's hand figure.
+
+| row | hand figure | limit | target with 20 % margin | ratio from doc/release1.md, section 1 |
+|---|---|---|---|---|
+| phase_margin | loop_pm_deg | at least 45 deg | 54 deg | 53.29 / 48.02 = 1.110 |
+| undershoot | droop_enhanced_mv | at most 100 mV | 80 mV | 233.7 / 203.0 = 1.151 |
+| overshoot | overshoot_release_mv | at most 100 mV | 80 mV | 156.6 / 204.7 = 0.765 |
+| quiescent | quiescent_ua | at most 60 uA | 48 uA | 57.14 / 36.29 = 1.574 |
+
+The objective is the scaled quiescent current over its target, plus 1000 times the sum of each row's shortfall
+below its target as a fraction of it. The best candidate is the one of least quiescent current among those with
+no shortfall, or, if there is none, the one of least shortfall. A candidate with no shortfall is rendered in a
+copy of the project (the files of `git ls-files`, its sizing.json written as `figlio hand --write` writes it, and
+`figlio views` run there), and `signoff sim signoff/ldo_sky130.toml BENCH --schematic --corner C` runs there for
+the bench of each binding row (ac, load_step, dc) at tt and the two corners where the hand model puts that row
+worst. The committed sizing.json, netlist and views are replaced only when every run ends with every row met,
+stretch rows aside. No candidate, a failed simulation (a binding row without signoff's row line, or an exit
+that does not match the lines) and an interrupted run each end with one line and leave the committed sizing as it
+was; a progress bar on stderr counts the candidates. `--check-best` sends the least-shortfall candidate through
+the same simulations when no candidate holds, to compare its scaled hand figures with signoff's, and replaces
+nothing. tests/test_size.py runs the search twice with one seed on a stand-in for the hand model and gets the same
+candidate, refuses a budget below one evaluation, a missing or garbled specification and missing or garbled
+signoff figures with one line, checks the targets with a case just past each, the ratios and the worst corners
+in both orders of their inputs, and runs the command once on the committed design at the corners of its own
+tables.
+
+`figlio size --kit sky130 --budget 40 --check-best --values V` on the tree of the commit that adds this section,
+with V the spec/values.csv of the run of doc/release1.md, section 1 (commit 7c17447), on two cores (taskset -c
+2,3), found no candidate with the margins. Its best, of least shortfall, is divider_a 13.41 uA, Cc 5.68 pF, CF
+3.37 pF and CFF 3.89 pF, with scaled worst figures of 53.94 deg, 209.8 mV, 136.3 mV and 65.99 uA against 54 deg,
+80 mV, 80 mV and 48 uA; three runs with seed 1 gave the same candidate. Its simulations, beside the scaled hand
+figure at the same corner:
+
+| row | corner | signoff sim | scaled hand figure |
+|---|---|---|---|
+| phase_margin | tt | 57.12 deg, met | 64.22 deg |
+| phase_margin | ss_hot | 59.08 deg, met | 53.94 deg |
+| phase_margin | sf_hot | 56.06 deg, met | 57.44 deg |
+| undershoot | tt | 145.6 mV, missed | 155.2 mV |
+| undershoot | fs_hot | 213.1 mV, missed | 209.8 mV |
+| undershoot | ss_hot | 206.2 mV, missed | 204.8 mV |
+| overshoot | tt | 113.4 mV, missed | 103.2 mV |
+| overshoot | fs_hot | 138.8 mV, missed | 128.8 mV |
+| overshoot | ss_hot | 136.4 mV, missed | 136.3 mV |
+| quiescent | tt | 52.74 uA, met | 56.49 uA |
+| quiescent | ff_cold | 62.69 uA, missed | 65.99 uA |
+| quiescent | ff_hot | 59.00 uA, met | 65.30 uA |
+
+The scaled hand figures land within 4 % of signoff's at their own worst corners (undershoot at fs_hot, overshoot at
+ss_hot, quiescent at ff_cold within 5.3 %) and within 12 % at tt, where the ratio, taken at each row's worst
+corner, fits less. The candidate trades 20.6 mV of undershoot at fs_hot (213.1 against 233.7 mV) for 5.6 uA of
+quiescent current at ff_cold, past the 60 uA of its row: the circuit, not its sizes, bounds the undershoot
+(sections 7.5 to 7.13). The run took 19 min 48 s, of which the 40 evaluations 15 min and the nine signoff sims
+about 5 min; an earlier run of the 40 evaluations alone took 10 min 48 s on the same two cores with less else
+running. `signoff run signoff/ldo_sky130.toml --only spec` on a clone of commit 7c17447 on two other cores (taskset
+-c 6,7) in the same session took 18 min 16 s.
