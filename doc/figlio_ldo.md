@@ -1123,11 +1123,11 @@ signoff figures with one line, checks the targets with a case just past each, th
 in both orders of their inputs, and runs the command once on the committed design at the corners of its own
 tables.
 
-`figlio size --kit sky130 --budget 40 --check-best --values V` on the tree of the commit that adds this section,
+`figlio size --kit sky130 --budget 40 --check-best --values V` with the code of commit 29d6be4, which adds this section,
 with V the spec/values.csv of the run of doc/release1.md, section 1 (commit 7c17447), on two cores (taskset -c
 2,3), found no candidate with the margins. Its best, of least shortfall, is divider_a 13.41 uA, Cc 5.68 pF, CF
 3.37 pF and CFF 3.89 pF, with scaled worst figures of 53.94 deg, 209.8 mV, 136.3 mV and 65.99 uA against 54 deg,
-80 mV, 80 mV and 48 uA; three runs with seed 1 gave the same candidate. Its simulations, beside the scaled hand
+80 mV, 80 mV and 48 uA; four runs with seed 1 this session gave the same candidate. Its simulations, beside the scaled hand
 figure at the same corner:
 
 | row | corner | signoff sim | scaled hand figure |
@@ -1145,9 +1145,9 @@ figure at the same corner:
 | quiescent | ff_cold | 62.69 uA, missed | 65.99 uA |
 | quiescent | ff_hot | 59.00 uA, met | 65.30 uA |
 
-The scaled hand figures land within 4 % of signoff's at their own worst corners (undershoot at fs_hot, overshoot at
-ss_hot, quiescent at ff_cold within 5.3 %) and within 12 % at tt, where the ratio, taken at each row's worst
-corner, fits less. The candidate trades 20.6 mV of undershoot at fs_hot (213.1 against 233.7 mV) for 5.6 uA of
+At the corners where the hand model puts each row worst the scaled figures lie 1.5 % (undershoot, fs_hot),
+0.1 % (overshoot, ss_hot), 5.3 % (quiescent, ff_cold) and 8.7 % (phase margin, ss_hot) from signoff's; at tt,
+where the ratio taken at each row's worst corner fits less, 6.6 %, 9.0 %, 7.1 % and 12.4 %. The candidate trades 20.6 mV of undershoot at fs_hot (213.1 against 233.7 mV) for 5.6 uA of
 quiescent current at ff_cold, past the 60 uA of its row: the circuit, not its sizes, bounds the undershoot
 (sections 7.5 to 7.13). The run took 19 min 48 s, of which the 40 evaluations 15 min and the nine signoff sims
 about 5 min; an earlier run of the 40 evaluations alone took 10 min 48 s on the same two cores with less else

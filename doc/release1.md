@@ -2,7 +2,8 @@
 
 Release 1 is not cut. signoff/pending holds open rows: figlio_ldo exists as a schematic only (no layout, so no
 DRC, LVS or extraction), the schematic misses undershoot, overshoot and vout_peak_load_step, the optimiser `figlio
-size` is not built, and figlio_vinpad and the SG13G2 cells are not built. This page gathers the figures that
+size` finds no sizing that holds every binding row with 20 % margin (so the sizing is still the hand-written one),
+and figlio_vinpad and the SG13G2 cells are not built. This page gathers the figures that
 Release 1 needs as they stand, each with the command and the commit of the tree that made it.
 
 ## 1. Sign-off table
@@ -82,10 +83,19 @@ section 7.15.
   time at 4.65 us (ff, high passives, 125 C), both inside their rows and above the specification corners' worst
   by 0.3 uA and 0.19 us.
 
-## 5. Open
+## 5. Optimiser
+
+`figlio size --kit sky130 --budget 40 --check-best` with the figures of section 1, with the code of commit
+29d6be4, found no candidate with 20 % margin; its best
+(divider 13.41 uA, Cc 5.68 pF, CF 3.37 pF, CFF 3.89 pF) gave in signoff sim 213.1 mV of undershoot at fs_hot,
+138.8 mV of overshoot at fs_hot and 62.69 uA at ff_cold, against its scaled hand figures of 209.8, 128.8 and 65.99.
+One run of 40 evaluations took 10 min 48 s on two cores, and one `signoff run --only spec` 18 min 16 s on two
+cores in the same session (doc/figlio_ldo.md, section 7.16).
+
+## 6. Open
 
 Every open item is a row of signoff/pending: the layout of figlio_ldo and with it every ROW item of the
 specification, undershoot, overshoot and vout_peak_load_step on the schematic, the faults that cannot be caught
 while those rows are missed (mpd_removed, mpd_removed_overshoot, mpu_removed, latch_stuck_set), OTA A's trip at
-the hot corners, the VIN detector's threshold at the hot corners, the optimiser, figlio_vinpad, and figlio_ldo on
-SG13G2.
+the hot corners, the VIN detector's threshold at the hot corners, a sizing from the optimiser, figlio_vinpad, and figlio_ldo
+on SG13G2.
