@@ -209,3 +209,27 @@ def test_size_command_on_the_committed_design_is_infeasible_and_writes_nothing(t
     assert last.endswith("the committed sizing is unchanged")
     assert "best = divider_a 7.75e-06, cc_f 8e-12, cf_f 4e-12, cff_f 2e-12" in result.stdout
     assert (project / "designs" / "sky130" / "sizing.json").read_text() == sizing
+
+
+def test_interrupted_size_command_ends_with_one_line_and_writes_nothing(tmp_path, tables):
+    import os
+    import signal
+    import subprocess
+    import sys
+
+    project = copy_project(tmp_path, tables)
+    values = values_csv(tmp_path, BASE)
+    sizing = (project / "designs" / "sky130" / "sizing.json").read_text()
+    run = subprocess.Popen([sys.executable, "-m", "figlio", "size", "--kit", "sky130", "--budget", "5", "--values",
+                            str(values)], cwd=project, env=dict(os.environ, PYTHONPATH=str(ROOT / "src")),
+                           stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    seen = ""
+    while "candidate 1 of 5" not in seen:
+        char = run.stderr.read(1)
+        assert char, seen
+        seen += char
+    run.send_signal(signal.SIGINT)
+    out, err = run.communicate(timeout=300)
+    assert run.returncode == 1
+    assert (seen + err).strip().splitlines()[-1] == "figlio: error: size: interrupted; the committed sizing is unchanged"
+    assert (project / "designs" / "sky130" / "sizing.json").read_text() == sizing

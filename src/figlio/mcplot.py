@@ -7,7 +7,6 @@ every sample carry each sample's value (a row with a statistic keeps its two
 bounds alone), so the rows drawn are quiescent_mismatch and
 vout_accuracy_mismatch."""
 
-import csv
 import math
 import re
 from pathlib import Path
@@ -28,31 +27,20 @@ def sample_values(path, row, samples=SAMPLES):
     """The value of each mismatch sample of one row of a values.csv, by sample
     number. A missing file, row or sample, a repeated sample or a value that
     is not a number fails."""
+    from figlio.values import read_values
+
     path = Path(path)
-    if not path.is_file():
-        raise FiglioError(f"mcplot: no values file {path}")
     found = {}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
-            raise FiglioError(f"mcplot: {path} is not signoff's values.csv (row, where, value, unit)")
-        for record in reader:
-            if record["row"] != row:
-                continue
-            match = SAMPLE.match(record["where"] or "")
-            if not match:
-                raise FiglioError(f"mcplot: {path}: {row} at {record['where']!r} is not one sample")
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                raise FiglioError(f"mcplot: {path}: {row} {record['where']}: not a number: {record['value']!r}") \
-                    from None
-            if not math.isfinite(value):
-                raise FiglioError(f"mcplot: {path}: {row} {record['where']}: not a number: {record['value']!r}")
-            number = int(match.group(1))
-            if number in found:
-                raise FiglioError(f"mcplot: {path}: {row} has sample {number} twice")
-            found[number] = value
+    for name, where, value in read_values(path, "mcplot", f"no values file {path}"):
+        if name != row:
+            continue
+        match = SAMPLE.match(where)
+        if not match:
+            raise FiglioError(f"mcplot: {path}: {row} at {where!r} is not one sample")
+        number = int(match.group(1))
+        if number in found:
+            raise FiglioError(f"mcplot: {path}: {row} has sample {number} twice")
+        found[number] = value
     missing = [n for n in range(1, samples + 1) if n not in found]
     if missing:
         raise FiglioError(f"mcplot: {path}: {row} lacks {len(missing)} of {samples} samples (first {missing[0]})")

@@ -13,7 +13,6 @@ the two corners where the hand model puts the row worst; only if every binding
 row is met there are the committed sizing and views replaced. The search has a
 fixed seed and a budget of evaluations by count."""
 
-import csv
 import dataclasses
 import math
 import re
@@ -76,22 +75,13 @@ def target(sense, limit):
 def simulated_worst(values_path, limits):
     """{row: signoff's worst value over the corners} of each binding row, from a
     values.csv; mismatch samples are left out. A missing file or row fails."""
+    from figlio.values import read_values
+
     path = Path(values_path)
-    if not path.is_file():
-        raise FiglioError(f"size: no signoff figures {path} (run signoff run or sim first)")
     values = {}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise FiglioError(f"size: {path} is not signoff's values.csv (row, where, value)")
-        for record in reader:
-            if record["row"] in limits and not SAMPLE.search(record["where"] or ""):
-                try:
-                    value = float(record["value"])
-                except (TypeError, ValueError):
-                    raise FiglioError(f"size: {path}: {record['row']} at {record['where']}: not a number: "
-                                      f"{record['value']!r}") from None
-                values.setdefault(record["row"], []).append((record["where"], _number(record["row"], value)))
+    for row, where, value in read_values(path, "size", f"no signoff figures {path} (run signoff run or sim first)"):
+        if row in limits and not SAMPLE.search(where):
+            values.setdefault(row, []).append((where, value))
     worst = {}
     for row, (sense, _) in limits.items():
         if row not in values:
@@ -269,7 +259,10 @@ def run(kit, budget, seed, values_path, check=True, check_best=False, out=print)
     scale = ratios(simulated_worst(values_path, limits), committed.get("hand", {}))
     for row, factor in scale.items():
         out(f"ratio {row} = {factor:.4g}")
-    design, cell, devices, unit, spec, source, evaluate_design = _hand_model(kit)
+    try:
+        design, cell, devices, unit, spec, source, evaluate_design = _hand_model(kit)
+    except KeyboardInterrupt:
+        raise FiglioError("size: interrupted; the committed sizing is unchanged") from None
     names = [name for name, *_ in VARIABLES]
     start = [getattr(design, name) for name in names]
     box = {name: (low, high) for name, low, high in VARIABLES}
@@ -279,9 +272,17 @@ def run(kit, budget, seed, values_path, check=True, check_best=False, out=print)
         return _figures(evaluate_design(dataclasses.replace(design, **dict(zip(names, x)))))
 
     try:
-        found = search(evaluate, limits, scale, seed, budget, start=start, progress=_progress)
+        return _search_and_check(kit, design, cell, devices, unit, source, names, limits, scale, seed, budget,
+                                 start, evaluate, evaluate_design, check, check_best, out)
     except KeyboardInterrupt:
+        # the progress bar's line is left open
+        print(file=sys.stderr)
         raise FiglioError("size: interrupted; the committed sizing is unchanged") from None
+
+
+def _search_and_check(kit, design, cell, devices, unit, source, names, limits, scale, seed, budget, start,
+                      evaluate, evaluate_design, check, check_best, out):
+    found = search(evaluate, limits, scale, seed, budget, start=start, progress=_progress)
     out(f"evaluations = {found.evaluations}")
     out(f"best = {describe(found.best, limits)}")
     if not found.feasible and check_best:

@@ -1120,8 +1120,9 @@ the same simulations when no candidate holds, to compare its scaled hand figures
 nothing. tests/test_size.py runs the search twice with one seed on a stand-in for the hand model and gets the same
 candidate, refuses a budget below one evaluation, a missing or garbled specification and missing or garbled
 signoff figures with one line, checks the targets with a case just past each, the ratios and the worst corners
-in both orders of their inputs, and runs the command once on the committed design at the corners of its own
-tables.
+in both orders of their inputs, runs the command once on the committed design at the corners of its own
+tables, and interrupts a run after its first candidate, which ends with one line and writes nothing. The command
+and mcplot read spec/values.csv through one reader, figlio.values.
 
 `figlio size --kit sky130 --budget 40 --check-best --values V` with the code of commit 29d6be4, which adds this section,
 with V the spec/values.csv of the run of doc/release1.md, section 1 (commit 7c17447), on two cores (taskset -c
