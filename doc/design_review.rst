@@ -77,8 +77,10 @@ The only sign-off run cited is ``make views KIT=sky130 && signoff run signoff/ce
        signoff 43 s), before figlio_ldo's decks existed. With the dc, ac, enable and load_step benches of
        figlio_ldo at nine corners and its faults, the clean clone of commit bd7f56d passed the same run on
        two cores in 2738 s (install 17 s, make test 532 s, signoff 1888 s of which ldo_sky130's rows 823 s
-       and its faults 1052 s, gm/ID tables 193 and 108 s). The mismatch bench adds 40 runs of about 6.4 s
-       of one core each at tt.
+       and its faults 1052 s, gm/ID tables 193 and 108 s). With the mismatch bench (40 runs of about 6.4 s of
+       one core each at tt) and the tests of figlio size, the clean clone of commit 186cb85 passed on two
+       cores in 3034 s (install 19 s, make test 729 s, signoff 1992 s of which ldo_sky130's rows 1014 s and
+       its faults 970 s, gm/ID tables 182 and 111 s).
    * - R5, single-RC pad clamp
      - At ff_hot, holding the clamp on through the 150 ns decay of the discharge needs an RC of about
        1.3 us, while the 0 to 3.6 V ramp in 5 us leaves the clamp quiet only with an RC below about 0.3 us.
@@ -309,7 +311,7 @@ table below. R13 to R16 are the four cases of section 2.
        trip_a_mismatch and trip_b_mismatch hold 3 sigma about the mean of 40 samples at tt between the
        10 mV of load-regulation drop and the 100 mV of the undershoot and overshoot rows: 30.0 to 87.0 mV
        and 24.8 to 91.9 mV on the schematic. The specification runs its samples at tt only; at fs_hot OTA A
-       fires 122.3 mV below VOUT without mismatch, a listed miss (``figlio:plan:trip_at_hot_corners``,
+       fires with VSNS 122.3 mV below VOUT's no-load value without mismatch, a listed miss (``figlio:plan:trip_at_hot_corners``,
        doc/figlio_ldo.md, section 7.13).
    * - R21, optimiser margins against model error
      - A candidate on its active bound, with a hand figure 1.5 times low, fails signoff sim, and every later

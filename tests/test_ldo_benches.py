@@ -436,8 +436,9 @@ def test_offset_against_mismatch_samples(hand, tmp_path, cell, pins, figure):
 # hand model puts OTA A's built-in trip furthest below VREF. The specification
 # runs its mismatch samples at tt only, so the rows trip_a_mismatch and
 # trip_b_mismatch do not see this corner.
-@pytest.mark.xfail(strict=True, reason="listed miss (tests/misses.md): at fs_hot OTA A fires about 122 mV below "
-                                       "VOUT at no load with no mismatch, past the 100 mV of the undershoot row")
+@pytest.mark.xfail(strict=True, reason="listed miss (tests/misses.md): at fs_hot, without mismatch, OTA A's output "
+                                       "crosses half of VOUT with VSNS about 122 mV below VOUT's no-load value, past "
+                                       "the 100 mV of the undershoot row")
 def test_trip_a_within_the_undershoot_budget_at_fs_hot(tmp_path):
     found = run(tmp_path, "mismatch", bench("mismatch"), "fs", 125)
     print(f"OTA A fires {found['trip_a_mv'][0]:.1f} mV, OTA B {found['trip_b_mv'][0]:.1f} mV from VOUT at fs_hot")

@@ -15,6 +15,7 @@ fixed seed and a budget of evaluations by count."""
 
 import dataclasses
 import math
+import os
 import re
 import sys
 from dataclasses import dataclass
@@ -231,7 +232,7 @@ def _hand_model(kit):
     def evaluate_design(candidate):
         return ldo.evaluate(kit, tables, candidate, cell, corners, unit_fingers=unit, devices=given, pair=pair)
 
-    return design, cell, devices, unit, spec, source, evaluate_design
+    return design, cell, devices, unit, source, evaluate_design
 
 
 def _figures(evaluation):
@@ -260,13 +261,12 @@ def run(kit, budget, seed, values_path, check=True, check_best=False, out=print)
     for row, factor in scale.items():
         out(f"ratio {row} = {factor:.4g}")
     try:
-        design, cell, devices, unit, spec, source, evaluate_design = _hand_model(kit)
+        design, cell, devices, unit, source, evaluate_design = _hand_model(kit)
     except KeyboardInterrupt:
         raise FiglioError("size: interrupted; the committed sizing is unchanged") from None
     names = [name for name, *_ in VARIABLES]
-    start = [getattr(design, name) for name in names]
-    box = {name: (low, high) for name, low, high in VARIABLES}
-    start = [min(max(value, box[name][0]), box[name][1]) for name, value in zip(names, start)]
+    # the committed values, held inside the search's bounds
+    start = [min(max(getattr(design, name), low), high) for name, low, high in VARIABLES]
 
     def evaluate(x):
         return _figures(evaluate_design(dataclasses.replace(design, **dict(zip(names, x)))))
@@ -377,7 +377,7 @@ def _check_and_replace(kit, design, cell, devices, unit, source, names, best, li
             shutil.copy2(name, copy / name)
         (copy / "designs" / kit.NAME / "sizing.json").write_text(json.dumps(sizing, indent=1) + "\n")
         views = subprocess.run([sys.executable, "-m", "figlio", "views", "--kit", kit.NAME], cwd=copy,
-                               capture_output=True, text=True, env={**_env(), "PYTHONPATH": "src"})
+                               capture_output=True, text=True, env={**os.environ, "PYTHONPATH": "src"})
         if views.returncode != 0:
             raise FiglioError(f"size: the candidate's views failed: {views.stderr.strip().splitlines()[-1:]}; "
                               f"the committed sizing is unchanged")
@@ -409,7 +409,3 @@ def _check_and_replace(kit, design, cell, devices, unit, source, names, best, li
             shutil.copytree(copy / folder_name, folder_name, dirs_exist_ok=True)
     out(f"wrote {Path('designs') / kit.NAME / 'sizing.json'} and the views of the candidate")
 
-
-def _env():
-    import os
-    return dict(os.environ)

@@ -988,8 +988,8 @@ at FB, against the hand model's 2.24 mV for the EA and 4.87 mV for OTA A at thei
 (`figlio hand --kit sky130`, ea_sigma_mv and ota_a_sigma_mv; tests/test_ldo_benches.py compares each with 40
 samples of the cell alone at tt).
 
-The specification runs its samples at tt only. At fs_hot the bench without mismatch finds OTA A firing 122.3 mV
-below VOUT (OTA B 84.9 mV above), and 39 samples there (`signoff sim signoff/ldo_sky130.toml mismatch --schematic
+The specification runs its samples at tt only. At fs_hot the bench without mismatch finds OTA A firing with VSNS
+122.3 mV below VOUT's no-load value (OTA B 84.9 mV above), and 39 samples there (`signoff sim signoff/ldo_sky130.toml mismatch --schematic
 --corner fs_hot --samples 40` on a copy with the ramp widened to 0.3 V, before the bias check above) gave 90.2 to
 149.7 mV, 121.3 mV mean and 13.6 mV sigma, and OTA B 61.5 to 113.7 mV. At fs_hot OTA A's output on the 1.8 V core
 devices tops out at 0.95 V: GPD passes 0.2, 0.5 and 0.7 V with VSNS 29.5, 49.2 and 61.3 mV below VOUT, and half
@@ -1020,9 +1020,10 @@ overshoot of one load_step case at each C_L, read from the run's load_step log i
 benches/sky130/load_step.sp, which the tool reads from the deck's alter lines; I_Q is the largest iq_ua of the dc
 log at tt (VIN 2.7 and 3.6 V); I_LOAD is 10 mA and K is 1 for the 1 us edges. C_TOT is C_L plus the plate
 capacitance of every MiM capacitor of figlio_ldo's hierarchy in designs/sky130/figlio_ldo.spice at the kit's
-2 fF/um2 without its edge term: Cc, CF, CFF, CX, CD, CS, CA, CVB and CL, 19.14 pF. tests/test_fom.py checks the
-figure of a small run folder and netlist by hand, the committed plates against their sizes, and refuses a missing
-or garbled log, deck or netlist with one line.
+2 fF/um2 without its edge term: Cc, CF, CFF, CX, CD, CS, CA, CVB and CL, 19.14 pF. tests/test_fom.py compares the
+figure of a small run folder, deck and netlist with a hand calculation, and the committed netlist's plate area
+with the sum of the plate sizes of its capacitors; it checks that a missing or garbled log, deck or netlist raises
+an error naming what is wrong, and that the command stops with one line when --kit is missing.
 
 On the run of section 7.13 (`signoff run signoff/ldo_sky130.toml --only spec` on the tree of the commit that adds
 this section):
