@@ -226,8 +226,10 @@ requirements in the datasheet of figlio_ldo, section 5.
      - The enable bench holds both cases, judged by turn_on_overshoot on the schematic of the regulation
        loop. They miss without the enhancement loop and the latch, because the EA cannot slew G as fast as
        VIN rises (doc/figlio_ldo.md, section 6, ``ldo_sky130:spec:turn_on_overshoot/schematic``). The latch
-       figlio_latch is set while EN is low and while the VIN detector sees VIN low, and it clears on every
-       route at ss_cold and ff_hot (doc/figlio_ldo.md, section 7.12); its fault latch_stuck_set cannot be
+       figlio_latch is set while EN is low and while the VIN detector sees VIN below 2.55 V (2.40 V once
+       VIN has been above), from 135 mV below the least VIN down to 0.3 V above the VIN at which the bias
+       and the EA hold FB at every corner, and it clears on every route at ss_cold and ff_hot
+       (doc/figlio_ldo.md, sections 7.12 and 7.17); its fault latch_stuck_set cannot be
        caught while the undershoot row is missed (``figlio:review:latch_power_up``).
    * - Load step after turn-on
      - The load_step bench starts from a settled operating point, which does not pass through a real
@@ -462,7 +464,10 @@ sections 7.7 and 7.8, and the open rows are named by their keys in signoff/pendi
      - A sink on VOUT that needs neither M0's current nor the bias, G held at VIN while VIN is low, and the own
        row vout_peak.
      - figlio_vdet, powered from VIN, drives MGH (G to VIN), MDA (OTA A's output low) and MDV (VOUT to VSS)
-       while VIN is below about 2 V. vout_peak is met on the schematic at all nine corners (1.911 V).
+       while VIN is below 2.55 V, or below 2.40 V once it has been above: a divider of VIN against VREF, a
+       comparator on the bias and a switch that shorts part of the divider set both thresholds at every
+       corner, and a PMOS diode with an NMOS threshold holds VL high below the comparator's working voltage
+       (doc/figlio_ldo.md, section 7.17). vout_peak is met on the schematic at all nine corners (1.923 V).
    * - R37, VOUT-powered OTA on SG13G2
      - VOUT 1.2 V leaves no headroom for a PMOS pair and tail.
      - An NMOS pair on SG13G2, or HV OTAs on VIN there.

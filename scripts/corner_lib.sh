@@ -7,6 +7,10 @@
 # ones, as signoff takes for tt).
 kit=${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined
 
+# the nine corners of the specification: name, process, passives, temperature
+nine_corners="tt:tt:nom:27 ss_cold:ss:high:-40 ss_hot:ss:high:125 ff_cold:ff:low:-40 ff_hot:ff:low:125
+              sf_cold:sf:nom:-40 sf_hot:sf:nom:125 fs_cold:fs:nom:-40 fs_hot:fs:nom:125"
+
 corner_lib() {   # process, res/cap (high, low or nom)
     local rescap="res_$2__cap_$2"
     [ "$2" = nom ] && rescap=res_typical__cap_typical

@@ -2,12 +2,12 @@
 # ============================================================================
 # scripts/vdet_threshold.sh   Threshold of the VIN detector
 # ============================================================================
-# Runs figlio_ldo from designs/sky130/figlio_ldo.spice at tt, ss_cold and
-# ff_hot of the specification, EN high, no load and C_L 0, while VIN ramps
-# slowly from 0 to 3.6 V in 200 us and back to 0 in 200 us. It prints VIN where
-# the detector's VL falls below VIN / 2 on the rise (the threshold at which the
-# latch's set by the detector ends) and where VL rises past VIN / 2 again on the
-# fall, and their difference. Outside CI: about a minute.
+# Runs figlio_ldo from designs/sky130/figlio_ldo.spice at the nine corners of
+# the specification, EN high, no load and C_L 0: VIN rises to 2 V in 10 us,
+# then ramps slowly to 3 V in 500 us and back to 2 V in 500 us (2 mV/us). It
+# prints VIN where the detector's VL falls below VIN / 2 on the rise (the
+# threshold at which the latch's set by the detector ends) and where VL rises
+# past VIN / 2 again on the fall, and their difference. Outside CI: about five minutes on nine cores.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$(pwd)
@@ -17,7 +17,7 @@ trap 'rm -rf "$work"' EXIT
 source "$root/scripts/corner_lib.sh"
 
 echo "corner vin_rising_v vin_falling_v hysteresis_mv"
-for spec in tt:tt:nom:27 ss_cold:ss:high:-40 ff_hot:ff:low:125; do
+for spec in $nine_corners; do
     IFS=: read -r name process rc temp <<< "$spec"
     folder="$work/$name"
     mkdir -p "$folder"
@@ -27,17 +27,17 @@ for spec in tt:tt:nom:27 ss_cold:ss:high:-40 ff_hot:ff:low:125; do
 .include $folder/corner.lib
 .include $root/designs/sky130/figlio_ldo.spice
 .temp $temp
-vin  vin  0 pwl(0 0 200u 3.6 210u 3.6 410u 0)
+vin  vin  0 pwl(0 0 10u 2.0 20u 2.0 520u 3.0 530u 3.0 1030u 2.0)
 vref vref 0 0.9
 ven  en   0 1.8
 xdut vin vout vout vref en 0 figlio_ldo
 cload vout 0 1e-18
 .control
 set num_threads=1
-tran 20n 410u
+tran 20n 1030u
 let d = v(xdut.vl) - v(vin) / 2
-meas tran tup when d=0 fall=last from=1u to=200u
-meas tran tdown when d=0 rise=1 from=210u to=409u
+meas tran tup when d=0 fall=last from=20u to=520u
+meas tran tdown when d=0 rise=1 from=530u to=1029u
 meas tran vup find v(vin) at=\$&tup
 meas tran vdown find v(vin) at=\$&tdown
 let hyst = (vup - vdown) * 1e3

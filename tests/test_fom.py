@@ -173,9 +173,11 @@ def test_design_fom_by_hand(tmp_path, steps):
 
 
 def test_committed_design_plates_by_hand():
-    # Cc 5 x 28.28^2, CF 3 x 25.82^2, CFF 2 x 22.36^2, CX 15.81^2, CVB and
-    # CL 22.36^2 each, CS 15^2, CA 10^2, CD 31.6^2 um2 at 2 fF/um2
-    area = 5 * 28.28 ** 2 + 3 * 25.82 ** 2 + 4 * 22.36 ** 2 + 15.81 ** 2 + 15 ** 2 + 10 ** 2 + 31.6 ** 2
+    # Cc 5 x 28.28^2, CF 3 x 25.82^2, CFF 2 x 22.36^2, CX 15.81^2, CVB, CL
+    # and CDB 22.36^2 each, CDT 16.58^2, CS 15^2, CA and CCO 10^2 each, CD
+    # 31.6^2 um2 at 2 fF/um2
+    area = 5 * 28.28 ** 2 + 3 * 25.82 ** 2 + 5 * 22.36 ** 2 + 16.58 ** 2 + 15.81 ** 2 + 15 ** 2 + 2 * 10 ** 2 + \
+        31.6 ** 2
     found = on_chip_capacitance_pf(ROOT / "designs" / "sky130" / "figlio_ldo.spice", "figlio_ldo",
                                    SKY130.MIM_DEVICE, SKY130.mim_capacitance(1.0))
     assert found == pytest.approx(area * 2e-3, rel=1e-6)

@@ -291,9 +291,10 @@ echo "delay_ns = $&delay"
 """
 
 
-def load_step(folder, corner, temp, res="nom", cap="nom", extra=""):
+def load_step(folder, corner, temp, res="nom", cap="nom", extra="", step=None):
     """The committed load_step bench, one case: VIN 2.7 V and C_L 0, with
-    extra lines after its undershoot."""
+    extra lines after its undershoot, and with step as its largest time step
+    where given."""
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "templates"),
                                      undefined=jinja2.StrictUndefined)
     text = environment.get_template("sky130_load_step.sp.j2").render(
@@ -301,6 +302,9 @@ def load_step(folder, corner, temp, res="nom", cap="nom", extra=""):
         vins=[2.7], caps=["0"])
     anchor = 'echo "undershoot_mv = $&under"\n'
     assert anchor in text
+    if step is not None:
+        assert text.count("tran 5n ") == 1
+        text = text.replace("tran 5n ", f"tran {step} ")
     body = "\n".join(text.replace(anchor, anchor + extra).splitlines()[1:])
     return run(folder, "load_step", body, corner, temp, res, cap)
 
@@ -326,6 +330,20 @@ def test_hand_release_against_load_step_at_ss_hot(hand, tmp_path):
     simulated = found["overshoot_mv"][0]
     print(f"release at ss_hot, 2.7 V, 0 pF: hand {model:.1f} mV, load_step {simulated:.1f} mV")
     assert simulated / 1.5 <= model <= simulated * 1.5
+
+
+# The bench's largest time step of 5 ns is held to move undershoot and
+# overshoot by at most 0.5 mV against a step of 2 ns at tt, VIN 2.7 V and 0 pF,
+# as its comment says.
+@pytest.mark.xfail(strict=True, reason="listed miss (tests/misses.md): a step of 5 ns reads the overshoot at tt, "
+                                       "2.7 V and 0 pF 6.8 mV below a step of 2 ns")
+def test_load_step_time_step_against_two_nanoseconds(tmp_path):
+    coarse = load_step(tmp_path / "coarse", "tt", 27)
+    fine = load_step(tmp_path / "fine", "tt", 27, step="2n")
+    for name in ("undershoot_mv", "overshoot_mv"):
+        print(f"{name} at tt, 2.7 V, 0 pF: 5 ns {coarse[name][0]:.2f} mV, 2 ns {fine[name][0]:.2f} mV")
+    for name in ("undershoot_mv", "overshoot_mv"):
+        assert coarse[name][0] == pytest.approx(fine[name][0], abs=0.5)
 
 
 # At no load and 0 pF the cycle check finds that MPD's firing current, held

@@ -50,6 +50,10 @@ DEVICES = {
     "MTR": MOS_KEYS, "MTB": MOS_KEYS, "CX": MOS_KEYS,
     "MVS": MOS_KEYS, "MVD": MOS_KEYS, "MVN": MOS_KEYS, "MVIN": MOS_KEYS, "MVIP": MOS_KEYS, "RVD": MOS_KEYS,
     "RVL": MOS_KEYS, "MGH": MOS_KEYS, "MDA": MOS_KEYS, "MDV": MOS_KEYS, "MVE": MOS_KEYS, "CVB": MOS_KEYS,
+    "RH": MOS_KEYS, "RT": MOS_KEYS, "RB": MOS_KEYS, "MVH": MOS_KEYS, "MVA": MOS_KEYS, "MVK": MOS_KEYS,
+    "MVSD": MOS_KEYS, "CDT": MOS_KEYS, "CDB": MOS_KEYS, "CCO": MOS_KEYS,
+    "MCT": MOS_KEYS, "MCA": MOS_KEYS, "MCB": MOS_KEYS, "MCC": MOS_KEYS, "MCD": MOS_KEYS, "MCO": MOS_KEYS,
+    "MCIP": MOS_KEYS, "MCIN": MOS_KEYS, "MCJP": MOS_KEYS, "MCJN": MOS_KEYS,
     "MKP": MOS_KEYS, "MKL": MOS_KEYS, "MKN": MOS_KEYS, "MKW": MOS_KEYS, "MKE": MOS_KEYS,
     "MLT": MOS_KEYS, "MLA": MOS_KEYS, "MLB": MOS_KEYS, "MLC": MOS_KEYS, "MLD": MOS_KEYS, "MLO": MOS_KEYS, "MLL": MOS_KEYS, "MLS": MOS_KEYS,
     "MLR": MOS_KEYS, "MLE": MOS_KEYS, "MLV": MOS_KEYS, "MLIP": MOS_KEYS, "MLIN": MOS_KEYS, "MLKP": MOS_KEYS,
@@ -151,21 +155,62 @@ def enable_stage(sizes):
 
 
 def vin_detector(sizes):
-    """VL high while VIN is below one PMOS VSG and an NMOS threshold, VLB its
-    complement. VLB rises slowly into CVB, so that G is let go only once a
-    returning VIN has come up. With EN low, MVS cuts the detector's current
-    and MVE holds VL low."""
-    circuit = Circuit("figlio_vdet", [("VIN", "inout"), ("ENB", "in"), ("VL", "out"), ("VLB", "out"),
-                                      ("VSS", "inout")], about="VIN detector")
+    """VL high while VIN is below the comparator's threshold, VLB its
+    complement. A divider of VIN (RH, RT over RB) against VREF sets the
+    threshold by a ratio of one resistor body, CDT over CDB the same ratio
+    at the instant EN or VIN steps, and MVH, which shorts RH once VIN is good,
+    gives the hysteresis. Below the comparator's working voltage the first
+    stage (a PMOS diode and an NMOS threshold) holds VL high on its own; above
+    it, while the comparator sees VIN low, MVK cuts MVN from VSS and MVA pulls
+    VL to NS. VLB rises slowly into CVB, so that G is let go only once a
+    returning VIN has come up. With EN low, MVS and MVSD cut the detector's
+    current, MVE holds VL low and MCO holds the comparator's output at VSS."""
+    circuit = Circuit("figlio_vdet", [("VIN", "inout"), ("ENB", "in"), ("VREF", "in"), ("PB", "in"),
+                                      ("VL", "out"), ("VLB", "out"), ("VSS", "inout")], about="VIN detector")
     _mos(circuit, PFET, "MVS", sizes["MVS"], "NS", "ENB", "VIN", "VIN")
     _mos(circuit, PFET, "MVD", sizes["MVD"], "N2", "N2", "NS", "VIN")
     _xpoly(circuit, "RVD", sizes["RVD"], "N2", "VSS")
-    _mos(circuit, NFET, "MVN", sizes["MVN"], "VL", "N2", "VSS", "VSS")
+    # MVA keeps VL from being held by res_xhigh_po bodies alone, on which
+    # ngspice found operating points hundreds of volts away, where the body's
+    # voltage coefficient turns its resistance negative
+    _mos(circuit, NFET, "MVN", sizes["MVN"], "VL", "N2", "NA", "VSS")
+    _mos(circuit, NFET, "MVK", sizes["MVK"], "NA", "OK", "VSS", "VSS")
+    _mos(circuit, PFET, "MVA", sizes["MVA"], "VL", "OK", "NS", "VIN")
     _xpoly(circuit, "RVL", sizes["RVL"], "NS", "VL")
     _mos(circuit, NFET, "MVE", sizes["MVE"], "VL", "ENB", "VSS", "VSS")
     _mos(circuit, NFET, "MVIN", sizes["MVIN"], "VLB", "VL", "VSS", "VSS")
     _mos(circuit, PFET, "MVIP", sizes["MVIP"], "VLB", "VL", "VIN", "VIN")
     _mim(circuit, "CVB", sizes["CVB"], "VLB", "VSS")
+
+    # divider: VD = VIN RB / (RH + RT + RB) while VIN is low, RH shorted by
+    # MVH once it is good. It has a switch of its own, because the crowbar
+    # current of MVA and MVK while OK moves sags NS and would hold VD back.
+    _mos(circuit, PFET, "MVSD", sizes["MVSD"], "ND", "ENB", "VIN", "VIN")
+    _xpoly(circuit, "RH", sizes["RH"], "ND", "NH")
+    _xpoly(circuit, "RT", sizes["RT"], "NH", "VD")
+    _xpoly(circuit, "RB", sizes["RB"], "VD", "VSS")
+    _mim(circuit, "CDT", sizes["CDT"], "ND", "VD")
+    _mim(circuit, "CDB", sizes["CDB"], "VD", "VSS")
+    _mos(circuit, PFET, "MVH", sizes["MVH"], "NH", "OKB", "ND", "VIN")
+
+    # comparator on PB: CO high while VD stands below VREF, and while the
+    # tail starves, since MCB then takes what current there is
+    _mos(circuit, PFET, "MCT", sizes["MCT"], "CT", "PB", "VIN", "VIN")
+    _mos(circuit, PFET, "MCA", sizes["MCA"], "CD", "VREF", "CT", "CT")
+    _mos(circuit, PFET, "MCB", sizes["MCB"], "CO", "VD", "CT", "CT")
+    _mos(circuit, NFET, "MCC", sizes["MCC"], "CD", "CD", "VSS", "VSS")
+    _mos(circuit, NFET, "MCD", sizes["MCD"], "CO", "CD", "VSS", "VSS")
+    # held at VIN instead, CO would feed MCB backwards into the tail
+    _mos(circuit, NFET, "MCO", sizes["MCO"], "CO", "ENB", "VSS", "VSS")
+
+    # CCO takes what MCB passes while the mirror's gate CD charges after EN
+    # rises; without it CO passed the inverter's threshold for 0.3 us at
+    # ss_hot, and VLB, discharged at once, let G go only 2.5 us later
+    _mim(circuit, "CCO", sizes["CCO"], "CO", "VSS")
+    _mos(circuit, PFET, "MCIP", sizes["MCIP"], "OK", "CO", "VIN", "VIN")
+    _mos(circuit, NFET, "MCIN", sizes["MCIN"], "OK", "CO", "VSS", "VSS")
+    _mos(circuit, PFET, "MCJP", sizes["MCJP"], "OKB", "OK", "VIN", "VIN")
+    _mos(circuit, NFET, "MCJN", sizes["MCJN"], "OKB", "OK", "VSS", "VSS")
     return circuit
 
 
@@ -406,7 +451,8 @@ def regulator(sizes):
     # While VIN is too low for the core, MGH holds G at VIN, MDA holds OTA A's
     # output low and MDV discharges VOUT, which G's rise with VIN would
     # otherwise lift through Cc and CF
-    circuit.add("XVDET", "figlio_vdet.sym", {"VIN": "VIN", "ENB": "ENB", "VL": "VL", "VLB": "VLB", "VSS": "VSS"})
+    circuit.add("XVDET", "figlio_vdet.sym", {"VIN": "VIN", "ENB": "ENB", "VREF": "VREF", "PB": "PB", "VL": "VL",
+                                             "VLB": "VLB", "VSS": "VSS"})
     _mos(circuit, PFET, "MGH", sizes["MGH"], "G", "VLB", "VIN", "VIN")
     _mos(circuit, NFET, "MDA", sizes["MDA"], "GPD", "VL", "VSS", "VSS")
     _mos(circuit, NFET, "MDV", sizes["MDV"], "VOUT", "VL", "VSS", "VSS")

@@ -630,11 +630,14 @@ FIXED_DEVICES = ("ME1", "ME2", "ME3", "ME4", "CS", "MS1", "MS2", "MS3", "MS4", "
                  "M17", "M17L", "M18", "MRU", "MPU", "MGPD", "MGPDL",
                  "MB1", "MB2", "M24", "M25", "M25L", "MSD", "MSDOFF", "MRD", "MPD", "MGPU", "MGPUL", "MAOFF", "MBOFF",
                  "MVS", "MVD", "MVN", "MVIN", "MVIP", "MVE", "RVD", "RVL", "CVB", "MGH", "MDA", "MDV",
+                 "RH", "RT", "RB", "CDT", "CDB", "MVH", "MVA", "MVK", "MVSD",
+                 "MCT", "MCA", "MCB", "MCC", "MCD", "MCO", "CCO",
+                 "MCIP", "MCIN", "MCJP", "MCJN",
                  "MKP", "MKL", "MKN", "MKW", "MKE",
                  "MLT", "MLA", "MLB", "MLC", "MLD", "MLO", "MLL", "MLS", "MLR", "MLE", "MLV", "MLIP", "MLIN", "MLKP", "MLKN", "CL",
                  "MLG")
 FIXED_KEYS    = ("w_um", "l_um", "fingers")
-DETECTOR      = ("MVD", "MVN", "RVD", "RVL")
+DETECTOR      = ("MVD", "MVN", "RVD", "RVL", "RH", "RT", "RB")
 DETECTOR_RESISTOR = "xhigh_po"   # RVD and RVL, drawn by ldo_views as res_xhigh_po
 POLY_WIDTH_UM = 1.0
 MIM_UNIT_UM   = 30.0      # largest side of one Cc plate
@@ -798,6 +801,10 @@ SENSE = {
     "cycle_margin_mv":        min,
     "vdet_threshold_v":       max,
     "vdet_threshold_least_v": min,
+    "vdet_first_stage_v":     max,
+    "vdet_falling_v":         min,
+    "vin_hold_v":             max,
+    "vdet_hold_margin_v":     min,
 }
 
 
@@ -924,9 +931,17 @@ def evaluate(kit, tables, design, cell, bounds, vins=VINS_V, loads_a=LOADS_A, ca
         # at the slowest corner and above the VIN at which the bias and the
         # EA can hold FB
         if devices is not None and all(name in devices for name in DETECTOR):
-            release_v = vdet.threshold(table, devices, kit.sheet_resistance(DETECTOR_RESISTOR, res, temp))
-            add("vdet_threshold_v", release_v)
-            add("vdet_threshold_least_v", release_v, show=False)
+            first_v = vdet.threshold(table, devices, kit.sheet_resistance(DETECTOR_RESISTOR, res, temp))
+            rising_v, falling_v = vdet.release(first_v, vdet.comparator(devices, VREF_V))
+            add("vdet_first_stage_v", first_v)
+            add("vdet_threshold_v", rising_v)
+            add("vdet_threshold_least_v", rising_v, show=False)
+            add("vdet_falling_v", falling_v)
+            if pair is not None:
+                hold_v = vdet.hold_voltage(table, devices, pair, bias_at[name, vin_low].rb_a, VREF_V, vout)
+                add("vin_hold_v", hold_v)
+                add("vdet_hold_margin_v", falling_v - hold_v)
+                vdet.check_window(rising_v, falling_v, hold_v, vin_low, name)
 
         base = Loop(ea_gm_s=design.ea_gm_s, ea_r_ohm=design.ea_r_ohm, ea_c_f=design.ea_c_f,
                     pass_c_gate_f=0.0, r1_ohm=r1, r2_ohm=r2, c_par_f=design.c_par_f, cc_f=design.cc_f,

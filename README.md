@@ -14,14 +14,14 @@ the letter's transient figure of merit are described in doc/hand_model.md. The r
 enhancement loop of figlio_ldo on SKY130 exist as generated xschem schematics with dc, ac, enable and load_step
 benches, judged on the schematic at nine corners (doc/figlio_ldo.md, sections 6 and 7). The fast OTAs of the
 enhancement loop run from VOUT on the kit's 1.8 V core devices, and a VIN detector holds the cell off while VIN is
-low (section 7.7); a turn-on switch takes G down at each turn-on until VOUT passes an NMOS threshold (section
-7.8); MPD's firing current follows the load that M0 carried (section 7.9). The schematic misses undershoot,
-overshoot and vout_peak_load_step. A start latch keeps MGPD and MPU disarmed on every route of turn-on (section
-7.12). A mismatch bench judges 40 fixed-seed samples at tt (section 7.13), `figlio fom --run` gives the design's
-figure of merit (section 7.14), and two runs outside CI switch it on repeatedly and move its devices and passives
-apart (section 7.15); doc/release1.md gathers them. `figlio size` searches its design values over the hand
-model and finds no sizing with the 20 % margin it asks (section 7.16). Its layout, figlio_vinpad and the SG13G2 cells
-are not built yet. Every row, cell and fault that is
+below 2.55 V, a threshold set by a divider of VIN against VREF (sections 7.7 and 7.17); a turn-on switch takes G
+down at each turn-on until VOUT passes an NMOS threshold (section 7.8); MPD's firing current follows the load that
+M0 carried (section 7.9). The schematic misses undershoot, overshoot and vout_peak_load_step. A start latch keeps
+MGPD and MPU disarmed on every route of turn-on (section 7.12). A mismatch bench judges 40 fixed-seed samples at tt
+(section 7.13), `figlio fom --run` gives the design's figure of merit (section 7.14), and two runs outside CI
+switch it on repeatedly and move its devices and passives apart (section 7.15); doc/release1.md gathers them.
+`figlio size` searches its design values over the hand model and finds no sizing with the 20 % margin it asks
+(section 7.16). Its layout, figlio_vinpad and the SG13G2 cells are not built yet. Every row, cell and fault that is
 still open is listed in signoff/pending, which CI prints.
 
 ## 2. Commands
@@ -51,7 +51,8 @@ The other commands are given below.
 | `figlio mcplot --values build/signoff/ldo_sky130/spec/values.csv --out doc/release1_mismatch.svg` | draws the spread of the quiescent current and VOUT over the 40 mismatch samples of a signoff run as an SVG |
 | `bash scripts/duty_cycle.sh` | switches figlio_ldo on five times in a row at off times of 0.5, 2, 20 and 200 us, each turn-on followed by load_step's pulse, at tt and ss_cold, VIN 2.7 V, 0 and 100 pF, and prints each turn-on's overshoot and the pulse's undershoot and overshoot |
 | `bash scripts/crossing.sh` | the crossing run: signoff sim of every bench of figlio_ldo at ss devices with low passives and ff devices with high passives, at -40 and 125 C (scripts/ldo_sky130_crossing.toml) |
-| `bash scripts/vdet_threshold.sh` | ramps VIN slowly up and down with EN high at tt, ss_cold and ff_hot, and prints the VIN detector's threshold both ways |
+| `bash scripts/vdet_threshold.sh` | ramps VIN slowly up and down with EN high at the nine corners, and prints the VIN detector's threshold both ways |
+| `bash scripts/vin_hold.sh` | lowers VIN slowly with the VIN detector cut out at the nine corners, and prints the VIN at which FB has fallen 5 mV |
 | `bash scripts/loop_alone_pulse.sh` | runs the regulation loop of figlio_ldo alone through a 0-10-0 mA pulse at tt, 0 and 100 pF, and prints its undershoot and overshoot |
 | `.venv/bin/python scripts/gmid_accuracy.py --kit K --corner C` | prints the largest lookup errors against direct ngspice runs at the test points of tests/test_gmid.py, from the tables of `make gmid` |
 

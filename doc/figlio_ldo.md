@@ -47,8 +47,9 @@ Circuits for High-Performance Voltage Mode DC-DC Boost Converter" (Electronics, 
 conducts only while the bias is at zero current. On SG13G2 the hand model still takes that beta multiplier with a
 source resistor Rb, whose current scales about as 1/(mu Rb^2) and nearly doubles between 27 and 125 C.
 
-A VIN-powered detector holds G at VIN, holds the output of OTA A low and discharges VOUT while VIN is below about
-2 V, so that a returning VIN cannot carry VOUT above the 1.95 V that the core devices allow (section 7.7).
+A VIN-powered detector holds G at VIN, holds the output of OTA A low and discharges VOUT while VIN is below
+2.55 V on the rise and 2.40 V on the fall, thresholds set by a divider of VIN against VREF, so that a returning VIN
+cannot carry VOUT above the 1.95 V that the core devices allow (sections 7.7 and 7.17).
 
 EN reaches the core through an input stage that accepts 1.2 V logic at VIN = 3.6 V. A start latch keeps MGPD and
 MPU disarmed while VOUT comes up, and it is cleared once FB stands above a threshold inside the trip point of
@@ -84,9 +85,9 @@ The modes are listed below. In each mode each gate is held by a driver.
 | turn-on | rising | The start-up branch fires, the bias settles and the EA slews G down, helped on SKY130 by the turn-on switch until VOUT passes an NMOS threshold (section 7.8). MGPD and MPU are disarmed by the start latch, while OTA B and MPD are armed. |
 
 A rise of VIN with EN already high, and the return of VIN after a brown-out, are turn-ons as well. They are
-covered by the latch rule of section 5.2. While VIN is below about 2 V with EN high, the VIN detector holds G at
-VIN, OTA A's output low and VOUT discharged, as in the off mode, and lets G go about 1 us after VIN has passed its
-threshold.
+covered by the latch rule of section 5.2. While VIN is below 2.55 V with EN high (2.40 V once it has been above),
+the VIN detector holds G at VIN, OTA A's output low and VOUT discharged, as in the off mode, and lets G go about
+1 us after VIN has passed its threshold.
 
 ## 4. Specification
 
@@ -449,7 +450,7 @@ core device sees more than 1.95 V. The parts that changed against section 7.1 ar
 | figlio_ota_a | CX (0.5 pF MiM from VOUT into the diode node X) | pulls OTA A's mirror off as VOUT falls |
 | figlio_ldo | MTR (nfet_g5v0d10v5 5/4 um on NB) into MTB (pfet_01v8 diode, 2 fingers of 1/2 um on VOUT) | tail reference PBV of both OTAs |
 | figlio_ldo | MGPD (5/0.5 um) with MGPDL (3 fingers of 5/0.5 um on NB), M17L (8 fingers of 5/4 um) | stronger pull-down of G, INV1 firing at VIN 3.6 V |
-| figlio_vdet | MVS, MVD, RVD, MVN, RVL, MVE, MVIN, MVIP, CVB | VL high and VLB low while VIN is below one PMOS VSG and an NMOS threshold (about 2 V) |
+| figlio_vdet | MVS, MVD, RVD, MVN, RVL, MVE, MVIN, MVIP, CVB | VL high and VLB low while VIN is below one PMOS VSG and an NMOS threshold (about 2 V); a comparator against VREF was added in section 7.17 |
 | figlio_ldo | MGH (G to VIN), MDA (GPD to VSS), MDV (VOUT to VSS), driven by VLB and VL | hold M0 off, OTA A's output low and VOUT discharged while VIN is low |
 
 The OTA tails and MTB's reference flow through M0, so the divider was halved to 7.75 uA at tt and M0's no-load
@@ -880,8 +881,8 @@ voltage below 0.12 V while the latch is set, and the latch ends cleared on every
 | ss_cold | brown-out to 1 V from 5 to 12 us, EN high | 16.728 us | 0.05 mV | 3.6 mV | 117.4 mV | 12 uV | 1.8011 V |
 | ff_hot | brown-out to 1 V from 5 to 12 us, EN high | 15.608 us | -0.30 mV | 7.1 mV | 16.3 mV | 5 uV | 1.8040 V |
 
-The VIN detector's threshold, from `bash scripts/vdet_threshold.sh` (VIN ramped from 0 to 3.6 V in 200 us and
-back with EN high), beside the hand model (`figlio hand --kit sky130`, figlio.design.vdet: MVD's diode voltage
+The VIN detector's threshold as first built, from `bash scripts/vdet_threshold.sh` (VIN ramped from 0 to 3.6 V in
+200 us and back with EN high), beside the hand model (`figlio hand --kit sky130`, figlio.design.vdet: MVD's diode voltage
 at the current of RVD, plus the gate at which MVN outdraws RVL at VL = VIN / 2). tests/test_vdet.py compares the
 two at tt and ss_cold within 3 %, with the hand figure at the sheet resistance of 27 C, because ngspice applies
 no temperature term to res_xhigh_po (tests/misses.md). The rise and the fall differ by 8 to 12 mV, the lag of a
@@ -897,8 +898,8 @@ Over the nine corners the hand model gives 1.428 V (ff_hot) to 2.067 V (ss_cold)
 the slowest corner. At the hot corners the detector lets go below the VIN at which the bias and the EA can hold
 FB, about 1.9 V; the latch then stays set by its level clear, because the comparator needs the bias and FB, so
 the turn-on still waits for FB. The plan asks for a threshold above that voltage at every corner, which this
-detector, a PMOS diode and an NMOS threshold spreading 0.64 V over the corners, does not give
-(figlio:plan:vdet_threshold).
+detector, a PMOS diode and an NMOS threshold spreading 0.64 V over the corners, did not give. Section 7.17
+adds a comparator against VREF that sets the threshold at every corner.
 
 Rows at the nine corners with the latch, from `signoff run signoff/ldo_sky130.toml --only spec` on the tree of the
 commit that adds this section, beside section 7.11. Rows not listed are within 0.5 % of section 7.11.
@@ -1155,3 +1156,107 @@ quiescent current at ff_cold, past the 60 uA of its row: the circuit, not its si
 about 5 min; an earlier run of the 40 evaluations alone took 10 min 48 s on the same two cores with less else
 running. `signoff run signoff/ldo_sky130.toml --only spec` on a clone of commit 7c17447 on two other cores (taskset
 -c 6,7) in the same session took 18 min 16 s.
+
+### 7.17 VIN detector against VREF
+
+The detector of section 7.7 lets go where a PMOS diode and an NMOS threshold allow, between 1.35 V (ff_hot) and
+2.06 V (ss_cold), while the bias and the EA hold FB only from about 1.8 to 2.1 V upwards. figlio_vdet therefore
+gains a comparator that sets its threshold by a ratio of resistors against VREF, with its first stage kept for
+the range of VIN in which the comparator cannot work. The devices added are listed below.
+
+| part | devices | function |
+|---|---|---|
+| divider | MVSD (1/0.5 um PMOS on ENB), RH (1), RT (10) and RB (6) segments of one 0.35/175 um res_xhigh_po body, CDT (0.55 pF) and CDB (1 pF) | VD = VIN RB / (RH + RT + RB) with EN high, the same ratio in the MiM pair while ND steps |
+| hysteresis | MVH (5/0.5 um PMOS on OKB) | shorts RH once VIN is good |
+| comparator | MCT (1/4 um on PB), MCA (VREF) and MCB (VD), 2 fingers of 5/2 um each, mirror MCC and MCD (5/4 um), CCO (0.2 pF) | CO high while VD is below VREF |
+| output | MCIP/MCIN (OK), MCJP/MCJN (OKB), MVK (5/0.5 um in series with MVN), MVA (1/0.5 um PMOS from NS to VL) | while OK is low, VL is held high however the first stage stands |
+| off state | MCO (1/0.5 um on ENB) | holds CO low while EN is low, so nothing conducts |
+
+VIN must rise past VREF (RH + RT + RB) / RB = 2.55 V before the detector lets go, and once it has let go it holds
+VL high again only below VREF (RT + RB) / RB = 2.40 V. The ratio is that of one resistor body, so the threshold
+does not move with the sheet resistance or the temperature. The comparator's tail runs from PB, so it compares
+whenever the bias runs, and with a starved tail MCB, whose gate stands lowest, takes what current there is and
+holds CO high. Below the comparator's working voltage the first stage holds VL high by itself. Four faults of the
+first builds showed in the runs of this change, and each shaped a part of the table above.
+
+- With CO held at VIN while EN was low, CO fed MCB backwards into the tail and MCA on into the mirror's diode,
+  and the cell drew 76 uA with EN low at sf_hot. MCO now holds CO at VSS.
+- With MVA as a series NMOS alone, VL was held only by res_xhigh_po bodies whenever OK was low, and ngspice found
+  operating points with VL at 635 V and NS at -5.7 V at ss_cold, where the body's voltage coefficient turns its
+  resistance negative. VOUT then sat at 0.68 V in every later analysis of the deck. MVA now pulls VL to NS while
+  OK is low and MVK cuts MVN from VSS, so VL is never left floating.
+- With the divider on NS, the crowbar current of MVA and MVK while OK moved sagged NS and held VD back, so the
+  threshold of a dc sweep rose by 30 mV at tt. The divider now has its own switch MVSD.
+- After EN rose, MCB charged CO before the mirror's gate CD had risen, and CO passed the inverter's threshold
+  for 0.3 us at ss_hot. VLB, discharged at once, let G go 2.5 us later, and the enable time rose to 6.86 us.
+  CCO holds CO below 0.14 V there, and CDT and CDB set VD at once when EN rises.
+
+The hand model (figlio.design.vdet) gives the comparator's two thresholds from the squares of RH, RT and RB, and
+the detector lets go at the greater of these and the first stage's threshold. The VIN at which the bias and the
+EA hold FB is taken as VREF plus the VSG of M1 at half the EA's tail plus the saturation voltage of the tail M9,
+2 / (gm/ID), which puts M9 at the edge of saturation. `figlio hand --kit sky130` refuses a detector that lets go
+at or above the least VIN of 2.7 V at any corner, or that falls back at or below the hold voltage. The table
+below gives these figures beside `bash scripts/vdet_threshold.sh` (VIN rising from 2 to 3 V and falling back at
+2 mV/us, EN high) and `bash scripts/vin_hold.sh` (figlio_ldo with its detector cut out, VIN falling from 3.0 V at
+7.5 mV/us, VIN at which FB has fallen 5 mV), each on the tree of the commit that adds this section.
+
+| corner | hand, rising / falling | ngspice, rising / falling | first stage, hand | hold voltage, hand | hold voltage, ngspice |
+|---|---|---|---|---|---|
+| tt | 2.550 / 2.400 V | 2.561 / 2.376 V | 1.795 V | 2.180 V | 1.877 V |
+| ss_cold | 2.550 / 2.400 V | 2.565 / 2.376 V | 2.067 V | 2.284 V | 2.031 V |
+| ss_hot | 2.550 / 2.400 V | 2.560 / 2.366 V | 1.559 V | 2.081 V | 1.838 V |
+| ff_cold | 2.550 / 2.400 V | 2.558 / 2.384 V | 1.936 V | 2.238 V | 1.934 V |
+| ff_hot | 2.550 / 2.400 V | 2.552 / 2.375 V | 1.428 V | 2.050 V | 1.817 V |
+| sf_cold | 2.550 / 2.400 V | 2.564 / 2.381 V | 2.000 V | 2.343 V | 2.064 V |
+| sf_hot | 2.550 / 2.400 V | 2.560 / 2.373 V | 1.485 V | 2.147 V | 1.844 V |
+| fs_cold | 2.550 / 2.400 V | 2.559 / 2.377 V | 2.000 V | 2.174 V | 1.901 V |
+| fs_hot | 2.550 / 2.400 V | 2.550 / 2.368 V | 1.498 V | 1.976 V | 1.817 V |
+
+The detector lets go between 2.550 and 2.565 V and holds again between 2.366 and 2.384 V on the slow ramp, which
+is 135 mV below 2.7 V at worst and 0.32 V above the simulated hold voltage at sf_cold. The hand model's hold
+voltage lies 9 to 16 % above the simulated one at every corner, because the loop still holds FB within 5 mV
+with M9 somewhat out of saturation, so the hand model's margin of 57 mV (2.400 against 2.343 V at sf_cold) is the
+smaller one. On the ramp the falling threshold lies 16 to 34 mV below the hand figure, because the comparator
+lags. A dc sweep of the detector alone has no lag: tests/test_vdet.py puts both thresholds within 1 % of the hand
+figures at tt and ss_cold (2.5435 / 2.3955 V at tt), and the hand model's hold voltage between the simulated one and 20 % above it at
+ss_cold (2.284 against 2.031 V).
+
+`bash scripts/latch_routes.sh` on the same tree printed the table below, at no load and C_L 0. Against section
+7.12 the latch clears 0.56 us later on the VIN ramp at ff_hot, where VIN must now reach 2.55 V, and within
+0.01 us of before on the other routes.
+
+| corner | route | LS clears at | FB below VREF then | GPD while set, most | VIN - PU while set, most | LS at the end | VOUT after the route's start, most |
+|---|---|---|---|---|---|---|---|
+| ss_cold | EN edge at 2.01 us, VIN 2.7 V | 6.000 us | 0.72 mV | 6.5 mV | 0.9 mV | 11 uV | 1.8011 V |
+| ff_hot | EN edge at 2.01 us, VIN 2.7 V | 4.717 us | 1.14 mV | 8.7 mV | 7.0 mV | 3 uV | 1.8036 V |
+| ss_cold | VIN 0 to 3.6 V in 5 us, EN high | 9.133 us | 0.06 mV | 3.6 mV | 36.6 mV | 16 uV | 1.8011 V |
+| ff_hot | VIN 0 to 3.6 V in 5 us, EN high | 8.138 us | -0.31 mV | 7.1 mV | 52.0 mV | 5 uV | 1.8040 V |
+| ss_cold | brown-out to 1 V from 5 to 12 us, EN high | 16.728 us | 0.04 mV | 3.6 mV | 117.9 mV | 12 uV | 1.8011 V |
+| ff_hot | brown-out to 1 V from 5 to 12 us, EN high | 15.608 us | -0.29 mV | 7.1 mV | 16.4 mV | 5 uV | 1.8040 V |
+
+Rows at the nine corners from `signoff run signoff/ldo_sky130.toml --only spec` on the same tree, beside the run
+of doc/release1.md, section 1 (commit 7c17447). Rows not listed are within 0.5 % of it.
+
+| row | limit | with the comparator | corner and case | before |
+|---|---|---|---|---|
+| quiescent | 60 uA | 57.74 uA | ff_cold, 3.6 V | 57.14 uA |
+| enable_time | 5 us | 4.47 us | ss_hot | 4.46 us |
+| turn_on_overshoot | 100 mV | 2.52 mV | ff_hot | 2.52 mV |
+| vout_peak (own row) | 1.95 V | 1.923 V | ss_cold | 1.923 V |
+| vout_lowest (own row) | -300 mV min | -9.88 mV | sf_cold | -8.95 mV |
+| shutdown_current (stretch) | 100 nA | 33.90 nA | fs_hot | 33.59 nA |
+| quiescent_mismatch | 60 uA | 51.20 uA | tt, sample 23 | 50.71 uA |
+| injectors_off_mismatch (own row) | 0.3 V | 0.157 V | tt, sample 32 | 0.201 V |
+| trip_a_mismatch (own row, 3 sigma) | 10 to 100 mV | 34.7 to 84.9 mV | tt | 30.0 to 87.0 mV |
+| trip_b_mismatch (own row, 3 sigma) | 10 to 100 mV | 24.7 to 86.9 mV | tt | 24.8 to 91.9 mV |
+| undershoot | 100 mV | 233.71 mV, missed | fs_hot, 2.7 V, 100 pF | 233.71 mV |
+| overshoot | 100 mV | 156.59 mV, missed | sf_cold, 2.7 V, 100 pF | 156.58 mV |
+
+The comparator and its divider draw 0.6 uA more at ff_cold. The overshoot at tt, VIN 2.7 V and 0 pF rose from
+112.30 to 116.55 mV in these runs, but with a largest step of 1 ns in place of the bench's 5 ns the same case gives
+120.50 mV before and 121.69 mV after the change: the release's peak falls between the 5 ns steps, and the bench
+reads it 5 to 8 mV low at tt and 3.9 mV low at sf_cold, the worst corner (tests/misses.md). `figlio fom --run` on
+the run gives 2772 fs at 0 pF (C_TOT 20.89 pF with the detector's three new MiM plates, dV 273.1 mV, I_Q
+48.59 uA) and 12210 fs at 100 pF, against 2475 and 11920 fs in section 7.14. The mismatch samples are drawn anew, because the
+detector's devices take their own draws from the seeded sequence, which moves every later device's draw, so
+their spread changes although no device of the rows changed.

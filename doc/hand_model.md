@@ -235,7 +235,10 @@ the model's value at each corner, and the committed VREF/R bias cell of figlio_l
 | deepest droop in the edge, kit's M0 | 0 pF | 223.5 mV | 202.1 mV | 20 % |
 | bias current in Rb, SKY130 | tt, ss_cold and ff_hot at 3.6 V, tt at 2.7 V | 0.9875 to 0.9915 of ngspice | reference | 15 % |
 | bias current in Rb, SG13G2 | tt at 3.6 and 2.7 V | 1.0061 and 1.0070 of ngspice | reference | 15 % |
-| VIN detector's threshold, SKY130 | tt and ss_cold, sheet of 27 C | 1.7947 and 2.0841 V | 1.7635 and 2.0589 V | 3 % |
+| VIN detector's first stage, SKY130 | tt and ss_cold, sheet of 27 C | 1.7947 and 2.0841 V | 1.7637 and 2.0591 V | 3 % |
+| VIN detector's comparator, SKY130, rising and falling | tt | 2.5500 and 2.4000 V | 2.5435 and 2.3955 V | 1 % |
+| VIN detector's comparator, SKY130, rising and falling | ss_cold | 2.5500 and 2.4000 V | 2.5455 and 2.3965 V | 1 % |
+| VIN at which the bias and the EA hold FB, SKY130 | ss_cold | 2.2838 V | 2.0310 V | at or above, within 20 % |
 
 A linear
 droop of 66 mV against 170 mV on the kit's M0 shows why the large-signal figure is the one that the injector must
@@ -245,10 +248,17 @@ The resistor terms come from the kit files through the kit modules. They are com
 corner, at the fast corner and 125 C, and at -40 C (tests/test_passives.py). For xhigh_po on SKY130 ngspice applies
 no temperature coefficient, which is listed in tests/misses.md.
 
-The VIN detector's threshold (figlio.design.vdet, printed by `figlio hand` as vdet_threshold_v) is the VIN at
-which MVN, whose gate is MVD's diode current times RVD, sinks what RVL brings from VIN at VL = VIN / 2, with MVD's
-diode voltage and MVN's current from the tables; tests/test_vdet.py compares it with a dc sweep of the committed
-figlio_vdet (doc/figlio_ldo.md, section 7.12).
+The VIN detector's first stage (figlio.design.vdet, printed by `figlio hand` as vdet_first_stage_v) lets go at
+the VIN at which MVN, whose gate is MVD's diode current times RVD, sinks what RVL brings from VIN at VL = VIN / 2,
+with MVD's diode voltage and MVN's current from the tables. Its comparator lets go at VREF (RH + RT + RB) / RB and
+holds again at VREF (RT + RB) / RB, and the detector at the greater of each and the first stage's threshold
+(vdet_threshold_v and vdet_falling_v). The hold voltage vin_hold_v is VREF plus the VSG of M1 at half the EA's tail
+plus 2 / (gm/ID) of the tail M9, or VOUT, the greater; the hand model refuses a detector that lets go at or above
+the least VIN or falls back at or below the hold voltage. tests/test_vdet.py compares the first stage with a dc
+sweep of the committed figlio_vdet with VREF at 0 V, the comparator with dc sweeps up and down with VREF at
+0.9 V, and the hold voltage with figlio_ldo lowered slowly with its detector cut out, at the corners of the table
+above (doc/figlio_ldo.md, sections 7.12 and 7.17). The hold voltage is taken at M9's edge of saturation, which
+the loop passes with FB still within 5 mV, so it must lie at or above the simulated figure.
 
 ## 6. Starting point
 

@@ -97,5 +97,6 @@ cores in the same session (doc/figlio_ldo.md, section 7.16).
 Every open item is a row of signoff/pending: the layout of figlio_ldo and with it every ROW item of the
 specification, undershoot, overshoot and vout_peak_load_step on the schematic, the faults that cannot be caught
 while those rows are missed (mpd_removed, mpd_removed_overshoot, mpu_removed, latch_stuck_set), OTA A's trip at
-the hot corners, the VIN detector's threshold at the hot corners, a sizing from the optimiser, figlio_vinpad, and figlio_ldo
-on SG13G2.
+the hot corners, a sizing from the optimiser, figlio_vinpad, and figlio_ldo on SG13G2. The VIN detector's
+threshold at the hot corners, open when this page's runs were made, is set by a comparator against VREF since
+(doc/figlio_ldo.md, section 7.17); the figures of sections 1 and 2 are those of commit 7c17447, before it.
