@@ -332,9 +332,8 @@ def test_hand_release_against_load_step_at_ss_hot(hand, tmp_path):
     assert simulated / 1.5 <= model <= simulated * 1.5
 
 
-# The bench's largest time step of 5 ns is held to move undershoot and
-# overshoot by at most 0.5 mV against a step of 2 ns at tt, VIN 2.7 V and 0 pF,
-# as its comment says.
+# The bench's largest time step of 5 ns, chosen for moving undershoot and
+# overshoot by at most 0.5 mV against a step of 2 ns at tt, VIN 2.7 V and 0 pF.
 @pytest.mark.xfail(strict=True, reason="listed miss (tests/misses.md): a step of 5 ns reads the overshoot at tt, "
                                        "2.7 V and 0 pF 6.8 mV below a step of 2 ns")
 def test_load_step_time_step_against_two_nanoseconds(tmp_path):

@@ -14,4 +14,4 @@ while each stays visible. A case that starts to pass fails CI until it is taken 
 | tests/test_ldo_benches.py::test_committed_paths_keep_a_cycle_margin | The hand model's cycle check of the committed design gives a least cycle_margin_mv of -103.8 mV (ss_cold, VIN 3.6 V, no load, 0 pF) at the test's four corners and -124.9 mV (fs_cold, VIN 3.6 V, no load, 0 pF) at all nine (`figlio hand --kit sky130`, MGPUL of eight fingers); with MGPUL of four, every corner but fs_hot was negative at no load and 0 pF and every case at 10 mA or 100 pF kept 40.7 mV or more. load_step settles within 0.38 mV at every corner and `bash scripts/pulse_train.sh` shows no cycle after 20 pulses at ss_hot and ff_cold. | The check takes M0's answer to each gate step from its current curve and bounds MPD's load-following current by what M25 (1/0.5 um) passes, which holds the 10 mA cases. At no load and 0 pF the down firing alone, MPD's 33 to 45 uA held for OTA B's delay of 8.3 to 11.5 ns into the 2 pF of C_out against M0's fast path at 11 to 15 uA, moves VOUT 168 to 219 mV, past windows of 99 to 169 mV, and the up firing further. As in the ripple row above, a plateau excursion just past a trip gives the OTA little overdrive on the bench, so its output does not reach the threshold and nothing fires; the check does not take the OTA's delay from the excursion it judges. figlio hand therefore prints the margin and does not refuse a sizing on it; fast.check_cycle, which refuses with one line, is tested on its own. |
 | tests/test_ldo_benches.py::test_trip_a_within_the_undershoot_budget_at_fs_hot | The mismatch bench (benches/sky130/mismatch.sp) without mismatch at fs_hot finds OTA A's output crossing half of VOUT with VSNS 122.3 mV below VOUT's no-load value (VOUT held at its 10 mA value), past the 100 mV of the undershoot row (OTA B 84.9 mV above). In 39 of 40 mismatch samples there (`signoff sim signoff/ldo_sky130.toml mismatch --schematic --corner fs_hot --samples 40` on a copy with the search widened to 0.3 V; the 40th landed on a non-physical operating point, see the row below) the distance is 90.2 to 149.7 mV, 121.3 mV mean and 13.6 mV sigma. | The built-in trip of OTA A's 6:4 pair at FB grows from 24.7 mV at ss_cold to 58.8 mV at fs_hot in the hand model (`figlio hand --kit sky130`, trip_a_most_mv), 117.5 mV at VOUT, and OTA A's output on the 1.8 V core devices tops out at 0.95 V there: GPD passes 0.2, 0.5 and 0.7 V at 29.5, 49.2 and 61.3 mV below VOUT and half of VOUT only at 122 mV. The specification runs its mismatch samples at tt, where the rows trip_a_mismatch and trip_b_mismatch are met (30.0 to 87.0 mV and 24.8 to 91.9 mV, 3 sigma about the mean). Divider taps for the OTAs with 5:5 pairs (attempt 48, doc/figlio_ldo.md, section 7.13) left 108.7 mV at fs_hot. |
 | tests/test_bias.py::test_committed_reference_without_a_guess_at_sf_cold | ngspice's operating point of the committed figlio_bias alone at sf_cold, VIN 2.7 V, without a .nodeset, lands on a state with the mix's nodes down to -1184 V, RL at 7.7 V and 1.555 mA through MFS, where the hand figure is 1.99 uA. It appeared when MS3 became eight 0.5/20 um fingers in series; with one finger the same run found the working state. | The state is not physical: the body of res_xhigh_po is a behavioural resistor whose resistance is an expression of its own voltage, and the operating point's gmin and source stepping reach a solution at hundreds of volts across it. From VR at VREF (a .nodeset) the same run finds the working state, 2.022 uA, so test_committed_reference_against_ngspice starts there; signoff's dc, ac and enable benches of the whole cell found the working state at sf_cold. A bench that starts from an operating point without a guess could land on such a state. The mismatch bench, with a .nodeset of VR at VREF, landed on one in sample 32 of 40 at fs_hot (3.67 mA from VIN, VR at -1.28 V, PB at -0.56 V, in ngspice's hs a compatibility mode as signoff runs it); it now prints no figure and exits non-zero on an operating point without a working bias (tests/test_ldo_benches.py), and its 40 samples at tt all found the working state. |
-| tests/test_ldo_benches.py::test_load_step_time_step_against_two_nanoseconds | The committed load_step bench's first case (tt, VIN 2.7 V, 0 pF) with its largest time step of 5 ns gives 156.80 mV of undershoot and 114.65 mV of overshoot, and with 2 ns 160.04 and 121.43 mV (1 ns: 160.86 and 121.61 mV), where the bench's comment holds the 5 ns step to at most 0.5 mV against 2 ns. At sf_cold, VIN 2.7 V and 100 pF, the case of the worst overshoot, 5 ns gives 155.36 mV and 1 ns 159.23 mV. | The comment was measured on an earlier circuit; the overshoot at 0 pF now peaks within a few ns of the release, between the 5 ns steps. A step of 2 ns takes 40.1 s for this case against 21.0 s for 5 ns (ngspice on one core, the deck of signoff's tt run), which the CI budget of two cores has no room for across six cases and nine corners. Both rows are missed at every step size, so no verdict changes; their worst figures read about 4 mV low. |
+| tests/test_ldo_benches.py::test_load_step_time_step_against_two_nanoseconds | The committed load_step bench's first case (tt, VIN 2.7 V, 0 pF) with its largest time step of 5 ns gives 156.80 mV of undershoot and 114.65 mV of overshoot, and with 2 ns 160.04 and 121.43 mV (1 ns: 160.86 and 121.61 mV), where the step of 5 ns was chosen, on an earlier circuit, for moving both by at most 0.5 mV against 2 ns. At sf_cold, VIN 2.7 V and 100 pF, the case of the worst overshoot, 5 ns gives 155.36 mV and 1 ns 159.23 mV. | The overshoot at 0 pF now peaks within a few ns of the release, between the 5 ns steps. A step of 2 ns takes 40.1 s for this case against 21.0 s for 5 ns (ngspice on one core, the deck of signoff's tt run), which the CI budget of two cores has no room for across six cases and nine corners. Both rows are missed at every step size, so no verdict changes; their worst figures read about 4 mV low. |
