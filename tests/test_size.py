@@ -220,9 +220,13 @@ def test_interrupted_size_command_ends_with_one_line_and_writes_nothing(tmp_path
     project = copy_project(tmp_path, tables)
     values = values_csv(tmp_path, BASE)
     sizing = (project / "designs" / "sky130" / "sizing.json").read_text()
+    # A shell without job control starts its background jobs with SIGINT
+    # ignored, and Python then installs no handler for it, so the child's
+    # SIGINT is set back to the default as a terminal's Ctrl-C would find it.
     run = subprocess.Popen([sys.executable, "-m", "figlio", "size", "--kit", "sky130", "--budget", "5", "--values",
                             str(values)], cwd=project, env=dict(os.environ, PYTHONPATH=str(ROOT / "src")),
-                           stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+                           stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                           preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     seen = ""
     while "candidate 1 of 5" not in seen:
         char = run.stderr.read(1)

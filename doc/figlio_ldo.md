@@ -1181,10 +1181,11 @@ first builds showed in the runs of this change, and each shaped a part of the ta
 
 - With CO held at VIN while EN was low, CO fed MCB backwards into the tail and MCA on into the mirror's diode,
   and the cell drew 76 uA with EN low at sf_hot. MCO now holds CO at VSS.
-- With MVA as a series NMOS alone, VL was held only by res_xhigh_po bodies whenever OK was low, and ngspice found
-  operating points with VL at 635 V and NS at -5.7 V at ss_cold, where the body's voltage coefficient turns its
-  resistance negative. VOUT then sat at 0.68 V in every later analysis of the deck. MVA now pulls VL to NS while
-  OK is low and MVK cuts MVN from VSS, so VL is never left floating.
+- With only an NMOS in series with MVN (MVK now), VL was held by res_xhigh_po bodies alone whenever OK was low,
+  and ngspice found operating points with VL at 635 V and NS at -5.7 V at ss_cold, where the body's voltage
+  coefficient turns its resistance negative. VOUT then sat at 0.68 V in the brown-out case of load_step, read as
+  1494 mV of undershoot, and in 16 of the 40 operating points of the ac bench. MVA now pulls VL to NS while OK
+  is low, so VL is never left to the resistor bodies.
 - With the divider on NS, the crowbar current of MVA and MVK while OK moved sagged NS and held VD back, so the
   threshold of a dc sweep rose by 30 mV at tt. The divider now has its own switch MVSD.
 - After EN rose, MCB charged CO before the mirror's gate CD had risen, and CO passed the inverter's threshold
