@@ -479,3 +479,21 @@ sections 7.7 and 7.8, and the open rows are named by their keys in signoff/pendi
      - The mismatch bench joins VOUT to a source at the sample's 10 mA value through 1 mOhm and ramps VSNS
        apart through a source between VSNS and VOUT, so each OTA is measured on its closed-loop supply
        (doc/figlio_ldo.md, section 7.13; rows trip_a_mismatch and trip_b_mismatch).
+
+5. Findings of the project's runs
+---------------------------------
+
+The finding below came from a run of the project's own, outside the review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - Short EN low pulse
+     - A 200 ns EN low pulse at ss_cold, VIN 2.7 V, no load, 0 pF fails turn_on_overshoot.
+     - No circuit change. Turn-on rows hold after 2 us of EN low.
+     - Datasheet, sections 2 and 4, and signoff/pending.

@@ -17,12 +17,12 @@ enhancement loop run from VOUT on the kit's 1.8 V core devices, and a VIN detect
 below 2.55 V, a threshold set by a divider of VIN against VREF (sections 7.7 and 7.17); a turn-on switch takes G
 down at each turn-on until VOUT passes an NMOS threshold (section 7.8); MPD's firing current follows the load that
 M0 carried (section 7.9). The schematic misses undershoot, overshoot and vout_peak_load_step. A start latch keeps
-MGPD and MPU disarmed on every route of turn-on (section 7.12). A mismatch bench judges 40 fixed-seed samples at tt
-(section 7.13), `figlio fom --run` gives the design's figure of merit (section 7.14), and two runs outside CI
-switch it on repeatedly and move its devices and passives apart (section 7.15); doc/release1.md gathers them.
-`figlio size` searches its design values over the hand model and finds no sizing with the 20 % margin it asks
-(section 7.16). Its layout, figlio_vinpad and the SG13G2 cells are not built yet. Every row, cell and fault that is
-still open is listed in signoff/pending, which CI prints.
+MGPD and MPU disarmed on every route of turn-on after EN has been low for at least 2 us (section 7.12). A mismatch
+bench judges 40 fixed-seed samples at tt (section 7.13), `figlio fom --run` gives the design's figure of merit
+(section 7.14), and two runs outside CI switch it on repeatedly and move its devices and passives apart (section
+7.15); doc/release1.md gathers them. `figlio size` searches its design values over the hand model and finds no
+sizing with the 20 % margin it asks (section 7.16). Its layout, figlio_vinpad and the SG13G2 cells are not built
+yet. Every row, cell and fault that is still open is listed in signoff/pending, which CI prints.
 
 ## 2. Commands
 

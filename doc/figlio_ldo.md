@@ -68,7 +68,7 @@ The ports are listed below in the order used in all views.
 | VOUT | output | 1.8 V (SKY130), 1.2 V (SG13G2) | regulated output for 0 to 10 mA into 0 pF or 100 pF |
 | VSNS | input | VOUT | Kelvin sense at the top of R1, joined to VOUT at the load |
 | VREF | input | 0.9 V | reference from the system, which drives a gate only |
-| EN   | input | 0 V or logic high (1.8 V on SKY130, 1.2 V on SG13G2), at most VIN | enable from always-on logic |
+| EN   | input | 0 V or logic high (1.8 V on SKY130, 1.2 V on SG13G2), at most VIN | enable from always-on logic. A low pulse shorter than 2 us is not covered (section 4) |
 | VSS  | ground | 0 V | the only ground, which also taps the substrate |
 
 VSNS is a port because the loop-gain testbench breaks the loop between VOUT and VSNS.
@@ -116,6 +116,10 @@ specification has the same rows and limits, except that vout_accuracy and vout_o
 | shutdown_current (stretch) | current from VIN with EN low | dc.i_off_na | at most 100.0 nA |
 | area (stretch) | bounding box of the layout | figlio_ldo.area_um2 | at most 30000.0 um2 |
 | vout_offset (stretch) | VOUT error from mismatch at VIN 3.6 V and no load, 40 fixed-seed samples, 3 sigma about the mean | mismatch.vout_error_mv | -18.0 to 18.0 mV |
+
+The turn-on rows are judged after EN has been low for at least 2 us. A shorter EN low pulse is not covered. One
+of 200 ns fails turn_on_overshoot at ss_cold, VIN 2.7 V, no load and 0 pF, and with VREF behind 10 kohm it also
+fails the own row vout_peak.
 
 ## 5. Design rules from review
 
