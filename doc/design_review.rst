@@ -480,10 +480,10 @@ sections 7.7 and 7.8, and the open rows are named by their keys in signoff/pendi
        apart through a source between VSNS and VOUT, so each OTA is measured on its closed-loop supply
        (doc/figlio_ldo.md, section 7.13; rows trip_a_mismatch and trip_b_mismatch).
 
-5. Findings of the project's runs
----------------------------------
+5. Findings after the review
+----------------------------
 
-The finding below came from a run of the project's own, outside the review of the plan.
+The finding below was reported after the review of the plan, from a case that no bench of the project runs.
 
 .. list-table::
    :header-rows: 1
